@@ -1,0 +1,54 @@
+# sirtdc_housekeeping_adc
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := sample_switch dac_array dac_switch vcm_divider comparator tdc clock_gate
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
+
+export PDK_ROOT PDK
+
+.PHONY: all netlist rtl synth skip_table sim test clean
+
+all: netlist rtl synth
+
+# controller image for d_cosim
+rtl: build/rtl/sar_ctrl.vvp
+
+build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/skip_table.svh
+	@mkdir -p build/rtl
+	iverilog -g2012 -I rtl -o $@ rtl/sar_ctrl.sv
+
+# controller on the kit's standard cells
+synth: build/flow/sar_ctrl_synth.v
+
+build/flow/sar_ctrl_synth.v: rtl/sar_ctrl.sv rtl/skip_table.svh flow/synth.tcl
+	@mkdir -p build/flow
+	yosys -q -l build/flow/synth.log -c flow/synth.tcl
+
+# regenerate the committed skip table
+skip_table:
+	python3 rtl/gen_skip_table.py
+
+# one typical conversion set: trim, five DC inputs, codes, decisions and TDC codes
+sim: all
+	signoff sim signoff/adc.toml adc_dc --corner tt
+
+# the test command
+test: all
+	python3 -m pytest -q tests
+	signoff run signoff/adc.toml
+
+netlist: $(NETLISTS)
+
+# netlist one leaf as a subcircuit
+# xschem comments out the top-level .subckt line unless lvs_netlist is set, which also
+# switches to the LVS device format, so the simulation netlist is uncommented here.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
+	grep -q '^\.subckt $* ' $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+"""Whole converter at five DC inputs"""
+
+import sys
+
+from benches import converter, core, measure
+from trim.ngspice_session import SimulationError
+
+LSB = 1.0 / 512
+
+# about -90%, -45%, 0, +45% and +90% of full scale, each between code edges
+INPUTS_LSB = [-460.3, -230.4, 0.4, 230.3, 460.4]
+
+
+def main():
+    settings = core.corner()
+    print(f"adc_dc: corner {settings['name']}")
+    inputs = [value * LSB * settings["vref"] for value in INPUTS_LSB]
+
+    try:
+        # trim at 1.2 V and 27 C on the core
+        tester = core.core_tester(settings)
+        trim_cmp, trim_tdc, _ = core.find_trim(tester)
+        print(f"trim_cmp = {trim_cmp}")
+        print(f"trim_tdc = {trim_tdc}")
+        tester.session.close()
+
+        # convert at the corner with the trim held
+        conversions, _, cpu = converter.run(
+            settings["dir"], settings["header"], settings["netlist"], inputs,
+            trim_cmp, trim_tdc, settings["vdd"], settings["vref"],
+            settings["vcm_in"], separate=True)
+    except (SimulationError, RuntimeError, ValueError) as error:
+        print(f"adc_dc failed: {error}", file=sys.stderr)
+        return 1
+
+    for index, item in enumerate(conversions):
+        print(f"input_{index}_mv = {item['input'] * 1e3:.3f}")
+        print(f"code_{index} = {item['code']}")
+        print(f"decisions_{index} = {item['decisions']}")
+        print(f"first_tdc_{index} = {item['first_tdc']}")
+    error, gain, offset = measure.best_fit_code_error(
+        [item["input"] for item in conversions], [item["code"] for item in conversions])
+    print(f"gain_codes_per_v = {gain:.2f}")
+    print(f"offset_codes = {offset:.2f}")
+    print(f"code_error_lsb = {error:.3f}")
+    print(f"conversion_cpu_s = {cpu / len(conversions):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+* clock gate timing on the core and sample switch loads
+
+* supplies and divider taps
+vdd vdd 0 {vdd}
+vss vss 0 0
+vddb vddb 0 {vdd}
+vrp_src vrp_s 0 {0.6*vref + vref/32}
+vrn_src vrn_s 0 {0.6*vref - vref/32}
+rvrp vrp_s vrp 20k
+rvrn vrn_s vrn 20k
+cvrp vrp 0 10p
+cvrn vrn 0 10p
+
+* CLK and the controller's enables through buffers, enables change 1 ns after the CLK rising edge
+.subckt bench_inv a y vdd vss
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+.ends
+vclk clk_n 0 pulse({vdd} 0 10n 100p 100p 250n 500n)
+xbclk clk_n clk vddb vss bench_inv
+* tracking until the first CLK rising edge, comparator enabled from it
+vse se_n 0 pwl(0 0 11n 0 11.1n {vdd})
+xbse se_n sample_en vddb vss bench_inv
+ven en_n 0 pwl(0 {vdd} 11n {vdd} 11.1n 0)
+xben en_n cmp_en vddb vss bench_inv
+
+* a 10 LSB residue on the top plates
+vinp inp_src 0 {vcm_in + 0.01}
+vinn inn_src 0 {vcm_in - 0.01}
+rinp inp_src inp 2k
+rinn inn_src inn 2k
+cinp inp 0 1.1p
+cinn inn 0 1.1p
+
+xcg clk sample_en cmp_en ck_cmp track track_bot tdc_clr vdd vss clock_gate
+* the core on its own supply, to take its energy per decision
+vddcore vddc 0 {vdd}
+xcore inp inn ck_cmp tdc_clr vss vss vss vss vss vss vss vss vss vddc vrp vrn dec
++ t1 t2 t3 t4 t5 t6 t7 t8 vddc vss adc_core
+.include $ROOT/spice/adc_core.spice
+
+* loads: two top-plate and two bottom-plate sample switches (50 fF each), two dac_switch TRACK pins
+ctrack track 0 100f
+ctrack_bot track_bot 0 140f
+cdec dec 0 10f
+
+.control
+set num_threads=1
+save i(vddcore) i(vdd) v(clk) v(ck_cmp) v(track) v(track_bot) v(tdc_clr) v(sample_en) v(vdd) v(xcore.xmain.ckb) v(xcore.xreplica.ckb)
+tran 0.2n 545n
+let vh = v(vdd)[0] / 2
+* TDC_CLR after the CLK rising edge
+let clr_start = -1
+let clr_end = -1
+meas tran clr_start trig v(clk) val=$&vh rise=1 targ v(tdc_clr) val=$&vh rise=1
+meas tran clr_end trig v(clk) val=$&vh rise=1 targ v(tdc_clr) val=$&vh fall=1
+let tdc_clr_start_ns = clr_start * 1e9
+let tdc_clr_width_ns = (clr_end - clr_start) * 1e9
+* CK_CMP after the CLK falling edge, and each comparator's own latch clock, which includes its CK load
+let ck = -1
+let ckm = -1
+let ckr = -1
+let ckmf = -1
+let ckrf = -1
+meas tran ck trig v(clk) val=$&vh fall=1 targ v(ck_cmp) val=$&vh rise=1
+meas tran ckm trig v(clk) val=$&vh fall=1 targ v(xcore.xmain.ckb) val=$&vh fall=1
+meas tran ckr trig v(clk) val=$&vh fall=1 targ v(xcore.xreplica.ckb) val=$&vh fall=1
+meas tran ckmf trig v(clk) val=$&vh rise=2 targ v(xcore.xmain.ckb) val=$&vh rise=1
+meas tran ckrf trig v(clk) val=$&vh rise=2 targ v(xcore.xreplica.ckb) val=$&vh rise=1
+let ck_cmp_delay_ns = ck * 1e9
+let ck_cmp_skew_ps = abs(ckm - ckr) * 1e12
+let ck_cmp_skew_fall_ps = abs(ckmf - ckrf) * 1e12
+* TRACK_BOT lag on the falling edge, and both edges' slopes
+let trk = -1
+let bot = -1
+meas tran trk trig v(sample_en) val=$&vh fall=1 targ v(track) val=$&vh fall=1
+meas tran bot trig v(sample_en) val=$&vh fall=1 targ v(track_bot) val=$&vh fall=1
+let track_bot_lag_ns = (bot - trk) * 1e9
+let track_delay_ns = trk * 1e9
+* energy of one cycle from the CLK falling edge, through the decision, reset and clear
+let qcore = -1
+let qgate = -1
+meas tran qcore integ i(vddcore) from=255n to=545n
+meas tran qgate integ i(vdd) from=255n to=545n
+let core_energy_pj = -qcore * v(vdd)[0] * 1e12
+let clock_gate_energy_pj = -qgate * v(vdd)[0] * 1e12
+echo "core_energy_pj = $&core_energy_pj"
+echo "clock_gate_energy_pj = $&clock_gate_energy_pj"
+echo "tdc_clr_start_ns = $&tdc_clr_start_ns"
+echo "tdc_clr_width_ns = $&tdc_clr_width_ns"
+echo "ck_cmp_delay_ns = $&ck_cmp_delay_ns"
+* count failed measurements
+let bad = 0
+let checks = vector(9)
+let checks[0] = ck
+let checks[1] = ckm
+let checks[2] = ckr
+let checks[3] = ckmf
+let checks[4] = ckrf
+let checks[5] = clr_start
+let checks[6] = clr_end
+let checks[7] = trk
+let checks[8] = bot
+if vecmin(checks) < 0
+  echo "failed measurements"
+end
+echo "ck_cmp_skew_ps = $&ck_cmp_skew_ps"
+echo "ck_cmp_skew_fall_ps = $&ck_cmp_skew_fall_ps"
+echo "track_delay_ns = $&track_delay_ns"
+echo "track_bot_lag_ns = $&track_bot_lag_ns"
+.endc
+.end

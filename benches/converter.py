@@ -1,0 +1,235 @@
+"""Whole-converter transient runs"""
+
+import os
+import pathlib
+import resource
+import subprocess
+import time
+
+from benches import measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CLOCK_PERIOD = 500e-9
+CYCLES = 20
+FRAME = CLOCK_PERIOD * CYCLES
+FIRST_FRAME = 1.0e-6
+OUTPUTS = ([f"code{bit}" for bit in range(10)] + ["eoc"]
+           + [f"decisions{bit}" for bit in range(4)]
+           + ["first_sign"] + [f"first_tdc{bit}" for bit in range(4)])
+INTERNAL = ["clk", "xdut.xanalog.ck_cmp", "xdut.xanalog.tdc_clr", "xdut.xanalog.topp",
+            "xdut.xanalog.topn", "xdut.dec"] + [f"xdut.t{k}" for k in range(1, 9)]
+
+
+def levels_above():
+    """The hand-written SPICE levels, with the project root put in for $ROOT as signoff does."""
+    lines = []
+    for name in ("adc_core", "adc_analog", "sar_ctrl_cosim", "sirtdc_adc"):
+        text = (ROOT / "spice" / f"{name}.spice").read_text()
+        lines += text.replace("$ROOT", str(ROOT)).splitlines()
+    return lines
+
+
+def trim_bits(code, width):
+    """Two's complement or unsigned code as a list of bits, LSB first."""
+    if not -(1 << (width - 1)) <= code < (1 << width):
+        raise ValueError(f"trim code {code} does not fit {width} bits")
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def input_pwl(values, vcm, sign):
+    """PWL points for one input pin, one DC level a conversion."""
+    points = []
+    for index, value in enumerate(values):
+        level = vcm + sign * value / 2
+        start = 0.0 if index == 0 else FIRST_FRAME + FRAME * index - 2e-6
+        if index:
+            points.append((start, points[-1][1]))
+        points.append((start + 100e-9, level))
+    return " ".join(f"{t:.4g} {v:.6f}" for t, v in points)
+
+
+def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
+              assist=True, internal=False, whole_frames=False):
+    """Deck of the whole converter converting one DC input a frame.
+
+    The run ends just after the last EOC, or with whole_frames at the end of the last frame.
+    """
+    stop = FRAME * (len(inputs) - 1) + (10.75e-6 if whole_frames else 8.1e-6)
+    high = f"{vdd}"
+    cmp_bits = trim_bits(trim_cmp, 6)
+    tdc_bits = trim_bits(trim_tdc, 4)
+    lines = [
+        "* sirtdc_adc conversions",
+        f".include {header}",
+        f".include {netlist}",
+        *levels_above(),
+        "",
+        "* supplies and reference",
+        f"vdd vdd 0 {vdd}",
+        f"vref vref_source 0 {vref}",
+        "rref vref_source vref 2",
+        "",
+        "* inputs through a 200 ohm source",
+        f"vinp inp_source 0 pwl({input_pwl(inputs, vcm_in, +1)})",
+        f"vinn inn_source 0 pwl({input_pwl(inputs, vcm_in, -1)})",
+        "rinp inp_source vinp 200",
+        "rinn inn_source vinn 200",
+        "",
+        "* clock, reset and mode",
+        f"vclk clk_source 0 pulse(0 {high} {CLOCK_PERIOD} 100p 100p {CLOCK_PERIOD / 2 - 100e-12} {CLOCK_PERIOD})",
+        "rclk clk_source clk 50",
+        f"vrst rst_n 0 pwl(0 0 {FIRST_FRAME * 0.75} 0 {FIRST_FRAME * 0.75 + 1e-9} {high})",
+        f"vassist assist_en 0 {high if assist else 0}",
+    ]
+    for bit, level in enumerate(cmp_bits):
+        lines.append(f"vtrimc{bit} trim_cmp{bit} 0 {high if level else 0}")
+    for bit, level in enumerate(tdc_bits):
+        lines.append(f"vtrimt{bit} trim_tdc{bit} 0 {high if level else 0}")
+    lines += [
+        "",
+        "xdut vinp vinn clk rst_n assist_en",
+        "+ trim_cmp0 trim_cmp1 trim_cmp2 trim_cmp3 trim_cmp4 trim_cmp5",
+        "+ trim_tdc0 trim_tdc1 trim_tdc2 trim_tdc3 vref",
+        "+ " + " ".join(OUTPUTS[:11]),
+        "+ " + " ".join(OUTPUTS[11:]) + " vdd 0 sirtdc_adc",
+        "",
+        "* output pins loaded as by the pad ring wiring",
+    ]
+    for name in OUTPUTS:
+        lines.append(f"cl_{name} {name} 0 20f")
+    saved = OUTPUTS + ["i(vdd)", "i(vref)"] + (INTERNAL if internal else [])
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "save " + " ".join(saved),
+        f"tran 1n {stop:.6g} 0 2n",
+        "wrdata outputs.txt " + " ".join(saved),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_table(path):
+    """Columns of a wrdata file keyed by vector name."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = [[float(x) for x in line.split()] for line in handle if line.strip()]
+    if not rows:
+        raise RuntimeError(f"{path} holds no data")
+    columns = {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+    # name branch currents as they were saved
+    for name in list(columns):
+        if name.endswith("#branch"):
+            columns[f"i({name[:-len('#branch')]})"] = columns[name]
+    return columns
+
+
+def value_at(columns, name, when):
+    """Value of a saved vector at a time, by linear interpolation."""
+    times = columns["time"]
+    values = columns[name]
+    if not times[0] <= when <= times[-1]:
+        raise ValueError(f"{when} s lies outside the run")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span <= 0:
+        return values[low]
+    return values[low] + (values[high] - values[low]) * (when - times[low]) / span
+
+
+def rising_edges(columns, name, threshold):
+    """Times at which a saved vector crosses a threshold upwards."""
+    times = columns["time"]
+    values = columns[name]
+    edges = []
+    for index in range(1, len(values)):
+        if values[index - 1] < threshold <= values[index]:
+            edges.append(times[index])
+    return edges
+
+
+def decode(columns, vdd, count):
+    """Per-conversion outputs read in the middle of each EOC cycle."""
+    edges = rising_edges(columns, "eoc", vdd / 2)
+    if len(edges) < count:
+        raise RuntimeError(f"expected {count} conversions, saw {len(edges)} EOC pulses")
+    results = []
+    for edge in edges[:count]:
+        when = edge + CLOCK_PERIOD / 2
+
+        def bits(prefix, width):
+            return [measure.logic_level(value_at(columns, f"{prefix}{bit}", when), vdd)
+                    for bit in range(width)]
+
+        results.append({
+            "time": edge,
+            "code": measure.code_from_bits(bits("code", 10)),
+            "decisions": measure.code_from_bits(bits("decisions", 4)),
+            "first_sign": measure.logic_level(value_at(columns, "first_sign", when), vdd),
+            "first_tdc": measure.code_from_bits(bits("first_tdc", 4)),
+        })
+    return results
+
+
+def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
+        assist=True, internal=False, log=print, separate=False, whole_frames=False):
+    """Simulate the converter on a list of DC inputs and decode each conversion.
+
+    With separate, each input is converted from reset in an ngspice process of its own, and the
+    processes run side by side; otherwise one transient converts the inputs one after another.
+    """
+    workdir = pathlib.Path(workdir)
+    groups = [[value] for value in inputs] if separate else [list(inputs)]
+    folders = [workdir / (f"conversion_{index}" if separate else "conversion")
+               for index in range(len(groups))]
+    processes = []
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    started = time.time()
+    log(f"converter: {len(inputs)} conversions in {len(groups)} process(es), assist "
+        f"{'on' if assist else 'off'}, trim {trim_cmp}/{trim_tdc}")
+    for folder, group in zip(folders, groups):
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / "convert.sp"
+        deck.write_text(deck_text(header, netlist, group, trim_cmp, trim_tdc, vdd, vref,
+                                  vcm_in, assist, internal, whole_frames))
+        table = folder / "outputs.txt"
+        if table.exists():
+            table.unlink()
+        output = open(folder / "convert.log", "w")
+        processes.append((subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                           stdout=output, stderr=subprocess.STDOUT), output))
+    failed = []
+    for (process, output), folder in zip(processes, folders):
+        process.wait()
+        output.close()
+        if process.returncode != 0 or not (folder / "outputs.txt").exists():
+            failed.append(f"{folder.name} (exit {process.returncode})")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    if failed:
+        raise RuntimeError("ngspice failed on " + ", ".join(failed))
+    log(f"converter: done in {time.time() - started:.0f} s wall, {cpu:.0f} s CPU")
+
+    results = []
+    tables = []
+    for folder, group in zip(folders, groups):
+        columns = read_table(folder / "outputs.txt")
+        decoded = decode(columns, vdd, len(group))
+        for value, result in zip(group, decoded):
+            result["input"] = value
+            result["columns"] = len(tables)
+        tables.append(columns)
+        results += decoded
+    return results, (tables if separate else tables[0]), cpu

@@ -1,0 +1,69 @@
+"""Comparator and TDC core as a tester"""
+
+import os
+import pathlib
+
+from trim import procedure
+from trim.simulation import SimulationConfig, SimulationTester
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
+
+
+def corner():
+    """Corner settings that signoff passes to a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+             "SIGNOFF_TEMP", "SIGNOFF_VREF", "SIGNOFF_VCM_IN", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "vref": float(os.environ["SIGNOFF_VREF"]),
+        "vcm_in": float(os.environ["SIGNOFF_VCM_IN"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def spiceinit_commands():
+    """The commands of the .spiceinit that signoff prepares, which libngspice does not read."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if not folder or not (pathlib.Path(folder) / ".spiceinit").exists():
+        raise SystemExit("no .spiceinit from signoff: SPICE_USERINIT_DIR is unset or empty")
+    lines = (pathlib.Path(folder) / ".spiceinit").read_text().splitlines()
+    return [line.strip() for line in lines if line.strip() and not line.lstrip().startswith("*")]
+
+
+def core_tester(settings, log_name="core_probe.log"):
+    """One ngspice process on the core probe deck, moved to the trim condition."""
+    config = SimulationConfig(
+        deck=str(ROOT / "benches" / "core_probe.cir"),
+        tran="tran 0.5n 75n",
+        sample_time=74.5e-9,
+        vdd=settings["vdd"],
+        vcm=settings["vcm_in"],
+        setup=spiceinit_commands(),
+    )
+    log = open(settings["dir"] / log_name, "w")
+    tester = SimulationTester(config, root=ROOT, log=log)
+    tester.set_condition(TRIM_VDD, TRIM_TEMP)
+    return tester
+
+
+# the comparator trim step of the design, used to skip the second residual search
+TRIM_STEP_VOLTS = 0.4e-3
+
+
+def find_trim(tester, log=print):
+    """Comparator and TDC trim codes at the trim condition, with the fewest probes."""
+    prober = procedure._Prober(tester)
+    trim_cmp = procedure.comparator_trim(prober, 0, log, step_volts=TRIM_STEP_VOLTS)
+    trim_tdc = procedure.tdc_trim(prober, trim_cmp, log=log, refine=False)
+    log(f"trim: {prober.probes} probes")
+    return trim_cmp, trim_tdc, prober

@@ -1,0 +1,64 @@
+"""Converter measurements"""
+
+import math
+
+LSB_VOLTS = 1.0 / 512
+
+
+def best_fit_code_error(inputs, codes):
+    """Worst |code - fit| in LSB after a least-squares gain and offset.
+
+    inputs are differential volts, codes the converter's output codes.
+    """
+    if len(inputs) != len(codes):
+        raise ValueError("inputs and codes differ in length")
+    if len(inputs) < 3:
+        raise ValueError("a best fit needs at least three points")
+    for value in list(inputs) + list(codes):
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"not a number: {value!r}")
+    if len(set(inputs)) < 2:
+        raise ValueError("inputs must differ")
+
+    # least-squares line through the points
+    count = len(inputs)
+    mean_x = sum(inputs) / count
+    mean_y = sum(codes) / count
+    sxx = sum((x - mean_x) ** 2 for x in inputs)
+    sxy = sum((x - mean_x) * (y - mean_y) for x, y in zip(inputs, codes))
+    gain = sxy / sxx
+    offset = mean_y - gain * mean_x
+
+    # residuals in codes, which are LSB of the fitted line
+    residuals = [y - (gain * x + offset) for x, y in zip(inputs, codes)]
+    return max(abs(r) for r in residuals), gain, offset
+
+
+def code_from_bits(bits):
+    """Offset-binary code from a list of bit levels, LSB first."""
+    if not bits:
+        raise ValueError("no bits")
+    code = 0
+    for position, bit in enumerate(bits):
+        if bit not in (0, 1):
+            raise ValueError(f"bit {position} is {bit!r}, not 0 or 1")
+        code |= bit << position
+    return code
+
+
+def logic_level(volts, vdd):
+    """0 or 1 for a settled logic output; an output between 20% and 80% of vdd is an error."""
+    if volts is None or not math.isfinite(volts):
+        raise ValueError(f"no level: {volts!r}")
+    if volts < 0.2 * vdd:
+        return 0
+    if volts > 0.8 * vdd:
+        return 1
+    raise ValueError(f"{volts:.3f} V is neither 0 nor 1 at vdd {vdd} V")
+
+
+def max_code_difference(codes_a, codes_b):
+    """Worst |a - b| over paired codes."""
+    if len(codes_a) != len(codes_b) or not codes_a:
+        raise ValueError("code lists must be paired and non-empty")
+    return max(abs(a - b) for a, b in zip(codes_a, codes_b))

@@ -1,0 +1,194 @@
+* TDC thresholds of the core at held trim
+
+.param lsb={vref/512}
+.param vtop={vref/16}
+
+* supplies and divider taps
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrp_src vrp_s 0 {0.6*vref + vref/32}
+vrn_src vrn_s 0 {0.6*vref - vref/32}
+rvrp vrp_s vrp 20k
+rvrn vrn_s vrn 20k
+cvrp vrp 0 10p
+cvrn vrn 0 10p
+
+* clock and controller enables through buffers. Each run is one decision: CLK rises at 2 ns,
+* the TDC is cleared, and CLK falls at 42 ns. The short first high phase only saves idle time.
+.subckt bench_inv a y vdd vss
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+.ends
+vclk clk_n 0 pulse({vdd} 0 2n 100p 100p 40n 500n)
+xbclk clk_n clk vdd vss bench_inv
+ven en_n 0 pwl(0 {vdd} 2.5n {vdd} 2.6n 0)
+xben en_n cmp_en vdd vss bench_inv
+vse se_src 0 0
+rse se_src sample_en 1k
+
+* residue on the DAC top plates, altered by the search
+vinp inp_src 0 dc {vcm_in}
+vinn inn_src 0 dc {vcm_in}
+rinp inp_src inp 2k
+rinn inn_src inn 2k
+cinp inp 0 1.1p
+cinn inn 0 1.1p
+
+* trim pins: comparator at code 0, TDC at the code under test
+vtc tc_src 0 0
+rtc tc_src trimc 1k
+vtt0 tt0s 0 0
+vtt1 tt1s 0 0
+vtt2 tt2s 0 0
+vtt3 tt3s 0 {vdd}
+rtt0 tt0s tt0 1k
+rtt1 tt1s tt1 1k
+rtt2 tt2s tt2 1k
+rtt3 tt3s tt3 1k
+* trim pin wiring; without it the 1k and a lone gate make a picosecond pole that stalls the timestep
+ctrimc trimc 0 20f
+ctt0 tt0 0 20f
+ctt1 tt1 0 20f
+ctt2 tt2 0 20f
+ctt3 tt3 0 20f
+cse sample_en 0 20f
+
+xcg clk sample_en cmp_en ck_cmp track track_bot tdc_clr vdd vss clock_gate
+xcore inp inn ck_cmp tdc_clr trimc trimc trimc trimc trimc trimc tt0 tt1 tt2 tt3 vrp vrn dec
++ t1 t2 t3 t4 t5 t6 t7 t8 vdd vss adc_core
+.include $ROOT/spice/adc_core.spice
+
+* loads: sample switch and dac_switch inputs on TRACK, controller inputs on DEC and T
+ctrack track 0 100f
+ctrack_bot track_bot 0 140f
+cdec dec 0 10f
+ct1 t1 0 10f
+ct2 t2 0 10f
+ct3 t3 0 10f
+ct4 t4 0 10f
+ct5 t5 0 10f
+ct6 t6 0 10f
+ct7 t7 0 10f
+ct8 t8 0 10f
+
+* start each run from the cleared state: the bistable latches otherwise stall the operating point
+.nodeset v(xcore.xtdc.tn1)={vdd} v(xcore.xtdc.tn2)={vdd} v(xcore.xtdc.tn3)={vdd} v(xcore.xtdc.tn4)={vdd}
+.nodeset v(xcore.xtdc.tn5)={vdd} v(xcore.xtdc.tn6)={vdd} v(xcore.xtdc.tn7)={vdd} v(xcore.xtdc.tn8)={vdd}
+.nodeset v(xcore.xmain.decb)={vdd} v(xcore.xreplica.decb)={vdd}
+
+.control
+set num_threads=1
+save v(vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(dec)
+op
+let vs0 = v(vdd)
+set vstr = "$&vs0"
+* keep the search state in the const plot, which outlives each tran
+setplot const
+let vsup = $vstr
+let vh = vsup / 2
+let vc = @vinp[dc]
+let vtop = 0.0625
+let err = vector(8)
+
+let k = 1
+while k <= 8
+  * search the threshold of T_k in octaves around Vtop/2^(k-1)
+  let lo = -0.75
+  let hi = 1.25
+  let n = 0
+  while n < 6
+    let x = (lo + hi) / 2
+    let r = vtop * 2 ^ (x - (k - 1))
+    let vp = vc + r / 2
+    let vn = vc - r / 2
+    alter vinp dc = $&vp
+    alter vinn dc = $&vn
+    tran 0.5n 75n
+    let tk = v(t1)[length(v(t1)) - 1]
+    if k = 2
+      let tk = v(t2)[length(v(t2)) - 1]
+    end
+    if k = 3
+      let tk = v(t3)[length(v(t3)) - 1]
+    end
+    if k = 4
+      let tk = v(t4)[length(v(t4)) - 1]
+    end
+    if k = 5
+      let tk = v(t5)[length(v(t5)) - 1]
+    end
+    if k = 6
+      let tk = v(t6)[length(v(t6)) - 1]
+    end
+    if k = 7
+      let tk = v(t7)[length(v(t7)) - 1]
+    end
+    if k = 8
+      let tk = v(t8)[length(v(t8)) - 1]
+    end
+    set tstr = "$&tk"
+    destroy all
+    setplot const
+    let tkv = $tstr
+    * T_k set: the residue is below the threshold
+    if tkv > vh
+      let lo = x
+    else
+      let hi = x
+    end
+    let n = n + 1
+  end
+  let e = (lo + hi) / 2
+  let err[k - 1] = e
+  let k = k + 1
+end
+let e = err[0]
+echo "threshold_error_1_codes = $&e"
+let e = err[1]
+echo "threshold_error_2_codes = $&e"
+let e = err[2]
+echo "threshold_error_3_codes = $&e"
+let e = err[3]
+echo "threshold_error_4_codes = $&e"
+let e = err[4]
+echo "threshold_error_5_codes = $&e"
+let e = err[5]
+echo "threshold_error_6_codes = $&e"
+let e = err[6]
+echo "threshold_error_7_codes = $&e"
+let e = err[7]
+echo "threshold_error_8_codes = $&e"
+* codes at a few residues between the thresholds, in LSB
+let probes = vector(4)
+let probes[0] = 48
+let probes[1] = 12
+let probes[2] = 3
+let probes[3] = 0.75
+let codes = vector(4)
+let j = 0
+while j < 4
+  let r = probes[j] * vtop / 32
+  let vp = vc + r / 2
+  let vn = vc - r / 2
+  alter vinp dc = $&vp
+  alter vinn dc = $&vn
+  tran 0.5n 75n
+  let last = length(v(t1)) - 1
+  let c = (v(t1)[last] gt vh) + (v(t2)[last] gt vh) + (v(t3)[last] gt vh) + (v(t4)[last] gt vh)
+  let c = c + (v(t5)[last] gt vh) + (v(t6)[last] gt vh) + (v(t7)[last] gt vh) + (v(t8)[last] gt vh)
+  set cstr = "$&c"
+  destroy all
+  setplot const
+  let codes[j] = $cstr
+  let j = j + 1
+end
+let c = codes[0]
+echo "code_48lsb = $&c"
+let c = codes[1]
+echo "code_12lsb = $&c"
+let c = codes[2]
+echo "code_3lsb = $&c"
+let c = codes[3]
+echo "code_0p75lsb = $&c"
+.endc
+.end

@@ -1,0 +1,80 @@
+"""Tests of the converter measurements"""
+
+import pytest
+
+from benches import measure
+
+
+def test_ideal_line_has_no_error():
+    inputs = [-0.9, -0.45, 0.0, 0.45, 0.9]
+    codes = [512 + v * 512 for v in inputs]
+    error, gain, offset = measure.best_fit_code_error(inputs, codes)
+    assert error == pytest.approx(0.0, abs=1e-9)
+    assert gain == pytest.approx(512.0)
+    assert offset == pytest.approx(512.0)
+
+
+def test_gain_and_offset_are_removed_not_counted():
+    inputs = [-0.9, -0.45, 0.0, 0.45, 0.9]
+    codes = [500 + v * 480 for v in inputs]
+    error, gain, _ = measure.best_fit_code_error(inputs, codes)
+    assert error == pytest.approx(0.0, abs=1e-9)
+    assert gain == pytest.approx(480.0)
+
+
+def test_one_bad_code_is_seen():
+    # a 5-code step at the middle input leaves 4 LSB after the fit
+    inputs = [-0.9, -0.45, 0.0, 0.45, 0.9]
+    codes = [512 + v * 512 for v in inputs]
+    codes[2] += 5
+    error, _, _ = measure.best_fit_code_error(inputs, codes)
+    assert error == pytest.approx(4.0)
+
+
+def test_error_sign_and_order_do_not_matter():
+    inputs = [-0.9, -0.45, 0.0, 0.45, 0.9]
+    up = [512 + v * 512 for v in inputs]
+    down = list(up)
+    up[1] += 3
+    down[3] -= 2
+    high, _, _ = measure.best_fit_code_error(inputs, up)
+    low, _, _ = measure.best_fit_code_error(inputs, down)
+    assert high > low
+    reversed_high, _, _ = measure.best_fit_code_error(inputs[::-1], up[::-1])
+    assert reversed_high == pytest.approx(high)
+
+
+def test_bad_inputs_fail():
+    with pytest.raises(ValueError):
+        measure.best_fit_code_error([0.1, 0.2], [1, 2])
+    with pytest.raises(ValueError):
+        measure.best_fit_code_error([0.1, 0.2, 0.3], [1, 2])
+    with pytest.raises(ValueError):
+        measure.best_fit_code_error([0.1, 0.2, 0.3], [1, float("nan"), 3])
+    with pytest.raises(ValueError):
+        measure.best_fit_code_error([0.1, 0.1, 0.1], [1, 2, 3])
+
+
+def test_code_from_bits_lsb_first():
+    assert measure.code_from_bits([1, 0, 0, 0, 0, 0, 0, 0, 0, 1]) == 513
+    assert measure.code_from_bits([0, 1]) == 2
+    with pytest.raises(ValueError):
+        measure.code_from_bits([0, 2])
+    with pytest.raises(ValueError):
+        measure.code_from_bits([])
+
+
+def test_logic_level_rejects_midrail():
+    assert measure.logic_level(0.05, 1.2) == 0
+    assert measure.logic_level(1.15, 1.2) == 1
+    with pytest.raises(ValueError):
+        measure.logic_level(0.6, 1.2)
+    with pytest.raises(ValueError):
+        measure.logic_level(None, 1.2)
+
+
+def test_max_code_difference_both_orders():
+    assert measure.max_code_difference([1, 5, 9], [1, 3, 9]) == 2
+    assert measure.max_code_difference([1, 3, 9], [1, 5, 9]) == 2
+    with pytest.raises(ValueError):
+        measure.max_code_difference([1], [1, 2])
