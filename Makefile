@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist rtl synth skip_table sim test clean
+.PHONY: all netlist rtl synth skip_table sim test review-r1 assist plots clean
 
 all: netlist rtl synth
 
@@ -33,6 +33,20 @@ skip_table:
 # one typical conversion set: trim, five DC inputs, codes, decisions and TDC codes
 sim: all
 	signoff sim signoff/adc.toml adc_dc --corner tt
+
+# review runs outside the rows
+review-r1: all
+	signoff sim signoff/adc.toml review_r1 --corner tt
+	cp build/signoff/adc.sim.review_r1/spec/review_r1/tt/r1_tdc_clear.png doc/
+
+assist: all
+	signoff sim signoff/adc.toml assist_compare --corner tt
+
+# datasheet curves of the core at tt
+plots: all
+	signoff sim signoff/adc.toml comparator_delay --corner tt
+	signoff sim signoff/adc.toml tdc_codes --corner tt
+	python3 benches/plot_core.py
 
 # the test command
 test: all

@@ -18,11 +18,7 @@ def main():
 
     try:
         # trim at 1.2 V and 27 C on the core
-        tester = core.core_tester(settings)
-        trim_cmp, trim_tdc, _ = core.find_trim(tester)
-        print(f"trim_cmp = {trim_cmp}")
-        print(f"trim_tdc = {trim_tdc}")
-        tester.session.close()
+        trim_cmp, trim_tdc = core.trim_codes(settings)
 
         # convert at the corner with the trim held
         conversions, _, cpu = converter.run(

@@ -14,9 +14,7 @@ def main():
     print(f"assist_compare: corner {settings['name']}")
     inputs = [value * LSB * settings["vref"] for value in INPUTS_LSB]
     try:
-        tester = core.core_tester(settings)
-        trim_cmp, trim_tdc, _ = core.find_trim(tester)
-        tester.session.close()
+        trim_cmp, trim_tdc = core.trim_codes(settings)
         results = {}
         for assist in (True, False):
             workdir = settings["dir"] / ("assist_on" if assist else "assist_off")

@@ -67,3 +67,13 @@ def find_trim(tester, log=print):
     trim_tdc = procedure.tdc_trim(prober, trim_cmp, log=log, refine=False)
     log(f"trim: {prober.probes} probes")
     return trim_cmp, trim_tdc, prober
+
+
+def trim_codes(settings, log=print):
+    """Run the trim search in its own ngspice process and return both codes."""
+    tester = core_tester(settings)
+    trim_cmp, trim_tdc, _ = find_trim(tester, log)
+    tester.session.close()
+    print(f"trim_cmp = {trim_cmp}")
+    print(f"trim_tdc = {trim_tdc}")
+    return trim_cmp, trim_tdc

@@ -83,9 +83,7 @@ def main():
 
     try:
         # trim at 1.2 V and 27 C, then convert with the trim held
-        tester = core.core_tester(settings)
-        trim_cmp, trim_tdc, _ = core.find_trim(tester)
-        tester.session.close()
+        trim_cmp, trim_tdc = core.trim_codes(settings)
         conversions, tables, _ = converter.run(
             workdir, settings["header"], settings["netlist"], INPUTS_V,
             trim_cmp, trim_tdc, settings["vdd"], settings["vref"],

@@ -56,9 +56,7 @@ def main():
     settings = core.corner()
     print(f"review_r1: corner {settings['name']}")
     try:
-        tester = core.core_tester(settings)
-        trim_cmp, trim_tdc, _ = core.find_trim(tester)
-        tester.session.close()
+        trim_cmp, trim_tdc = core.trim_codes(settings)
         conversions, columns, cpu = converter.run(
             settings["dir"], settings["header"], settings["netlist"], [INPUT_V],
             trim_cmp, trim_tdc, settings["vdd"], settings["vref"], settings["vcm_in"],
