@@ -97,6 +97,14 @@ def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
     ]
     for name in OUTPUTS:
         lines.append(f"cl_{name} {name} 0 20f")
+    first = inputs[0]
+    lines += [
+        "",
+        "* start from the tracked state with the references settled: the top plates float until",
+        "* the first track phase, and at a floating start their jump to the input drags VCM",
+        "* away for several microseconds (see the design notes)",
+        f".ic v(xdut.xanalog.topp)={vcm_in + first / 2:.6f} v(xdut.xanalog.topn)={vcm_in - first / 2:.6f}",
+    ]
     saved = OUTPUTS + ["i(vdd)", "i(vref)"] + (INTERNAL if internal else [])
     lines += [
         "",
@@ -106,7 +114,10 @@ def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         "set wr_vecnames",
         "option numdgt=7",
         "save " + " ".join(saved),
-        f"tran 1n {stop:.6g} 0 2n",
+        "* reltol 1e-3 and a 10 ns largest step: the same decisions, TDC codes and code as reltol 1e-4",
+        "* and a 2 ns step at tt, in 45% of the CPU",
+        "option reltol=1e-3",
+        f"tran 10n {stop:.6g} 0 10n",
         "wrdata outputs.txt " + " ".join(saved),
         "quit",
         ".endc",

@@ -18,7 +18,21 @@ The trim search runs ngspice as a shared library inside Python, which does not r
 
 ## Simulation time
 
-A core decision (`core_probe`, 75 ns) costs about 11 s of CPU and a whole conversion several minutes, almost all of it in PSP device evaluation (about 5 us per MOS per iteration). The trim searches were cut to about 18 probes by searching the residual of one code only and skipping the TDC refinement, and the five DC conversions of `adc_dc` run as five processes side by side. Relaxing reltol to 1e-3 cut the time points by 1.8 in a test, but was not adopted because the top plates float and the LSB is 1.95 mV.
+A core decision (`core_probe`, 75 ns) costs about 11 s of CPU and a whole conversion several minutes, almost all of it in PSP device evaluation (about 5 us per MOS per iteration, 1,570 MOS in the converter, 880 of them in the twenty DAC switches). The trim searches were cut to about 18 probes by searching the residual of one code only and skipping the TDC refinement, and the five DC conversions of `adc_dc` run as five processes side by side.
+
+A conversion at 0.4 LSB and tt took 742 s of CPU with reltol 1e-4 and a 2 ns largest step (18,311 points), 411 s with reltol 1e-3 (10,037 points) and 338 s with reltol 1e-3 and a 10 ns largest step (7,461 points). All three gave the same decisions, TDC codes and code, so the converter decks use reltol 1e-3 and a 10 ns step; the core and block benches keep reltol 1e-4. The whole sign-off run is still well above the plan's 120 core-minutes (see the README's bench table); the next cuts are a DAC switch with fewer devices and a shorter core probe.
+
+## Floating top plates at the start of a conversion bench
+
+The first whole-converter run at tt gave a code error of 5.9 LSB, with a 0.4 LSB input reading 505. The top plates float until the first track phase, and the operating point left them at 1.07 V. When tracking began they jumped to the 0.6 V input, and through the arrays this dragged VCM to 0.27 V, recovering over several microseconds through the divider. The first conversion then ran with VCM near 0.39 V, so every DAC step also moved the top-plate common mode (by 90 mV after the first decision), and the TDC read the residue up to 4 codes small, which the skip rule cannot absorb. The bench now starts from the tracked state (`.ic` on the top plates at the first input), as a converter does once its references have settled; the 0.4 LSB input then read 509. The datasheet must still give the settling time of the references after power-up, which is not measured yet.
+
+## Comparator kick through unequal bottom-plate switches
+
+With the start fixed, the 0.4 LSB input still read 509: a 3.1 LSB residue read TDC code 8, and the comparator took 6.2 ns instead of about 5. Traced at 50 ps, the rising comparator clock pulls both top plates down by about 90 mV in 0.1 ns (the 62/0.5 um pair, above). That current flows through the bottom-plate switches, and on the P side the 240-unit plate sat on VSS through a 1 um NMOS while on the N side it sat on VREF through a 2 um PMOS with 1.0 V of drive, about twice the resistance. The two sides bounced unequally, and for the first 0.2 ns, while the first stage integrates, the differential input swung from +6.1 mV to -1.7 mV. The VREF switch is now 4 um, which matches the RC of the two paths at tt: the same 0.4 LSB input reads 512. The kick itself remains the cause; the bounce will return at corners where PMOS and NMOS move apart.
+
+## A smaller input pair inverted the comparator
+
+A second try at a smaller pair, 16/0.5 um with 0.15/0.75 um trim units (the same trim step on paper), decided the wrong way in `core_probe` at tt: -100 mV gave DEC 1 and +100 mV gave DEC 0 at trim code 0, and the trim search ran to code -32. The cause is not found; it is the same failure as the 24/0.4 um try. The pair stays at 62/0.5 um.
 
 ## Sample switch hold droop at ff_hot
 
