@@ -39,6 +39,8 @@ def main():
     print(f"gain_codes_per_v = {gain:.2f}")
     print(f"offset_codes = {offset:.2f}")
     print(f"code_error_lsb = {error:.3f}")
+    # inputs beyond this read an end code (review case S4); full scale is 1.0 V
+    print(f"input_range_v = {measure.input_range(gain, offset):.4f}")
     print(f"conversion_cpu_s = {cpu / len(conversions):.1f}")
     return 0
 

@@ -3,6 +3,10 @@
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/adc_core.spice
 
+* 1 Tohm from every node to ground: without it the operating point fails at ss and -40 C
+* (gmin and source stepping both give up, and 10 Tohm is not enough); it moves VCM by about 0.1 mV
+.option rshunt=1e12
+
 * supplies and reference
 vdd vdd 0 {vdd}
 vref vref 0 {vref}

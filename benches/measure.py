@@ -34,6 +34,25 @@ def best_fit_code_error(inputs, codes):
     return max(abs(r) for r in residuals), gain, offset
 
 
+def input_range(gain, offset, codes=1024):
+    """Smaller magnitude of the two inputs at which the fitted line leaves the code range.
+
+    gain is in codes per volt and offset in codes at 0 V, as best_fit_code_error gives them; the
+    line leaves the range at the outer edges of the end codes, -0.5 and codes - 0.5. An ideal
+    10-bit converter with a 1.0 V reference gives 1.0 V.
+    """
+    for value in (gain, offset):
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"not a number: {value!r}")
+    if gain <= 0:
+        raise ValueError(f"gain {gain} codes/V is not positive")
+    top = (codes - 0.5 - offset) / gain
+    bottom = (offset + 0.5) / gain
+    if top <= 0 or bottom <= 0:
+        raise ValueError(f"offset {offset} codes lies outside the code range")
+    return min(top, bottom)
+
+
 def code_from_bits(bits):
     """Offset-binary code from a list of bit levels, LSB first."""
     if not bits:

@@ -78,3 +78,25 @@ def test_max_code_difference_both_orders():
     assert measure.max_code_difference([1, 3, 9], [1, 5, 9]) == 2
     with pytest.raises(ValueError):
         measure.max_code_difference([1], [1, 2])
+
+
+def test_input_range_ideal_and_factor_two():
+    assert measure.input_range(512.0, 511.5) == pytest.approx(1.0)
+    # twice the gain clips at half the input
+    assert measure.input_range(1024.0, 511.5) == pytest.approx(0.5)
+
+
+def test_input_range_takes_the_nearer_end_in_both_directions():
+    # an offset of +10 codes brings the top end nearer, -10 the bottom end, by the same amount
+    high = measure.input_range(512.0, 521.5)
+    low = measure.input_range(512.0, 501.5)
+    assert high == pytest.approx((1023.5 - 521.5) / 512)
+    assert low == pytest.approx(high)
+    assert high < 1.0
+
+
+def test_input_range_bad_inputs_fail():
+    for gain, offset in [(0.0, 511.5), (-512.0, 511.5), (float("nan"), 511.5), (512.0, None),
+                         (512.0, 2000.0)]:
+        with pytest.raises(ValueError):
+            measure.input_range(gain, offset)

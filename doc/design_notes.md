@@ -34,6 +34,14 @@ With the start fixed, the 0.4 LSB input still read 509: a 3.1 LSB residue read T
 
 A second try at a smaller pair, 16/0.5 um with 0.15/0.75 um trim units (the same trim step on paper), decided the wrong way in `core_probe` at tt: -100 mV gave DEC 1 and +100 mV gave DEC 0 at trim code 0, and the trim search ran to code -32. The cause is not found; it is the same failure as the 24/0.4 um try. The pair stays at 62/0.5 um.
 
+## Operating point fails at ss
+
+The core probe and the converter decks found no operating point with the ss models, at 27 C as well as at -40 C: gmin and source stepping both gave up, with ngspice pointing at the divider's lowest tap. The divider alone converges at ss_cold, and so does the probe without the comparator and TDC, but only through ngspice's fallback. A 1 Tohm shunt from every node to ground (`.option rshunt=1e12`, 10 Tohm was not enough) gives an operating point in both decks; it moves VCM by about 0.1 mV and would discharge a floating top plate by about 6 uV over a conversion. The cause inside the models was not looked for further.
+
+## Held offset trim drifts at ff_hot
+
+`core_offset` with two mismatch samples at ff_hot (`signoff sim signoff/adc.toml core_offset --corner ff_hot --samples 2`, 2026-12-22) left residual offsets of 1.73 mV and 7.17 mV against 1.953 mV, with the trim found at 1.2 V and 27 C and held; the first sample's offset lay beyond the trim range (code 31). The trace of the converter at tt shows why the offset is large and drifts: the first stage discharges its outputs in about 0.2 ns, so it has little gain, and the offset of the regenerative latch, referred through that small and temperature-dependent gain, dominates. A first stage that integrates for a few nanoseconds (a smaller tail or more capacitance on its outputs) is the planned fix; it must keep the decision time logarithmic up to 32 LSB. It stays open, with the row on the pending list.
+
 ## Sample switch hold droop at ff_hot
 
 `sample_switch_stress` gives a droop of 2.54 LSB over 10 us at ff_hot against a 0.1 LSB budget (0.020 LSB at tt). The thick-oxide main switch leaks only about 2.6 pA in an operating point at ff_hot, which would be 0.012 LSB. With `.option gmin=1e-15` the same transient gives 0.33 LSB of the opposite sign, and a lone array showed about 71 pA in an operating point. The cause is not found yet and may lie in the simulator's gmin rather than the circuit. It stays open.
