@@ -10,7 +10,7 @@ The plan was reviewed twice before design work. The first review gave findings R
 | R4 | one capacitor per weight makes the MSB one LSB light | high | every weight from identical unit cap_cmim instances | `dac_weights`: each weight's capacitance as a ratio to the unit | worst ratio error 3.3e-7 % |
 | R5 | the model left out the array gain | high | the model takes its weights, gain and pedestal from simulations | model_agreement at every corner and a planted top-plate fault | not built yet, listed in signoff/pending |
 | R6 | TDC thresholds above the comparator's logarithmic range give wrong skips | high | replica at a 32 LSB overdrive, comparator logarithmic to 32 LSB | `comparator_delay` from 0.25 to 512 LSB at tt (doc/comparator_delay.png) | logarithmic to 64 LSB at tt: 0.230 ns an octave from 0.25 to 32 LSB, 0.313 ns from 32 to 64 LSB; ss_cold and ff_hot not run yet |
-| R7 | the TDC reading error used up the guard and the decision margin | high | replica START, Vernier cells from the latch's devices, trim to +0.25 code | `tdc_codes` at tt, each threshold's error in codes with TRIM_TDC held | at tt, `tdc_codes` with TRIM_TDC 8 (the session before this one) gave threshold errors of +0.08 (T1) to +0.67 code (T8) against nominal, -0.17 to +0.42 code against the +0.25 target; the Vernier step is about 8% short (design notes); ss_cold and ff_hot not run yet. In the converter at tt the decision-by-decision readings of one conversion (traced with the top plates, 2026-12-22) were within one code of the target until the VREF switch was matched to the VSS switch (design notes) |
+| R7 | the TDC reading error used up the guard and the decision margin | high | replica START, Vernier cells from the latch's devices, trim to +0.25 code | `tdc_codes` at tt, each threshold's error in codes with TRIM_TDC held | at tt, `signoff sim signoff/adc.toml tdc_codes --corner tt` with TRIM_TDC 8 gave threshold errors of +0.08 (T1) to +0.67 code (T8) against nominal, -0.17 to +0.42 code against the +0.25 target; the Vernier step is about 8% short (design notes); ss_cold and ff_hot not run yet. A conversion traced at tt before the start-state and VREF-switch fixes read residues up to 4 codes small (design notes); after them the per-decision readings were not traced again |
 | R8 | an offset trim through the first stage's current drifts with temperature | medium | trim through an auxiliary pair driven from VRP/VRN | `core_offset` at tt, ss_cold and ff_hot with the trim found at 1.2 V and 27 C | fails at ff_hot: two samples (`signoff sim ... core_offset --corner ff_hot --samples 2`, 2026-12-22) left 1.73 mV and 7.17 mV, and one offset lay beyond the trim range; the weak first stage is the cause (design notes); the run that drives the trim to the end of its range by an applied offset is not written yet; the row is on the pending list |
 | R9 | the CI budget priced only the whole conversions | medium | one ngspice process per trim search, budgets per bench | the README's bench table gives each bench's measured time | RESULT_R9 |
 | R10 | the stress rule forbade the bootstrapped gate | medium | no \|Vgs\| or \|Vgd\| above 1.32 V on any device in any phase | `sample_switch_stress` over a full-scale input | 1.264 V at tt; 1.382 V at ff_hot, which misses (see the design notes) |
