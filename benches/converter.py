@@ -9,6 +9,8 @@ import time
 from benches import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONTROLLER = ROOT / "build" / "rtl" / "sar_ctrl.vvp"
+CONTROLLER_LINK = "sar_ctrl.vvp"
 CLOCK_PERIOD = 500e-9
 CYCLES = 20
 FRAME = CLOCK_PERIOD * CYCLES
@@ -25,6 +27,9 @@ def levels_above():
     lines = []
     for name in ("adc_core", "adc_analog", "sar_ctrl_cosim", "sirtdc_adc"):
         text = (ROOT / "spice" / f"{name}.spice").read_text()
+        # ngspice lower-cases the netlist, quoted strings too, so the controller image is
+        # reached through a link in the run folder rather than by a path that may hold capitals
+        text = text.replace("$ROOT/build/rtl/sar_ctrl.vvp", CONTROLLER_LINK)
         lines += text.replace("$ROOT", str(ROOT)).splitlines()
     return lines
 
@@ -216,6 +221,12 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         f"{'on' if assist else 'off'}, trim {trim_cmp}/{trim_tdc}")
     for folder, group in zip(folders, groups):
         folder.mkdir(parents=True, exist_ok=True)
+        if not CONTROLLER.exists():
+            raise RuntimeError(f"no controller image {CONTROLLER}: run make rtl")
+        link = folder / CONTROLLER_LINK
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(CONTROLLER)
         deck = folder / "convert.sp"
         deck.write_text(deck_text(header, netlist, group, trim_cmp, trim_tdc, vdd, vref,
                                   vcm_in, assist, internal, whole_frames))

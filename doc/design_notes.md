@@ -42,6 +42,10 @@ The core probe and the converter decks found no operating point with the ss mode
 
 `core_offset` with two mismatch samples at ff_hot (`signoff sim signoff/adc.toml core_offset --corner ff_hot --samples 2`, 2026-12-22) left residual offsets of 1.73 mV and 7.17 mV against 1.953 mV, with the trim found at 1.2 V and 27 C and held; the first sample's offset lay beyond the trim range (code 31). The trace of the converter at tt shows why the offset is large and drifts: the first stage discharges its outputs in about 0.2 ns, so it has little gain, and the offset of the regenerative latch, referred through that small and temperature-dependent gain, dominates. A first stage that integrates for a few nanoseconds (a smaller tail or more capacitance on its outputs) is the planned fix; it must keep the decision time logarithmic up to 32 LSB. It stays open, with the row on the pending list.
 
+## Controller image not found from a folder with capitals
+
+The first CI run on a clean clone, in a temporary folder whose name held capitals, gave no EOC at tt and ff_hot. ngspice lower-cases the netlist, including the quoted path of the d_cosim image, so Icarus was handed a path that did not exist; it warned and ngspice went on with an empty controller. Each run folder now holds a link `sar_ctrl.vvp` to the image and the deck names only the link, and the converter stops if the image is missing. The missing EOC was caught by the bench's own count of conversions.
+
 ## Sample switch hold droop at ff_hot
 
 `sample_switch_stress` gives a droop of 2.54 LSB over 10 us at ff_hot against a 0.1 LSB budget (0.020 LSB at tt). The thick-oxide main switch leaks only about 2.6 pA in an operating point at ff_hot, which would be 0.012 LSB. With `.option gmin=1e-15` the same transient gives 0.33 LSB of the opposite sign, and a lone array showed about 71 pA in an operating point. The cause is not found yet and may lie in the simulator's gmin rather than the circuit. It stays open.
