@@ -26,7 +26,19 @@ Every figure below is the schematic of every block (no layout yet) simulated in 
 
 | figure | limit | measured | corner | from | run |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.558 LSB | tt | schematic | `make sim` (`signoff sim signoff/adc.toml adc_dc --corner tt`), 2026-12-22 |
+| code error at five DC inputs (code_error) | at most 2 LSB | 0.816 / 0.889 LSB | ss_cold / ff_hot | schematic | `signoff sim signoff/adc.toml adc_dc --corner ss_cold` and `--corner ff_hot`, 2026-12-22 |
+| input range, the project's row for review case S4 (input_range) | at least 1.0 V | 0.941 / 0.952 / 0.938 V | tt / ss_cold / ff_hot | schematic | the same three adc_dc runs; unmet, pending |
+| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 1.73 and 7.17 mV on two samples | ff_hot | schematic core (the row is for the extracted core) | `signoff sim signoff/adc.toml core_offset --corner ff_hot --samples 2`, 2026-12-22; unmet, pending |
+| power at tt (power) | at most 20 uW | 10.64 uW (analog supply 3.98, reference 0.51, controller 6.15) | tt | schematic and OpenSTA | `signoff sim signoff/adc.toml power --corner tt`, 2026-12-22, before the VREF switch was widened |
+| controller bench failures (logic_bench) | 0 | 0 of 32 checks | none | RTL, with a behavioural residue, comparator and TDC written in the testbench (not the real-number model) | `python3 tests/logic/run_logic.py` |
+| controller outputs unknown after reset (logic_reset) | 0 | 0 | none | RTL, Icarus | `python3 tests/logic/run_logic.py` |
+| SNDR, DNL, missing codes, mean decisions, model agreement | see `signoff/adc.limits.toml` | not measured: the real-number model is not built | | model | pending |
+| controller flow violations and slack | see `signoff/adc.limits.toml` | not measured: the flow is not built | | flow | pending |
+| time assist: decisions with ASSIST_EN high and low, four inputs | fewer than 11 with the assist, codes within 1 LSB | 4 to 7 decisions against 11; codes 193, 499, 514, 672 against 193, 499, 515, 672 | tt | schematic | `make assist`, 2026-12-22 |
+| CPU time of one transistor conversion | the plan assumed 60 s | 338 s alone; 438 to 534 s each with five side by side | tt, ff_hot, ss_cold | schematic | a conversion traced at tt and the three adc_dc runs, 2026-12-22 |
+
+Every run in this table is of the circuits as committed, except the power run, which was made before the VREF switch went from 2 to 4 um; the bench decks gained the operating-point shunt of the design notes after the tt and ff_hot runs of adc_dc and core_offset. The first converter runs, before the fixes in `doc/design_notes.md`, gave 5.9 LSB at tt.
 
 ## Sign-off
 
@@ -73,15 +85,30 @@ Cycles 0 to 2 track, with the bottom plates at VCM and the 20-unit weight's bott
 The trim procedure (`trim/`) acts as a tester. It drives the input and the trim pins and reads FIRST_SIGN and FIRST_TDC. It runs once per process at 1.2 V and 27 C, and the codes are then held over supply and temperature.
 
 1. The comparator code is a binary search on FIRST_SIGN at 0 V, followed by a residual search that picks the code nearer balance.
-2. The TDC code is the smallest delay code at which T4 clears at an input of 32 LSB × 2^(0.25-3), which places the reading at +0.25 code. Both input signs are searched and the median is taken.
+2. The TDC code is the smallest delay code at which T4 clears at an input of 32 LSB × 2^(0.25-3), which places the reading at +0.25 code. Both input signs are searched and the median is taken. The procedure can then compare the found code with the one below and keep the nearer; the benches skip that step to save probes.
 
 On a tester every probe is a majority of 101 decisions, because a single noisy decision near balance misleads the binary search. A transient simulation is noise-free and declares itself so, which makes one decision a probe. In the benches the procedure runs on the comparator and TDC core loaded by the two capacitor arrays (`benches/core_probe.cir`), in one ngspice process per search, moved to the corner for the measurement.
 
-TRIM_TABLE
+The codes found for the nominal die of each process, at 1.2 V and 27 C, held at the corner's supply and temperature:
+
+| process | TRIM_CMP | TRIM_TDC | run |
+|---|---|---|---|
+| tt | 1 | 7 | `adc_dc` at tt (`make sim`), 2026-12-22 |
+| ss | -1 | 7 | `adc_dc` at ss_cold, 2026-12-22 |
+| ff | 0 | 7 | `adc_dc` at ff_hot, 2026-12-22 |
 
 ## Benches
 
-BENCH_TABLE
+Times are from the `signoff sim` runs of 2026-12-22 on this 8-core machine, with other runs beside them; CPU time is the sum over a bench's ngspice processes.
+
+| bench | purpose | rows | measured time |
+|---|---|---|---|
+| adc_dc | trim search at 1.2 V and 27 C, then five DC inputs on the whole transistor converter, one ngspice process each | converts_tt, code_error, input_range, model_agreement | about 4 min for the trim (21 probes), then 9 to 11 min wall and 36 to 45 CPU-min for the five conversions, at each corner |
+| core_offset | trim search and residual offset of the comparator and TDC core on the arrays, one ngspice process per sample | offset_trimmed | about 7 min wall for two samples side by side at ff_hot (18 and 30 probes); the row takes 20 samples at each of three corners |
+| power | trim search, two whole conversions for supply and reference power, and OpenSTA on the synthesised controller with their activity | power | about 4 min for the trim and two conversions side by side; each conversion now costs about 6 to 9 CPU-min as in adc_dc (the power run of the table predates the faster converter deck) |
+| logic | the controller's RTL bench and reset test on Icarus | logic_bench, logic_reset | seconds |
+
+A whole `signoff run` therefore needs about 450 core-minutes (about 60 minutes on 8 cores), against the plan's 120 core-minutes: the converter is about six times slower than the 60 s a conversion the plan assumed, and core_offset's 60 trim searches cost about 4 minutes each. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `tdc_codes`, `clock_gate_timing`, `vcm_divider_dc`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `review_r1`, `assist_compare`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
 
 ## Layout of the tree
 
