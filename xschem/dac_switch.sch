@@ -221,7 +221,7 @@ C {lab_pin.sym} 20 1570 0 0 {name=l168 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} -20 1600 0 0 {name=l169 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 20 1630 0 0 {name=l170 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 20 1600 0 0 {name=l171 sig_type=std_logic lab=VDD}
-T {4/0.13: VREF has 1.0 V of gate drive at most; twice the NMOS width matches the plate's RC to VSS, so a common-mode kick on the top plates moves both sides alike} 40 1580 0 0 0.2 0.2 {}
+T {4/0.13: VREF has 1.0 V of gate drive at most; at twice the NMOS width the plate's RC to VREF comes near its RC to VSS, so a common-mode kick on the top plates moves both sides more nearly alike} 40 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1600 0 0 {name=MGND l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1570 0 0 {name=l172 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 300 1600 0 0 {name=l173 sig_type=std_logic lab=gnd_gate}

@@ -29,8 +29,8 @@ Every figure below is the schematic of every block (no layout yet) simulated in 
 | code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.740 LSB | tt | schematic | CI on a clean clone, 2026-12-22 (0.558 LSB in an earlier `make sim` before the operating-point shunt) |
 | code error at five DC inputs (code_error) | at most 2 LSB | 0.816 / 0.889 LSB | ss_cold / ff_hot | schematic | CI on a clean clone, 2026-12-22, the same as in `signoff sim` runs |
 | input range, the project's row for review case S4 (input_range) | at least 1.0 V | 0.941 / 0.952 / 0.938 V | tt / ss_cold / ff_hot | schematic | the same CI adc_dc runs; unmet, pending |
-| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 1.73 and 7.17 mV on two samples | ff_hot | schematic core (the row is for the extracted core) | `signoff sim signoff/adc.toml core_offset --corner ff_hot --samples 2`, 2026-12-22; unmet, pending |
-| power at tt (power) | at most 20 uW | 10.64 uW (analog supply 3.98, reference 0.51, controller 6.15) | tt | schematic and OpenSTA | `signoff sim signoff/adc.toml power --corner tt`, 2026-12-22, before the VREF switch was widened |
+| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | up to 19.98 mV left at tt; 8 of 20 tt samples under the limit; 22 of 60 runs gave no value (14 with no flip within 20 mV, 8 with no operating point at ss_cold) | tt, ss_cold, ff_hot | schematic core (the row is for the extracted core) | CI on a clean clone, 2026-12-22; unmet, pending |
+| power at tt (power) | at most 20 uW | 11.96 uW (analog supply 5.10, reference 0.47, controller 6.39) | tt | schematic and OpenSTA | CI on a clean clone, 2026-12-22 |
 | controller bench failures (logic_bench) | 0 | 0 of 32 checks | none | RTL, with a behavioural residue, comparator and TDC written in the testbench (not the real-number model) | `python3 tests/logic/run_logic.py` |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | none | RTL, Icarus | `python3 tests/logic/run_logic.py` |
 | SNDR, DNL, missing codes, mean decisions, model agreement | see `signoff/adc.limits.toml` | not measured: the real-number model is not built | | model | pending |
@@ -38,7 +38,7 @@ Every figure below is the schematic of every block (no layout yet) simulated in 
 | time assist: decisions with ASSIST_EN high and low, four inputs | fewer than 11 with the assist, codes within 1 LSB | 4 to 7 decisions against 11; codes 193, 499, 514, 672 against 193, 499, 515, 672 | tt | schematic | `make assist`, 2026-12-22 |
 | CPU time of one transistor conversion | the plan assumed 60 s | 338 s alone; 438 to 534 s each with five side by side | tt, ff_hot, ss_cold | schematic | a conversion traced at tt and the three adc_dc runs, 2026-12-22 |
 
-Every run in this table is of the circuits as committed, except the power run, which was made before the VREF switch went from 2 to 4 um; the bench decks gained the operating-point shunt of the design notes after the ff_hot run of core_offset. The first converter runs, before the fixes in `doc/design_notes.md`, gave 5.9 LSB at tt.
+Every run in this table is of the circuits as committed. The first converter runs, before the fixes in `doc/design_notes.md`, gave 5.9 LSB at tt.
 
 ## Sign-off
 

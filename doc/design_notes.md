@@ -36,15 +36,11 @@ A second try at a smaller pair, 16/0.5 um with 0.15/0.75 um trim units (the same
 
 ## Operating point fails at ss
 
-The core probe and the converter decks found no operating point with the ss models, at 27 C as well as at -40 C: gmin and source stepping both gave up, with ngspice pointing at the divider's lowest tap. The divider alone converges at ss_cold, and so does the probe without the comparator and TDC, but only through ngspice's fallback. A 1 Tohm shunt from every node to ground (`.option rshunt=1e12`, 10 Tohm was not enough) gives an operating point in both decks; it moves VCM by about 0.1 mV and would discharge a floating top plate by about 6 uV over a conversion. The cause inside the models was not looked for further.
+The core probe and the converter decks found no operating point with the ss models, at 27 C as well as at -40 C: gmin and source stepping both gave up, with ngspice pointing at the divider's lowest tap. The divider alone converges at ss_cold, and so does the probe without the comparator and TDC, but only through ngspice's fallback. A 1 Tohm shunt from every node to ground (`.option rshunt=1e12`, 10 Tohm was not enough) gives an operating point in both decks; it moves VCM by about 0.1 mV and would discharge a floating top plate by about 6 uV over a conversion. The cause inside the models was not looked for further, and the shunt treats the symptom: in the first full CI run, 8 of the 20 ss_cold mismatch samples of `core_offset` still found no operating point.
 
-## Held offset trim drifts at ff_hot
+## Comparator offset beyond the trim range
 
-`core_offset` with two mismatch samples at ff_hot (`signoff sim signoff/adc.toml core_offset --corner ff_hot --samples 2`, 2026-12-22) left residual offsets of 1.73 mV and 7.17 mV against 1.953 mV, with the trim found at 1.2 V and 27 C and held; the first sample's offset lay beyond the trim range (code 31). The trace of the converter at tt shows why the offset is large and drifts: the first stage discharges its outputs in about 0.2 ns, so it has little gain, and the offset of the regenerative latch, referred through that small and temperature-dependent gain, dominates. A first stage that integrates for a few nanoseconds (a smaller tail or more capacitance on its outputs) is the planned fix; it must keep the decision time logarithmic up to 32 LSB. It stays open, with the row on the pending list.
-
-## Controller image not found from a folder with capitals
-
-The first CI run on a clean clone, in a temporary folder whose name held capitals, gave no EOC at tt and ff_hot. ngspice lower-cases the netlist, including the quoted path of the d_cosim image, so Icarus was handed a path that did not exist; it warned and ngspice went on with an empty controller. Each run folder now holds a link `sar_ctrl.vvp` to the image and the deck names only the link, and the converter stops if the image is missing. The missing EOC was caught by the bench's own count of conversions.
+`core_offset` with two mismatch samples at ff_hot (`signoff sim signoff/adc.toml core_offset --corner ff_hot --samples 2`, 2026-12-22) left 1.73 mV and 7.17 mV against 1.953 mV, and the first CI run of all 60 samples showed the wider problem: 13 of the 20 samples at tt and at ff_hot ended at a trim code at the end of its range, residuals reached 19.98 mV at tt, and 14 runs found no flip of FIRST_SIGN within ±20 mV. The untrimmed offset over mismatch is therefore far above the 2 mV sigma of the plan. The likely cause, not yet shown by a run, is the first stage: the converter trace at tt shows it discharges its outputs in about 0.2 ns, so it has little gain, and the mismatch of the regenerative latch, referred through that small and temperature-dependent gain, would dominate and drift. The planned fix is a first stage that integrates for a few nanoseconds (a smaller tail or more capacitance on its outputs), keeping the decision time logarithmic up to 32 LSB, and a `comparator_offset` run of the first and second stages' share. Eight ss_cold samples also found no operating point despite the 1 Tohm shunt. It stays open, with the row on the pending list.
 
 ## Sample switch hold droop at ff_hot
 

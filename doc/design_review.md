@@ -11,7 +11,7 @@ The plan was reviewed twice before design work. The first review gave findings R
 | R5 | the model left out the array gain | high | the model takes its weights, gain and pedestal from simulations | model_agreement at every corner and a planted top-plate fault | not built yet, listed in signoff/pending |
 | R6 | TDC thresholds above the comparator's logarithmic range give wrong skips | high | replica at a 32 LSB overdrive, comparator logarithmic to 32 LSB | `comparator_delay` from 0.25 to 512 LSB at tt (doc/comparator_delay.png) | logarithmic to 64 LSB at tt: 0.230 ns an octave from 0.25 to 32 LSB, 0.313 ns from 32 to 64 LSB; ss_cold and ff_hot not run yet |
 | R7 | the TDC reading error used up the guard and the decision margin | high | replica START, Vernier cells from the latch's devices, trim to +0.25 code | `tdc_codes` at tt, each threshold's error in codes with TRIM_TDC held | at tt, `signoff sim signoff/adc.toml tdc_codes --corner tt` with TRIM_TDC 8 gave threshold errors of +0.08 (T1) to +0.67 code (T8) against nominal, -0.17 to +0.42 code against the +0.25 target; the Vernier step is about 8% short (design notes); ss_cold and ff_hot not run yet. A conversion traced at tt before the start-state and VREF-switch fixes read residues up to 4 codes small (design notes); after them the per-decision readings were not traced again |
-| R8 | an offset trim through the first stage's current drifts with temperature | medium | trim through an auxiliary pair driven from VRP/VRN | `core_offset` at tt, ss_cold and ff_hot with the trim found at 1.2 V and 27 C | fails at ff_hot: two samples (`signoff sim ... core_offset --corner ff_hot --samples 2`, 2026-12-22) left 1.73 mV and 7.17 mV, and one offset lay beyond the trim range; the weak first stage is the cause (design notes); the run that drives the trim to the end of its range by an applied offset is not written yet; the row is on the pending list |
+| R8 | an offset trim through the first stage's current drifts with temperature | medium | trim through an auxiliary pair driven from VRP/VRN | `core_offset` at tt, ss_cold and ff_hot with the trim found at 1.2 V and 27 C | fails: in CI (2026-12-22) 13 of 20 samples at tt and at ff_hot ended at the end of the trim range and residuals reached 19.98 mV at tt, so the untrimmed offset is far above 2 mV sigma; the likely cause is the weak first stage (design notes); the run that drives the trim to the end of its range by an applied offset is not written yet; the row is on the pending list |
 | R9 | the CI budget priced only the whole conversions | medium | one ngspice process per trim search, budgets per bench | the README's bench table gives each bench's measured time | still open: a transistor conversion costs 338 s of CPU alone at tt against the 60 s planned, and a whole `signoff run` needs about 450 core-minutes against 120 (the README's bench table, from the `signoff sim` runs of 2026-12-22); the trim searches do run one ngspice process each |
 | R10 | the stress rule forbade the bootstrapped gate | medium | no \|Vgs\| or \|Vgd\| above 1.32 V on any device in any phase | `sample_switch_stress` over a full-scale input | 1.264 V at tt; 1.382 V at ff_hot, which misses (see the design notes) |
 | S1 | the TDC clear can erase the result before a routed controller captures it | high | the decision is held by the SR latch through reset, TDC_CLR starts 6.5 ns after CLK rises | `clock_gate_timing` and `tdc_codes` at tt | partly fixed: DEC is held, but T changes about 1 ns after CLK rises until the clear; the flow's minimum input delays are not set because the flow is not built |
