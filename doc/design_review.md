@@ -17,4 +17,4 @@ The plan was reviewed twice before design work. The first review gave findings R
 | S1 | the TDC clear can erase the result before a routed controller captures it | high | the decision is held by the SR latch through reset, TDC_CLR starts 6.5 ns after CLK rises | `clock_gate_timing` and `tdc_codes` at tt | partly fixed: DEC is held, but T changes about 1 ns after CLK rises until the clear; the flow's minimum input delays are not set because the flow is not built |
 | S2 | the offset trim trusts single noisy decisions | high | each tester probe is a majority of 101 decisions; a noise-free simulation declares itself and uses one | `tests/test_trim.py` with a noisy fake comparator (0.6 mV noise, offsets of +3.1 and -5.3 mV) | fixed in the procedure; the model run with noise is not built yet |
 | S3 | the replica comparator ran at 0.5 V common mode and the main one at 0.6 V | high | VRP and VRN are taps at 0.6 VREF ± VREF/32 | `vcm_divider_dc` | fixed: VRP 0.63122 V, VRN 0.56873 V, Vtop 62.497 mV at tt |
-| S4 | inputs between 0.97 V and 1.0 V all read the end code | medium | the 20-unit weight's bottom plates follow the input while tracking | adc_dc at ±90% of full scale | still open: the 20-unit plates track the input, but the comparator pair adds about 6% to the top plates, so the best-fit line reaches code 1023 at 0.941 V at tt and 0.938 V at ff_hot (adc_dc); kept as the project row `input_range` (at least 1.0 V), on the pending list |
+| S4 | inputs between 0.97 V and 1.0 V all read the end code | medium | the 20-unit weight's bottom plates follow the input while tracking | adc_dc at ±90% of full scale | still open: the 20-unit plates track the input, but the top plates carry about 6% of parasitic against the array (the comparator pair, wiring and switches), so the best-fit line reaches code 1023 at 0.941 V at tt and 0.938 V at ff_hot (adc_dc); kept as the project row `input_range` (at least 1.0 V), on the pending list |
