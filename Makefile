@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist rtl synth skip_table sim test review-r1 assist plots clean
+.PHONY: all netlist rtl synth skip_table sim test review-r1 assist trace tolerance plots clean
 
 all: netlist rtl synth
 
@@ -31,8 +31,8 @@ skip_table:
 	python3 rtl/gen_skip_table.py
 
 # one typical conversion set: trim, five DC inputs, codes, decisions and TDC codes
-sim: all
-	signoff sim signoff/adc.toml adc_dc --corner tt
+sim: netlist rtl
+	python3 -m benches.sim
 
 # review runs outside the rows
 review-r1: all
@@ -41,6 +41,13 @@ review-r1: all
 
 assist: all
 	signoff sim signoff/adc.toml assist_compare --corner tt
+
+# residue against TDC code at the extreme corners, and the converter's tolerance at each corner
+trace: all
+	signoff sim signoff/adc.toml converter_trace --corner ss_cold,ff_hot
+
+tolerance: all
+	signoff sim signoff/adc.toml tolerance_check --corner tt,ss_cold,ff_hot
 
 # datasheet curves of the core at tt
 plots: all

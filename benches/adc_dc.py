@@ -13,21 +13,34 @@ INPUTS_LSB = [-460.3, -230.4, 0.4, 230.3, 460.4]
 
 def main():
     settings = core.corner()
-    print(f"adc_dc: corner {settings['name']}")
+    print(f"adc_dc: corner {settings['name']}", flush=True)
     inputs = [value * LSB * settings["vref"] for value in INPUTS_LSB]
+
+    def log(text):
+        print(text, flush=True)
 
     try:
         # trim at 1.2 V and 27 C on the core
-        trim_cmp, trim_tdc = core.trim_codes(settings)
+        trim_cmp, trim_tdc = core.trim_codes(settings, log=log)
 
         # convert at the corner with the trim held
-        conversions, _, cpu = converter.run(
+        conversions, tables, cpu = converter.run(
             settings["dir"], settings["header"], settings["netlist"], inputs,
             trim_cmp, trim_tdc, settings["vdd"], settings["vref"],
-            settings["vcm_in"], separate=True)
+            settings["vcm_in"], separate=True, internal=True, log=log)
+        for item in conversions:
+            columns = tables[item["columns"]]
+            item["readings"] = converter.decision_readings(columns, settings["vdd"])
+            item["vcm_move"] = converter.vcm_movement(columns, item["readings"])
     except (SimulationError, RuntimeError, ValueError) as error:
         print(f"adc_dc failed: {error}", file=sys.stderr)
         return 1
+
+    # one row a conversion
+    print("input (LSB)  code  decisions  first TDC  TDC codes")
+    for value, item in zip(INPUTS_LSB, conversions):
+        codes = " ".join(str(code) for _, _, code in item["readings"])
+        print(f"{value:+11.1f}  {item['code']:4d}  {item['decisions']:9d}  {item['first_tdc']:9d}  {codes}")
 
     for index, item in enumerate(conversions):
         print(f"input_{index}_mv = {item['input'] * 1e3:.3f}")
@@ -41,7 +54,8 @@ def main():
     print(f"code_error_lsb = {error:.3f}")
     # inputs beyond this read an end code (review case S4); full scale is 1.0 V
     print(f"input_range_v = {measure.input_range(gain, offset):.4f}")
-    print(f"conversion_cpu_s = {cpu / len(conversions):.1f}")
+    print(f"vcm_move_mv = {max(item['vcm_move'] for item in conversions) * 1e3:.3f}")
+    print(f"conversion_cpu_s = {max(cpu):.1f}")
     return 0
 
 

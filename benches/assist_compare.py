@@ -14,7 +14,7 @@ def main():
     print(f"assist_compare: corner {settings['name']}")
     inputs = [value * LSB * settings["vref"] for value in INPUTS_LSB]
     try:
-        trim_cmp, trim_tdc = core.trim_codes(settings)
+        trim_cmp, trim_tdc = core.shipped_codes(settings["process"])
         results = {}
         for assist in (True, False):
             workdir = settings["dir"] / ("assist_on" if assist else "assist_off")

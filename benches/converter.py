@@ -2,7 +2,6 @@
 
 import os
 import pathlib
-import resource
 import subprocess
 import time
 
@@ -19,7 +18,8 @@ OUTPUTS = ([f"code{bit}" for bit in range(10)] + ["eoc"]
            + [f"decisions{bit}" for bit in range(4)]
            + ["first_sign"] + [f"first_tdc{bit}" for bit in range(4)])
 INTERNAL = ["clk", "xdut.xanalog.ck_cmp", "xdut.xanalog.tdc_clr", "xdut.xanalog.topp",
-            "xdut.xanalog.topn", "xdut.dec"] + [f"xdut.t{k}" for k in range(1, 9)]
+            "xdut.xanalog.topn", "xdut.xanalog.vrp", "xdut.xanalog.vrn", "xdut.xanalog.vcm",
+            "xdut.dec"] + [f"xdut.t{k}" for k in range(1, 9)]
 
 
 def levels_above():
@@ -53,8 +53,13 @@ def input_pwl(values, vcm, sign):
     return " ".join(f"{t:.4g} {v:.6f}" for t, v in points)
 
 
+# reltol 1e-3 and a 10 ns largest step gave the same decisions, TDC codes and code as reltol
+# 1e-4 at tt in 45% of the CPU; the tolerance_check bench repeats that comparison at each corner
+RELTOL = 1e-3
+
+
 def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
-              assist=True, internal=False, whole_frames=False):
+              assist=True, internal=False, whole_frames=False, reltol=RELTOL):
     """Deck of the whole converter converting one DC input a frame.
 
     The run ends just after the last EOC, or with whole_frames at the end of the last frame.
@@ -68,9 +73,6 @@ def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         f".include {header}",
         f".include {netlist}",
         *levels_above(),
-        "",
-        "* 1 Tohm from every node to ground, for the operating point with the ss models",
-        ".option rshunt=1e12",
         "",
         "* supplies and reference",
         f"vdd vdd 0 {vdd}",
@@ -108,9 +110,8 @@ def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
     first = inputs[0]
     lines += [
         "",
-        "* start from the tracked state with the references settled: the top plates float until",
-        "* the first track phase, and at a floating start their jump to the input drags VCM",
-        "* away for several microseconds (see the design notes)",
+        "* start in steady operation, tracking the first input with the references settled; the",
+        "* settling after power-up is measured on its own by vcm_settle",
         f".ic v(xdut.xanalog.topp)={vcm_in + first / 2:.6f} v(xdut.xanalog.topn)={vcm_in - first / 2:.6f}",
     ]
     saved = OUTPUTS + ["i(vdd)", "i(vref)"] + (INTERNAL if internal else [])
@@ -122,9 +123,7 @@ def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         "set wr_vecnames",
         "option numdgt=7",
         "save " + " ".join(saved),
-        "* reltol 1e-3 and a 10 ns largest step: the same decisions, TDC codes and code as reltol 1e-4",
-        "* and a 2 ns step at tt, in 45% of the CPU",
-        "option reltol=1e-3",
+        f"option reltol={reltol:g}",
         f"tran 10n {stop:.6g} 0 10n",
         "wrdata outputs.txt " + " ".join(saved),
         "quit",
@@ -180,6 +179,40 @@ def rising_edges(columns, name, threshold):
     return edges
 
 
+def decision_readings(columns, vdd, start=0.0, stop=None):
+    """DEC and TDC code read 1 ns before each capture edge at which CK_CMP had evaluated.
+
+    Needs a run with internal nodes saved. Returns (edge time, dec, tdc code) for each decision.
+    """
+    readings = []
+    for edge in rising_edges(columns, "clk", vdd / 2):
+        if edge < start or (stop is not None and edge > stop):
+            continue
+        before = edge - 1e-9
+        if value_at(columns, "xdut.xanalog.ck_cmp", edge - 100e-9) < vdd / 2:
+            continue
+        code = 0
+        for stage in range(1, 9):
+            if value_at(columns, f"xdut.t{stage}", before) < vdd / 2:
+                break
+            code += 1
+        dec = measure.logic_level(value_at(columns, "xdut.dec", before), vdd)
+        readings.append((edge, dec, code))
+    return readings
+
+
+def vcm_movement(columns, readings):
+    """Peak-to-peak VCM from the sampling edge to the last capture edge of a conversion."""
+    if not readings:
+        raise ValueError("no decisions to bound the conversion")
+    start = readings[0][0] - CLOCK_PERIOD
+    stop = readings[-1][0]
+    values = [v for t, v in zip(columns["time"], columns["xdut.xanalog.vcm"]) if start <= t <= stop]
+    if not values:
+        raise ValueError("no VCM samples in the conversion")
+    return max(values) - min(values)
+
+
 def decode(columns, vdd, count):
     """Per-conversion outputs read in the middle of each EOC cycle."""
     edges = rising_edges(columns, "eoc", vdd / 2)
@@ -204,48 +237,66 @@ def decode(columns, vdd, count):
 
 
 def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
-        assist=True, internal=False, log=print, separate=False, whole_frames=False):
+        assist=True, internal=False, log=print, separate=False, whole_frames=False,
+        reltol=RELTOL):
     """Simulate the converter on a list of DC inputs and decode each conversion.
 
     With separate, each input is converted from reset in an ngspice process of its own, and the
     processes run side by side; otherwise one transient converts the inputs one after another.
+    Returns the decoded conversions, the saved vectors and the CPU seconds of each process.
     """
     workdir = pathlib.Path(workdir)
     groups = [[value] for value in inputs] if separate else [list(inputs)]
     folders = [workdir / (f"conversion_{index}" if separate else "conversion")
                for index in range(len(groups))]
-    processes = []
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    if not CONTROLLER.exists():
+        raise RuntimeError(f"no controller image {CONTROLLER}: run make rtl")
     started = time.time()
     log(f"converter: {len(inputs)} conversions in {len(groups)} process(es), assist "
-        f"{'on' if assist else 'off'}, trim {trim_cmp}/{trim_tdc}")
-    for folder, group in zip(folders, groups):
+        f"{'on' if assist else 'off'}, trim {trim_cmp}/{trim_tdc}, reltol {reltol:g}")
+
+    # start one ngspice process a group
+    running = {}
+    for index, (folder, group) in enumerate(zip(folders, groups)):
         folder.mkdir(parents=True, exist_ok=True)
-        if not CONTROLLER.exists():
-            raise RuntimeError(f"no controller image {CONTROLLER}: run make rtl")
         link = folder / CONTROLLER_LINK
         if link.is_symlink() or link.exists():
             link.unlink()
         link.symlink_to(CONTROLLER)
         deck = folder / "convert.sp"
         deck.write_text(deck_text(header, netlist, group, trim_cmp, trim_tdc, vdd, vref,
-                                  vcm_in, assist, internal, whole_frames))
+                                  vcm_in, assist, internal, whole_frames, reltol))
         table = folder / "outputs.txt"
         if table.exists():
             table.unlink()
         output = open(folder / "convert.log", "w")
-        processes.append((subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
-                                           stdout=output, stderr=subprocess.STDOUT), output))
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                   stdout=output, stderr=subprocess.STDOUT)
+        running[process.pid] = (index, process, output)
+        log(f"converter: {folder.name} started, "
+            + ", ".join(f"{value * 1e3:+.3f} mV" for value in group))
+
+    # wait for each, with its own CPU time
+    cpu = [0.0] * len(groups)
     failed = []
-    for (process, output), folder in zip(processes, folders):
-        process.wait()
+    while running:
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        index, process, output = running.pop(pid)
+        process.returncode = os.waitstatus_to_exitcode(status)
         output.close()
+        cpu[index] = usage.ru_utime + usage.ru_stime
+        folder = folders[index]
+        problems = measure.run_log_problems((folder / "convert.log").read_text(errors="replace"))
         if process.returncode != 0 or not (folder / "outputs.txt").exists():
-            failed.append(f"{folder.name} (exit {process.returncode})")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+            problems.insert(0, f"exit {process.returncode}")
+        if problems:
+            failed.append(f"{folder.name} ({'; '.join(problems[:3])})")
+        log(f"converter: {folder.name} ended after {time.time() - started:.0f} s, "
+            f"{cpu[index]:.0f} s CPU{', failed' if problems else ''}")
     if failed:
         raise RuntimeError("ngspice failed on " + ", ".join(failed))
-    log(f"converter: done in {time.time() - started:.0f} s wall, {cpu:.0f} s CPU")
 
     results = []
     tables = []

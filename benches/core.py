@@ -2,6 +2,8 @@
 
 import os
 import pathlib
+import time
+import tomllib
 
 from trim import procedure
 from trim.simulation import SimulationConfig, SimulationTester
@@ -14,7 +16,8 @@ TRIM_TEMP = 27.0
 def corner():
     """Corner settings that signoff passes to a command bench."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-             "SIGNOFF_TEMP", "SIGNOFF_VREF", "SIGNOFF_VCM_IN", "SIGNOFF_CORNER")
+             "SIGNOFF_TEMP", "SIGNOFF_VREF", "SIGNOFF_VCM_IN", "SIGNOFF_CORNER",
+             "SIGNOFF_PROCESS")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
@@ -27,6 +30,7 @@ def corner():
         "vref": float(os.environ["SIGNOFF_VREF"]),
         "vcm_in": float(os.environ["SIGNOFF_VCM_IN"]),
         "name": os.environ["SIGNOFF_CORNER"],
+        "process": os.environ["SIGNOFF_PROCESS"],
         "seed": os.environ.get("SIGNOFF_SEED", ""),
     }
 
@@ -60,9 +64,30 @@ def core_tester(settings, log_name="core_probe.log"):
 TRIM_STEP_VOLTS = 0.4e-3
 
 
+class ProbeLog:
+    """A tester that reports each probe as it is made."""
+
+    def __init__(self, tester, log):
+        self.tester = tester
+        self.log = log
+        self.noise_free = getattr(tester, "noise_free", False)
+        self.count = 0
+
+    def decide(self, vin, trim_cmp, trim_tdc):
+        started = time.time()
+        sign, code = self.tester.decide(vin, trim_cmp, trim_tdc)
+        self.count += 1
+        self.log(f"trim: probe {self.count}: {vin * 1e3:+.4f} mV, trim {trim_cmp}/{trim_tdc}: "
+                 f"sign {sign}, TDC {code} ({time.time() - started:.1f} s)")
+        return sign, code
+
+    def set_condition(self, vdd, temp):
+        self.tester.set_condition(vdd, temp)
+
+
 def find_trim(tester, log=print):
     """Comparator and TDC trim codes at the trim condition, with the fewest probes."""
-    prober = procedure._Prober(tester)
+    prober = procedure._Prober(ProbeLog(tester, log))
     trim_cmp = procedure.comparator_trim(prober, 0, log, step_volts=TRIM_STEP_VOLTS)
     trim_tdc = procedure.tdc_trim(prober, trim_cmp, log=log, refine=False)
     log(f"trim: {prober.probes} probes")
@@ -71,9 +96,21 @@ def find_trim(tester, log=print):
 
 def trim_codes(settings, log=print):
     """Run the trim search in its own ngspice process and return both codes."""
+    log(f"trim: search at {TRIM_VDD} V and {TRIM_TEMP:g} C on the core")
     tester = core_tester(settings)
     trim_cmp, trim_tdc, _ = find_trim(tester, log)
     tester.session.close()
     print(f"trim_cmp = {trim_cmp}")
     print(f"trim_tdc = {trim_tdc}")
+    return trim_cmp, trim_tdc
+
+
+def shipped_codes(process):
+    """The shipped trim pair of a process, for benches that hold the trim pins as test conditions."""
+    table = tomllib.loads((ROOT / "trim" / "codes.toml").read_text())
+    if process not in table:
+        raise ValueError(f"no shipped trim codes for process {process}")
+    entry = table[process]
+    trim_cmp, trim_tdc = int(entry["trim_cmp"]), int(entry["trim_tdc"])
+    print(f"trim: shipped codes {trim_cmp}/{trim_tdc} for process {process} ({entry['found_by']})")
     return trim_cmp, trim_tdc

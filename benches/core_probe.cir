@@ -3,10 +3,6 @@
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/adc_core.spice
 
-* 1 Tohm from every node to ground: without it the operating point fails with the ss models,
-* at 27 C and at -40 C (gmin and source stepping both give up, and 10 Tohm was not enough);
-* it moves VCM by about 0.1 mV. With mismatch at ss_cold it is still not always enough.
-.option rshunt=1e12
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 """Converter measurements"""
 
 import math
+import re
 
 LSB_VOLTS = 1.0 / 512
 
@@ -81,3 +82,18 @@ def max_code_difference(codes_a, codes_b):
     if len(codes_a) != len(codes_b) or not codes_a:
         raise ValueError("code lists must be paired and non-empty")
     return max(abs(a - b) for a, b in zip(codes_a, codes_b))
+
+
+# ngspice's words for an operating point that fell back to a transient start, a failed run
+# or a value that is not a number
+_RUN_PROBLEMS = re.compile(r"transient op (started|failed)|gmin stepping failed|source stepping failed"
+                           r"|timestep too small|\bnan\b|error", re.IGNORECASE)
+
+
+def run_log_problems(text):
+    """Lines of an ngspice log that void its figures: fallback operating point, failure, nan."""
+    if text is None:
+        raise ValueError("no log")
+    if not text.strip():
+        return ["empty log"]
+    return [line.strip() for line in text.splitlines() if _RUN_PROBLEMS.search(line)]

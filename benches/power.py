@@ -82,8 +82,8 @@ def main():
     print(f"power: corner {settings['name']}")
 
     try:
-        # trim at 1.2 V and 27 C, then convert with the trim held
-        trim_cmp, trim_tdc = core.trim_codes(settings)
+        # hold the shipped trim pins; power hardly depends on them
+        trim_cmp, trim_tdc = core.shipped_codes(settings["process"])
         conversions, tables, _ = converter.run(
             workdir, settings["header"], settings["netlist"], INPUTS_V,
             trim_cmp, trim_tdc, settings["vdd"], settings["vref"],

@@ -2,27 +2,10 @@
 
 import sys
 
-from benches import converter, core, measure
+from benches import converter, core
 from trim.ngspice_session import SimulationError
 
 INPUT_V = 0.30039
-
-
-def capture_codes(columns, vdd):
-    """TDC code and decision read just before each capture edge of the conversion."""
-    readings = []
-    for edge in converter.rising_edges(columns, "clk", vdd / 2):
-        before = edge - 1e-9
-        if converter.value_at(columns, "xdut.xanalog.ck_cmp", edge - 100e-9) < vdd / 2:
-            continue
-        code = 0
-        for stage in range(1, 9):
-            if converter.value_at(columns, f"xdut.t{stage}", before) < vdd / 2:
-                break
-            code += 1
-        dec = measure.logic_level(converter.value_at(columns, "xdut.dec", before), vdd)
-        readings.append((edge, dec, code))
-    return readings
 
 
 def plot(columns, readings, path):
@@ -56,12 +39,12 @@ def main():
     settings = core.corner()
     print(f"review_r1: corner {settings['name']}")
     try:
-        trim_cmp, trim_tdc = core.trim_codes(settings)
+        trim_cmp, trim_tdc = core.shipped_codes(settings["process"])
         conversions, columns, cpu = converter.run(
             settings["dir"], settings["header"], settings["netlist"], [INPUT_V],
             trim_cmp, trim_tdc, settings["vdd"], settings["vref"], settings["vcm_in"],
             internal=True)
-        readings = capture_codes(columns, settings["vdd"])
+        readings = converter.decision_readings(columns, settings["vdd"])
     except (SimulationError, RuntimeError, ValueError) as error:
         print(f"review_r1 failed: {error}", file=sys.stderr)
         return 1
@@ -72,7 +55,7 @@ def main():
     print(f"code = {conversions[0]['code']}")
     print(f"decisions = {len(readings)}")
     print(f"nonzero_tdc_after_first = {sum(1 for code in later if code > 0)}")
-    print(f"conversion_cpu_s = {cpu:.0f}")
+    print(f"conversion_cpu_s = {cpu[0]:.0f}")
     plot(columns, readings, settings["dir"] / "r1_tdc_clear.png")
     return 0
 

@@ -100,3 +100,27 @@ def test_input_range_bad_inputs_fail():
                          (512.0, 2000.0)]:
         with pytest.raises(ValueError):
             measure.input_range(gain, offset)
+
+
+def test_clean_log_has_no_problems():
+    text = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 8048\n"
+    assert measure.run_log_problems(text) == []
+
+
+def test_fallback_operating_point_is_seen():
+    text = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+            "Note: Transient op started\nNote: Transient op finished successfully\n")
+    problems = measure.run_log_problems(text)
+    assert len(problems) == 3
+    assert "Transient op started" in problems[2]
+
+
+def test_nan_and_errors_are_seen():
+    assert measure.run_log_problems("code_error_lsb = nan\n") == ["code_error_lsb = nan"]
+    assert measure.run_log_problems("Error: timestep too small\n")
+
+
+def test_missing_or_empty_log_fails():
+    with pytest.raises(ValueError):
+        measure.run_log_problems(None)
+    assert measure.run_log_problems("   \n") == ["empty log"]

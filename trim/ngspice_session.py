@@ -36,6 +36,11 @@ _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes
 _FAILURE = re.compile(r"error|aborted|too small|singular matrix|no such vector|not found|not a valid",
                       re.IGNORECASE)
 
+# An operating point that fell back to a transient start can leave a latch metastable, so a
+# run that needed one is refused
+_FALLBACK = re.compile(r"transient op (started|failed)|gmin stepping failed|source stepping failed",
+                       re.IGNORECASE)
+
 
 class _Library:
     """The shared library, loaded and initialised once for the process."""
@@ -137,6 +142,9 @@ class NgspiceSession:
     def run(self):
         self._command("destroy all")
         self._command(self.tran)
+        fallback = [line for line in self.library.output if _FALLBACK.search(line)]
+        if fallback:
+            raise SimulationError("no true operating point: " + " | ".join(fallback[:3]))
         self.runs += 1
         if self._vector("time") is None:
             raise SimulationError(f"'{self.tran}' left no time vector")
