@@ -1,41 +1,45 @@
-vcm_divider power-up and DC taps
+vcm_divider taps, power and decoupling
 
-* reference from the bench through its output resistance, ramped up at 0.5 us
-Vref ref_src 0 PWL(0 0 0.5u 0 1.5u {vref})
-Rref ref_src vref_pin 100
+* reference from the bench, with the array and switch loads on VCM
+Vref vref_src 0 {vref}
+Rref vref_src vref 100
 Vvss vss 0 0
+Vkick kick 0 DC 0 AC 1
 
-Xdiv vref_pin vcm vrp vrn vss vcm_divider
+Xdivider vref vcm vrp vrn vtp vtn vss vcm_divider
 
-* replica comparator inputs and 20 switch junctions, estimated
+* loads: replica and trim inputs, 40 switch junctions and wiring on VCM
 Cvrp vrp 0 5f
 Cvrn vrn 0 5f
-Cvcm vcm 0 20f
+Cvtp vtp 0 5f
+Cvtn vtn 0 5f
+Cvcm vcm 0 50f
 
-.tran 10n 20u
+* AC probe: 1 A into VCM reads its impedance
+Gkick 0 vcm kick 0 1
+
 .control
 set num_threads=1
-save v(vref_pin) v(vcm) v(vrp) v(vrn) i(vref)
-run
 
-* read the settled taps
-let vtop = v(vrp) - v(vrn)
-meas tran vcm_v avg v(vcm) from=19u to=20u
-meas tran vrp_v avg v(vrp) from=19u to=20u
-meas tran vrn_v avg v(vrn) from=19u to=20u
-meas tran vtop_v avg vtop from=19u to=20u
-meas tran iref avg i(vref) from=19u to=20u
-meas tran vref_v avg v(vref_pin) from=19u to=20u
-let vtop_mv = vtop_v * 1000
-let power_uw = -iref * vref_v * 1e6
-print vtop_mv power_uw
+* read the taps from the operating point
+op
+let vcm_v = v(vcm)
+let vcm_error_mv = (v(vcm) - v(vref) / 2) * 1000
+let vtop_mv = (v(vrp) - v(vrn)) * 1000
+let vtop_error_pct = (vtop_mv / (v(vref) * 1000 / 16) - 1) * 100
+let vtrim_mv = (v(vtp) - v(vtn)) * 1000
+let vtrim_error_pct = (vtrim_mv / (v(vref) * 1000 / 40) - 1) * 100
+let vrp_v = v(vrp)
+let vrn_v = v(vrn)
+let vtp_v = v(vtp)
+let vtn_v = v(vtn)
+let power_uw = -i(vref) * v(vref_src) * 1e6
+print vcm_v vcm_error_mv vrp_v vrn_v vtp_v vtn_v vtop_mv vtop_error_pct vtrim_mv vtrim_error_pct power_uw
 
-* settle: VCM within 1 mV and Vtop within 1 percent, timed from the start of the ramp
-let vcm_error = abs(v(vcm) - vcm_v) - 1m
-let vtop_error = abs(vtop - vtop_v) - 0.01 * vtop_v
-meas tran vcm_settle when vcm_error=0 fall=last
-meas tran vtop_settle when vtop_error=0 fall=last
-let settle_us = (max(vcm_settle, vtop_settle) - 0.5u) * 1e6
-print settle_us
+* decoupling on VCM at 10 MHz, and the move from a 2 mV kick behind 2.15 pF of top plate
+ac dec 1 10meg 10meg
+let vcm_decoupling_pf = 1 / (2 * pi * 10e6 * abs(v(vcm))) * 1e12
+let kick_move_mv = 2 * 2.15 / (2.15 + vcm_decoupling_pf)
+print vcm_decoupling_pf kick_move_mv
 .endc
 .end
