@@ -12,231 +12,116 @@ C {iopin.sym} -400 -240 0 0 {name=p4 lab=VREF}
 C {iopin.sym} -400 -200 0 0 {name=p5 lab=VCM}
 C {iopin.sym} -400 -160 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=VSS}
-T {input buffers: P and N from the controller, TRACK from clock_gate} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=TRACK}
-C {lab_pin.sym} 20 30 0 0 {name=l10 sig_type=std_logic lab=track_b}
-C {lab_pin.sym} 20 0 0 0 {name=l11 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -30 0 0 {name=l12 sig_type=std_logic lab=track_b}
-C {lab_pin.sym} 140 0 0 0 {name=l13 sig_type=std_logic lab=TRACK}
-C {lab_pin.sym} 180 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 300 0 0 0 {name=l17 sig_type=std_logic lab=P}
-C {lab_pin.sym} 340 30 0 0 {name=l18 sig_type=std_logic lab=p_b}
-C {lab_pin.sym} 340 0 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l20 sig_type=std_logic lab=p_b}
-C {lab_pin.sym} 460 0 0 0 {name=l21 sig_type=std_logic lab=P}
-C {lab_pin.sym} 500 30 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 0 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 0 0 0 {name=l25 sig_type=std_logic lab=p_b}
-C {lab_pin.sym} 660 30 0 0 {name=l26 sig_type=std_logic lab=p_buf}
-C {lab_pin.sym} 660 0 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l28 sig_type=std_logic lab=p_buf}
-C {lab_pin.sym} 780 0 0 0 {name=l29 sig_type=std_logic lab=p_b}
-C {lab_pin.sym} 820 30 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 0 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=M7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 0 0 0 {name=l33 sig_type=std_logic lab=N}
-C {lab_pin.sym} 980 30 0 0 {name=l34 sig_type=std_logic lab=n_b}
-C {lab_pin.sym} 980 0 0 0 {name=l35 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 -30 0 0 {name=l36 sig_type=std_logic lab=n_b}
-C {lab_pin.sym} 1100 0 0 0 {name=l37 sig_type=std_logic lab=N}
-C {lab_pin.sym} 1140 30 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1140 0 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1260 0 0 0 {name=l41 sig_type=std_logic lab=n_b}
-C {lab_pin.sym} 1300 30 0 0 {name=l42 sig_type=std_logic lab=n_buf}
-C {lab_pin.sym} 1300 0 0 0 {name=l43 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 0 {name=l44 sig_type=std_logic lab=n_buf}
-C {lab_pin.sym} 1420 0 0 0 {name=l45 sig_type=std_logic lab=n_b}
-C {lab_pin.sym} 1460 30 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 0 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {break-before-make: VREF and VSS wait for vcm_off, VCM waits for ref_gate high and gnd_off} 0 300 0 0 0.3 0.3 {}
-T {vcm_off and gnd_off are taken after the gate drivers, so each path opens before the next one closes} 0 330 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M11 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 400 0 0 {name=l49 sig_type=std_logic lab=p_buf}
-C {lab_pin.sym} 20 430 0 0 {name=l50 sig_type=std_logic lab=ref_gate}
+T {P high: BOT to VREF. N high: BOT to VSS. Neither: BOT to VCM. TRACK high: all three open.} 0 -160 0 0 0.3 0.3 {}
+T {The controller never raises P and N together and holds both low while TRACK is high.} 0 -130 0 0 0.3 0.3 {}
+T {P and N drivers: each closes its switch slowly and opens it fast, so the VCM gate is open first} 0 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l0 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=P}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=VDD}
+T {near minimum: opens the VREF switch fast when P falls} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNI l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l4 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 280 0 0 0 {name=l5 sig_type=std_logic lab=P}
+C {lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 0 0 0 {name=l7 sig_type=std_logic lab=VSS}
+T {1 um long: the VREF switch closes only after the VCM gate has opened} 340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 30 0 0 {name=l8 sig_type=std_logic lab=n_b}
+C {lab_pin.sym} 580 0 0 0 {name=l9 sig_type=std_logic lab=N}
+C {lab_pin.sym} 620 -30 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 0 0 0 {name=l11 sig_type=std_logic lab=VDD}
+T {near minimum: one small gate} 640 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l12 sig_type=std_logic lab=n_b}
+C {lab_pin.sym} 880 0 0 0 {name=l13 sig_type=std_logic lab=N}
+C {lab_pin.sym} 920 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
+T {minimum width} 940 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPN2 l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l16 sig_type=std_logic lab=gnd_gate}
+C {lab_pin.sym} 1180 0 0 0 {name=l17 sig_type=std_logic lab=n_b}
+C {lab_pin.sym} 1220 -30 0 0 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 0 0 0 {name=l19 sig_type=std_logic lab=VDD}
+T {1 um long: the VSS switch closes only after the VCM gate has opened} 1240 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l20 sig_type=std_logic lab=gnd_gate}
+C {lab_pin.sym} 1480 0 0 0 {name=l21 sig_type=std_logic lab=n_b}
+C {lab_pin.sym} 1520 30 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 0 0 0 {name=l23 sig_type=std_logic lab=VSS}
+T {opens the VSS switch fast} 1540 -20 0 0 0.2 0.2 {}
+T {VCM gate: NOR of P, N and TRACK, then its complement for the PMOS half} 0 140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPO1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l24 sig_type=std_logic lab=nor_a}
+C {lab_pin.sym} -20 200 0 0 {name=l25 sig_type=std_logic lab=P}
+C {lab_pin.sym} 20 170 0 0 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 200 0 0 {name=l27 sig_type=std_logic lab=VDD}
+T {three in series, so twice the inverter's width} 40 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MPO2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 230 0 0 {name=l28 sig_type=std_logic lab=nor_b}
+C {lab_pin.sym} 280 200 0 0 {name=l29 sig_type=std_logic lab=N}
+C {lab_pin.sym} 320 170 0 0 {name=l30 sig_type=std_logic lab=nor_a}
+C {lab_pin.sym} 320 200 0 0 {name=l31 sig_type=std_logic lab=VDD}
+T {as MPO1} 340 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MPO3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 230 0 0 {name=l32 sig_type=std_logic lab=vcm_gate}
+C {lab_pin.sym} 580 200 0 0 {name=l33 sig_type=std_logic lab=TRACK}
+C {lab_pin.sym} 620 170 0 0 {name=l34 sig_type=std_logic lab=nor_b}
+C {lab_pin.sym} 620 200 0 0 {name=l35 sig_type=std_logic lab=VDD}
+T {as MPO1} 640 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MNO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 170 0 0 {name=l36 sig_type=std_logic lab=vcm_gate}
+C {lab_pin.sym} 880 200 0 0 {name=l37 sig_type=std_logic lab=P}
+C {lab_pin.sym} 920 230 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
+T {twice minimum: pulls the VCM gate down within the first part of the P edge, before the VREF switch closes} 940 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNO2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=l40 sig_type=std_logic lab=vcm_gate}
+C {lab_pin.sym} 1180 200 0 0 {name=l41 sig_type=std_logic lab=N}
+C {lab_pin.sym} 1220 230 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 200 0 0 {name=l43 sig_type=std_logic lab=VSS}
+T {as MNO1, for the N edge} 1240 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MNO3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 0 {name=l44 sig_type=std_logic lab=vcm_gate}
+C {lab_pin.sym} 1480 200 0 0 {name=l45 sig_type=std_logic lab=TRACK}
+C {lab_pin.sym} 1520 230 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 200 0 0 {name=l47 sig_type=std_logic lab=VSS}
+T {minimum: TRACK is slow} 1540 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 0 {name=l48 sig_type=std_logic lab=vcm_gate_b}
+C {lab_pin.sym} -20 400 0 0 {name=l49 sig_type=std_logic lab=vcm_gate}
+C {lab_pin.sym} 20 370 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 400 0 0 {name=l51 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 0 0 {name=M12 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 370 0 0 {name=l52 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 140 400 0 0 {name=l53 sig_type=std_logic lab=track_b}
-C {lab_pin.sym} 180 430 0 0 {name=l54 sig_type=std_logic lab=ref_gate}
-C {lab_pin.sym} 180 400 0 0 {name=l55 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=M13 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 370 0 0 {name=l56 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 300 400 0 0 {name=l57 sig_type=std_logic lab=vcm_off}
-C {lab_pin.sym} 340 430 0 0 {name=l58 sig_type=std_logic lab=ref_gate}
-C {lab_pin.sym} 340 400 0 0 {name=l59 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=M14 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 370 0 0 {name=l60 sig_type=std_logic lab=ref_gate}
-C {lab_pin.sym} 460 400 0 0 {name=l61 sig_type=std_logic lab=p_buf}
-C {lab_pin.sym} 500 430 0 0 {name=l62 sig_type=std_logic lab=nand_ref_s1}
-C {lab_pin.sym} 500 400 0 0 {name=l63 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 400 0 0 {name=M15 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 370 0 0 {name=l64 sig_type=std_logic lab=nand_ref_s1}
-C {lab_pin.sym} 620 400 0 0 {name=l65 sig_type=std_logic lab=track_b}
-C {lab_pin.sym} 660 430 0 0 {name=l66 sig_type=std_logic lab=nand_ref_s2}
-C {lab_pin.sym} 660 400 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M16 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 370 0 0 {name=l68 sig_type=std_logic lab=nand_ref_s2}
-C {lab_pin.sym} 780 400 0 0 {name=l69 sig_type=std_logic lab=vcm_off}
-C {lab_pin.sym} 820 430 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 400 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=M17 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 370 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 400 0 0 {name=l73 sig_type=std_logic lab=n_buf}
-C {lab_pin.sym} 980 430 0 0 {name=l74 sig_type=std_logic lab=gnd_gate_b}
-C {lab_pin.sym} 980 400 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 400 0 0 {name=M18 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 370 0 0 {name=l76 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1100 400 0 0 {name=l77 sig_type=std_logic lab=track_b}
-C {lab_pin.sym} 1140 430 0 0 {name=l78 sig_type=std_logic lab=gnd_gate_b}
-C {lab_pin.sym} 1140 400 0 0 {name=l79 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 400 0 0 {name=M19 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 370 0 0 {name=l80 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1260 400 0 0 {name=l81 sig_type=std_logic lab=vcm_off}
-C {lab_pin.sym} 1300 430 0 0 {name=l82 sig_type=std_logic lab=gnd_gate_b}
-C {lab_pin.sym} 1300 400 0 0 {name=l83 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=M20 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 370 0 0 {name=l84 sig_type=std_logic lab=gnd_gate_b}
-C {lab_pin.sym} 1420 400 0 0 {name=l85 sig_type=std_logic lab=n_buf}
-C {lab_pin.sym} 1460 430 0 0 {name=l86 sig_type=std_logic lab=nand_gnd_s1}
-C {lab_pin.sym} 1460 400 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M21 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 0 {name=l88 sig_type=std_logic lab=nand_gnd_s1}
-C {lab_pin.sym} 1580 400 0 0 {name=l89 sig_type=std_logic lab=track_b}
-C {lab_pin.sym} 1620 430 0 0 {name=l90 sig_type=std_logic lab=nand_gnd_s2}
-C {lab_pin.sym} 1620 400 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M22 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l92 sig_type=std_logic lab=nand_gnd_s2}
-C {lab_pin.sym} -20 600 0 0 {name=l93 sig_type=std_logic lab=vcm_off}
-C {lab_pin.sym} 20 630 0 0 {name=l94 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 600 0 0 {name=M23 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 570 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 140 600 0 0 {name=l97 sig_type=std_logic lab=gnd_gate_b}
-C {lab_pin.sym} 180 630 0 0 {name=l98 sig_type=std_logic lab=gnd_gate}
-C {lab_pin.sym} 180 600 0 0 {name=l99 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 600 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 570 0 0 {name=l100 sig_type=std_logic lab=gnd_gate}
-C {lab_pin.sym} 300 600 0 0 {name=l101 sig_type=std_logic lab=gnd_gate_b}
-C {lab_pin.sym} 340 630 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 600 0 0 {name=l103 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 600 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 570 0 0 {name=l104 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 600 0 0 {name=l105 sig_type=std_logic lab=gnd_gate}
-C {lab_pin.sym} 500 630 0 0 {name=l106 sig_type=std_logic lab=gnd_off}
-C {lab_pin.sym} 500 600 0 0 {name=l107 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 600 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 570 0 0 {name=l108 sig_type=std_logic lab=gnd_off}
-C {lab_pin.sym} 620 600 0 0 {name=l109 sig_type=std_logic lab=gnd_gate}
-C {lab_pin.sym} 660 630 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 660 600 0 0 {name=l111 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M27 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l112 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 1000 0 0 {name=l113 sig_type=std_logic lab=p_b}
-C {lab_pin.sym} 20 1030 0 0 {name=l114 sig_type=std_logic lab=vcm_gate_b}
-C {lab_pin.sym} 20 1000 0 0 {name=l115 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1000 0 0 {name=M28 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 970 0 0 {name=l116 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 140 1000 0 0 {name=l117 sig_type=std_logic lab=n_b}
-C {lab_pin.sym} 180 1030 0 0 {name=l118 sig_type=std_logic lab=vcm_gate_b}
-C {lab_pin.sym} 180 1000 0 0 {name=l119 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1000 0 0 {name=M29 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 970 0 0 {name=l120 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 300 1000 0 0 {name=l121 sig_type=std_logic lab=track_b}
-C {lab_pin.sym} 340 1030 0 0 {name=l122 sig_type=std_logic lab=vcm_gate_b}
-C {lab_pin.sym} 340 1000 0 0 {name=l123 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1000 0 0 {name=M30 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 970 0 0 {name=l124 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 1000 0 0 {name=l125 sig_type=std_logic lab=ref_gate}
-C {lab_pin.sym} 500 1030 0 0 {name=l126 sig_type=std_logic lab=vcm_gate_b}
-C {lab_pin.sym} 500 1000 0 0 {name=l127 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1000 0 0 {name=M31 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 970 0 0 {name=l128 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 1000 0 0 {name=l129 sig_type=std_logic lab=gnd_off}
-C {lab_pin.sym} 660 1030 0 0 {name=l130 sig_type=std_logic lab=vcm_gate_b}
-C {lab_pin.sym} 660 1000 0 0 {name=l131 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=M32 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 970 0 0 {name=l132 sig_type=std_logic lab=vcm_gate_b}
-C {lab_pin.sym} 780 1000 0 0 {name=l133 sig_type=std_logic lab=p_b}
-C {lab_pin.sym} 820 1030 0 0 {name=l134 sig_type=std_logic lab=nand_vcm_s1}
-C {lab_pin.sym} 820 1000 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1000 0 0 {name=M33 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 970 0 0 {name=l136 sig_type=std_logic lab=nand_vcm_s1}
-C {lab_pin.sym} 940 1000 0 0 {name=l137 sig_type=std_logic lab=n_b}
-C {lab_pin.sym} 980 1030 0 0 {name=l138 sig_type=std_logic lab=nand_vcm_s2}
-C {lab_pin.sym} 980 1000 0 0 {name=l139 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1000 0 0 {name=M34 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 970 0 0 {name=l140 sig_type=std_logic lab=nand_vcm_s2}
-C {lab_pin.sym} 1100 1000 0 0 {name=l141 sig_type=std_logic lab=track_b}
-C {lab_pin.sym} 1140 1030 0 0 {name=l142 sig_type=std_logic lab=nand_vcm_s3}
-C {lab_pin.sym} 1140 1000 0 0 {name=l143 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1000 0 0 {name=M35 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 970 0 0 {name=l144 sig_type=std_logic lab=nand_vcm_s3}
-C {lab_pin.sym} 1260 1000 0 0 {name=l145 sig_type=std_logic lab=ref_gate}
-C {lab_pin.sym} 1300 1030 0 0 {name=l146 sig_type=std_logic lab=nand_vcm_s4}
-C {lab_pin.sym} 1300 1000 0 0 {name=l147 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1000 0 0 {name=M36 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 970 0 0 {name=l148 sig_type=std_logic lab=nand_vcm_s4}
-C {lab_pin.sym} 1420 1000 0 0 {name=l149 sig_type=std_logic lab=gnd_off}
-C {lab_pin.sym} 1460 1030 0 0 {name=l150 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 1000 0 0 {name=l151 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=M37 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 970 0 0 {name=l152 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 1000 0 0 {name=l153 sig_type=std_logic lab=vcm_gate_b}
-C {lab_pin.sym} 1620 1030 0 0 {name=l154 sig_type=std_logic lab=vcm_gate}
-C {lab_pin.sym} 1620 1000 0 0 {name=l155 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l156 sig_type=std_logic lab=vcm_gate}
-C {lab_pin.sym} -20 1200 0 0 {name=l157 sig_type=std_logic lab=vcm_gate_b}
-C {lab_pin.sym} 20 1230 0 0 {name=l158 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1200 0 0 {name=l159 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1200 0 0 {name=M39 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 1170 0 0 {name=l160 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 140 1200 0 0 {name=l161 sig_type=std_logic lab=vcm_gate}
-C {lab_pin.sym} 180 1230 0 0 {name=l162 sig_type=std_logic lab=vcm_off}
-C {lab_pin.sym} 180 1200 0 0 {name=l163 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1200 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1170 0 0 {name=l164 sig_type=std_logic lab=vcm_off}
-C {lab_pin.sym} 300 1200 0 0 {name=l165 sig_type=std_logic lab=vcm_gate}
-C {lab_pin.sym} 340 1230 0 0 {name=l166 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 1200 0 0 {name=l167 sig_type=std_logic lab=VSS}
-T {bottom-plate switches, sized for the 240-unit plate at ss_cold and 1.08 V} 0 1500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MREF l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l168 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} -20 1600 0 0 {name=l169 sig_type=std_logic lab=ref_gate}
-C {lab_pin.sym} 20 1630 0 0 {name=l170 sig_type=std_logic lab=BOT}
-C {lab_pin.sym} 20 1600 0 0 {name=l171 sig_type=std_logic lab=VDD}
-T {4/0.13: VREF has 1.0 V of gate drive at most; at twice the NMOS width the plate's RC to VREF comes near its RC to VSS, so a common-mode kick on the top plates moves both sides more nearly alike} 40 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1600 0 0 {name=MGND l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1570 0 0 {name=l172 sig_type=std_logic lab=BOT}
-C {lab_pin.sym} 300 1600 0 0 {name=l173 sig_type=std_logic lab=gnd_gate}
-C {lab_pin.sym} 340 1630 0 0 {name=l174 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 1600 0 0 {name=l175 sig_type=std_logic lab=VSS}
-T {1/0.13: full VDD drive} 360 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1600 0 0 {name=MVCMN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1570 0 0 {name=l176 sig_type=std_logic lab=BOT}
-C {lab_pin.sym} 620 1600 0 0 {name=l177 sig_type=std_logic lab=vcm_gate}
-C {lab_pin.sym} 660 1630 0 0 {name=l178 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 660 1600 0 0 {name=l179 sig_type=std_logic lab=VSS}
-T {VCM = 0.5 V leaves both halves of the gate near threshold at ss_cold, so it is a wide pair} 680 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1600 0 0 {name=MVCMP l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 1570 0 0 {name=l180 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1100 1600 0 0 {name=l181 sig_type=std_logic lab=vcm_gate_b}
-C {lab_pin.sym} 1140 1630 0 0 {name=l182 sig_type=std_logic lab=BOT}
-C {lab_pin.sym} 1140 1600 0 0 {name=l183 sig_type=std_logic lab=VDD}
-T {4/0.13} 1160 1580 0 0 0.2 0.2 {}
+T {near minimum, one small gate} 40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 370 0 0 {name=l52 sig_type=std_logic lab=vcm_gate_b}
+C {lab_pin.sym} 280 400 0 0 {name=l53 sig_type=std_logic lab=vcm_gate}
+C {lab_pin.sym} 320 430 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 400 0 0 {name=l55 sig_type=std_logic lab=VSS}
+T {minimum width} 340 380 0 0 0.2 0.2 {}
+T {bottom-plate switches, sized for the 240-unit plate at ss_cold and 1.08 V; the smaller weights use the same cell} 0 540 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MREF l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l56 sig_type=std_logic lab=BOT}
+C {lab_pin.sym} -20 600 0 0 {name=l57 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 20 570 0 0 {name=l58 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 20 600 0 0 {name=l59 sig_type=std_logic lab=VDD}
+T {four times MGND: with its 1.0 V of drive from VREF it moves the P plate as fast as MGND moves the N plate at tt, which keeps the top plates' common mode, and so VCM, still} 40 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MGND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l60 sig_type=std_logic lab=BOT}
+C {lab_pin.sym} 380 600 0 0 {name=l61 sig_type=std_logic lab=gnd_gate}
+C {lab_pin.sym} 420 630 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 600 0 0 {name=l63 sig_type=std_logic lab=VSS}
+T {full VDD of gate drive; settles the 240-unit plate in a few nanoseconds} 440 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MVCMN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=l64 sig_type=std_logic lab=BOT}
+C {lab_pin.sym} 780 600 0 0 {name=l65 sig_type=std_logic lab=vcm_gate}
+C {lab_pin.sym} 820 630 0 0 {name=l66 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 820 600 0 0 {name=l67 sig_type=std_logic lab=VSS}
+T {VCM half way leaves both halves near threshold at ss_cold; the unswitched plates recover through this gate after every step, so it is what sets settling there (32 ns)} 840 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MVCMP l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 0 {name=l68 sig_type=std_logic lab=BOT}
+C {lab_pin.sym} 1180 600 0 0 {name=l69 sig_type=std_logic lab=vcm_gate_b}
+C {lab_pin.sym} 1220 570 0 0 {name=l70 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1220 600 0 0 {name=l71 sig_type=std_logic lab=VDD}
+T {twice the NMOS half, so the gate conducts about alike for plates kicked above and below VCM} 1240 580 0 0 0.2 0.2 {}
