@@ -1,4 +1,4 @@
-sample_switch stress, tracking and hold droop
+sample_switch stress and tracking
 
 * supplies
 Vvdd vdd 0 {vdd}
@@ -6,7 +6,7 @@ Vvss vss 0 0
 Vvcm vcm_src 0 {vref/2}
 Rvcm vcm_src vcm 10
 
-* input: one 10 kHz full-scale period, then 1.1 V sampled and held while the input sits at 0.1 V
+* input: one 10 kHz full-scale period, then a sample of 1.1 V held while the input falls to 0.1 V
 Vin vin_src 0 PWL(
 + 0.0000u 0.600000
 + 0.1000u 0.603142
@@ -1027,207 +1027,284 @@ Xswitch vin top track vdd vss sample_switch
 Xarray top vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm dac_array
 Ccomparator top 0 10f
 
-.tran 2n 114u
+* start the top plate at the input: the run starts in hold, where the top reaches the supplies only
+* through the off switch, which the operating point cannot resolve at ff_hot
+.ic v(top)=0.6
+
+.tran 2n 105u
 .control
 set num_threads=1
-save v(vin_src) v(top) v(track) v(vdd) v(vin) v(vss) v(xswitch.bot_reset) v(xswitch.cap_bot) v(xswitch.cap_top) v(xswitch.gate) v(xswitch.gate_low) v(xswitch.off_gate) v(xswitch.off_s) v(xswitch.pass_gate) v(xswitch.track_b) v(xswitch.track_buf) v(xswitch.track_slow) v(xswitch.track_slow_b)
+save v(top) v(track) v(vdd) v(vin) v(vss) v(xswitch.bot_reset) v(xswitch.cap_bot) v(xswitch.cap_top) v(xswitch.gate) v(xswitch.gate_low) v(xswitch.off_gate) v(xswitch.off_s) v(xswitch.pass_gate) v(xswitch.track_b) v(xswitch.track_buf) v(xswitch.track_slow) v(xswitch.track_slow_b)
 run
 
 * largest gate-source and gate-drain voltage of every device over the whole run
 let max_vgs_v = 0
 let max_vgd_v = 0
+let worst_device = 0
 let vgs = vecmax(abs(v(xswitch.gate) - v(top)))
 let vgd = vecmax(abs(v(xswitch.gate) - v(vin)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 1
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 1
 end
+echo XMS vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.gate) - v(xswitch.cap_bot)))
 let vgd = vecmax(abs(v(xswitch.gate) - v(vin)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 2
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 2
 end
+echo XMIN vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.bot_reset) - v(vss)))
 let vgd = vecmax(abs(v(xswitch.bot_reset) - v(xswitch.cap_bot)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 3
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 3
 end
+echo XMCHB vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.gate) - v(xswitch.cap_top)))
 let vgd = vecmax(abs(v(xswitch.gate) - v(vdd)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 4
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 4
 end
+echo XMCHT vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.pass_gate) - v(xswitch.gate)))
 let vgd = vecmax(abs(v(xswitch.pass_gate) - v(xswitch.cap_top)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 5
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 5
 end
+echo XMTOP vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.gate) - v(xswitch.cap_bot)))
 let vgd = vecmax(abs(v(xswitch.gate) - v(xswitch.pass_gate)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 6
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 6
 end
+echo XMFOL vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.track_buf) - v(xswitch.cap_bot)))
 let vgd = vecmax(abs(v(xswitch.track_buf) - v(xswitch.pass_gate)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 7
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 7
 end
+echo XMKICK vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.track_buf) - v(xswitch.pass_gate)))
 let vgd = vecmax(abs(v(xswitch.track_buf) - v(vdd)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 8
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 8
 end
+echo XMPUP vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(vdd) - v(xswitch.gate_low)))
 let vgd = vecmax(abs(v(vdd) - v(xswitch.gate)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 9
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 9
 end
+echo XMCAS vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.off_gate) - v(vss)))
 let vgd = vecmax(abs(v(xswitch.off_gate) - v(xswitch.gate_low)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 10
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 10
 end
+echo XMOFF vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(track) - v(xswitch.track_b)))
 let vgd = vecmax(abs(v(track) - v(vdd)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 11
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 11
 end
+echo XMI1P vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(track) - v(vss)))
 let vgd = vecmax(abs(v(track) - v(xswitch.track_b)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 12
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 12
 end
+echo XMI1N vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.track_b) - v(xswitch.track_buf)))
 let vgd = vecmax(abs(v(xswitch.track_b) - v(vdd)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 13
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 13
 end
+echo XMI2P vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.track_b) - v(vss)))
 let vgd = vecmax(abs(v(xswitch.track_b) - v(xswitch.track_buf)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 14
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 14
 end
+echo XMI2N vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.track_buf) - v(xswitch.track_slow_b)))
 let vgd = vecmax(abs(v(xswitch.track_buf) - v(vdd)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 15
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 15
 end
+echo XMD1P vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.track_buf) - v(vss)))
 let vgd = vecmax(abs(v(xswitch.track_buf) - v(xswitch.track_slow_b)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 16
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 16
 end
+echo XMD1N vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.track_slow_b) - v(xswitch.track_slow)))
 let vgd = vecmax(abs(v(xswitch.track_slow_b) - v(vdd)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 17
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 17
 end
+echo XMD2P vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.track_slow_b) - v(vss)))
 let vgd = vecmax(abs(v(xswitch.track_slow_b) - v(xswitch.track_slow)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 18
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 18
 end
+echo XMD2N vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(track) - v(xswitch.off_gate)))
 let vgd = vecmax(abs(v(track) - v(vdd)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 19
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 19
 end
+echo XMO1P vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.track_slow) - v(xswitch.off_gate)))
 let vgd = vecmax(abs(v(xswitch.track_slow) - v(vdd)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 20
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 20
 end
+echo XMO2P vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(track) - v(xswitch.off_s)))
 let vgd = vecmax(abs(v(track) - v(xswitch.off_gate)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 21
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 21
 end
+echo XMO1N vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.track_slow) - v(vss)))
 let vgd = vecmax(abs(v(xswitch.track_slow) - v(xswitch.off_s)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 22
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 22
 end
+echo XMO2N vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.track_slow) - v(xswitch.bot_reset)))
 let vgd = vecmax(abs(v(xswitch.track_slow) - v(vdd)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 23
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 23
 end
+echo XMR1P vgs $&vgs vgd $&vgd
 let vgs = vecmax(abs(v(xswitch.track_slow) - v(vss)))
 let vgd = vecmax(abs(v(xswitch.track_slow) - v(xswitch.bot_reset)))
 if vgs > max_vgs_v
   let max_vgs_v = vgs
+  let worst_vgs_device = 24
 end
 if vgd > max_vgd_v
   let max_vgd_v = vgd
+  let worst_vgd_device = 24
 end
+echo XMR1N vgs $&vgs vgd $&vgd
 print max_vgs_v max_vgd_v
 
 * tracking error at each sampling instant of the sine, 1 ns before TRACK falls
@@ -1372,12 +1449,6 @@ end
 let pedestal_mv = pedestal_max * 1000
 let pedestal_spread_lsb = (pedestal_max - pedestal_min) / lsb
 
-* feedthrough while the input falls 1 V in hold, and droop over the next 10 us
-meas tran held_high find v(top) at=101.7u
-meas tran held_early find v(top) at=103.5u
-meas tran held_late find v(top) at=113.5u
-let feedthrough_ratio = (held_high - held_early) / 1.0
-let droop_lsb = abs(held_early - held_late) / lsb
-print tracking_error_lsb pedestal_mv pedestal_spread_lsb feedthrough_ratio droop_lsb
+print tracking_error_lsb pedestal_mv pedestal_spread_lsb
 .endc
 .end

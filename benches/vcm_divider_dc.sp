@@ -1,19 +1,41 @@
 vcm_divider taps, power and decoupling
 
-* reference from the bench, with the array and switch loads on VCM
+* reference from the bench
 Vref vref_src 0 {vref}
 Rref vref_src vref 100
 Vvss vss 0 0
+Vvdd vdd 0 {vdd}
 Vkick kick 0 DC 0 AC 1
 
 Xdivider vref vcm vrp vrn vtp vtn vss vcm_divider
 
-* loads: replica and trim inputs, 40 switch junctions and wiring on VCM
+* loads: replica and trim inputs, wiring on VCM, and the twenty bottom-plate switches parked on
+* VCM, whose off VREF and VSS switches leak into it
 Cvrp vrp 0 5f
 Cvrn vrn 0 5f
 Cvtp vtp 0 5f
 Cvtn vtn 0 5f
-Cvcm vcm 0 50f
+Cvcm vcm 0 30f
+Xswitch0 bottom0 vss vss vss vref vcm vdd vss dac_switch
+Xswitch1 bottom1 vss vss vss vref vcm vdd vss dac_switch
+Xswitch2 bottom2 vss vss vss vref vcm vdd vss dac_switch
+Xswitch3 bottom3 vss vss vss vref vcm vdd vss dac_switch
+Xswitch4 bottom4 vss vss vss vref vcm vdd vss dac_switch
+Xswitch5 bottom5 vss vss vss vref vcm vdd vss dac_switch
+Xswitch6 bottom6 vss vss vss vref vcm vdd vss dac_switch
+Xswitch7 bottom7 vss vss vss vref vcm vdd vss dac_switch
+Xswitch8 bottom8 vss vss vss vref vcm vdd vss dac_switch
+Xswitch9 bottom9 vss vss vss vref vcm vdd vss dac_switch
+Xswitch10 bottom10 vss vss vss vref vcm vdd vss dac_switch
+Xswitch11 bottom11 vss vss vss vref vcm vdd vss dac_switch
+Xswitch12 bottom12 vss vss vss vref vcm vdd vss dac_switch
+Xswitch13 bottom13 vss vss vss vref vcm vdd vss dac_switch
+Xswitch14 bottom14 vss vss vss vref vcm vdd vss dac_switch
+Xswitch15 bottom15 vss vss vss vref vcm vdd vss dac_switch
+Xswitch16 bottom16 vss vss vss vref vcm vdd vss dac_switch
+Xswitch17 bottom17 vss vss vss vref vcm vdd vss dac_switch
+Xswitch18 bottom18 vss vss vss vref vcm vdd vss dac_switch
+Xswitch19 bottom19 vss vss vss vref vcm vdd vss dac_switch
 
 * AC probe: 1 A into VCM reads its impedance
 Gkick 0 vcm kick 0 1
