@@ -82,6 +82,7 @@ let settle_mid_ns = (t_mid - 500.25n) * 1e9
 let settle_dn_ns = (t_dn - 900.25n) * 1e9
 let settle_w1_ns = (t_w1 - 1300.25n) * 1e9
 let settle_w9_ns = (t_w9 - 1700.25n) * 1e9
+* the release to VCM is left out of settle_ns: plates return to VCM only at reset, within 1.5 us of tracking
 let settle_ns = max(settle_up_ns, max(settle_dn_ns, max(settle_w1_ns, settle_w9_ns)))
 let top_step_mv = (top_up - top_mid) * 1000
 let top_w9_step_mv = (top_w9 - top_w1) * 1000
