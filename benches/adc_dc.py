@@ -10,6 +10,9 @@ LSB = 1.0 / 512
 # about -90%, -45%, 0, +45% and +90% of full scale, each between code edges
 INPUTS_LSB = [-460.3, -230.4, 0.4, 230.3, 460.4]
 
+# units whose bottom plates follow the input while tracking, as wired in adc_analog
+TRACKING_UNITS = 20
+
 
 def main():
     settings = core.corner()
@@ -54,6 +57,10 @@ def main():
     print(f"code_error_lsb = {error:.3f}")
     # inputs beyond this read an end code (review case S4); full scale is 1.0 V
     print(f"input_range_v = {measure.input_range(gain, offset):.4f}")
+    # the gain is 512/VREF codes a volt times (1 + p - N/512) for a top-plate parasitic p
+    parasitic = gain * settings["vref"] / 512 - 1 + TRACKING_UNITS / 512
+    print(f"top_plate_parasitic_pct = {parasitic * 100:.2f}")
+    print(f"tracking_units_needed = {512 * (parasitic + 0.0216):.1f}")
     print(f"vcm_move_mv = {max(item['vcm_move'] for item in conversions) * 1e3:.3f}")
     print(f"conversion_cpu_s = {max(cpu):.1f}")
     return 0

@@ -7,7 +7,7 @@
 * supplies and reference
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
-xref vref vcm vrp vrn 0 vcm_divider
+xref vref vcm vrp vrn vtp vtn 0 vcm_divider
 
 * input held on the DAC arrays through 1 Mohm, so the top plates float during a decision
 vinp inp_source 0 {vcm_in}
@@ -50,7 +50,7 @@ ctrim_tdc2 trimt2 0 20f
 ctrim_tdc3 trimt3 0 20f
 
 xcore inp inn ck_cmp tdc_clr trimc0 trimc1 trimc2 trimc3 trimc4 trimc5
-+ trimt0 trimt1 trimt2 trimt3 vrp vrn dec t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 adc_core
++ trimt0 trimt1 trimt2 trimt3 vrp vrn vtp vtn dec t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 adc_core
 
 * outputs loaded as by the controller's input bridges and wiring
 cdec dec 0 10f

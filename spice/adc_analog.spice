@@ -10,7 +10,7 @@
 xclk CLK SAMPLE_EN CMP_EN CK_CMP TRACK TRACK_BOT TDC_CLR VDD VSS clock_gate
 
 * references
-xref VREF VCM VRP VRN VSS vcm_divider
+xref VREF VCM VRP VRN VTP VTN VSS vcm_divider
 
 * top-plate sampling
 xsp VINP TOPP TRACK VDD VSS sample_switch
@@ -50,7 +50,7 @@ xswn9 BN9 DN9 UP9 VSS VREF VCM VDD VSS dac_switch
 
 * comparator, replica and TDC
 xcore TOPP TOPN CK_CMP TDC_CLR TRIMC0 TRIMC1 TRIMC2 TRIMC3 TRIMC4 TRIMC5
-+ TRIMT0 TRIMT1 TRIMT2 TRIMT3 VRP VRN DEC T1 T2 T3 T4 T5 T6 T7 T8 VDD VSS adc_core
++ TRIMT0 TRIMT1 TRIMT2 TRIMT3 VRP VRN VTP VTN DEC T1 T2 T3 T4 T5 T6 T7 T8 VDD VSS adc_core
 
 * estimated wiring: bottom plates to switches (20 um of Metal2 each, large weights longer)
 cwbp0 BP0 VSS 6f
