@@ -134,13 +134,13 @@ def test_simulated_trim_on_toy_core(tmp_path, monkeypatch, capsys):
     assert main([str(broken)]) == 1
 
 
-@pytest.mark.parametrize("offset", [2.05e-3, -3.47e-3, 0.11e-3])
+@pytest.mark.parametrize("offset", [2.05e-3, -3.47e-3, 0.11e-3, 0.19e-3, 0.21e-3, -0.19e-3, -0.21e-3])
 def test_quick_comparator_trim_picks_the_nearer_code(offset):
     tester = FakeTester(offset, 0.0, 1.0, noise_free=True)
     prober = procedure._Prober(tester)
     code = procedure.comparator_trim(prober, 0, log=lambda _: None, step_volts=TRIM_STEP)
     assert code == round(offset / TRIM_STEP)
-    assert prober.probes < 20
+    assert prober.probes <= 8
 
 
 def test_quick_tdc_trim_lands_within_a_code():

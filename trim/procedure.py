@@ -101,8 +101,8 @@ def comparator_trim(prober, trim_tdc=0, log=print, step_volts=None):
     """Offset code nearest balance at 0 V, by binary search on FIRST_SIGN.
 
     Without step_volts both codes beside the flip get a full residual search. With the trim
-    step given, only the code above the flip is searched, in a narrow window, and the code
-    below is taken to sit one step higher; that saves about two thirds of the probes.
+    step given, the code above the flip flips somewhere between -step and 0 V and the code below
+    one step higher, so a single probe at -step/2 tells which of them lies nearer balance.
     """
     codes = list(CMP_CODES)
     first = _first_true(0, len(codes) - 1, lambda i: prober.sign(0.0, codes[i], trim_tdc) == 1)
@@ -116,11 +116,9 @@ def comparator_trim(prober, trim_tdc=0, log=print, step_volts=None):
     # Keep whichever neighbour of the flip leaves the smaller residual offset
     below, above = codes[first - 1], codes[first]
     if step_volts:
-        offset_above = residual_offset(prober, above, trim_tdc, start=2 * step_volts)
-        offset_below = offset_above + step_volts
-        log(f"comparator trim: code {above} flips at {offset_above * 1e3:+.3f} mV, "
-            f"code {below} taken one step above")
-        return below if abs(offset_below) < abs(offset_above) else above
+        nearer = above if prober.sign(-0.5 * step_volts, above, trim_tdc) == 0 else below
+        log(f"comparator trim: flip between codes {below} and {above}, code {nearer} nearer balance")
+        return nearer
     offset_below = residual_offset(prober, below, trim_tdc)
     offset_above = residual_offset(prober, above, trim_tdc)
     log(f"comparator trim: code {below} flips at {offset_below * 1e3:+.3f} mV, "
