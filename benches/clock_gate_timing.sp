@@ -43,10 +43,20 @@ xcore inp inn ck_cmp tdc_clr vss vss vss vss vss vss vss vss vss vddc vrp vrn de
 ctrack track 0 100f
 ctrack_bot track_bot 0 140f
 cdec dec 0 10f
+ct1 t1 0 10f
+ct2 t2 0 10f
+ct3 t3 0 10f
+ct4 t4 0 10f
+ct5 t5 0 10f
+ct6 t6 0 10f
+ct7 t7 0 10f
+ct8 t8 0 10f
+
+* no nodesets: the operating point settles every latch idle, and the first CLK edge clears the TDC
 
 .control
 set num_threads=1
-save i(vddcore) i(vdd) v(clk) v(ck_cmp) v(track) v(track_bot) v(tdc_clr) v(sample_en) v(vdd) v(xcore.xmain.ckb) v(xcore.xreplica.ckb)
+save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(dec) i(vddcore) i(vdd) v(clk) v(ck_cmp) v(track) v(track_bot) v(tdc_clr) v(sample_en) v(vdd) v(xcore.xmain.ckb) v(xcore.xreplica.ckb)
 tran 0.2n 545n
 let vh = v(vdd)[0] / 2
 * TDC_CLR after the CLK rising edge
@@ -84,6 +94,58 @@ meas tran qcore integ i(vddcore) from=255n to=545n
 meas tran qgate integ i(vdd) from=255n to=545n
 let core_energy_pj = -qcore * v(vdd)[0] * 1e12
 let clock_gate_energy_pj = -qgate * v(vdd)[0] * 1e12
+* hold of T and DEC: first crossing of each after the capture edge, 35 ns if none before the run ends
+let tcap = -1
+meas tran tcap when v(clk)=$&vh rise=2
+let hold = vector(9)
+let names = 0
+let j = 0
+while j < 9
+  let tx = -1
+  if j = 0
+    meas tran tx when v(dec)=$&vh cross=1 from=$&tcap
+  end
+  if j = 1
+    meas tran tx when v(t1)=$&vh cross=1 from=$&tcap
+  end
+  if j = 2
+    meas tran tx when v(t2)=$&vh cross=1 from=$&tcap
+  end
+  if j = 3
+    meas tran tx when v(t3)=$&vh cross=1 from=$&tcap
+  end
+  if j = 4
+    meas tran tx when v(t4)=$&vh cross=1 from=$&tcap
+  end
+  if j = 5
+    meas tran tx when v(t5)=$&vh cross=1 from=$&tcap
+  end
+  if j = 6
+    meas tran tx when v(t6)=$&vh cross=1 from=$&tcap
+  end
+  if j = 7
+    meas tran tx when v(t7)=$&vh cross=1 from=$&tcap
+  end
+  if j = 8
+    meas tran tx when v(t8)=$&vh cross=1 from=$&tcap
+  end
+  if tx > tcap
+    let hold[j] = (tx - tcap) * 1e9
+  else
+    let hold[j] = 35
+  end
+  let j = j + 1
+end
+let dec_first_change_ns = hold[0]
+let t_first_change_ns = vecmin(hold[1,8])
+let clr_start_margin_ns = tdc_clr_start_ns - 3.5
+let clr_end_ns = clr_end * 1e9
+let hold_margin_ns = vecmin(hold) - tdc_clr_start_ns
+echo "t_first_change_ns = $&t_first_change_ns"
+echo "dec_first_change_ns = $&dec_first_change_ns"
+echo "hold_margin_ns = $&hold_margin_ns"
+echo "tdc_clr_start_margin_ns = $&clr_start_margin_ns"
+echo "tdc_clr_end_ns = $&clr_end_ns"
 echo "core_energy_pj = $&core_energy_pj"
 echo "clock_gate_energy_pj = $&clock_gate_energy_pj"
 echo "tdc_clr_start_ns = $&tdc_clr_start_ns"

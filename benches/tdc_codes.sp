@@ -13,15 +13,15 @@ rvrn vrn_s vrn 20k
 cvrp vrp 0 10p
 cvrn vrn 0 10p
 
-* clock and controller enables through buffers. Each run is one decision: CLK rises at 2 ns,
-* the TDC is cleared, and CLK falls at 42 ns. The short first high phase only saves idle time.
+* clock and controller enables through buffers. Each run is one decision: CLK rises at 0.5 ns,
+* the TDC is cleared, and CLK falls at 32 ns. The short first high phase only saves idle time.
 .subckt bench_inv a y vdd vss
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends
-vclk clk_n 0 pulse({vdd} 0 2n 100p 100p 40n 500n)
+vclk clk_n 0 pulse({vdd} 0 0.5n 100p 100p 31.5n 500n)
 xbclk clk_n clk vdd vss bench_inv
-ven en_n 0 pwl(0 {vdd} 2.5n {vdd} 2.6n 0)
+ven en_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xben en_n cmp_en vdd vss bench_inv
 vse se_src 0 0
 rse se_src sample_en 1k
@@ -34,13 +34,13 @@ rinn inn_src inn 2k
 cinp inp 0 1.1p
 cinn inn 0 1.1p
 
-* trim pins: comparator at code 0, TDC at the code under test
+* trim pins: comparator at code 0, TDC at the code under search
 vtc tc_src 0 0
 rtc tc_src trimc 1k
 vtt0 tt0s 0 0
 vtt1 tt1s 0 0
 vtt2 tt2s 0 0
-vtt3 tt3s 0 {vdd}
+vtt3 tt3s 0 0
 rtt0 tt0s tt0 1k
 rtt1 tt1s tt1 1k
 rtt2 tt2s tt2 1k
@@ -71,66 +71,125 @@ ct6 t6 0 10f
 ct7 t7 0 10f
 ct8 t8 0 10f
 
-* start each run from the cleared state: the bistable latches otherwise stall the operating point
-.nodeset v(xcore.xtdc.tn1)={vdd} v(xcore.xtdc.tn2)={vdd} v(xcore.xtdc.tn3)={vdd} v(xcore.xtdc.tn4)={vdd}
-.nodeset v(xcore.xtdc.tn5)={vdd} v(xcore.xtdc.tn6)={vdd} v(xcore.xtdc.tn7)={vdd} v(xcore.xtdc.tn8)={vdd}
-.nodeset v(xcore.xmain.decb)={vdd} v(xcore.xreplica.decb)={vdd}
+* circuit temperature, read back to restore the corner after the trim search
+btemp tnow 0 v=temper
+
+* no nodesets: the operating point settles every latch idle, and the first CLK edge clears the TDC
 
 .control
 set num_threads=1
-save v(vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(dec)
+save v(vdd) v(tnow) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(dec)
 op
-let vs0 = v(vdd)
-set vstr = "$&vs0"
+let v0 = v(vdd)
+let t0 = v(tnow)
+set vcorner = "$&v0"
+set tcorner = "$&t0"
+echo "corner supply $vcorner V, temperature $tcorner C"
+
 * keep the search state in the const plot, which outlives each tran
 setplot const
-let vsup = $vstr
-let vh = vsup / 2
-let vc = @vinp[dc]
+let vc = 0.6
 let vtop = 0.0625
 let err = vector(8)
+let trim = 0
 
+* find TRIM_TDC at 1.2 V and 27 C: the smallest code at which T4 clears at 2^0.25 times its threshold
+alterparam vdd=1.2
+reset
+option temp=27
+let vh = 0.6
+let r = vtop * 2 ^ (0.25 - 3)
+let vp = vc + r / 2
+let vn = vc - r / 2
+alter vinp dc = $&vp
+alter vinn dc = $&vn
+let lo = 0
+let hi = 16
+while hi - lo > 1
+  let mid = floor((lo + hi) / 2)
+  let b0 = 1.2 * (mid - 2 * floor(mid / 2))
+  let b1 = 1.2 * (floor(mid / 2) - 2 * floor(mid / 4))
+  let b2 = 1.2 * (floor(mid / 4) - 2 * floor(mid / 8))
+  let b3 = 1.2 * floor(mid / 8)
+  alter vtt0 dc = $&b0
+  alter vtt1 dc = $&b1
+  alter vtt2 dc = $&b2
+  alter vtt3 dc = $&b3
+  tran 0.5n 56n
+  let t4v = v(t4)[length(v(t4)) - 1]
+  set tstr = "$&t4v"
+  destroy all
+  setplot const
+  let t4set = $tstr
+  if t4set > vh
+    let lo = mid
+  else
+    let hi = mid
+  end
+  echo "trim probe code $&mid: T4 $&t4set"
+end
+let trim = hi
+if trim > 15
+  let trim = 15
+end
+echo "tdc_trim_code = $&trim"
+
+* hold the code and return to the corner's supply and temperature
+alterparam vdd=$vcorner
+reset
+option temp=$tcorner
+let vsup = $vcorner
+let vh = vsup / 2
+let b0 = vsup * (trim - 2 * floor(trim / 2))
+let b1 = vsup * (floor(trim / 2) - 2 * floor(trim / 4))
+let b2 = vsup * (floor(trim / 4) - 2 * floor(trim / 8))
+let b3 = vsup * floor(trim / 8)
+alter vtt0 dc = $&b0
+alter vtt1 dc = $&b1
+alter vtt2 dc = $&b2
+alter vtt3 dc = $&b3
+
+* search each threshold of T_k in octaves around Vtop/2^(k-1)
 let k = 1
 while k <= 8
-  * search the threshold of T_k in octaves around Vtop/2^(k-1)
   let lo = -0.75
   let hi = 1.25
   let n = 0
-  while n < 6
+  while n < 4
     let x = (lo + hi) / 2
     let r = vtop * 2 ^ (x - (k - 1))
     let vp = vc + r / 2
     let vn = vc - r / 2
     alter vinp dc = $&vp
     alter vinn dc = $&vn
-    tran 0.5n 75n
-    let tk = v(t1)[length(v(t1)) - 1]
+    tran 0.5n 56n
+    let last = length(v(t1)) - 1
+    let tk = v(t1)[last]
     if k = 2
-      let tk = v(t2)[length(v(t2)) - 1]
+      let tk = v(t2)[last]
     end
     if k = 3
-      let tk = v(t3)[length(v(t3)) - 1]
+      let tk = v(t3)[last]
     end
     if k = 4
-      let tk = v(t4)[length(v(t4)) - 1]
+      let tk = v(t4)[last]
     end
     if k = 5
-      let tk = v(t5)[length(v(t5)) - 1]
+      let tk = v(t5)[last]
     end
     if k = 6
-      let tk = v(t6)[length(v(t6)) - 1]
+      let tk = v(t6)[last]
     end
     if k = 7
-      let tk = v(t7)[length(v(t7)) - 1]
+      let tk = v(t7)[last]
     end
     if k = 8
-      let tk = v(t8)[length(v(t8)) - 1]
+      let tk = v(t8)[last]
     end
     set tstr = "$&tk"
     destroy all
     setplot const
     let tkv = $tstr
-    * T_k set: the residue is below the threshold
     if tkv > vh
       let lo = x
     else
@@ -138,10 +197,13 @@ while k <= 8
     end
     let n = n + 1
   end
-  let e = (lo + hi) / 2
-  let err[k - 1] = e
+  let err[k - 1] = (lo + hi) / 2 - 0.25
+  let e = err[k - 1]
+  echo "threshold $&k searched"
   let k = k + 1
 end
+
+* report each threshold against the +0.25 code target
 let e = err[0]
 echo "threshold_error_1_codes = $&e"
 let e = err[1]
@@ -158,11 +220,14 @@ let e = err[6]
 echo "threshold_error_7_codes = $&e"
 let e = err[7]
 echo "threshold_error_8_codes = $&e"
-* codes at a few residues between the thresholds, in LSB
+let emax = vecmax(abs(err))
+echo "threshold_error_max_codes = $&emax"
+
+* codes at a full-scale residue and a few between the thresholds, in LSB
 let probes = vector(4)
-let probes[0] = 48
-let probes[1] = 12
-let probes[2] = 3
+let probes[0] = 256
+let probes[1] = 48
+let probes[2] = 12
 let probes[3] = 0.75
 let codes = vector(4)
 let j = 0
@@ -172,7 +237,7 @@ while j < 4
   let vn = vc - r / 2
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 0.5n 75n
+  tran 0.5n 56n
   let last = length(v(t1)) - 1
   let c = (v(t1)[last] gt vh) + (v(t2)[last] gt vh) + (v(t3)[last] gt vh) + (v(t4)[last] gt vh)
   let c = c + (v(t5)[last] gt vh) + (v(t6)[last] gt vh) + (v(t7)[last] gt vh) + (v(t8)[last] gt vh)
@@ -183,11 +248,11 @@ while j < 4
   let j = j + 1
 end
 let c = codes[0]
-echo "code_48lsb = $&c"
+echo "code_256lsb = $&c"
 let c = codes[1]
-echo "code_12lsb = $&c"
+echo "code_48lsb = $&c"
 let c = codes[2]
-echo "code_3lsb = $&c"
+echo "code_12lsb = $&c"
 let c = codes[3]
 echo "code_0p75lsb = $&c"
 .endc
