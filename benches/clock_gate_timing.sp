@@ -1,13 +1,20 @@
 * clock gate timing on the core and sample switch loads
 
-* supplies and divider taps
-vdd vdd 0 {vdd}
+* supplies and divider taps. The supplies ramp up from 0 V: the core's operating point at the full
+* supply is not found at ss and -40 C, because the DEC latches sit at their symmetric point.
+vdd vdd 0 pwl(0 0 1n {vdd})
 vss vss 0 0
-vddb vddb 0 {vdd}
+vddb vddb 0 pwl(0 0 1n {vdd})
 vrp_src vrp_s 0 {0.6*vref + vref/32}
 vrn_src vrn_s 0 {0.6*vref - vref/32}
 rvrp vrp_s vrp 20k
 rvrn vrn_s vrn 20k
+* hold the taps stiff while the supply ramps: the input pairs' charge would otherwise pull them
+* by tens of mV, and 20k with 10p takes microseconds to recover
+svrp vrp_s vrp tapsw 0 tapswitch
+svrn vrn_s vrn tapsw 0 tapswitch
+vtapsw tapsw 0 pwl(0 1 1.5n 1 1.6n 0)
+.model tapswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 cvrp vrp 0 10p
 cvrn vrn 0 10p
 
@@ -34,7 +41,7 @@ cinn inn 0 1.1p
 
 xcg clk sample_en cmp_en ck_cmp track track_bot tdc_clr vdd vss clock_gate
 * the core on its own supply, to take its energy per decision
-vddcore vddc 0 {vdd}
+vddcore vddc 0 pwl(0 0 1n {vdd})
 xcore inp inn ck_cmp tdc_clr vss vss vss vss vss vss vss vss vss vddc vrp vrn dec
 + t1 t2 t3 t4 t5 t6 t7 t8 vddc vss adc_core
 .include $ROOT/spice/adc_core.spice
@@ -52,13 +59,14 @@ ct6 t6 0 10f
 ct7 t7 0 10f
 ct8 t8 0 10f
 
-* no nodesets: the operating point settles every latch idle, and the first CLK edge clears the TDC
+* the first CLK edge clears the TDC after the supply ramp
 
 .control
 set num_threads=1
 save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(dec) i(vddcore) i(vdd) v(clk) v(ck_cmp) v(track) v(track_bot) v(tdc_clr) v(sample_en) v(vdd) v(xcore.xmain.ckb) v(xcore.xreplica.ckb)
 tran 0.2n 545n
-let vh = v(vdd)[0] / 2
+let vsup = v(vdd)[length(v(vdd)) - 1]
+let vh = vsup / 2
 * TDC_CLR after the CLK rising edge
 let clr_start = -1
 let clr_end = -1
@@ -75,8 +83,8 @@ let ckrf = -1
 meas tran ck trig v(clk) val=$&vh fall=1 targ v(ck_cmp) val=$&vh rise=1
 meas tran ckm trig v(clk) val=$&vh fall=1 targ v(xcore.xmain.ckb) val=$&vh fall=1
 meas tran ckr trig v(clk) val=$&vh fall=1 targ v(xcore.xreplica.ckb) val=$&vh fall=1
-meas tran ckmf trig v(clk) val=$&vh rise=2 targ v(xcore.xmain.ckb) val=$&vh rise=1
-meas tran ckrf trig v(clk) val=$&vh rise=2 targ v(xcore.xreplica.ckb) val=$&vh rise=1
+meas tran ckmf trig v(clk) val=$&vh rise=2 targ v(xcore.xmain.ckb) val=$&vh rise=1 td=300n
+meas tran ckrf trig v(clk) val=$&vh rise=2 targ v(xcore.xreplica.ckb) val=$&vh rise=1 td=300n
 let ck_cmp_delay_ns = ck * 1e9
 let ck_cmp_skew_ps = abs(ckm - ckr) * 1e12
 let ck_cmp_skew_fall_ps = abs(ckmf - ckrf) * 1e12
@@ -92,8 +100,8 @@ let qcore = -1
 let qgate = -1
 meas tran qcore integ i(vddcore) from=255n to=545n
 meas tran qgate integ i(vdd) from=255n to=545n
-let core_energy_pj = -qcore * v(vdd)[0] * 1e12
-let clock_gate_energy_pj = -qgate * v(vdd)[0] * 1e12
+let core_energy_pj = -qcore * vsup * 1e12
+let clock_gate_energy_pj = -qgate * vsup * 1e12
 * hold of T and DEC: first crossing of each after the capture edge, 35 ns if none before the run ends
 let tcap = -1
 meas tran tcap when v(clk)=$&vh rise=2

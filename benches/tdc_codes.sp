@@ -3,25 +3,34 @@
 .param lsb={vref/512}
 .param vtop={vref/16}
 
-* supplies and divider taps
-vdd vdd 0 {vdd}
+* supplies and divider taps. The supply ramps up from 0 V: the core's operating point at the full
+* supply is not found at ss and -40 C, because the DEC latches sit at their symmetric point.
+vdd vdd 0 pwl(0 0 1n {vdd})
+vsense vsense 0 {vdd}
+rsense vsense 0 1meg
 vss vss 0 0
 vrp_src vrp_s 0 {0.6*vref + vref/32}
 vrn_src vrn_s 0 {0.6*vref - vref/32}
 rvrp vrp_s vrp 20k
 rvrn vrn_s vrn 20k
+* hold the taps stiff while the supply ramps: the input pairs' charge would otherwise pull them
+* by tens of mV, and 20k with 10p takes microseconds to recover
+svrp vrp_s vrp tapsw 0 tapswitch
+svrn vrn_s vrn tapsw 0 tapswitch
+vtapsw tapsw 0 pwl(0 1 1.5n 1 1.6n 0)
+.model tapswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 cvrp vrp 0 10p
 cvrn vrn 0 10p
 
-* clock and controller enables through buffers. Each run is one decision: CLK rises at 0.5 ns,
-* the TDC is cleared, and CLK falls at 32 ns. The short first high phase only saves idle time.
+* clock and controller enables through buffers. Each run is one decision: CLK rises at 2 ns,
+* the TDC is cleared, and CLK falls at 34 ns. The short first high phase only saves idle time.
 .subckt bench_inv a y vdd vss
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends
-vclk clk_n 0 pulse({vdd} 0 0.5n 100p 100p 31.5n 500n)
+vclk clk_n 0 pulse({vdd} 0 2n 100p 100p 32n 500n)
 xbclk clk_n clk vdd vss bench_inv
-ven en_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+ven en_n 0 pwl(0 {vdd} 2.5n {vdd} 2.6n 0)
 xben en_n cmp_en vdd vss bench_inv
 vse se_src 0 0
 rse se_src sample_en 1k
@@ -74,13 +83,13 @@ ct8 t8 0 10f
 * circuit temperature, read back to restore the corner after the trim search
 btemp tnow 0 v=temper
 
-* no nodesets: the operating point settles every latch idle, and the first CLK edge clears the TDC
+* the first CLK edge clears the TDC after the supply ramp
 
 .control
 set num_threads=1
-save v(vdd) v(tnow) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(dec)
+save v(vsense) v(tnow) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(dec)
 op
-let v0 = v(vdd)
+let v0 = v(vsense)
 let t0 = v(tnow)
 set vcorner = "$&v0"
 set tcorner = "$&t0"
@@ -115,7 +124,7 @@ while hi - lo > 1
   alter vtt1 dc = $&b1
   alter vtt2 dc = $&b2
   alter vtt3 dc = $&b3
-  tran 0.5n 56n
+  tran 0.5n 58n
   let t4v = v(t4)[length(v(t4)) - 1]
   set tstr = "$&t4v"
   destroy all
@@ -162,7 +171,7 @@ while k <= 8
     let vn = vc - r / 2
     alter vinp dc = $&vp
     alter vinn dc = $&vn
-    tran 0.5n 56n
+    tran 0.5n 58n
     let last = length(v(t1)) - 1
     let tk = v(t1)[last]
     if k = 2
@@ -237,7 +246,7 @@ while j < 4
   let vn = vc - r / 2
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 0.5n 56n
+  tran 0.5n 58n
   let last = length(v(t1)) - 1
   let c = (v(t1)[last] gt vh) + (v(t2)[last] gt vh) + (v(t3)[last] gt vh) + (v(t4)[last] gt vh)
   let c = c + (v(t5)[last] gt vh) + (v(t6)[last] gt vh) + (v(t7)[last] gt vh) + (v(t8)[last] gt vh)
