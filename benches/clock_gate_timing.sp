@@ -1,7 +1,7 @@
 * clock gate timing on the core and sample switch loads
 
-* supplies and divider taps. The supplies ramp up from 0 V: the core's operating point at the full
-* supply is not found at ss and -40 C, because the DEC latches sit at their symmetric point.
+* supplies and divider taps. The supplies ramp up from 0 V, because the whole core (two comparators,
+* TDC and clock gate) finds no operating point at full supply at ss and -40 C.
 vdd vdd 0 pwl(0 0 1n {vdd})
 vss vss 0 0
 vddb vddb 0 pwl(0 0 1n {vdd})
@@ -10,7 +10,7 @@ vrn_src vrn_s 0 {0.6*vref - vref/32}
 rvrp vrp_s vrp 20k
 rvrn vrn_s vrn 20k
 * hold the taps stiff while the supply ramps: the input pairs' charge would otherwise pull them
-* by tens of mV, and 20k with 10p takes microseconds to recover
+* by tens of mV, and 20k with 10p takes hundreds of nanoseconds to recover
 svrp vrp_s vrp tapsw 0 tapswitch
 svrn vrn_s vrn tapsw 0 tapswitch
 vtapsw tapsw 0 pwl(0 1 1.5n 1 1.6n 0)
