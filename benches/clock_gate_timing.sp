@@ -9,6 +9,14 @@ vrp_src vrp_s 0 {0.6*vref + vref/32}
 vrn_src vrn_s 0 {0.6*vref - vref/32}
 rvrp vrp_s vrp 20k
 rvrn vrn_s vrn 20k
+
+* comparator trim levels
+vtp_src vtp_s 0 {0.6*vref + vref/80}
+vtn_src vtn_s 0 {0.6*vref - vref/80}
+rvtp vtp_s vtp 20k
+rvtn vtn_s vtn 20k
+cvtp vtp 0 10p
+cvtn vtn 0 10p
 * hold the taps stiff while the supply ramps: the input pairs' charge would otherwise pull them
 * by tens of mV, and 20k with 10p takes hundreds of nanoseconds to recover
 svrp vrp_s vrp tapsw 0 tapswitch
@@ -42,7 +50,7 @@ cinn inn 0 1.1p
 xcg clk sample_en cmp_en ck_cmp track track_bot tdc_clr vdd vss clock_gate
 * the core on its own supply, to take its energy per decision
 vddcore vddc 0 pwl(0 0 1n {vdd})
-xcore inp inn ck_cmp tdc_clr vss vss vss vss vss vss vss vss vss vddc vrp vrn dec
+xcore inp inn ck_cmp tdc_clr vss vss vss vss vss vss vss vss vss vddc vrp vrn vtp vtn dec
 + t1 t2 t3 t4 t5 t6 t7 t8 vddc vss adc_core
 .include $ROOT/spice/adc_core.spice
 

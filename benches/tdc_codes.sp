@@ -13,6 +13,14 @@ vrp_src vrp_s 0 {0.6*vref + vref/32}
 vrn_src vrn_s 0 {0.6*vref - vref/32}
 rvrp vrp_s vrp 20k
 rvrn vrn_s vrn 20k
+
+* comparator trim levels
+vtp_src vtp_s 0 {0.6*vref + vref/80}
+vtn_src vtn_s 0 {0.6*vref - vref/80}
+rvtp vtp_s vtp 20k
+rvtn vtn_s vtn 20k
+cvtp vtp 0 10p
+cvtn vtn 0 10p
 * hold the taps stiff while the supply ramps: the input pairs' charge would otherwise pull them
 * by tens of mV, and 20k with 10p takes hundreds of nanoseconds to recover
 svrp vrp_s vrp tapsw 0 tapswitch
@@ -63,7 +71,7 @@ ctt3 tt3 0 20f
 cse sample_en 0 20f
 
 xcg clk sample_en cmp_en ck_cmp track track_bot tdc_clr vdd vss clock_gate
-xcore inp inn ck_cmp tdc_clr trimc trimc trimc trimc trimc trimc tt0 tt1 tt2 tt3 vrp vrn dec
+xcore inp inn ck_cmp tdc_clr trimc trimc trimc trimc trimc trimc tt0 tt1 tt2 tt3 vrp vrn vtp vtn dec
 + t1 t2 t3 t4 t5 t6 t7 t8 vdd vss adc_core
 .include $ROOT/spice/adc_core.spice
 
