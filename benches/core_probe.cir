@@ -63,8 +63,4 @@ ct6 t6 0 10f
 ct7 t7 0 10f
 ct8 t8 0 10f
 
-* start from the cleared state, which the bistable latches otherwise stall
-.nodeset v(xcore.xtdc.tn1)={vdd} v(xcore.xtdc.tn2)={vdd} v(xcore.xtdc.tn3)={vdd} v(xcore.xtdc.tn4)={vdd}
-.nodeset v(xcore.xtdc.tn5)={vdd} v(xcore.xtdc.tn6)={vdd} v(xcore.xtdc.tn7)={vdd} v(xcore.xtdc.tn8)={vdd}
-.nodeset v(xcore.xmain.decb)={vdd} v(xcore.xreplica.decb)={vdd}
 .end
