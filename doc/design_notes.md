@@ -10,7 +10,7 @@ A smaller pair (24/0.4 um with 0.2/0.5 um trim units) was tried to cut the kick 
 
 ## TDC outputs change about 1 ns after the capture edge
 
-When CLK rises the comparators reset, and the falling DONE edges race down the Vernier lines. Before the fix, late falling edges set T5 to T8 again after TDC_CLR had ended. The lines are now cleared by TDC_CLR as well. T bits still change about 1 ns after CLK rises, until TDC_CLR (6.5 ns after CLK at tt) clears them, so the controller's hold margin on T is about 1 ns. The decision itself is held by the SR latch through reset.
+When CLK rises the comparators reset, and in the first build the falling DONE edges raced down the Vernier lines, so T bits changed about 1 ns after CLK, until TDC_CLR (6.5 ns after CLK at tt) cleared them. The hold margin on T was therefore about 1 ns, which a routed controller's clock tree would eat. The rebuilt TDC latches each line's input when DONE falls and holds it until TDC_CLR, so no edge reaches an arbiter before the clear. In `clock_gate_timing` the earliest T change after CLK is now 7.58, 9.58 and 6.47 ns at tt, ss_cold and ff_hot, each after TDC_CLR starts (6.46, 7.87 and 5.69 ns), and DEC does not change before the next decision. The controller's flow takes 6.47 ns as the minimum input delay of T and DEC.
 
 ## OSDI models missing in the trim process
 
@@ -32,7 +32,7 @@ With the start fixed, the 0.4 LSB input still read 509: a 3.1 LSB residue read T
 
 ## A smaller input pair inverted the comparator
 
-A second try at a smaller pair, 16/0.5 um with 0.15/0.75 um trim units (the same trim step on paper), decided the wrong way in `core_probe` at tt: -100 mV gave DEC 1 and +100 mV gave DEC 0 at trim code 0, and the trim search ran to code -32. The cause is not found; it is the same failure as the 24/0.4 um try. The pair stays at 62/0.5 um.
+A second try at a smaller pair in the first build, 16/0.5 um with 0.15/0.75 um trim units, decided the wrong way in `core_probe` at tt: -100 mV gave DEC 1 and +100 mV gave DEC 0 at trim code 0. A scratch deck of that variant, traced at tt, showed the cause. The first stage itself was right (FP fell first), but under the tail switched at full VDD both FN and FP collapsed to 0 within about 0.15 ns, so the stage had no gain. As FP fell it pulled OUTN down through the gate-to-drain capacitance of the 1/0.13 um second-stage input device (OUTN -18 mV against OUTP -7 mV), and the latch then resolved that wrong-way Miller charge. The 62/0.5 um pair only hid it by its larger differential current. The comparator redesign therefore gives the first stage real gain (a charge-limited tail and a weak second-stage input device that fires after a set drop), so that this coupling never dominates.
 
 ## Operating point fails at ss
 
@@ -70,8 +70,12 @@ The first 44-device bottom-plate switch moved VCM by 4.9 mV at a DAC step at tt 
 
 ## Core energy per decision
 
-`clock_gate_timing` at tt gives 3.65 pJ a decision for the comparator, replica and TDC, against a 2 pJ budget, and 0.92 pJ a cycle in the clock gate against its 0.7 uW share. The TDC lines, loaded with MIM capacitors to set the step, dominate. Scaling the TDC and latch capacitors down together keeps the step equal to the octave and is the planned fix.
+`clock_gate_timing` at tt gave 3.65 pJ a decision for the comparator, replica and TDC in the first build, against a 2 pJ budget, and 0.92 pJ a cycle in the clock gate against its 0.7 uW share. The TDC lines, loaded with MIM capacitors to set the step, dominated. With the TDC rebuilt from half-scale latch cells the core takes 2.91 pJ at tt, 2.16 pJ at ss_cold and 4.03 pJ at ff_hot. A 0.3-scale cell cut the cell's capacitance by about 40% in a standalone deck but was not adopted. The clock gate's delay chains are unchanged. It stays over budget.
 
-## TDC step about 8% short of the octave
+## TDC step did not follow the comparator's octave
 
-In `tdc_codes` at tt the threshold error grows by about 0.08 code a stage (T1 +0.08 to T8 +0.67 code against nominal with TRIM_TDC 8), so the Vernier step is about 8% smaller than the comparator's octave. Relative to the +0.25 code target the errors stay within -0.17 to +0.42 code. The fast line's capacitor (3.2 um) should go to about 3.1 um.
+In the first build the Vernier lines were inverters loaded with MIM capacitors. At tt their step was about 8% short of the comparator's octave (T1 +0.08 to T8 +0.67 code against nominal), and over corners it followed a large-signal delay rather than the latch's regeneration time constant. The rebuilt TDC makes each Vernier stage a copy of the comparator's output latch at half scale, started by the stage before it with a small fixed imbalance from an always-on PMOS. The two lines differ only by that imbalance (0.15/0.5 um against 3 fingers of it), so the step is a fraction of the latch's time constant set by their ratio r, roughly 0.2 ns times ln r at tt, and it follows the latch over corners: about 0.23 ns at tt, 0.19 ns at ff_hot and 0.39 to 0.43 ns at ss_cold. Against the first build's comparator, `tdc_codes` with the trim found at 1.2 V and 27 C gave reading errors within -0.06 to +0.31 code at tt and -0.06 to +0.19 code at ff_hot, but -0.94 to +0.31 code at ss_cold, because that comparator's own octave there ran from 0.19 to 0.44 ns and no uniform step can follow it.
+
+## Core operating point at ss_cold
+
+The whole core (two comparators and the TDC) found no operating point at ss_cold at full supply, although each leaf converges alone, and without the TDC it converged with both DEC latches at their metastable midpoint (0.53 V). `tdc_codes` and `clock_gate_timing` therefore ramp the supply from 0 V, with the divider taps held stiff for the first 1.5 ns, so that every latch starts from a defined state. The cause inside the solver was not proven.
