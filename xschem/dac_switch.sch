@@ -102,26 +102,30 @@ C {lab_pin.sym} 320 400 0 0 {name=l55 sig_type=std_logic lab=VSS}
 T {minimum width} 340 380 0 0 0.2 0.2 {}
 T {bottom-plate switches, sized for the 240-unit plate at ss_cold and 1.08 V; the smaller weights use the same cell} 0 540 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MREF l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l56 sig_type=std_logic lab=BOT}
+C {lab_pin.sym} 20 630 0 0 {name=l56 sig_type=std_logic lab=drive}
 C {lab_pin.sym} -20 600 0 0 {name=l57 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 20 570 0 0 {name=l58 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 20 600 0 0 {name=l59 sig_type=std_logic lab=VDD}
-T {four times MGND: with its 1.0 V of drive from VREF it moves the P plate as fast as MGND moves the N plate at tt, which keeps the top plates' common mode, and so VCM, still} 40 580 0 0 0.2 0.2 {}
+T {2/0.13: a few hundred ohms at every corner, small against RS} 40 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MGND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l60 sig_type=std_logic lab=BOT}
+C {lab_pin.sym} 420 570 0 0 {name=l60 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 380 600 0 0 {name=l61 sig_type=std_logic lab=gnd_gate}
 C {lab_pin.sym} 420 630 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 600 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {full VDD of gate drive; settles the 240-unit plate in a few nanoseconds} 440 580 0 0 0.2 0.2 {}
+T {0.5/0.13: small against RS at every corner} 440 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MVCMN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l64 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 780 600 0 0 {name=l65 sig_type=std_logic lab=vcm_gate}
 C {lab_pin.sym} 820 630 0 0 {name=l66 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 820 600 0 0 {name=l67 sig_type=std_logic lab=VSS}
-T {VCM half way leaves both halves near threshold at ss_cold; the unswitched plates recover through this gate after every step, so it is what sets settling there (32 ns)} 840 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MVCMP l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VCM half way leaves both halves near threshold at ss_cold, and the unswitched plates recover through this gate after every step} 840 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MVCMP l=0.13u w=5.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 0 {name=l68 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 1180 600 0 0 {name=l69 sig_type=std_logic lab=vcm_gate_b}
 C {lab_pin.sym} 1220 570 0 0 {name=l70 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1220 600 0 0 {name=l71 sig_type=std_logic lab=VDD}
-T {twice the NMOS half, so the gate conducts about alike for plates kicked above and below VCM} 1240 580 0 0 0.2 0.2 {}
+T {5 um: the unswitched plates kicked above VCM recover about as fast as those kicked below, from tt to ff_hot} 1240 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RS w=0.5e-6 l=30.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 570 0 0 {name=l72 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1600 630 0 0 {name=l73 sig_type=std_logic lab=BOT}
+T {about 16 kohm in the VREF and VSS path only. Both plates of a step then move with this resistor's time constant (8 ns on the 240-unit plate), whatever the PMOS and NMOS strengths at the corner, and the plates left on VCM keep up with them, so the top plates' common mode and VCM stay still. Kept out of the VCM path, where it would slow that recovery.} 1640 580 0 0 0.2 0.2 {}
