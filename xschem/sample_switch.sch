@@ -151,8 +151,8 @@ C {lab_pin.sym} 660 850 0 0 {name=l93 sig_type=std_logic lab=bot_reset}
 C {lab_pin.sym} 620 880 0 0 {name=l94 sig_type=std_logic lab=track_slow}
 C {lab_pin.sym} 660 910 0 0 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 880 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 880 0 0 {name=MR1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reset inverter pull-down, minimum drive for one 1 um gate} 1000 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 880 0 0 {name=MR1N l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 um: holds bot_reset at VSS when the falling gate drags the cap bottom down through MCHB (kicked 37 mV below VSS at ff_hot with 0.3 um)} 1000 860 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 850 0 0 {name=l97 sig_type=std_logic lab=bot_reset}
 C {lab_pin.sym} 940 880 0 0 {name=l98 sig_type=std_logic lab=track_slow}
 C {lab_pin.sym} 980 910 0 0 {name=l99 sig_type=std_logic lab=VSS}
