@@ -107,7 +107,7 @@ let vcm_release_mv = max(vcm_release_max - vcm_before, vcm_before - vcm_release_
 let vcm_shift_mv = abs(vcm_after - vcm_before) * 1000
 print vcm_up_mv vcm_dn_mv vcm_small_mv vcm_step_mv vcm_release_mv vcm_shift_mv
 
-* the same steps read from VCM just before each one, leaving out what is left of the release
+* read the same steps from VCM just before each one, without what is left of the release
 meas tran vcm_before_dn find v(vcm) at=895n
 meas tran vcm_before_w1 find v(vcm) at=1295n
 let vcm_dn_local_mv = max(vcm_dn_max - vcm_before_dn, vcm_before_dn - vcm_dn_min) * 1000
