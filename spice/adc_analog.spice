@@ -16,9 +16,10 @@ xref VREF VCM VRP VRN VTP VTN VSS vcm_divider
 xsp VINP TOPP TRACK VDD VSS sample_switch
 xsn VINN TOPN TRACK VDD VSS sample_switch
 
-* 20-unit bottom plates follow the input while tracking, to extend the range to full scale
-xbp VINP BP4 TRACK_BOT VDD VSS sample_switch
-xbn VINN BN4 TRACK_BOT VDD VSS sample_switch
+* the 64-unit bottom plates follow the input while tracking; with a top-plate parasitic p
+* the range is VREF/((1 + p) - 64/512), which stays above 1.02 V for p up to 10.3%
+xbp VINP BP2 TRACK_BOT VDD VSS sample_switch
+xbn VINN BN2 TRACK_BOT VDD VSS sample_switch
 
 * capacitor arrays, dummy unit held at VCM
 xarp TOPP BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9 VCM dac_array
@@ -27,9 +28,9 @@ xarn TOPN BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 BN9 VCM dac_array
 * bottom-plate switches, P side
 xswp0 BP0 UP0 DN0 VSS VREF VCM VDD VSS dac_switch
 xswp1 BP1 UP1 DN1 VSS VREF VCM VDD VSS dac_switch
-xswp2 BP2 UP2 DN2 VSS VREF VCM VDD VSS dac_switch
+xswp2 BP2 UP2 DN2 TRACK_BOT VREF VCM VDD VSS dac_switch
 xswp3 BP3 UP3 DN3 VSS VREF VCM VDD VSS dac_switch
-xswp4 BP4 UP4 DN4 TRACK_BOT VREF VCM VDD VSS dac_switch
+xswp4 BP4 UP4 DN4 VSS VREF VCM VDD VSS dac_switch
 xswp5 BP5 UP5 DN5 VSS VREF VCM VDD VSS dac_switch
 xswp6 BP6 UP6 DN6 VSS VREF VCM VDD VSS dac_switch
 xswp7 BP7 UP7 DN7 VSS VREF VCM VDD VSS dac_switch
@@ -39,9 +40,9 @@ xswp9 BP9 UP9 DN9 VSS VREF VCM VDD VSS dac_switch
 * bottom-plate switches, N side (up and down swapped)
 xswn0 BN0 DN0 UP0 VSS VREF VCM VDD VSS dac_switch
 xswn1 BN1 DN1 UP1 VSS VREF VCM VDD VSS dac_switch
-xswn2 BN2 DN2 UP2 VSS VREF VCM VDD VSS dac_switch
+xswn2 BN2 DN2 UP2 TRACK_BOT VREF VCM VDD VSS dac_switch
 xswn3 BN3 DN3 UP3 VSS VREF VCM VDD VSS dac_switch
-xswn4 BN4 DN4 UP4 TRACK_BOT VREF VCM VDD VSS dac_switch
+xswn4 BN4 DN4 UP4 VSS VREF VCM VDD VSS dac_switch
 xswn5 BN5 DN5 UP5 VSS VREF VCM VDD VSS dac_switch
 xswn6 BN6 DN6 UP6 VSS VREF VCM VDD VSS dac_switch
 xswn7 BN7 DN7 UP7 VSS VREF VCM VDD VSS dac_switch

@@ -58,7 +58,7 @@ The last figure matches the 2.6 pA that the switch leaks (0.013 LSB). The droop 
 
 ## Sample switch gate stress at ff_hot
 
-The worst |Vgs| and |Vgd| are 1.264 V at tt and 1.382 V at ff_hot against 1.32 V. The excess comes from switching kicks (the bootstrap top rising above VDD at turn-on, gate and capacitor bottom dipping below ground at turn-off), reduced from 1.51 V in a first cut. At ff_hot every inverter already swings the whole 1.32 V, so no overshoot is left. It stays open.
+The worst |Vgs| and |Vgd| are 1.264 V at tt, 1.184 V at ss_cold and 1.382 V at ff_hot against 1.32 V (`sample_switch_stress`). At ff_hot VDD is 1.32 V, so any overshoot past a rail exceeds the limit. The largest excesses are the bootstrap capacitor's top, lifted 42 mV above VDD while the gate is still low when pass_gate's charge is dumped on the capacitor's bottom (1.382 V), the bottom-reset inverter kicked as the capacitor's bottom falls (1.366 V, now 1.341 V with its pull-down widened to 1 um), and pass_gate pushed above VDD by the TRACK edge (1.345 V). Sending the kick charge to VSS through a series NMOS instead of into the capacitor's bottom brought the top to 1.327 V but left pass_gate floating and kicked to -0.05 V. Narrower kick devices reached about 1.354 V at the cost of a pedestal spread of up to 0.21 LSB at tt. Beyond the bootstrap, ordinary edge overshoot of a few to 25 mV on plain logic nodes (1.342 V on track_buf) reaches the limit at ff_hot too, so closing it needs every internal node kept clean to the rails. It stays open.
 
 ## Divider power at ff_hot
 
@@ -66,7 +66,9 @@ The worst |Vgs| and |Vgd| are 1.264 V at tt and 1.382 V at ff_hot against 1.32 V
 
 ## VCM moves at a DAC step
 
-The first 44-device bottom-plate switch moved VCM by 4.9 mV at a DAC step at tt (`dac_settle` on the real divider). The 18-device switch that replaced it, sized once for the 240-unit weight with slow-closing main switches for break-before-make, gives 1.18 mV at tt, 2.12 mV at ss_cold and 2.04 mV at ff_hot against 1 mV. The cause is the unequal drive of the two plates: the P plate moves through a PMOS with VREF's 1.0 V of drive and the N plate through an NMOS with VDD's drive, so the P side leads at ss_cold and the N side at ff_hot, and the top plates' common mode then pulls VCM through the plates still on VCM.
+The first 44-device bottom-plate switch moved VCM by 4.9 mV at a DAC step at tt (`dac_settle` on the real divider). The 18-device switch that replaced it, sized once for the 240-unit weight with slow-closing main switches for break-before-make, gave 1.18 mV at tt, 2.12 mV at ss_cold and 2.04 mV at ff_hot against 1 mV. The P plate moved through a PMOS with VREF's 1.0 V of drive and the N plate through an NMOS with VDD's drive, so the P side led at ss_cold and the N side at ff_hot, and the top plates' common mode then pulled VCM through the plates still on VCM. A 16 kohm rppd resistor now sits in the VREF and VSS paths of each switch (not in the VCM path), so both plates of a step move with its time constant (about 8 ns on the 240-unit plate) at every corner, and the VCM gate's PMOS half is 5 um to even out the idle plates' recovery above and below VCM. That gives 1.30, 1.27 and 1.28 mV at tt, ss_cold and ff_hot, with the 240-unit weight settled to 0.1 LSB in 41.9, 54.8 and 34.8 ns. Measured from VCM just before each step, the movement is 0.94, 1.00 and 1.06 mV.
+
+Three mechanisms remain. The bottom plates left on VCM swing by 150 to 220 mV at a large step, because their VCM gates are slow next to the switched edges, and they recover through a transmission gate whose halves conduct differently above and below VCM, the PMOS stronger at ss_cold and the NMOS at ff_hot. At ff_hot the two switching cells' VCM gates inject about -1 mV as they open, because the NMOS half opens one inverter delay before the PMOS half. A longer resistor (40 um) brings the figure to 1.10 mV at ss_cold but settles in 69 ns. Driving the main switches from the VCM gate nodes (1.44, 2.81 and 1.37 mV), driving either switch from VREF (5 to 9 mV) and wider or narrower gate devices did no better. The row stays open.
 
 ## Core energy per decision
 
