@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist rtl synth skip_table sim test review-r1 assist trace tolerance plots clean
+.PHONY: all netlist rtl synth skip_table sim test review-r1 assist trace tolerance crossings plots clean
 
 all: netlist rtl synth
 
@@ -48,6 +48,11 @@ trace: all
 
 tolerance: all
 	signoff sim signoff/adc.toml tolerance_check --corner tt,ss_cold,ff_hot
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSING_BENCHES := sample_switch_stress dac_settle dac_weights vcm_divider_dc comparator_delay tdc_codes clock_gate_timing
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_low,ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/signoff/crossings
 
 # datasheet curves of the core at tt
 plots: all
