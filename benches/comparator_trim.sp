@@ -95,7 +95,14 @@ while n < 5
     let vn = vc - mid / 2
     alter vinp dc = $&vp
     alter vinn dc = $&vn
-    tran 0.2n 60n
+    tran 0.2n 60n 0 0.05n
+    * a step that stalls ends the run early; repeat it with a finer step
+    let tend = time[length(time) - 1]
+    if tend < 59n
+      echo "tran stopped at $&tend s, repeated with a 10 ps step"
+      destroy all
+      tran 0.01n 60n 0 0.01n
+    end
     let dl = v(dec)[length(v(dec)) - 1]
     set dstr = "$&dl"
     destroy all
@@ -162,7 +169,14 @@ while r < 5
       alter vt$&b dc = $&lvl
       let b = b + 1
     end
-    tran 0.2n 60n
+    tran 0.2n 60n 0 0.05n
+    * a step that stalls ends the run early; repeat it with a finer step
+    let tend = time[length(time) - 1]
+    if tend < 59n
+      echo "tran stopped at $&tend s, repeated with a 10 ps step"
+      destroy all
+      tran 0.01n 60n 0 0.01n
+    end
     let dl = v(dec)[length(v(dec)) - 1]
     set dstr = "$&dl"
     destroy all
