@@ -1,7 +1,7 @@
 * comparator decision time against input
 
 .param lsb={vref/512}
-.param tcyc=500n tstart=100n
+.param tcyc=100n tstart=100n
 
 * supplies and the trim taps, fed as the divider feeds them
 vdd vdd 0 {vdd}
@@ -22,33 +22,33 @@ vclk ckin 0 pulse(0 {vdd} {tstart} 100p 100p {tcyc/2} {tcyc})
 xb1 ckin ckb vdd vss bench_inv
 xb2 ckb ck vdd vss bench_inv
 
-* inputs: a first cycle to settle the tail and trim nodes, then one step per cycle from 0.25 LSB
-* doubling to 512 LSB, each set 300 ns before its decision
-.param t0={tstart - 200n + tcyc}
-vinp inp_src 0 pwl(0 {vcm_in+0.25*lsb}
-+ {t0+1*tcyc} {vcm_in+0.25*lsb} {t0+1*tcyc+1n} {vcm_in+0.5*lsb}
-+ {t0+2*tcyc} {vcm_in+0.5*lsb} {t0+2*tcyc+1n} {vcm_in+1*lsb}
-+ {t0+3*tcyc} {vcm_in+1*lsb} {t0+3*tcyc+1n} {vcm_in+2*lsb}
-+ {t0+4*tcyc} {vcm_in+2*lsb} {t0+4*tcyc+1n} {vcm_in+4*lsb}
-+ {t0+5*tcyc} {vcm_in+4*lsb} {t0+5*tcyc+1n} {vcm_in+8*lsb}
-+ {t0+6*tcyc} {vcm_in+8*lsb} {t0+6*tcyc+1n} {vcm_in+16*lsb}
-+ {t0+7*tcyc} {vcm_in+16*lsb} {t0+7*tcyc+1n} {vcm_in+32*lsb}
-+ {t0+8*tcyc} {vcm_in+32*lsb} {t0+8*tcyc+1n} {vcm_in+64*lsb}
-+ {t0+9*tcyc} {vcm_in+64*lsb} {t0+9*tcyc+1n} {vcm_in+128*lsb}
-+ {t0+10*tcyc} {vcm_in+128*lsb} {t0+10*tcyc+1n} {vcm_in+256*lsb}
-+ {t0+11*tcyc} {vcm_in+256*lsb} {t0+11*tcyc+1n} {vcm_in+512*lsb})
-vinn inn_src 0 pwl(0 {vcm_in-0.25*lsb}
-+ {t0+1*tcyc} {vcm_in-0.25*lsb} {t0+1*tcyc+1n} {vcm_in-0.5*lsb}
-+ {t0+2*tcyc} {vcm_in-0.5*lsb} {t0+2*tcyc+1n} {vcm_in-1*lsb}
-+ {t0+3*tcyc} {vcm_in-1*lsb} {t0+3*tcyc+1n} {vcm_in-2*lsb}
-+ {t0+4*tcyc} {vcm_in-2*lsb} {t0+4*tcyc+1n} {vcm_in-4*lsb}
-+ {t0+5*tcyc} {vcm_in-4*lsb} {t0+5*tcyc+1n} {vcm_in-8*lsb}
-+ {t0+6*tcyc} {vcm_in-8*lsb} {t0+6*tcyc+1n} {vcm_in-16*lsb}
-+ {t0+7*tcyc} {vcm_in-16*lsb} {t0+7*tcyc+1n} {vcm_in-32*lsb}
-+ {t0+8*tcyc} {vcm_in-32*lsb} {t0+8*tcyc+1n} {vcm_in-64*lsb}
-+ {t0+9*tcyc} {vcm_in-64*lsb} {t0+9*tcyc+1n} {vcm_in-128*lsb}
-+ {t0+10*tcyc} {vcm_in-128*lsb} {t0+10*tcyc+1n} {vcm_in-256*lsb}
-+ {t0+11*tcyc} {vcm_in-256*lsb} {t0+11*tcyc+1n} {vcm_in-512*lsb})
+* inputs: a first cycle to settle the tail and trim nodes, then one differential step per
+* cycle from 0.25 LSB doubling to 512 LSB (1 V), each set 30 ns before its decision
+.param t0={tstart + 0.7*tcyc}
+vinp inp_src 0 pwl(0 {vcm_in+0.125*lsb}
++ {t0+1*tcyc} {vcm_in+0.125*lsb} {t0+1*tcyc+1n} {vcm_in+0.25*lsb}
++ {t0+2*tcyc} {vcm_in+0.25*lsb} {t0+2*tcyc+1n} {vcm_in+0.5*lsb}
++ {t0+3*tcyc} {vcm_in+0.5*lsb} {t0+3*tcyc+1n} {vcm_in+1*lsb}
++ {t0+4*tcyc} {vcm_in+1*lsb} {t0+4*tcyc+1n} {vcm_in+2*lsb}
++ {t0+5*tcyc} {vcm_in+2*lsb} {t0+5*tcyc+1n} {vcm_in+4*lsb}
++ {t0+6*tcyc} {vcm_in+4*lsb} {t0+6*tcyc+1n} {vcm_in+8*lsb}
++ {t0+7*tcyc} {vcm_in+8*lsb} {t0+7*tcyc+1n} {vcm_in+16*lsb}
++ {t0+8*tcyc} {vcm_in+16*lsb} {t0+8*tcyc+1n} {vcm_in+32*lsb}
++ {t0+9*tcyc} {vcm_in+32*lsb} {t0+9*tcyc+1n} {vcm_in+64*lsb}
++ {t0+10*tcyc} {vcm_in+64*lsb} {t0+10*tcyc+1n} {vcm_in+128*lsb}
++ {t0+11*tcyc} {vcm_in+128*lsb} {t0+11*tcyc+1n} {vcm_in+256*lsb})
+vinn inn_src 0 pwl(0 {vcm_in-0.125*lsb}
++ {t0+1*tcyc} {vcm_in-0.125*lsb} {t0+1*tcyc+1n} {vcm_in-0.25*lsb}
++ {t0+2*tcyc} {vcm_in-0.25*lsb} {t0+2*tcyc+1n} {vcm_in-0.5*lsb}
++ {t0+3*tcyc} {vcm_in-0.5*lsb} {t0+3*tcyc+1n} {vcm_in-1*lsb}
++ {t0+4*tcyc} {vcm_in-1*lsb} {t0+4*tcyc+1n} {vcm_in-2*lsb}
++ {t0+5*tcyc} {vcm_in-2*lsb} {t0+5*tcyc+1n} {vcm_in-4*lsb}
++ {t0+6*tcyc} {vcm_in-4*lsb} {t0+6*tcyc+1n} {vcm_in-8*lsb}
++ {t0+7*tcyc} {vcm_in-8*lsb} {t0+7*tcyc+1n} {vcm_in-16*lsb}
++ {t0+8*tcyc} {vcm_in-16*lsb} {t0+8*tcyc+1n} {vcm_in-32*lsb}
++ {t0+9*tcyc} {vcm_in-32*lsb} {t0+9*tcyc+1n} {vcm_in-64*lsb}
++ {t0+10*tcyc} {vcm_in-64*lsb} {t0+10*tcyc+1n} {vcm_in-128*lsb}
++ {t0+11*tcyc} {vcm_in-128*lsb} {t0+11*tcyc+1n} {vcm_in-256*lsb})
 rinp inp_src inp 2k
 rinn inn_src inn 2k
 * DAC top plates
@@ -64,7 +64,8 @@ cdone done 0 10f
 .control
 set num_threads=1
 save v(ck) v(done) v(dec) v(inp) v(inn) v(vdd) i(vdd)
-tran 0.5n 6.6u
+* cap the step: a coarse step misplaces the slow regeneration at small inputs by 0.25 ns
+tran 0.02n 1.35u
 let vh = v(vdd)[0]/2
 let delay = vector(12)
 let k = 0
@@ -135,14 +136,30 @@ echo "step_128to256lsb_ns = $&v"
 let v = steps[10]
 echo "step_256to512lsb_ns = $&v"
 let inrange = steps[0,6]
-let octave_step_ns = (delay[0] - delay[7]) / 7
 let octave_step_min_ns = vecmin(inrange)
 let octave_step_max_ns = vecmax(inrange)
-let octave_step_spread = (octave_step_max_ns - octave_step_min_ns) / octave_step_ns
-echo "octave_step_ns = $&octave_step_ns"
 echo "octave_step_min_ns = $&octave_step_min_ns"
 echo "octave_step_max_ns = $&octave_step_max_ns"
-echo "octave_step_spread = $&octave_step_spread"
+
+* fit a straight line in log2(residue) from 0.25 LSB to Vtop, and find the worst deviation
+let x = vector(8) - 2
+let y = delay[0,7]
+let mx = mean(x)
+let my = mean(y)
+let slope = mean((x - mx) * (y - my)) / mean((x - mx)^2)
+let octave_step_ns = -slope
+let dev = (y - my - slope * (x - mx)) / octave_step_ns
+let log_dev_max_oct = vecmax(abs(dev))
+let k = 0
+while k < 8
+  let v = dev[k]
+  let r = 2^x[k]
+  echo "deviation at $&r LSB: $&v octave"
+  let k = k + 1
+end
+echo "octave_step_ns = $&octave_step_ns"
+echo "log_dev_max_oct = $&log_dev_max_oct"
+
 * a residue above Vtop must decide no later than one at Vtop
 let above = delay[8,11]
 let late_above_vtop_ns = vecmax(above) - delay[7]

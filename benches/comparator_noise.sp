@@ -46,10 +46,10 @@ xm1 dp lp ts vss sg13_lv_nmos w=15u l=1u ng=3
 xm2 dp lp ts vss sg13_lv_nmos w=15u l=1u ng=3
 xm3 dn ln ts vss sg13_lv_nmos w=15u l=1u ng=3
 xm4 dn ln ts vss sg13_lv_nmos w=15u l=1u ng=3
-xa1 dp trp_n ts vss sg13_lv_nmos w=24u l=2u ng=32
-xa2 dp trn_n ts vss sg13_lv_nmos w=24u l=2u ng=32
-xa3 dn trp_n ts vss sg13_lv_nmos w=24u l=2u ng=32
-xa4 dn trn_n ts vss sg13_lv_nmos w=24u l=2u ng=32
+xa1 dp trp_n ts vss sg13_lv_nmos w=16u l=2u ng=32
+xa2 dp trn_n ts vss sg13_lv_nmos w=16u l=2u ng=32
+xa3 dn trp_n ts vss sg13_lv_nmos w=16u l=2u ng=32
+xa4 dn trn_n ts vss sg13_lv_nmos w=16u l=2u ng=32
 vtpn trp_n 0 {0.6*vref + vref/80}
 vtnn trn_n 0 {0.6*vref - vref/80}
 xt ts vdd tc vss sg13_lv_nmos w=2u l=0.13u ng=1

@@ -84,11 +84,11 @@ C {lab_pin.sym} 380 -200 0 0 {name=l_M10_G sig_type=std_logic lab=CK}
 C {lab_pin.sym} 420 -230 0 1 {name=l_M10_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -200 0 1 {name=l_M10_B sig_type=std_logic lab=VDD}
 T {as M9} 380 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=C2 model=cap_cmim w=2.75e-6 l=2.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=C2 model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 0 {name=l_C2_c0 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 600 -170 0 0 {name=l_C2_c1 sig_type=std_logic lab=CK}
-T {kick cancel 2.75x2.75 um: CK edge charge equals the pair's settled gate charge step} 580 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=C3 model=cap_cmim w=2.75e-6 l=2.75e-6 m=1 spiceprefix=X}
+T {kick cancel 2.3x2.3 um: with M92 it balances the kick of the two CK edges} 580 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=C3 model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -230 0 0 {name=l_C3_c0 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 800 -170 0 0 {name=l_C3_c1 sig_type=std_logic lab=CK}
 T {as C2} 780 -160 0 0 0.15 0.15 {}
@@ -104,37 +104,37 @@ C {lab_pin.sym} 1180 -200 0 0 {name=l_M12_G sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 1220 -230 0 1 {name=l_M12_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -200 0 1 {name=l_M12_B sig_type=std_logic lab=VDD}
 T {as M11} 1180 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=M13 l=2u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=M13 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 1 {name=l_M13_D sig_type=std_logic lab=XP0}
 C {lab_pin.sym} 1380 -200 0 0 {name=l_M13_G sig_type=std_logic lab=TRP}
 C {lab_pin.sym} 1420 -170 0 1 {name=l_M13_S sig_type=std_logic lab=TS}
 C {lab_pin.sym} 1420 -200 0 1 {name=l_M13_B sig_type=std_logic lab=VSS}
-T {trim unit 0.75/2 a finger: 0.0125 of a pair side times 25 mV gives a 0.38 mV step, L 2 um keeps the units near 0.4 mV of sigma} 1380 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M14 l=2u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim unit 0.5/2 a finger: step 0.39 mV at ff_hot and 0.23 mV at ss_cold, L 2 um keeps the units near 0.4 mV of sigma} 1380 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M14 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l_M14_D sig_type=std_logic lab=XN0}
 C {lab_pin.sym} -20 0 0 0 {name=l_M14_G sig_type=std_logic lab=TRN}
 C {lab_pin.sym} 20 30 0 1 {name=l_M14_S sig_type=std_logic lab=TS}
 C {lab_pin.sym} 20 0 0 1 {name=l_M14_B sig_type=std_logic lab=VSS}
 T {as M13} -20 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M15 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l_M15_D sig_type=std_logic lab=XP0}
 C {lab_pin.sym} 180 0 0 0 {name=l_M15_G sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 220 30 0 1 {name=l_M15_S sig_type=std_logic lab=FN}
 C {lab_pin.sym} 220 0 0 1 {name=l_M15_B sig_type=std_logic lab=VSS}
-T {drain steering, gates stay on the decoupled taps} 180 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drain steering, W/L in proportion to the bit's units so that every unit sees the same switch drop} 180 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M16 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l_M16_D sig_type=std_logic lab=XP0}
 C {lab_pin.sym} 380 0 0 0 {name=l_M16_G sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 420 30 0 1 {name=l_M16_S sig_type=std_logic lab=FP}
 C {lab_pin.sym} 420 0 0 1 {name=l_M16_B sig_type=std_logic lab=VSS}
 T {as M15} 380 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M17 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l_M17_D sig_type=std_logic lab=XN0}
 C {lab_pin.sym} 580 0 0 0 {name=l_M17_G sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 620 30 0 1 {name=l_M17_S sig_type=std_logic lab=FN}
 C {lab_pin.sym} 620 0 0 1 {name=l_M17_B sig_type=std_logic lab=VSS}
 T {as M15} 580 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M18 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l_M18_D sig_type=std_logic lab=XN0}
 C {lab_pin.sym} 780 0 0 0 {name=l_M18_G sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 820 30 0 1 {name=l_M18_S sig_type=std_logic lab=FP}
@@ -152,42 +152,42 @@ C {lab_pin.sym} 1180 0 0 0 {name=l_M20_G sig_type=std_logic lab=TRIM1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l_M20_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l_M20_B sig_type=std_logic lab=VDD}
 T {as M15} 1180 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M21 l=2u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M21 l=2u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l_M21_D sig_type=std_logic lab=XP1}
 C {lab_pin.sym} 1380 0 0 0 {name=l_M21_G sig_type=std_logic lab=TRP}
 C {lab_pin.sym} 1420 30 0 1 {name=l_M21_S sig_type=std_logic lab=TS}
 C {lab_pin.sym} 1420 0 0 1 {name=l_M21_B sig_type=std_logic lab=VSS}
 T {trim bit 1, 2 unit fingers} 1380 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M22 l=2u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M22 l=2u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l_M22_D sig_type=std_logic lab=XN1}
 C {lab_pin.sym} -20 200 0 0 {name=l_M22_G sig_type=std_logic lab=TRN}
 C {lab_pin.sym} 20 230 0 1 {name=l_M22_S sig_type=std_logic lab=TS}
 C {lab_pin.sym} 20 200 0 1 {name=l_M22_B sig_type=std_logic lab=VSS}
 T {as M21} -20 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l_M23_D sig_type=std_logic lab=XP1}
 C {lab_pin.sym} 180 200 0 0 {name=l_M23_G sig_type=std_logic lab=TRIM1}
 C {lab_pin.sym} 220 230 0 1 {name=l_M23_S sig_type=std_logic lab=FN}
 C {lab_pin.sym} 220 200 0 1 {name=l_M23_B sig_type=std_logic lab=VSS}
-T {as M21} 180 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1 steering, 0.15/0.13 for two units} 180 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M24 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l_M24_D sig_type=std_logic lab=XP1}
 C {lab_pin.sym} 380 200 0 0 {name=l_M24_G sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 420 230 0 1 {name=l_M24_S sig_type=std_logic lab=FP}
 C {lab_pin.sym} 420 200 0 1 {name=l_M24_B sig_type=std_logic lab=VSS}
-T {as M21} 380 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as M15} 380 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M25 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l_M25_D sig_type=std_logic lab=XN1}
 C {lab_pin.sym} 580 200 0 0 {name=l_M25_G sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 620 230 0 1 {name=l_M25_S sig_type=std_logic lab=FN}
 C {lab_pin.sym} 620 200 0 1 {name=l_M25_B sig_type=std_logic lab=VSS}
-T {as M21} 580 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as M15} 580 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M26 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l_M26_D sig_type=std_logic lab=XN1}
 C {lab_pin.sym} 780 200 0 0 {name=l_M26_G sig_type=std_logic lab=TRIM1}
 C {lab_pin.sym} 820 230 0 1 {name=l_M26_S sig_type=std_logic lab=FP}
 C {lab_pin.sym} 820 200 0 1 {name=l_M26_B sig_type=std_logic lab=VSS}
-T {as M21} 780 240 0 0 0.15 0.15 {}
+T {as M15} 780 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l_M27_D sig_type=std_logic lab=TB2}
 C {lab_pin.sym} 980 200 0 0 {name=l_M27_G sig_type=std_logic lab=TRIM2}
@@ -200,13 +200,13 @@ C {lab_pin.sym} 1180 200 0 0 {name=l_M28_G sig_type=std_logic lab=TRIM2}
 C {lab_pin.sym} 1220 170 0 1 {name=l_M28_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 200 0 1 {name=l_M28_B sig_type=std_logic lab=VDD}
 T {as M21} 1180 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M29 l=2u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M29 l=2u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l_M29_D sig_type=std_logic lab=XP2}
 C {lab_pin.sym} 1380 200 0 0 {name=l_M29_G sig_type=std_logic lab=TRP}
 C {lab_pin.sym} 1420 230 0 1 {name=l_M29_S sig_type=std_logic lab=TS}
 C {lab_pin.sym} 1420 200 0 1 {name=l_M29_B sig_type=std_logic lab=VSS}
 T {trim bit 2, 4 unit fingers} 1380 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M30 l=2u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M30 l=2u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l_M30_D sig_type=std_logic lab=XN2}
 C {lab_pin.sym} -20 400 0 0 {name=l_M30_G sig_type=std_logic lab=TRN}
 C {lab_pin.sym} 20 430 0 1 {name=l_M30_S sig_type=std_logic lab=TS}
@@ -248,13 +248,13 @@ C {lab_pin.sym} 1180 400 0 0 {name=l_M36_G sig_type=std_logic lab=TRIM3}
 C {lab_pin.sym} 1220 370 0 1 {name=l_M36_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 400 0 1 {name=l_M36_B sig_type=std_logic lab=VDD}
 T {as M29} 1180 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=M37 l=2u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=M37 l=2u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l_M37_D sig_type=std_logic lab=XP3}
 C {lab_pin.sym} 1380 400 0 0 {name=l_M37_G sig_type=std_logic lab=TRP}
 C {lab_pin.sym} 1420 430 0 1 {name=l_M37_S sig_type=std_logic lab=TS}
 C {lab_pin.sym} 1420 400 0 1 {name=l_M37_B sig_type=std_logic lab=VSS}
 T {trim bit 3, 8 unit fingers} 1380 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M38 l=2u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M38 l=2u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l_M38_D sig_type=std_logic lab=XN3}
 C {lab_pin.sym} -20 600 0 0 {name=l_M38_G sig_type=std_logic lab=TRN}
 C {lab_pin.sym} 20 630 0 1 {name=l_M38_S sig_type=std_logic lab=TS}
@@ -296,13 +296,13 @@ C {lab_pin.sym} 1180 600 0 0 {name=l_M44_G sig_type=std_logic lab=TRIM4}
 C {lab_pin.sym} 1220 570 0 1 {name=l_M44_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 600 0 1 {name=l_M44_B sig_type=std_logic lab=VDD}
 T {as M37} 1180 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=M45 l=2u w=12u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=M45 l=2u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 1 {name=l_M45_D sig_type=std_logic lab=XP4}
 C {lab_pin.sym} 1380 600 0 0 {name=l_M45_G sig_type=std_logic lab=TRP}
 C {lab_pin.sym} 1420 630 0 1 {name=l_M45_S sig_type=std_logic lab=TS}
 C {lab_pin.sym} 1420 600 0 1 {name=l_M45_B sig_type=std_logic lab=VSS}
 T {trim bit 4, 16 unit fingers} 1380 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M46 l=2u w=12u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M46 l=2u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l_M46_D sig_type=std_logic lab=XN4}
 C {lab_pin.sym} -20 800 0 0 {name=l_M46_G sig_type=std_logic lab=TRN}
 C {lab_pin.sym} 20 830 0 1 {name=l_M46_S sig_type=std_logic lab=TS}
@@ -344,13 +344,13 @@ C {lab_pin.sym} 1180 800 0 0 {name=l_M52_G sig_type=std_logic lab=TRIM5}
 C {lab_pin.sym} 1220 770 0 1 {name=l_M52_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 800 0 1 {name=l_M52_B sig_type=std_logic lab=VDD}
 T {as M45} 1180 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=M53 l=2u w=24u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=M53 l=2u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 1 {name=l_M53_D sig_type=std_logic lab=XP5}
 C {lab_pin.sym} 1380 800 0 0 {name=l_M53_G sig_type=std_logic lab=TRP}
 C {lab_pin.sym} 1420 830 0 1 {name=l_M53_S sig_type=std_logic lab=TS}
 C {lab_pin.sym} 1420 800 0 1 {name=l_M53_B sig_type=std_logic lab=VSS}
 T {trim bit 5, 32 unit fingers} 1380 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M54 l=2u w=24u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M54 l=2u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l_M54_D sig_type=std_logic lab=XN5}
 C {lab_pin.sym} -20 1000 0 0 {name=l_M54_G sig_type=std_logic lab=TRN}
 C {lab_pin.sym} 20 1030 0 1 {name=l_M54_S sig_type=std_logic lab=TS}
@@ -380,13 +380,13 @@ C {lab_pin.sym} 780 1000 0 0 {name=l_M58_G sig_type=std_logic lab=TB5}
 C {lab_pin.sym} 820 1030 0 1 {name=l_M58_S sig_type=std_logic lab=FP}
 C {lab_pin.sym} 820 1000 0 1 {name=l_M58_B sig_type=std_logic lab=VSS}
 T {as M53} 780 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=M59 l=2u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=M59 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 1 {name=l_M59_D sig_type=std_logic lab=FP}
 C {lab_pin.sym} 980 1000 0 0 {name=l_M59_G sig_type=std_logic lab=TRP}
 C {lab_pin.sym} 1020 1030 0 1 {name=l_M59_S sig_type=std_logic lab=TS}
 C {lab_pin.sym} 1020 1000 0 1 {name=l_M59_B sig_type=std_logic lab=VSS}
 T {fixed unit pair takes the odd unit out of code 0} 980 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M60 l=2u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M60 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l_M60_D sig_type=std_logic lab=FN}
 C {lab_pin.sym} 1180 1000 0 0 {name=l_M60_G sig_type=std_logic lab=TRN}
 C {lab_pin.sym} 1220 1030 0 1 {name=l_M60_S sig_type=std_logic lab=TS}
@@ -578,3 +578,15 @@ C {lab_pin.sym} 980 1800 0 0 {name=l_M91_G sig_type=std_logic lab=DONEB}
 C {lab_pin.sym} 1020 1770 0 1 {name=l_M91_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 1800 0 1 {name=l_M91_B sig_type=std_logic lab=VDD}
 T {as M84} 980 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M92 l=1.3u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=l_M92_D sig_type=std_logic lab=CK}
+C {lab_pin.sym} 1180 1800 0 0 {name=l_M92_G sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1220 1830 0 1 {name=l_M92_S sig_type=std_logic lab=CK}
+C {lab_pin.sym} 1220 1800 0 1 {name=l_M92_B sig_type=std_logic lab=VSS}
+T {kick cancel channel 1.3/1.3: its charge follows the threshold as the pair's does, which a MIM alone cannot match from ss_cold to ff_hot} 1180 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=M93 l=1.3u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1770 0 1 {name=l_M93_D sig_type=std_logic lab=CK}
+C {lab_pin.sym} 1380 1800 0 0 {name=l_M93_G sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1420 1830 0 1 {name=l_M93_S sig_type=std_logic lab=CK}
+C {lab_pin.sym} 1420 1800 0 1 {name=l_M93_B sig_type=std_logic lab=VSS}
+T {as M92} 1380 1840 0 0 0.15 0.15 {}
