@@ -60,8 +60,8 @@ def core_tester(settings, log_name="core_probe.log"):
     return tester
 
 
-# the comparator trim step of the design, used to skip the second residual search
-TRIM_STEP_VOLTS = 0.4e-3
+# the comparator trim step at 1.2 V and 27 C (comparator_trim at tt), which picks the nearer code
+TRIM_STEP_VOLTS = 0.28e-3
 
 
 class ProbeLog:
