@@ -1,22 +1,22 @@
 * comparator input-referred noise from .noise
 
 * ngspice devices are silent in transient, so the noise is estimated. The first stage is
-* linearised at its integrating operating point (tail on, drains held at vdrain), its
-* input-referred density comes from .noise, and a boxcar of the measured integration time
-* weights it: rms^2 = integral of S(f) sinc^2(pi f T) df, which is S/(2T) for white noise.
-* T is taken from a transient of the real cell: CK rising to the FN/FP mean at VDD/2.
+* linearised at its mid-integration operating point (tail node and drains held where the
+* transient of the real cell puts them), its input-referred density comes from .noise, and a
+* boxcar of the integration time weights it: rms^2 = integral of S(f) sinc^2(pi f T) df, which
+* is S/(2T) for white noise. T runs from CK rising to the peak of the first stage's differential
+* output, after which it adds no signal.
 
 .param lsb={vref/512}
-.param vdrain={0.75*vdd}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
 * transient part: the cell itself at a 1 LSB input
-vtrp trp_src 0 {0.6*vref + vref/32}
-vtrn trn_src 0 {0.6*vref - vref/32}
-rtrp trp_src trp 20k
-rtrn trn_src trn 20k
+vtrp trp_src 0 {0.6*vref + vref/80}
+vtrn trn_src 0 {0.6*vref - vref/80}
+rtrp trp_src trp 500k
+rtrn trn_src trn 500k
 ctrp trp 0 2p
 ctrn trn 0 2p
 .subckt bench_inv a y vdd vss
@@ -36,40 +36,64 @@ xdut inp inn ck vss vss vss vss vss vss trp trn dec done vdd vss comparator
 cdec dec 0 10f
 cdone done 0 10f
 
-* linearised first stage: same devices as the cell's input pair, trim units and tail
+* linearised first stage: the cell's pair quarters, its trim units at code 0 (32 units on
+* each tap a side) and its tail switch into the tail capacitor's level
 vcm cm 0 {vcm_in}
 vdiff vd 0 dc 0 ac 1
 ep lp cm vd 0 0.5
 en ln cm vd 0 -0.5
-xm1 dp lp ts vss sg13_lv_nmos w=62u l=0.5u ng=20
-xm2 dn ln ts vss sg13_lv_nmos w=62u l=0.5u ng=20
-xa1 dp trp ts vss sg13_lv_nmos w=0.4u l=0.5u m=32
-xa2 dp trn ts vss sg13_lv_nmos w=0.4u l=0.5u m=32
-xa3 dn trp ts vss sg13_lv_nmos w=0.4u l=0.5u m=32
-xa4 dn trn ts vss sg13_lv_nmos w=0.4u l=0.5u m=32
-xt ts vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-* drains held at vdrain; the differential drain current is the output
+xm1 dp lp ts vss sg13_lv_nmos w=15u l=1u ng=3
+xm2 dp lp ts vss sg13_lv_nmos w=15u l=1u ng=3
+xm3 dn ln ts vss sg13_lv_nmos w=15u l=1u ng=3
+xm4 dn ln ts vss sg13_lv_nmos w=15u l=1u ng=3
+xa1 dp trp_n ts vss sg13_lv_nmos w=24u l=2u ng=32
+xa2 dp trn_n ts vss sg13_lv_nmos w=24u l=2u ng=32
+xa3 dn trp_n ts vss sg13_lv_nmos w=24u l=2u ng=32
+xa4 dn trn_n ts vss sg13_lv_nmos w=24u l=2u ng=32
+vtpn trp_n 0 {0.6*vref + vref/80}
+vtnn trn_n 0 {0.6*vref - vref/80}
+xt ts vdd tc vss sg13_lv_nmos w=2u l=0.13u ng=1
+vtc tc 0 0.1
+* drains held at the mid-integration level; the differential drain current is the output
 vhp dp_h dp 0
 vhn dn_h dn 0
-vdp vdrain_n 0 {vdrain}
-rdp1 vdrain_n dp_h 1e-3
-rdn1 vdrain_n dn_h 1e-3
+vdp vdrain 0 {vdd}
+rdp1 vdrain dp_h 1e-3
+rdn1 vdrain dn_h 1e-3
 hout out 0 vhp 1k
 hout2 outn 0 vhn 1k
 
 .control
 set num_threads=1
-noise v(out, outn) vdiff dec 20 1e3 1e12
-save v(ck) v(xdut.fn) v(xdut.fp) v(vdd)
-tran 0.02n 20n
-let vh = v(vdd)[0] / 2
+
+* integration time and the mid-integration operating point from the cell
+save v(ck) v(xdut.fn) v(xdut.fp) v(xdut.tc) v(vdd)
+tran 0.01n 30n
+let vs = v(vdd)[0]
+let vh = vs / 2
 let fm = (v(xdut.fn) + v(xdut.fp)) / 2
-let tint = -1
-meas tran tint trig v(ck) val=$&vh rise=1 targ fm val=$&vh fall=1
-set tstr = "$&tint"
+let fd = v(xdut.fp) - v(xdut.fn)
+meas tran t_ck when v(ck)=$&vh rise=1
+meas tran t_fire max_at fd from=5n to=30n
+let tw = t_fire - t_ck
+let tmid = t_ck + tw / 2
+meas tran tc_mid find v(xdut.tc) at=$&tmid
+meas tran fm_mid find fm at=$&tmid
+meas tran fm_fire find fm at=$&t_fire
+let peak_drop_v = vs - fm_fire
+set twstr = "$&tw"
+set tcstr = "$&tc_mid"
+set fmstr = "$&fm_mid"
+echo "peak_drop_v = $&peak_drop_v"
+alter vtc dc = $tcstr
+alter vdp dc = $fmstr
+delete all
+
+* input-referred density of the linearised stage
+noise v(out, outn) vdiff dec 20 1e3 1e12
 setplot noise1
 let f = frequency
-let tw = $tstr
+let tw = $twstr
 let s = inoise_spectrum^2
 let arg = pi * f * tw
 let w = (sin(arg) / arg)^2
@@ -79,13 +103,14 @@ let var = mean(y) * length(y) * ln(10) / 20
 let noise_mv = sqrt(var) * 1000
 let s_white = s[length(s) - 81]
 let noise_white_mv = sqrt(s_white / (2 * tw)) * 1000
-let integration_time_ns = tw * 1e9
+let integration_ns = tw * 1e9
 let fq = f[length(f) - 81]
 echo "white density taken at $&fq Hz"
 if tw <= 0
   echo "integration time not found"
 end
-echo "integration_time_ns = $&integration_time_ns"
+echo "integration_ns = $&integration_ns"
+echo "tail_level_v = $tcstr"
 echo "noise_white_mv = $&noise_white_mv"
 echo "noise_mv = $&noise_mv"
 .endc
