@@ -31,7 +31,8 @@ cvrp vrp 0 10p
 cvrn vrn 0 10p
 
 * clock and controller enables through buffers. Each run is one decision: CLK rises at 2 ns,
-* the TDC is cleared, and CLK falls at 34 ns. The short first high phase only saves idle time.
+* the TDC is cleared, and CLK falls at 34 ns. The run ends at 85 ns, after the START line has
+* reached its last stage at ss_cold. The short first high phase only saves idle time.
 .subckt bench_inv a y vdd vss
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -132,7 +133,7 @@ while hi - lo > 1
   alter vtt1 dc = $&b1
   alter vtt2 dc = $&b2
   alter vtt3 dc = $&b3
-  tran 0.5n 58n
+  tran 0.5n 85n
   let t4v = v(t4)[length(v(t4)) - 1]
   set tstr = "$&t4v"
   destroy all
@@ -179,7 +180,7 @@ while k <= 8
     let vn = vc - r / 2
     alter vinp dc = $&vp
     alter vinn dc = $&vn
-    tran 0.5n 58n
+    tran 0.5n 85n
     let last = length(v(t1)) - 1
     let tk = v(t1)[last]
     if k = 2
@@ -254,7 +255,7 @@ while j < 4
   let vn = vc - r / 2
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 0.5n 58n
+  tran 0.5n 85n
   let last = length(v(t1)) - 1
   let c = (v(t1)[last] gt vh) + (v(t2)[last] gt vh) + (v(t3)[last] gt vh) + (v(t4)[last] gt vh)
   let c = c + (v(t5)[last] gt vh) + (v(t6)[last] gt vh) + (v(t7)[last] gt vh) + (v(t8)[last] gt vh)
