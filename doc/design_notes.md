@@ -4,13 +4,11 @@ Each entry is a design failure met while building the converter, with its cause 
 
 ## Comparator input pair kicks the floating top plates
 
-The first comparator cut used a 62/0.5 um input pair (20 fingers) for a 1 mV offset sigma. In `core_probe` at tt, the rising comparator clock pulled both top plates down by about 0.19 V and VRP/VRN by about the same, because the pair's gate-to-channel charge moves with the tail node while the top plates float. The replica's overdrive fell from 62.5 mV to about 44 mV during its own decision. The TDC trim absorbs the steady part of that shift, so the design was kept for the first whole-converter run.
-
-A smaller pair (24/0.4 um with 0.2/0.5 um trim units) was tried to cut the kick by about three. With it the comparator's decision no longer followed the input within ±24 mV in `comparator_trim` at tt, and the cause was not found in the time given, so the pair was put back. The kick stays open: the fix is to size the pair near the offset limit (about 8 um² for 2 mV sigma) and find what broke the smaller cut, or to neutralise the tail-node charge with cross-coupled dummies.
+The first comparator cut used a 62/0.5 um input pair (20 fingers) for a 1 mV offset sigma. In `core_probe` at tt, the rising comparator clock pulled both top plates down by about 0.19 V and VRP/VRN by about the same, because the pair's gate-to-channel charge moves with the tail node while the top plates float, and through the arrays VCM moved by about 110 mV. The redesigned comparator keeps the pair in weak to moderate inversion (its tail takes a fixed charge from a MIM capacitor) and cancels the rest of the settled gate-charge step with a 2.3 um MIM and a 1.3/1.3 um NMOS channel from each input to CK. The MIM alone left -4.7 and +3.4 mV at ff_hot, because the pair's channel charge follows the threshold and a MIM does not; the MOS channel follows it. `comparator_kick` gives -1.13, -1.51 and -0.93 mV per edge at tt, ss_cold and ff_hot.
 
 ## TDC outputs change about 1 ns after the capture edge
 
-When CLK rises the comparators reset, and in the first build the falling DONE edges raced down the Vernier lines, so T bits changed about 1 ns after CLK, until TDC_CLR (6.5 ns after CLK at tt) cleared them. The hold margin on T was therefore about 1 ns, which a routed controller's clock tree would eat. The rebuilt TDC latches each line's input when DONE falls and holds it until TDC_CLR, so no edge reaches an arbiter before the clear. In `clock_gate_timing` the earliest T change after CLK is now 7.58, 9.58 and 6.47 ns at tt, ss_cold and ff_hot, each after TDC_CLR starts (6.46, 7.87 and 5.69 ns), and DEC does not change before the next decision. The controller's flow takes 6.47 ns as the minimum input delay of T and DEC.
+When CLK rises the comparators reset, and in the first build the falling DONE edges raced down the Vernier lines, so T bits changed about 1 ns after CLK, until TDC_CLR (6.5 ns after CLK at tt) cleared them. The hold margin on T was therefore about 1 ns, which a routed controller's clock tree would eat. The rebuilt TDC latches each line's input when DONE falls and holds it until TDC_CLR, so no edge reaches an arbiter before the clear. In `clock_gate_timing` the earliest T change after CLK is now 11.81, 14.07 and 10.57 ns at tt, ss_cold and ff_hot, each after TDC_CLR starts (6.46, 7.87 and 5.67 ns), and DEC does not change before the next decision. The controller's flow takes the start of TDC_CLR less its 3 ns margin as the latest hold it can rely on, and 5.67 ns (ff_hot) as the minimum input delay of T and DEC. The ss_cold figures come from a run whose operating point fell back (see below).
 
 ## OSDI models missing in the trim process
 
@@ -36,11 +34,25 @@ A second try at a smaller pair in the first build, 16/0.5 um with 0.15/0.75 um t
 
 ## Operating point fails at ss
 
-The core probe and the converter decks found no operating point with the ss models, at 27 C as well as at -40 C: gmin and source stepping both gave up, with ngspice pointing at the divider's lowest tap. The divider alone converges at ss_cold, and so does the probe without the comparator and TDC, but only through ngspice's fallback. A 1 Tohm shunt from every node to ground (`.option rshunt=1e12`, 10 Tohm was not enough) gives an operating point in both decks; it moves VCM by about 0.1 mV and would discharge a floating top plate by about 6 uV over a conversion. The cause inside the models was not looked for further, and the shunt treats the symptom: in the first full CI run, 8 of the 20 ss_cold mismatch samples of `core_offset` still found no operating point.
+The first build's core probe and converter decks found no operating point with the ss models, at 27 C as well as at -40 C, and ran with a 1 Tohm shunt from every node to ground, which is a symptom fix: 8 of the 20 ss_cold mismatch samples still failed, and the shunt discharged a held top plate by about 1.3 LSB over a conversion (see the hold droop below). The tdc leaf alone had no operating point at -40 C because eight capacitor nodes reached only through off transistors floated. The shunt is gone from every deck. Every node of the leaves now has a DC path, the converter's logs and the trim tester's output are checked for a fallback operating point ("Transient op started", failed gmin or source stepping), which fails the run, and the converter runs and the trim searches of this build found their operating points at every corner.
 
 ## Comparator offset beyond the trim range
 
-`core_offset` with two mismatch samples at ff_hot (`signoff sim signoff/adc.toml core_offset --corner ff_hot --samples 2`, 2026-12-22) left 1.73 mV and 7.17 mV against 1.953 mV, and the first CI run of all 60 samples showed the wider problem: 13 of the 20 samples at tt and at ff_hot ended at a trim code at the end of its range, residuals reached 19.98 mV at tt, and 14 runs found no flip of FIRST_SIGN within ±20 mV. The untrimmed offset over mismatch is therefore far above the 2 mV sigma of the plan. The likely cause, not yet shown by a run, is the first stage: the converter trace at tt shows it discharges its outputs in about 0.2 ns, so it has little gain, and the mismatch of the regenerative latch, referred through that small and temperature-dependent gain, would dominate and drift. The planned fix is a first stage that integrates for a few nanoseconds (a smaller tail or more capacitance on its outputs), keeping the decision time logarithmic up to 32 LSB, and a `comparator_offset` run of the first and second stages' share. Eight ss_cold samples also found no operating point despite the 1 Tohm shunt. It stays open, with the row on the pending list.
+In the first build 13 of 20 `core_offset` samples at tt and at ff_hot ended at the end of the trim range, residuals reached 19.98 mV at tt and 14 runs found no flip within ±20 mV, so the untrimmed offset was far above the 2 mV sigma of the plan. The comparator alone (`comparator_trim` at tt, 8 samples) put 5 offsets beyond ±24 mV. The cause was the first stage: its pair in strong inversion under a tail switched at full VDD discharged its outputs in about 0.2 ns, so it had almost no gain, and the latch's mismatch, referred through that small gain, dominated.
+
+The redesigned first stage takes its gain from the pair's gm/Id (about 20 at tt) and the drop at which a weak second-stage input device lets the latch fire (0.26 V at tt), not from a long integration. `comparator_stages` prints the gain and each stage's share of the offset variance from the measured sensitivity to each matched device and the kit's mismatch sigmas, and `comparator_offset` the sigma over 20 samples:
+
+| corner | gain | offset sigma (mV) | latch share | noise (mV rms) |
+|---|---|---|---|---|
+| tt | 5.15 | 1.34 | 0.257 | 0.165 |
+| ss_cold | 7.44 | 1.19 | 0.147 | 0.115 |
+| ff_hot | 3.79 | 1.58 | 0.410 | 0.180 |
+
+The latch share misses a quarter at tt and ff_hot, where the gain is lowest; the second stage's input devices (M68, M69) dominate it, then the latch PMOS. Larger second-stage input devices (2.4/3 um) brought ff_hot to 0.274 and, with a 4/3 um latch PMOS, to 0.200, but bent the decision time at ss_cold beyond 0.35 octave from a straight line. The trim units moved to their own divider taps (VTP and VTN, 0.6 VREF ± VREF/80), with the drains steered to FN or FP: the step is 0.28, 0.17 and 0.33 mV and the held drift at the largest code 0.40, 0.52 and 0.48 mV at tt, ss_cold and ff_hot. At ss_cold the range (+5.1/-5.7 mV) falls short of 6 sigma (7.1 mV), and the step across the carry from code 0 to -1 is 3.1 steps. The step ratio between ff_hot and ss_cold is about 1.9, so no unit width gives both.
+
+## Comparator delay bench applied twice the residue
+
+`comparator_delay` put the residue r on each top plate with opposite signs, so each point was 2r differential and its 512 LSB point was 2 V (INP 1.6 V, INN -0.4 V), outside the converter's range. Its 0.5 ns step also made small residues decide about 0.25 ns early. The first redesign's apparent faults, a full-scale residue deciding 1.4 to 1.8 ns after the one at 32 LSB and a bent curve from 16 to 32 LSB, came from that. The bench now applies ±r/2 to each plate in 100 ns cycles with a 20 ps largest step and fits a straight line in log2 of the residue from 0.25 to 32 LSB. The octave step (the fit's slope) is 0.720, 0.870 and 0.712 ns at tt, ss_cold and ff_hot, every point lies within 0.216, 0.247 and 0.155 octave of the line, and every residue above 32 LSB decides earlier than the one at 32 LSB (the latest by 0.35, 0.27 and 0.45 ns).
 
 ## Sample switch hold droop at ff_hot
 
@@ -72,12 +84,12 @@ Three mechanisms remain. The bottom plates left on VCM swing by 150 to 220 mV at
 
 ## Core energy per decision
 
-`clock_gate_timing` at tt gave 3.65 pJ a decision for the comparator, replica and TDC in the first build, against a 2 pJ budget, and 0.92 pJ a cycle in the clock gate against its 0.7 uW share. The TDC lines, loaded with MIM capacitors to set the step, dominated. With the TDC rebuilt from half-scale latch cells the core takes 2.91 pJ at tt, 2.16 pJ at ss_cold and 4.03 pJ at ff_hot. A 0.3-scale cell cut the cell's capacitance by about 40% in a standalone deck but was not adopted. The clock gate's delay chains are unchanged. It stays over budget.
+`clock_gate_timing` at tt gave 3.65 pJ a decision for the comparator, replica and TDC in the first build, against a 2 pJ budget, with the TDC lines' MIM loads dominating. With the redesigned comparator and the latch-cell TDC the core takes 5.00, 2.04 and 11.93 pJ at tt, ss_cold and ff_hot. The TDC alone takes 1.48 pJ a full cycle at tt (1.50 pJ before) and 2.85 pJ at ff_hot (2.06 pJ before), where the leakage of its 18 short supply switches (0.5/0.13 um) over the hold of up to 250 ns is the likely cause. The rest is the two comparators' tail capacitors. It stays over budget.
 
 ## TDC step did not follow the comparator's octave
 
-In the first build the Vernier lines were inverters loaded with MIM capacitors. At tt their step was about 8% short of the comparator's octave (T1 +0.08 to T8 +0.67 code against nominal), and over corners it followed a large-signal delay rather than the latch's regeneration time constant. The rebuilt TDC makes each Vernier stage a copy of the comparator's output latch at half scale, started by the stage before it with a small fixed imbalance from an always-on PMOS. The two lines differ only by that imbalance (0.15/0.5 um against 3 fingers of it), so the step is a fraction of the latch's time constant set by their ratio r, roughly 0.2 ns times ln r at tt, and it follows the latch over corners: about 0.23 ns at tt, 0.19 ns at ff_hot and 0.39 to 0.43 ns at ss_cold. Against the first build's comparator, `tdc_codes` with the trim found at 1.2 V and 27 C gave reading errors within -0.06 to +0.31 code at tt and -0.06 to +0.19 code at ff_hot, but -0.94 to +0.31 code at ss_cold, because that comparator's own octave there ran from 0.19 to 0.44 ns and no uniform step can follow it.
+In the first build the Vernier lines were inverters loaded with MIM capacitors. At tt their step was about 8% short of the comparator's octave, and over corners it followed a large-signal delay rather than the latch's regeneration time constant. Each Vernier stage is now a copy of the comparator's second-stage latch at 1/8 scale, started by the stage before it with a small fixed imbalance from an always-on PMOS. The two lines differ only by that imbalance (0.15/2 um against 0.33/2 um, a ratio r of 2.2), so the step is a fraction of the latch's time constant, roughly tau times ln r, and it follows the latch over corners: 0.711, 0.866 and 0.650 ns at tt, ss_cold and ff_hot against the comparator's octave inside the core of 0.751, 0.876 and 0.756 ns. In `tdc_codes`, with the trim found at 1.2 V and 27 C and held, every threshold reads within -0.06 to +0.44 code of the target at tt. T1 reads +0.94 code at ss_cold, because the comparator's top octave there is 0.57 ns against about 0.9 ns below it, and T7 and T8 read +0.56 and +0.81 code at ff_hot, because the cell's step falls behind the octave there (ratio 0.86), which r cannot fix. At 1/16 scale with minimum widths the cell fired the wrong way, because the output inverter's load outweighed the imbalance.
 
 ## Core operating point at ss_cold
 
-The whole core (two comparators and the TDC) found no operating point at ss_cold at full supply, although each leaf converges alone, and without the TDC it converged with both DEC latches at their metastable midpoint (0.53 V). `tdc_codes` and `clock_gate_timing` therefore ramp the supply from 0 V, with the divider taps held stiff for the first 1.5 ns, so that every latch starts from a defined state. The cause inside the solver was not proven.
+The whole core (two comparators and the TDC) found no operating point at ss_cold at full supply, although each leaf converges alone, and without the TDC it converged with both DEC latches at their metastable midpoint (0.53 V). `tdc_codes` and `clock_gate_timing` therefore ramp the supply from 0 V, with the divider taps held stiff for the first 1.5 ns. With the redesigned comparator even the ramped decks at ss_cold fall back to a transient operating point ("source stepping failed", then "Transient op finished successfully"), and the same deck with the first build's TDC does too, so the cause lies in the comparator or the core, not the TDC. Their ss_cold figures are void until it is mended. The cause inside the solver was not found.
