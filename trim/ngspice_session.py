@@ -32,8 +32,9 @@ _SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctype
 _SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
 _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
-# Lines that mean a command or a run did not do its job
-_FAILURE = re.compile(r"error|aborted|too small|singular matrix|no such vector|not found|not a valid",
+# Lines that mean a command or a run did not do its job. A singular matrix on the first Newton
+# step of an operating point is not one: gmin stepping follows it and reports its own failure.
+_FAILURE = re.compile(r"error|aborted|too small|no such vector|not found|not a valid",
                       re.IGNORECASE)
 
 # An operating point that fell back to a transient start can leave a latch metastable, so a
