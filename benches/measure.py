@@ -85,8 +85,9 @@ def max_code_difference(codes_a, codes_b):
 
 
 # ngspice's words for an operating point that fell back to a transient start, a failed run
-# or a value that is not a number
-_RUN_PROBLEMS = re.compile(r"transient op (started|failed)|gmin stepping failed|source stepping failed"
+# or a value that is not a number; gmin stepping that fails and is followed by successful
+# source stepping still ends in a true operating point
+_RUN_PROBLEMS = re.compile(r"transient op (started|failed)|source stepping failed"
                            r"|timestep too small|\bnan\b|error", re.IGNORECASE)
 
 

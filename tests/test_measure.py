@@ -111,8 +111,14 @@ def test_fallback_operating_point_is_seen():
     text = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
             "Note: Transient op started\nNote: Transient op finished successfully\n")
     problems = measure.run_log_problems(text)
-    assert len(problems) == 3
-    assert "Transient op started" in problems[2]
+    assert len(problems) == 2
+    assert "source stepping failed" in problems[0]
+    assert "Transient op started" in problems[1]
+
+
+def test_gmin_failure_alone_is_no_fallback():
+    text = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n"
+    assert measure.run_log_problems(text) == []
 
 
 def test_nan_and_errors_are_seen():

@@ -39,7 +39,7 @@ _FAILURE = re.compile(r"error|aborted|too small|no such vector|not found|not a v
 
 # An operating point that fell back to a transient start can leave a latch metastable, so a
 # run that needed one is refused
-_FALLBACK = re.compile(r"transient op (started|failed)|gmin stepping failed|source stepping failed",
+_FALLBACK = re.compile(r"transient op (started|failed)|source stepping failed",
                        re.IGNORECASE)
 
 
