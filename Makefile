@@ -8,9 +8,9 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist rtl synth skip_table sim test review-r1 assist trace tolerance crossings plots clean
+.PHONY: all netlist layout layout-plot rtl synth skip_table sim test review-r1 assist trace tolerance crossings plots clean
 
-all: netlist rtl synth
+all: netlist layout rtl synth
 
 # controller image for d_cosim
 rtl: build/rtl/sar_ctrl.vvp
@@ -60,12 +60,29 @@ plots: all
 	signoff sim signoff/adc.toml tdc_codes --corner tt
 	python3 benches/plot_core.py
 
-# the test command
+# the test command: every configuration in signoff/
 test: all
 	python3 -m pytest -q tests
+	signoff run signoff/comparator.toml
 	signoff run signoff/adc.toml
 
 netlist: $(NETLISTS)
+
+# drawn leaves, from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/comparator.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1
+	test -s $@
+
+# picture of the drawn comparator for the documentation
+layout-plot: build/layout/comparator.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/comparator_layout.png
 
 # netlist one leaf as a subcircuit
 # xschem comments out the top-level .subckt line unless lvs_netlist is set, which also

@@ -1,0 +1,910 @@
+# Comparator layout
+
+# device sizes: type, total W (um), L (um), fingers, drain, gate, source
+array set dev {
+  XM1  {n 15 1 3 FN INP TS}
+  XM2  {n 15 1 3 FN INP TS}
+  XM3  {n 15 1 3 FP INN TS}
+  XM4  {n 15 1 3 FP INN TS}
+  XM5  {n 5 1 1 VSS VSS VSS}
+  XM6  {n 5 1 1 VSS VSS VSS}
+  XM7  {n 2 0.13 1 TS CK TC}
+  XM8  {n 1 0.13 1 TC CKB VSS}
+  XM9  {p 1 0.13 1 FN CK VDD}
+  XM10 {p 1 0.13 1 FP CK VDD}
+  XM11 {n 0.3 0.13 1 TB0 TRIM0 VSS}
+  XM12 {p 0.6 0.13 1 TB0 TRIM0 VDD}
+  XM13 {n 0.5 2 1 XP0 TRP TS}
+  XM14 {n 0.5 2 1 XN0 TRN TS}
+  XM15 {n 0.15 0.26 1 XP0 TRIM0 FN}
+  XM16 {n 0.15 0.26 1 XP0 TB0 FP}
+  XM17 {n 0.15 0.26 1 XN0 TB0 FN}
+  XM18 {n 0.15 0.26 1 XN0 TRIM0 FP}
+  XM19 {n 0.3 0.13 1 TB1 TRIM1 VSS}
+  XM20 {p 0.6 0.13 1 TB1 TRIM1 VDD}
+  XM21 {n 1 2 2 XP1 TRP TS}
+  XM22 {n 1 2 2 XN1 TRN TS}
+  XM23 {n 0.15 0.13 1 XP1 TRIM1 FN}
+  XM24 {n 0.15 0.13 1 XP1 TB1 FP}
+  XM25 {n 0.15 0.13 1 XN1 TB1 FN}
+  XM26 {n 0.15 0.13 1 XN1 TRIM1 FP}
+  XM27 {n 0.3 0.13 1 TB2 TRIM2 VSS}
+  XM28 {p 0.6 0.13 1 TB2 TRIM2 VDD}
+  XM29 {n 2 2 4 XP2 TRP TS}
+  XM30 {n 2 2 4 XN2 TRN TS}
+  XM31 {n 0.3 0.13 1 XP2 TRIM2 FN}
+  XM32 {n 0.3 0.13 1 XP2 TB2 FP}
+  XM33 {n 0.3 0.13 1 XN2 TB2 FN}
+  XM34 {n 0.3 0.13 1 XN2 TRIM2 FP}
+  XM35 {n 0.3 0.13 1 TB3 TRIM3 VSS}
+  XM36 {p 0.6 0.13 1 TB3 TRIM3 VDD}
+  XM37 {n 4 2 8 XP3 TRP TS}
+  XM38 {n 4 2 8 XN3 TRN TS}
+  XM39 {n 0.6 0.13 2 XP3 TRIM3 FN}
+  XM40 {n 0.6 0.13 2 XP3 TB3 FP}
+  XM41 {n 0.6 0.13 2 XN3 TB3 FN}
+  XM42 {n 0.6 0.13 2 XN3 TRIM3 FP}
+  XM43 {n 0.3 0.13 1 TB4 TRIM4 VSS}
+  XM44 {p 0.6 0.13 1 TB4 TRIM4 VDD}
+  XM45 {n 8 2 16 XP4 TRP TS}
+  XM46 {n 8 2 16 XN4 TRN TS}
+  XM47 {n 1.2 0.13 4 XP4 TRIM4 FN}
+  XM48 {n 1.2 0.13 4 XP4 TB4 FP}
+  XM49 {n 1.2 0.13 4 XN4 TB4 FN}
+  XM50 {n 1.2 0.13 4 XN4 TRIM4 FP}
+  XM51 {n 0.3 0.13 1 TB5 TRIM5 VSS}
+  XM52 {p 0.6 0.13 1 TB5 TRIM5 VDD}
+  XM53 {n 16 2 32 XP5 TRP TS}
+  XM54 {n 16 2 32 XN5 TRN TS}
+  XM55 {n 2.4 0.13 8 XP5 TB5 FN}
+  XM56 {n 2.4 0.13 8 XP5 TRIM5 FP}
+  XM57 {n 2.4 0.13 8 XN5 TRIM5 FN}
+  XM58 {n 2.4 0.13 8 XN5 TB5 FP}
+  XM59 {n 0.5 2 1 FP TRP TS}
+  XM60 {n 0.5 2 1 FN TRN TS}
+  XM61 {n 0.5 0.13 1 CKB CK VSS}
+  XM62 {p 1 0.13 1 CKB CK VDD}
+  XM63 {p 4 0.13 1 LT CKB VDD}
+  XM64 {p 3 2 1 OUTP OUTN LT}
+  XM65 {p 3 2 1 OUTN OUTP LT}
+  XM66 {n 4 2 1 OUTP OUTN VSS}
+  XM67 {n 4 2 1 OUTN OUTP VSS}
+  XM68 {n 1.8 2.25 1 OUTP FN VSS}
+  XM69 {n 1.8 2.25 1 OUTN FP VSS}
+  XM70 {n 0.3 0.13 1 OPB OUTP VSS}
+  XM71 {p 0.6 0.13 1 OPB OUTP VDD}
+  XM72 {n 0.3 0.13 1 ONB OUTN VSS}
+  XM73 {p 0.6 0.13 1 ONB OUTN VDD}
+  XM74 {n 0.6 0.13 1 DECI OPB DECI_nm}
+  XM75 {n 0.6 0.13 1 DECI_nm DECB VSS}
+  XM76 {p 0.6 0.13 1 DECI OPB VDD}
+  XM77 {p 0.6 0.13 1 DECI DECB VDD}
+  XM78 {n 0.6 0.13 1 DECB ONB DECB_nm}
+  XM79 {n 0.6 0.13 1 DECB_nm DECI VSS}
+  XM80 {p 0.6 0.13 1 DECB ONB VDD}
+  XM81 {p 0.6 0.13 1 DECB DECI VDD}
+  XM82 {n 0.5 0.13 1 DEC DECB VSS}
+  XM83 {p 1 0.13 1 DEC DECB VDD}
+  XM84 {n 0.6 0.13 1 DONEI OPB DONEI_nm}
+  XM85 {n 0.6 0.13 1 DONEI_nm ONB VSS}
+  XM86 {p 0.6 0.13 1 DONEI OPB VDD}
+  XM87 {p 0.6 0.13 1 DONEI ONB VDD}
+  XM88 {n 0.5 0.13 1 DONEB DONEI VSS}
+  XM89 {p 1 0.13 1 DONEB DONEI VDD}
+  XM90 {n 0.5 0.13 1 DONE DONEB VSS}
+  XM91 {p 1 0.13 1 DONE DONEB VDD}
+  XM92 {n 1.3 1.3 1 CK INP CK}
+  XM93 {n 1.3 1.3 1 CK INN CK}
+}
+
+# MIM capacitors: W, L (um), top plate, bottom plate
+array set mim {
+  XC1 {20 20 TC VSS}
+  XC2 {2.3 2.3 INP CK}
+  XC3 {2.3 2.3 INN CK}
+}
+
+# rows from top to bottom, each listed left to right, a number being a gap in um; a flipped
+# row has its gates below
+# The precharge pair and the second stage's input pair sit between the input pair and the
+# trim switches, so that every FN and FP pin lands in one of three adjacent channels. The gaps
+# beside XM66 and XM67 make both halves of the latch equally wide, which keeps the logic pins of
+# the two top rows clear of each other. The kick-cancel channels XM92 and XM93 end the input
+# pair's row outside its dummies, next to the CK spines.
+set rows {
+  {XM20 XM28 XM36 XM44 XM52 XM77 XM62 XM76 XM71 XM63.0 XM65 XM64 XM63.1 XM73 XM80 XM81 XM86 XM83 XM89 XM87 XM91 XM12}
+  {XM11 XM90 XM88 XM85 XM84 XM79 XM82 XM78 XM72 0.81 XM66 XM67 0.81 XM70 XM74 XM75 XM61 XM51 XM43 XM35 XM27 XM19}
+  {XM92 XM5 XM1 XM3 XM4 XM2 XM6 XM93}
+  {XM9 XM10}
+  {XM55 XM57 XM47 XM49 XM68 XM69 XM50 XM48 XM58 XM56}
+  {flip XM39 XM41 XM31 XM33 XM23 XM25 XM15 XM17 XM60 XM7 XM8 XM59
+   XM18 XM16 XM26 XM24 XM34 XM32 XM42 XM40}
+}
+
+# devices drawn as equal parallel parts, so that the latch stays mirrored
+set split {XM63 2}
+
+# trim units: TRP and TRN halves of each bit, split into interdigitated chunks
+# The fixed pair XM59 and XM60 sits in the switch row, which keeps FN and FP out of the trim rows.
+set trim_pairs {{XM53 XM54} {XM45 XM46} {XM37 XM38} {XM29 XM30} {XM21 XM22} {XM13 XM14}}
+set chunk_fingers 8
+set trim_row_width 46
+
+# metal4 spines: groups in this order get slots 1, 2, ... away from the axis,
+# the first net of a group on the left, the second on the right, a lone net on both;
+# empty slots keep the first-stage spines apart
+set axis_spine TS
+set spine_slots {
+  {} {} {} {} {} {FN FP} {} {} {} {} {OUTP OUTN} {TRP TRN} {XP5 XN5} {XP4 XN4} {XP3 XN3} {XP2 XN2} {XP1 XN1} {XP0 XN0}
+  {OPB ONB} {TC CKB} {VSS} {VDD} {TB5 TRIM5} {TB4 TRIM4} {TB3 TRIM3} {TB2 TRIM2}
+  {TB1 TRIM1} {TB0 TRIM0} {DECI DECB} {DEC DONE} {DONEI DONEB}
+}
+
+# the kick capacitors' nets run just outside the tail capacitor
+set kick_spines {{INP INN} {CK}}
+set kick_slot 31
+
+set paired {FN FP OUTP OUTN TRP TRN XP0 XN0 XP1 XN1 XP2 XN2 XP3 XN3 XP4 XN4 XP5 XN5 OPB ONB INP INN}
+set ports {INP INN CK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRP TRN DEC DONE VDD VSS}
+
+# nets that keep one track between two facing trim rows drawn unalike
+set shared_nets {TS VSS VDD}
+
+# the first-stage nets and the latch outputs get a free track on each side, and FN and FP a
+# track next to each row
+set quiet_nets {FN FP TS OUTP OUTN}
+set near_nets {FN FP}
+
+# nets whose contacts in a row join on one metal1 bar, where they do not interleave
+set bar_nets {FN FP}
+
+# wiring pitches (um)
+set track_pitch 0.45
+set track_space 0.4
+set spine_pitch 0.45
+set group_gap 0.9
+set device_gap 0.5
+set row_gap 1.0
+set contact_gap 0.45
+set strap_depth 0.55
+
+proc snap {v} { return [expr {round($v / 0.005) * 0.005}] }
+
+# nothing is drawn while a row's pins are only being found
+set dry 0
+
+proc rect {layer x1 y1 x2 y2} {
+  if {$::dry} { return }
+  box [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+    [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
+  paint $layer
+}
+
+proc via {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+
+proc partner {net} { return [lindex $::paired [expr {[lsearch $::paired $net] ^ 1}]] }
+
+# generator geometry without a guard ring: diffusion half width and finger width
+proc dev_size {name} {
+  lassign $::dev($name) type w l nf
+  return [list [expr {$nf * [contact_pitch $name] / 2 + 0.15}] [expr {double($w) / $nf}]]
+}
+
+# A finger narrower than a contact's diffusion (0.3 um) is drawn as a dogbone: the generator
+# moves the diffusion contacts 0.03 um further from the gate and, on a short gate, the poly
+# contact out by the overhang, so both are allowed for here.
+proc dogbone {name} {
+  lassign $::dev($name) type w l nf
+  set wf [expr {double($w) / $nf}]
+  return [expr {$wf < 0.2995 && $l < 0.2995 ? (0.3 - $wf) / 2 : 0}]
+}
+
+proc contact_pitch {name} {
+  lassign $::dev($name) type w l nf
+  return [expr {$l + ($w / double($nf) < 0.2995 ? 0.44 : 0.38)}]
+}
+
+# short-channel devices of three or more fingers are strapped
+proc strapped {name} { return [expr {[lindex $::dev($name) 3] >= 3 && [lindex $::dev($name) 2] < 1}] }
+
+proc nearest_axis {positions} {
+  return [lindex [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : abs($a) > abs($b)}}}} $positions] 0]
+}
+
+# devices of a row, without its spacers
+proc devices {row} { return [lmap name $row { if {[string is double $name]} continue; set name }] }
+
+# a strapped row keeps its first track clear of the metal2 bars on its via line
+proc row_strapped {row} {
+  foreach name [devices $row] {
+    if {[strapped $name]} { return 1 }
+  }
+  return 0
+}
+
+proc row_size {row} {
+  set width [expr {-$::device_gap}]
+  set height 0
+  foreach name $row {
+    if {[string is double $name]} {
+      set width [expr {$width + $name}]
+      continue
+    }
+    lassign [dev_size $name] half wf
+    set width [expr {$width + 2 * $half + $::device_gap}]
+    set height [expr {max($height, $wf + 1.27 + [dogbone $name])}]
+  }
+  return [list $width $height]
+}
+
+# split trim pairs into chunks, one chunk above the other in columns of one kind,
+# columns ordered PNNP so that both halves of a bit share a centroid; an odd chunk a side
+# goes to the rows left over at the end
+proc trim_rows {} {
+  set columns {}
+  set singles {}
+  foreach pair $::trim_pairs {
+    lassign $pair positive negative
+    lassign $::dev($positive) type w l nf
+    set chunks [expr {($nf + $::chunk_fingers - 1) / $::chunk_fingers}]
+    foreach base $pair {
+      lassign $::dev($base) type w l nf drain gate source
+      for {set i 0} {$i < $chunks} {incr i} {
+        set fingers [expr {min($::chunk_fingers, $nf - $i * $::chunk_fingers)}]
+        set ::dev($base.$i) [list $type [expr {$w * $fingers / $nf}] $l $fingers $drain $gate $source]
+      }
+    }
+    if {$chunks % 2} {
+      set last [expr {$chunks - 1}]
+      lappend singles $positive.$last $negative.$last
+    }
+    set used($positive) 0
+    set used($negative) 0
+    for {set i 0} {$i < $chunks - $chunks % 2} {incr i} {
+      set base [expr {$i % 4 == 0 || $i % 4 == 3 ? $positive : $negative}]
+      lappend columns [list $base.$used($base) $base.[expr {$used($base) + 1}]]
+      incr used($base) 2
+    }
+  }
+  set result {}
+  set upper {}
+  set lower {}
+  foreach column $columns {
+    if {[llength $upper] && [lindex [row_size [concat $upper [lindex $column 0]]] 0] > $::trim_row_width} {
+      lappend result $upper $lower
+      set upper {}
+      set lower {}
+    }
+    lappend upper [lindex $column 0]
+    lappend lower [lindex $column 1]
+  }
+  if {[llength $upper]} { lappend result $upper $lower }
+  set row {}
+  foreach name $singles {
+    if {[llength $row] && [lindex [row_size [concat $row $name]] 0] > $::trim_row_width} {
+      lappend result $row
+      set row {}
+    }
+    lappend row $name
+  }
+  if {[llength $row]} { lappend result $row }
+  return $result
+}
+
+# source and drain nets of a device's strips with their positions; right of the axis an odd
+# finger count swaps them, so that the two halves of a row mirror each other
+proc device_strips {name x} {
+  lassign $::dev($name) type w l nf drain gate source
+  lassign [dev_size $name] half wf
+  set cx [expr {$x + $half}]
+  set mirror [expr {$cx > 0 && $nf % 2}]
+  set strips {}
+  for {set i 0} {$i <= $nf} {incr i} {
+    lappend strips [expr {($i + $mirror) % 2 ? $source : $drain}] [expr {$cx + ($i - $nf / 2.0) * [contact_pitch $name]}]
+  }
+  return $strips
+}
+
+# bar nets of a row, the one with most strips first; a net whose strips overlap those of a
+# chosen bar keeps its own drops
+proc row_bars {row} {
+  set x [expr {-[lindex [row_size $row] 0] / 2}]
+  foreach name $row {
+    if {[string is double $name]} {
+      set x [expr {$x + $name}]
+      continue
+    }
+    foreach {net sx} [device_strips $name $x] { lappend at($net) $sx }
+    set x [expr {$x + 2 * [lindex [dev_size $name] 0] + $::device_gap}]
+  }
+  set candidates {}
+  foreach net $::bar_nets {
+    if {[info exists at($net)] && [llength $at($net)] > 1} {
+      lappend candidates [list $net [llength $at($net)]]
+    }
+  }
+  set bars {}
+  set spans {}
+  foreach item [lsort -integer -decreasing -index 1 $candidates] {
+    set net [lindex $item 0]
+    set low [tcl::mathfunc::min {*}$at($net)]
+    set high [tcl::mathfunc::max {*}$at($net)]
+    set free 1
+    foreach {other_low other_high} $spans {
+      if {$low < $other_high + 0.4 && $high > $other_low - 0.4} { set free 0 }
+    }
+    if {$free} {
+      lappend bars $net
+      lappend spans $low $high
+    }
+  }
+
+  # a pair gets bars on both nets or on neither
+  set names [lmap item $candidates {lindex $item 0}]
+  return [lmap net $bars {
+    if {$net in $::paired && [partner $net] in $names && [partner $net] ni $bars} { continue }
+    set net
+  }]
+}
+
+# metal1 bar through the given strips with one via up at the strip nearest the axis;
+# returns that pin
+proc draw_bar {xs bar flip} {
+  set xs [lsort -real $xs]
+  rect metal1 [expr {[lindex $xs 0] - 0.13}] [expr {$bar - 0.13}] [expr {[lindex $xs end] + 0.13}] [expr {$bar + 0.13}]
+  set px [nearest_axis $xs]
+  rect metal1 [expr {$px - 0.15}] [expr {$bar - 0.15}] [expr {$px + 0.15}] [expr {$bar + 0.15}]
+  via via1 $px $bar
+
+  # stretch the via's metal2 into the channel for its minimum area, clear of the via line
+  set end [expr {$bar - $flip * 0.56}]
+  rect metal2 [expr {$px - 0.1}] [expr {$bar + $flip * 0.19}] [expr {$px + 0.1}] $end
+  return [list $px $end]
+}
+
+# draw one device; base is the line of its source and drain vias, flip 1 puts the gate
+# above the diffusion and -1 below it, with its via one finger to the left
+# Sources and drains get their vias off the diffusion and the gate its via off the contact,
+# so that no two Via1 come closer than the kit allows on small devices.
+proc place_device {name x base flip bars} {
+  lassign $::dev($name) type w l nf drain gate source
+  lassign [dev_size $name] half wf
+  set pitch [contact_pitch $name]
+  set overhang [dogbone $name]
+  set cx [expr {$x + $half}]
+
+  set cy [expr {$base + $flip * (0.545 + $wf / 2)}]
+  if {$type eq "n"} {
+    set lx [expr {$cx - $half}]
+    set ly [expr {$cy - $wf / 2 - 0.275}]
+  } else {
+    set lx [expr {$cx - $half - 0.31}]
+    set ly [expr {$cy - $wf / 2 - 0.405}]
+  }
+  if {$flip < 0 && $type ne "n"} { error "$name: only NMOS rows can be flipped" }
+
+  # a dogbone's outline is taller on its gate side, which the flip turns towards the row
+  if {$flip < 0} { set ly [expr {$ly - $overhang}] }
+  if {!$::dry} {
+    box [snap $lx]um [snap $ly]um [snap $lx]um [snap $ly]um
+    set instance [string map {. _} $name]
+    magic::gencell sg13g2::sg13_lv_${type}mos $instance w $wf l $l nf $nf \
+      guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0
+
+    # an NMOS outline is symmetric about the device centre, so it flips in place
+    if {$flip < 0} {
+      select cell $instance
+      upsidedown
+    }
+  }
+
+  # reach bar nets to the row's bar; the rest get a via each, joined on a metal2 bar in a
+  # strapped device, where the drain takes a metal1 bar of its own if neither net has a row bar
+  # Single drops keep FN and FP off the long parallel metal2 runs of the finger pitch.
+  set bar [expr {$base - $flip * $::strap_depth}]
+  set strapped [strapped $name]
+  set own_bar [expr {$strapped && $drain ni $bars && $source ni $bars}]
+  set pins {}
+  set own {}
+  array set vias {}
+  foreach {net sx} [device_strips $name $x] {
+    if {$net in $bars || ($own_bar && $net eq $drain)} {
+      rect metal1 [expr {$sx - 0.13}] [expr {$bar - $flip * 0.13}] [expr {$sx + 0.13}] [expr {$base + $flip * 0.6}]
+      if {$net in $bars} { lappend ::bar_x($net) $sx } else { lappend own $sx }
+      continue
+    }
+    rect metal1 [expr {$sx - 0.13}] [expr {$base - $flip * 0.15}] [expr {$sx + 0.13}] [expr {$base + $flip * 0.6}]
+    via via1 $sx $base
+    if {$strapped} {
+      lappend vias($net) $sx
+    } else {
+      lappend pins sd $net $sx [expr {$base + $flip * 0.15}]
+    }
+  }
+  foreach net [array names vias] {
+    set xs $vias($net)
+    rect metal2 [expr {[lindex $xs 0] - 0.1}] [expr {$base - 0.15}] [expr {[lindex $xs end] + 0.1}] [expr {$base + 0.15}]
+    lappend pins sd $net [nearest_axis $xs] [expr {$base + $flip * 0.15}]
+  }
+  if {$own_bar} {
+    lappend pins sd $drain {*}[draw_bar $own $bar $flip]
+  }
+
+  set gate_finger [expr {$flip > 0 ? $nf / 2 : ($nf - 1) / 2}]
+
+  # mirror the gate via right of the axis
+  if {$cx > 0} { set gate_finger [expr {$nf - 1 - $gate_finger}] }
+  set gx [expr {$cx + ($gate_finger - ($nf - 1) / 2.0) * $pitch}]
+  set contact [expr {$cy + $flip * ($wf / 2 + 0.125 + $overhang)}]
+  set gy [expr {$contact + $flip * 0.45}]
+  rect metal1 [expr {$gx - 0.13}] [expr {$contact - $flip * 0.05}] [expr {$gx + 0.13}] [expr {$gy + $flip * 0.15}]
+  via via1 $gx $gy
+  lappend pins gate $gate $gx [expr {$gy - $flip * 0.15}]
+  return $pins
+}
+
+# nets a row reaches on its gate side (with the body) and on its source and drain side,
+# once for every pin
+proc row_nets {row} {
+  set gate_nets {}
+  set sd_nets {}
+  foreach name [devices $row] {
+    lassign $::dev($name) type w l nf drain gate source
+    lappend gate_nets $gate
+    for {set i 0} {$i <= $nf} {incr i} { lappend sd_nets [expr {$i % 2 ? $source : $drain}] }
+  }
+  lappend gate_nets [expr {$type eq "n" ? "VSS" : "VDD"}]
+  return [list $gate_nets $sd_nets]
+}
+
+# nets of one side, the first-stage ones first and then by falling pin count
+proc by_weight {pins} {
+  set nets {}
+  foreach net [lsort -unique $pins] {
+    set count [llength [lsearch -all -exact $pins $net]]
+    set first [expr {$net in $::quiet_nets}]
+    lappend nets [list $net $first $count]
+  }
+  set nets [lsort -integer -decreasing -index 2 $nets]
+  set nets [lsort -integer -decreasing -index 1 $nets]
+  return [lmap item $nets {lindex $item 0}]
+}
+
+proc row_pattern {row} {
+  set pattern {}
+  foreach name $row { lappend pattern [expr {[string is double $name] ? $name : $::dev($name)}] }
+  return $pattern
+}
+
+# one group of tracks in order from the row it serves: a pair side by side, and each net of a
+# quiet pair with a free track on either side
+# Of a pair, the net that has so far lain farther from its row more often goes nearer, so that
+# both nets of a pair end up with about the same metal2 and spine.
+proc order_group {nets counts} {
+  set order {}
+  foreach net $nets {
+    if {$net in $order} { continue }
+    set members [list $net]
+    if {$net in $::paired && [partner $net] in $nets} {
+      set other [partner $net]
+      foreach n [list $net $other] {
+        if {![info exists ::longer($n)]} { set ::longer($n) 0 }
+      }
+      if {$::longer($other) > $::longer($net)} {
+        set members [list $other $net]
+      } else {
+        lappend members $other
+      }
+      set far [lindex $members 1]
+      incr ::longer($far)
+    }
+    set quiet [expr {[lsearch -exact $::quiet_nets $net] >= 0}]
+    if {$quiet && [llength $order] && [lindex $order end] ne ""} { lappend order "" }
+    if {$quiet} {
+      foreach member $members { lappend order $member "" }
+    } else {
+      lappend order {*}$members
+    }
+  }
+  while {[llength $order] && [lindex $order end] eq ""} { set order [lrange $order 0 end-1] }
+  return $order
+}
+
+# tracks of a channel from its first track down: nets reached from above, shared ones, from
+# below; the busiest nets of each side lie nearest their row, and the first-stage nets are
+# never shared, so that their drops stay short
+proc channel_tracks {above below first share_all spans} {
+  set counts [dict create]
+  foreach net [concat $above $below] { dict incr counts $net }
+  set above [by_weight $above]
+  set below [by_weight $below]
+  set upper {}
+  set middle {}
+  set lower {}
+  foreach net $above {
+    if {$net in $below && $net ni $::near_nets && ($share_all || $net in $::shared_nets)} {
+      lappend middle $net
+    } else {
+      lappend upper $net
+    }
+  }
+  foreach net $below {
+    if {$net ni $middle} { lappend lower $net }
+  }
+  set tracks {}
+  set y $first
+  foreach group {upper middle lower} {
+    set packed [pack_tracks [order_group [set $group] $counts] $spans]
+    if {$group eq "lower"} { set packed [lreverse $packed] }
+    if {![llength $packed]} { continue }
+    foreach track $packed {
+      foreach net [lindex $track 1] { lappend tracks $net [string index $group 0] $y }
+      set y [expr {$y - $::track_pitch}]
+    }
+    set y [expr {$y + $::track_pitch - $::group_gap}]
+  }
+  return [list $tracks [expr {$y + $::group_gap}]]
+}
+
+# share tracks between nets that do not overlap, in order from the row; a quiet net and the
+# free tracks beside it keep theirs alone
+proc pack_tracks {order spans} {
+  set packed {}
+  foreach net $order {
+    if {$net eq "" || $net in $::quiet_nets || ![dict exists $spans $net]} {
+      lappend packed [list 1 [expr {$net eq "" ? {} : [list $net]}] {}]
+      continue
+    }
+    lassign [dict get $spans $net] low high
+    set placed 0
+    for {set i 0} {$i < [llength $packed]} {incr i} {
+      lassign [lindex $packed $i] alone nets used
+      if {$alone} { continue }
+      set free 1
+      foreach {other_low other_high} $used {
+        if {$low < $other_high + $::track_space && $high > $other_low - $::track_space} { set free 0 }
+      }
+      if {$free} {
+        lset packed $i [list 0 [concat $nets [list $net]] [concat $used [list $low $high]]]
+        set placed 1
+        break
+      }
+    }
+    if {!$placed} { lappend packed [list 0 [list $net] [list $low $high]] }
+  }
+  return $packed
+}
+
+# place a row's devices and bars about the axis; returns its gate pins, with the tap's, and
+# its source and drain pins
+proc place_row {row flip base} {
+  lassign [row_size $row] width height
+  set left [expr {-$width / 2}]
+  set x $left
+  set pins(gate) {}
+  set pins(sd) {}
+  set bars [row_bars $row]
+  array unset ::bar_x
+  foreach name $row {
+    if {[string is double $name]} {
+      set x [expr {$x + $name}]
+      continue
+    }
+    foreach {kind net px py} [place_device $name $x $base $flip $bars] {
+      lappend pins($kind) $net $px $py
+    }
+    set x [expr {$x + 2 * [lindex [dev_size $name] 0] + $::device_gap}]
+  }
+  foreach net $bars {
+    lappend pins(sd) $net {*}[draw_bar $::bar_x($net) [expr {$base - $flip * $::strap_depth}] $flip]
+  }
+  set body [expr {[lindex $::dev([lindex [devices $row] 0]) 0] eq "n" ? "VSS" : "VDD"}]
+  set tap [expr {$flip > 0 ? $base + $height + 0.5 : $base - $height - 0.5}]
+  lappend pins(gate) $body [expr {$left - 0.8}] [expr {$tap - $flip * 0.15}]
+  return [list $pins(gate) $pins(sd)]
+}
+
+# pins a row will show to the channel above it
+proc pins_up {row flip} {
+  set ::dry 1
+  lassign [place_row $row $flip 0] gate_pins sd_pins
+  set ::dry 0
+  return [expr {$flip > 0 ? $gate_pins : $sd_pins}]
+}
+
+# spine positions: a pair mirrored about the axis, a lone net on both sides
+proc assign_spines {groups slot} {
+  foreach group $groups {
+    set offset [expr {$slot * $::spine_pitch}]
+    switch [llength $group] {
+      1 { set ::spine_x($group) [list [expr {-$offset}] $offset] }
+      2 {
+        set ::spine_x([lindex $group 0]) [expr {-$offset}]
+        set ::spine_x([lindex $group 1]) $offset
+      }
+    }
+    incr slot
+  }
+}
+
+# x extents of the nets of a channel, with their spines and their partners' mirrored pins
+proc channel_spans {pins} {
+  set spans [dict create]
+  foreach {net px py} $pins { dict lappend xs $net $px }
+  if {![info exists xs]} { return $spans }
+  foreach net [dict keys $xs] {
+    set all [dict get $xs $net]
+    if {[info exists ::spine_x($net)] && $net in $::spined} { lappend all {*}$::spine_x($net) }
+    if {$net in $::paired && [dict exists $xs [partner $net]]} {
+      foreach px [dict get $xs [partner $net]] { lappend all [expr {-$px}] }
+      if {[info exists ::spine_x([partner $net])]} {
+        foreach px $::spine_x([partner $net]) { lappend all [expr {-$px}] }
+      }
+    }
+    set low [tcl::mathfunc::min {*}$all]
+    set high [expr {max([tcl::mathfunc::max {*}$all], $low + 0.45)}]
+    dict set spans $net [list [expr {$low - 0.15}] [expr {$high + 0.15}]]
+  }
+  return $spans
+}
+
+load comparator
+box 0um 0um 0um 0um
+
+# divide the split devices into their parts
+foreach {name parts} $split {
+  lassign $dev($name) type w l nf drain gate source
+  for {set i 0} {$i < $parts} {incr i} {
+    set dev($name.$i) [list $type [expr {double($w) / $parts}] $l $nf $drain $gate $source]
+  }
+}
+
+# orient the rows, trim rows facing each other in pairs
+set flips {}
+set drawn {}
+foreach row $rows {
+  if {[lindex $row 0] eq "flip"} {
+    lappend drawn [lrange $row 1 end]
+    lappend flips -1
+  } else {
+    lappend drawn $row
+    lappend flips 1
+  }
+}
+set rows $drawn
+set trim_first [llength $rows]
+set k 0
+foreach row [trim_rows] {
+  lappend rows $row
+  lappend flips [expr {$k % 2 ? -1 : 1}]
+  incr k
+}
+
+# collect the nets each row reaches up and down
+set reach_up {}
+set reach_down {}
+foreach row $rows flip $flips {
+  lassign [row_nets $row] gate_nets sd_nets
+  if {$flip > 0} {
+    lappend reach_up $gate_nets
+    lappend reach_down $sd_nets
+  } else {
+    lappend reach_up $sd_nets
+    lappend reach_down $gate_nets
+  }
+}
+
+# spine slots, and the nets that may get a spine: those in two channels, on both sides of
+# one, or on a capacitor
+set spine_x($axis_spine) 0
+assign_spines $spine_slots 1
+assign_spines $kick_spines $kick_slot
+set spined {}
+foreach {name item} [array get mim] { lappend spined {*}[lrange $item 2 3] }
+for {set r 0} {$r <= [llength $rows]} {incr r} {
+  set above [expr {$r > 0 ? [lsort -unique [lindex $reach_down [expr {$r - 1}]]] : {}}]
+  set below [expr {$r < [llength $rows] ? [lsort -unique [lindex $reach_up $r]] : {}}]
+  foreach net [concat $above $below] { incr seen($net) }
+}
+foreach net [array names seen] {
+  if {$seen($net) > 1} { lappend spined $net }
+}
+
+# place channels and rows from the top
+set first 0
+set channel_pins {}
+for {set r 0} {$r <= [llength $rows]} {incr r} {
+  set above [expr {$r > 0 ? [lindex $reach_down [expr {$r - 1}]] : {}}]
+  set below [expr {$r < [llength $rows] ? [lindex $reach_up $r] : {}}]
+  # two trim rows whose sources and drains face each other share tracks only where they
+  # are drawn alike, since otherwise drops and rises of different nets meet
+  set share_all [expr {$r > 0 && $r < [llength $rows]}]
+  if {$r > $trim_first && $r < [llength $rows] && [lindex $flips $r] < 0} {
+    set share_all [expr {[row_pattern [lindex $rows [expr {$r - 1}]]] eq [row_pattern [lindex $rows $r]]}]
+  }
+  set pins_down [expr {$r > 0 ? $row_pins_down : {}}]
+  set pins_below [expr {$r < [llength $rows] ? [pins_up [lindex $rows $r] [lindex $flips $r]] : {}}]
+  lassign [channel_tracks $above $below $first $share_all [channel_spans [concat $pins_down $pins_below]]] tracks last
+  foreach {net group y} $tracks {
+    set track_y($net,$r,$group) $y
+    lappend net_tracks($net) "$net,$r,$group"
+    lappend extent($net) $y
+  }
+  if {$r == [llength $rows]} {
+    lappend channel_pins $pins_down {}
+    break
+  }
+
+  set row [lindex $rows $r]
+  set flip [lindex $flips $r]
+  lassign [row_size $row] width height
+  set sd_gap [expr {[row_strapped $row] ? $row_gap : $contact_gap}]
+  set row_top [expr {$last - ($flip > 0 ? $row_gap : $sd_gap)}]
+  set row_bottom [expr {$row_top - $height}]
+  set base [expr {$flip > 0 ? $row_bottom : $row_top}]
+  set type [lindex $dev([lindex [devices $row] 0]) 0]
+  set body [expr {$type eq "n" ? "VSS" : "VDD"}]
+  if {$r == $trim_first} { set trim_top $row_top }
+
+  # place devices left to right about the axis
+  set left [expr {-$width / 2}]
+  lassign [place_row $row $flip $base] gate_pins sd_pins
+
+  # tap the substrate or well on the gate side
+  set tap [expr {$flip > 0 ? $row_top + 0.5 : $row_bottom - 0.5}]
+  set diffusion [expr {$type eq "n" ? "psubdiff" : "nsubdiff"}]
+  rect $diffusion [expr {$left - 1.2}] [expr {$tap - 0.15}] [expr {-$left + 0.4}] [expr {$tap + 0.15}]
+  rect ${diffusion}cont [expr {$left - 1.13}] [expr {$tap - 0.08}] [expr {-$left + 0.33}] [expr {$tap + 0.08}]
+  rect metal1 [expr {$left - 1.18}] [expr {$tap - 0.13}] [expr {-$left + 0.38}] [expr {$tap + 0.13}]
+  via via1 [expr {$left - 0.8}] $tap
+  if {$type eq "p"} {
+    rect nwell [expr {$left - 1.6}] [expr {$row_bottom - 0.45}] [expr {-$left + 0.75}] [expr {$tap + 0.55}]
+  }
+
+  if {$flip > 0} {
+    lappend channel_pins $pins_down $gate_pins
+    set row_pins_down $sd_pins
+  } else {
+    lappend channel_pins $pins_down $sd_pins
+    set row_pins_down $gate_pins
+  }
+  puts [format "row %d: %d devices, %.2f x %.2f um, top at %.2f um" $r [llength [devices $row]] $width $height $row_top]
+  set first [expr {$row_bottom - ($flip > 0 ? $sd_gap : $row_gap)}]
+}
+
+# connect every pin to its track on metal2
+set r 0
+foreach {pins_down pins_up} $channel_pins {
+  foreach {net px py} $pins_down {
+    set key [expr {[info exists track_y($net,$r,m)] ? "$net,$r,m" : "$net,$r,u"}]
+    set y $track_y($key)
+    set low [expr {min($y - 0.15, $py)}]
+    rect metal2 [expr {$px - 0.1}] $low [expr {$px + 0.1}] [expr {max($y + 0.15, $py)}]
+    via via2 $px $y
+    lappend reach($key) $px
+    lappend drops($r) $key $px $low $py
+  }
+  foreach {net px py} $pins_up {
+    set key [expr {[info exists track_y($net,$r,m)] ? "$net,$r,m" : "$net,$r,l"}]
+    set y $track_y($key)
+    set high [expr {max($y + 0.15, $py)}]
+    rect metal2 [expr {$px - 0.1}] [expr {min($y - 0.15, $py)}] [expr {$px + 0.1}] $high
+
+    # join a rise to a drop onto the same track close by, as two Via2 there would be too close
+    set near {}
+    foreach {other ox oy1 oy2} [expr {[info exists drops($r)] ? $drops($r) : {}}] {
+      if {$other eq $key && abs($ox - $px) < 0.405} { set near $ox }
+    }
+    if {$near ne ""} {
+      rect metal2 [expr {$px - 0.1}] [expr {$y - 0.15}] [expr {$near + 0.1}] [expr {$y + 0.15}]
+    } else {
+      via via2 $px $y
+    }
+    lappend reach($key) $px
+    lappend rises($r) $key $px $py $high
+  }
+  incr r
+}
+
+# check metal2 spacing between drops and rises to different tracks
+set clashes 0
+foreach r [array names drops] {
+  if {![info exists rises($r)]} { continue }
+  foreach {net x y1 y2} $drops($r) {
+    foreach {other ox oy1 oy2} $rises($r) {
+      if {$net ne $other && abs([snap $x] - [snap $ox]) < 0.405 && $oy2 + 0.205 > $y1} {
+        puts "channel $r: $net at $x and $other at $ox overlap on metal2"
+        incr clashes
+      }
+    }
+  }
+}
+if {$clashes} { error "$clashes metal2 clashes" }
+
+
+# place the tail and kick capacitors over the trim rows
+set tapped {}
+set cap_top [expr {$trim_top - 2.5}]
+lassign $mim(XC1) w l
+set cap_places [list XC1 [expr {-$w / 2 - 0.6}] [expr {$cap_top - $l - 1.2}]]
+foreach {name net} {XC2 INP XC3 INN} {
+  lassign $mim($name) w l
+  set cx [expr {$spine_x($net) + ($spine_x($net) < 0 ? -1 : 1) * $spine_pitch / 2}]
+  lappend cap_places $name [expr {$cx - $w / 2 - 0.6}] [expr {$cap_top - $l - 1.2}]
+}
+foreach {name x0 y0} $cap_places {
+  lassign $mim($name) w l top bottom
+  puts "placing $name ($top, $bottom)"
+  box [snap $x0]um [snap $y0]um [snap $x0]um [snap $y0]um
+  magic::gencell sg13g2::cap_cmim $name w $w l $l
+  set y1 [expr {$y0 + $l + 1.2}]
+
+  # bring the top plate out on TopMetal1 and down beside the bottom plate
+  set tx $spine_x($top)
+  set ty [expr {$y1 + 1.6}]
+  rect metal6 [expr {$tx - 0.9}] [expr {$y1 - 1.8}] [expr {$tx + 0.9}] [expr {$ty + 0.9}]
+  rect metal5 [expr {$tx - 0.5}] [expr {$ty - 0.5}] [expr {$tx + 0.5}] [expr {$ty + 1.1}]
+  rect via5 [expr {$tx - 0.31}] [expr {$ty - 0.31}] [expr {$tx + 0.31}] [expr {$ty + 0.31}]
+  via via4 $tx [expr {$ty + 0.7}]
+  lappend extent($top) [expr {$ty + 0.7}]
+  lappend tapped $top
+
+  # tab the bottom plate below
+  set bx [lindex $spine_x($bottom) [expr {$x0 < 0 ? 0 : "end"}]]
+  set by [expr {$y0 - 0.6}]
+  rect metal5 [expr {$bx - 0.3}] [expr {$by - 0.3}] [expr {$bx + 0.3}] [expr {$y0 + 0.3}]
+  via via4 $bx $by
+  lappend extent($bottom) $by
+  lappend tapped $bottom
+}
+
+# run metal4 spines for nets on more than one track
+foreach net [array names net_tracks] {
+  if {[llength $net_tracks($net)] < 2 && $net ni $tapped} { continue }
+  if {![info exists spine_x($net)]} { error "net $net has no spine slot" }
+  set low [tcl::mathfunc::min {*}$extent($net)]
+  set high [tcl::mathfunc::max {*}$extent($net)]
+  foreach sx $spine_x($net) {
+    rect metal4 [expr {$sx - 0.1}] [expr {$low - 0.15}] [expr {$sx + 0.1}] [expr {$high + 0.15}]
+    foreach key $net_tracks($net) {
+      via via3 $sx $track_y($key)
+      lappend reach($key) $sx
+    }
+  }
+}
+
+# draw metal3 tracks, both nets of a pair over the same extent
+foreach key [array names reach] {
+  lassign [split $key ,] net r group
+  set y $track_y($key)
+  set low [tcl::mathfunc::min {*}$reach($key)]
+  set high [tcl::mathfunc::max {*}$reach($key)]
+  if {$net in $paired && [info exists reach([partner $net],$r,$group)]} {
+    foreach px $reach([partner $net],$r,$group) {
+      set low [expr {min($low, -$px)}]
+      set high [expr {max($high, -$px)}]
+    }
+  }
+  set high [expr {max($high, $low + 0.45)}]
+  rect metal3 [expr {$low - 0.15}] [expr {$y - 0.1}] [expr {$high + 0.15}] [expr {$y + 0.1}]
+}
+
+# label the ports on their first tracks
+set index 1
+foreach net $ports {
+  set key [lindex $net_tracks($net) 0]
+  set y $track_y($key)
+  set px [lindex $reach($key) 0]
+  box [snap [expr {$px - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$px + 0.1}]]um [snap [expr {$y + 0.1}]]um
+  label $net c metal3
+  port make $index
+  incr index
+}
+
+# write the layout
+select top cell
+puts "comparator bounding box (um): [box values]"
+puts "writing build/layout/comparator.gds"
+file mkdir build/layout
+gds write build/layout/comparator.gds
+quit -noprompt
