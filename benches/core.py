@@ -44,16 +44,23 @@ def spiceinit_commands():
     return [line.strip() for line in lines if line.strip() and not line.lstrip().startswith("*")]
 
 
-def core_tester(settings, log_name="core_probe.log"):
-    """One ngspice process on the core probe deck, moved to the trim condition."""
+def core_tester(settings, log_name="core_probe.log", with_tdc=True):
+    """One ngspice process on the core probe deck, moved to the trim condition.
+
+    Without the TDC the deck holds the two comparators alone, which is all that a search on
+    FIRST_SIGN needs, at less than half the CPU; it reads TDC code 0.
+    """
     config = SimulationConfig(
-        deck=str(ROOT / "benches" / "core_probe.cir"),
+        deck=str(ROOT / "benches" / ("core_probe.cir" if with_tdc else "comparator_probe.cir")),
         tran="tran 0.5n 75n",
         sample_time=74.5e-9,
         vdd=settings["vdd"],
         vcm=settings["vcm_in"],
         setup=spiceinit_commands(),
     )
+    if not with_tdc:
+        config.tdc_trim_sources = []
+        config.tdc_nodes = []
     log = open(settings["dir"] / log_name, "w")
     tester = SimulationTester(config, root=ROOT, log=log)
     tester.set_condition(TRIM_VDD, TRIM_TEMP)

@@ -12,8 +12,8 @@ def main():
     print(f"core_offset: corner {settings['name']}, sample {settings['seed'] or 'nominal'}")
 
     try:
-        # trim at 1.2 V and 27 C, as on the tester
-        tester = core.core_tester(settings)
+        # trim at 1.2 V and 27 C, as on the tester; the TDC reads only DONE and plays no part
+        tester = core.core_tester(settings, log_name="comparator_probe.log", with_tdc=False)
         prober = procedure._Prober(tester)
         trim_cmp = procedure.comparator_trim(prober, 0, step_volts=core.TRIM_STEP_VOLTS)
         print(f"trim_cmp = {trim_cmp}")
