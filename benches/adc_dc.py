@@ -61,7 +61,7 @@ def main():
     parasitic = gain * settings["vref"] / 512 - 1 + TRACKING_UNITS / 512
     print(f"top_plate_parasitic_pct = {parasitic * 100:.2f}")
     print(f"tracking_units_needed = {512 * (parasitic + 0.0216):.1f}")
-    print(f"vcm_move_mv = {max(item['vcm_move'] for item in conversions) * 1e3:.3f}")
+    print(f"vcm_edge_mv = {max(item['vcm_move'] for item in conversions) * 1e3:.3f}")
     print(f"conversion_cpu_s = {max(cpu):.1f}")
     return 0
 

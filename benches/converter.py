@@ -201,16 +201,29 @@ def decision_readings(columns, vdd, start=0.0, stop=None):
     return readings
 
 
-def vcm_movement(columns, readings):
-    """Peak-to-peak VCM from the sampling edge to the last capture edge of a conversion."""
+def vcm_movement(columns, readings, settle=100e-9):
+    """Largest VCM excursion after a comparator edge or a DAC step of one conversion.
+
+    Each CLK edge from the first evaluation to the last capture is one event: CLK falling starts
+    the comparators and CLK rising moves the DAC. The excursion is taken against VCM 1 ns before
+    the edge, over the settle time after it, so the slow recovery from the sampling instant and
+    from power-up is not counted.
+    """
     if not readings:
         raise ValueError("no decisions to bound the conversion")
-    start = readings[0][0] - CLOCK_PERIOD
-    stop = readings[-1][0]
-    values = [v for t, v in zip(columns["time"], columns["xdut.xanalog.vcm"]) if start <= t <= stop]
-    if not values:
-        raise ValueError("no VCM samples in the conversion")
-    return max(values) - min(values)
+    first = readings[0][0] - CLOCK_PERIOD / 2
+    last = readings[-1][0]
+    edges = [first + k * CLOCK_PERIOD / 2 for k in range(int(round((last - first) / (CLOCK_PERIOD / 2))) + 1)]
+    times = columns["time"]
+    values = columns["xdut.xanalog.vcm"]
+    worst = 0.0
+    for edge in edges:
+        base = value_at(columns, "xdut.xanalog.vcm", edge - 1e-9)
+        window = [v for t, v in zip(times, values) if edge <= t <= edge + settle]
+        if not window:
+            raise ValueError(f"no VCM samples after the edge at {edge * 1e6:.3f} us")
+        worst = max(worst, max(abs(v - base) for v in window))
+    return worst
 
 
 def decode(columns, vdd, count):
