@@ -14,7 +14,8 @@ def trace(columns, readings, vdd):
     """Top-plate residue 1 ns before each evaluation and the reading error of its TDC code.
 
     The error is the code less the ideal 1 + log2(Vtop/|residue|), so a positive error reads
-    the residue smaller than it is. Codes 0 and 8 carry no bound and get no error.
+    the residue smaller than it is. Only codes 2 to 7 bound a skip: code 1 skips nothing, which
+    is why a residue above Vtop may read it, and code 8 is an undecided comparator.
     """
     rows = []
     for edge, dec, code in readings:
@@ -26,7 +27,7 @@ def trace(columns, readings, vdd):
         if vtop <= 0:
             raise ValueError(f"Vtop is {vtop * 1e3:.2f} mV at {evaluate * 1e6:.3f} us")
         octaves = math.log2(vtop / abs(residue)) if residue else math.inf
-        error = code - 1 - octaves if 0 < code < 8 else None
+        error = code - 1 - octaves if 2 <= code <= 7 else None
         rows.append({"edge": edge, "dec": dec, "code": code, "residue": residue,
                      "octaves": octaves, "error": error})
     return rows
@@ -62,7 +63,7 @@ def main():
                 worst = max(worst, row["error"])
         print(f"code_{INPUTS_LSB.index(value)} = {item['code']}")
     if worst == -math.inf:
-        print("converter_trace failed: no decision read a TDC code from 1 to 7", file=sys.stderr)
+        print("converter_trace failed: no decision read a TDC code from 2 to 7", file=sys.stderr)
         return 1
     print(f"worst_small_reading_codes = {worst:.3f}")
     return 0

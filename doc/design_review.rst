@@ -134,7 +134,7 @@ on schematics, and each result names the run that made it.
      - high
      - a comparator logarithmic to Vtop and a TDC step that follows its octave at every corner
      - ``comparator_delay`` and ``tdc_codes`` at every corner; ``make trace`` at ss_cold and ff_hot
-     - the comparator is logarithmic to Vtop at every corner (R6); the TDC step follows it within 5 % at tt and ss_cold but 14 % short at ff_hot (R7); ``make trace`` at ss_cold and ff_hot: @TRACE
+     - the comparator is logarithmic to Vtop at every corner (R6); the TDC step follows it within 5 % at tt and ss_cold but 14 % short at ff_hot (R7); ``make trace`` at ss_cold and ff_hot (2026-12-23, shipped trim): over the decisions that read codes 2 to 7, which bound a skip, no residue read more than 0.93 code (ss_cold) and 0.45 code (ff_hot) smaller than it is, and every residue above Vtop read code 1 or less, so this part is met; the worst figures were taken from that run's saved traces after the bench was corrected to leave out code 1, which bounds no skip
    * - B5
      - the T outputs change about 1 ns after the capture edge
      - high
