@@ -16,9 +16,9 @@ The trim search runs ngspice as a shared library inside Python, which does not r
 
 ## Simulation time
 
-A core decision (`core_probe`, 75 ns) costs about 11 s of CPU and a whole conversion several minutes, almost all of it in PSP device evaluation (about 5 us per MOS per iteration, 1,570 MOS in the converter, 880 of them in the twenty DAC switches). The trim searches were cut to about 18 probes by searching the residual of one code only and skipping the TDC refinement, and the five DC conversions of `adc_dc` run as five processes side by side.
+Almost all of the CPU goes into PSP device evaluation, about 5 us per MOS per Newton iteration; the arrays' 1,024 MIM units cost about a tenth of a core probe, and the sparse solver makes no difference. A conversion at 0.4 LSB and tt took 742 s of CPU with reltol 1e-4 and a 2 ns largest step, 411 s with reltol 1e-3 and 338 s with reltol 1e-3 and a 10 ns largest step, each with the same decisions, TDC codes and code, so the converter decks use the last settings and the core and block benches keep reltol 1e-4. Looser vntol (1e-5) and abstol (1e-10) saved nothing.
 
-A conversion at 0.4 LSB and tt took 742 s of CPU with reltol 1e-4 and a 2 ns largest step (18,311 points), 411 s with reltol 1e-3 (10,037 points) and 338 s with reltol 1e-3 and a 10 ns largest step (7,461 points). All three gave the same decisions, TDC codes and code, so the converter decks use reltol 1e-3 and a 10 ns step; the core and block benches keep reltol 1e-4. The whole sign-off run is still well above the plan's 120 core-minutes (see the README's bench table); the next cuts are a DAC switch with fewer devices and a shorter core probe.
+The first build's twenty 44-device DAC switches were 880 of the converter's 1,570 MOS. The 18-device switch brought a conversion from 338 s to 248 s of CPU with the first build's comparator and TDC. With the redesigned comparator (96 instances each, main and replica) and the latch-cell TDC (260 MOS) a conversion costs 251 to 366 s of CPU in this build's adc_dc runs, with up to fifteen conversions side by side on 8 cores, against the 90 s budget. A core probe costs about 8 to 10 s of CPU, most of it in the TDC, so `core_offset`, which needs only FIRST_SIGN, runs on the two comparators alone, and the comparator trim picks the nearer code with one probe at half a step instead of a residual search, 15 probes a sample in all. The benches that only need trim pins (`power`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) take the shipped codes from `trim/codes.toml` instead of repeating adc_dc's search. The whole sign-off run's time is in the README.
 
 ## Floating top plates at the start of a conversion bench
 
