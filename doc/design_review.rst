@@ -69,13 +69,13 @@ on schematics, and each result names the run that made it.
      - trim through an auxiliary pair driven from VREF-derived levels of its own
      - ``core_offset`` at every corner; ``comparator_trim`` with an applied offset driving the
        trim to each end of its range; ``comparator_drift``
-     - the trim uses taps of its own, VTP and VTN; ``comparator_trim`` applies ±7.5 and ±14 mV and with the first redesigned cut drove the search to codes 18/-21 and 31/-32 at tt (not rerun on the second cut); ``core_offset`` at ss_cold left 0.45 and 0.48 mV on two samples, and the 60-sample result is in the README
+     - the trim uses taps of its own, VTP and VTN; ``comparator_trim`` applies ±7.5 and ±14 mV and with the first redesigned cut drove the search to codes 18/-21 and 31/-32 at tt (not rerun on the second cut); ``core_offset`` in CI (2026-12-23) left at most 0.172, 1.766 and 0.766 mV over 20 samples at tt, ss_cold and ff_hot, with the trim found at 1.2 V and 27 C and held, using codes up to ±31 at ss_cold (met on the schematic comparators; the extracted core waits for the TDC's layout)
    * - R9
      - the CI budget priced only the whole conversions
      - medium
      - one ngspice process per trim search, budgets per bench
      - the README's bench table gives each bench's measured time
-     - the README's bench table gives each bench's time from this build's runs and the whole run's time
+     - met: a whole CI run on a clean clone took 25.7 minutes and 167 CPU-minutes on 8 cores (2026-12-23), within the 180 core-minute budget; the README's bench table gives each bench's time
    * - R10
      - the stress rule forbade the bootstrapped gate
      - medium
@@ -171,7 +171,7 @@ on schematics, and each result names the run that made it.
      - high
      - a DAC switch with few devices, a lighter core, benches that take the shipped trim pins
      - adc_dc prints ``conversion_cpu_s``; the README's bench table; one CI time
-     - partly: the DAC switch has 18 MOS and one resistor (was 44 MOS); a conversion costs 270 to 330 s of CPU against 90 s (listed); the whole run's time is in the README
+     - partly: the DAC switch has 18 MOS and one resistor (was 44 MOS); a conversion costs 251 to 404 s of CPU against 90 s (listed); the whole CI run took 167 CPU-minutes (R9)
    * - B11
      - the core spends 3.65 pJ a decision against 2 pJ
      - low

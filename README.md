@@ -16,45 +16,50 @@ The comparator's decision time grows by a nearly constant step each time the res
                         |   | comparator | START              | skip table    |--> DECISIONS
          +--------------+-+ +-----^------+                    +-------+-------+--> FIRST_SIGN, FIRST_TDC
          | dac_array x2   |       | VRP, VRN                          |
-         | dac_switch x20 |<------+-- vcm_divider (VCM, VRP, VRN)     |
+         | dac_switch x20 |<------+-- vcm_divider (VCM, VRP/VRN, VTP/VTN)
          +----------------+<-------------- UP[9:0], DN[9:0], SAMPLE_EN, CMP_EN
 ```
 
 ## Results
 
-Every figure below is the schematic of every block (no layout yet) simulated in ngspice, except where it says otherwise. Each names the command that made it. The sign-off tool's verdict is the one that counts, and rows that are not met yet stand in `signoff/pending`.
+Every figure below is from the schematics of the leaves (the drawn comparator is judged on its own in `signoff/comparator.toml`; the converter benches do not simulate it yet), simulated in ngspice, except where it says otherwise. Each names the run that made it. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
 
 | figure | limit | measured | corner | from | run |
 |---|---|---|---|---|---|
-| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.740 LSB | tt | schematic | CI on a clean clone, 2026-12-22 (0.558 LSB in an earlier `make sim` before the operating-point shunt) |
-| code error at five DC inputs (code_error) | at most 2 LSB | 0.816 / 0.889 LSB | ss_cold / ff_hot | schematic | CI on a clean clone, 2026-12-22, the same as in `signoff sim` runs |
-| input range, the project's row for review case S4 (input_range) | at least 1.0 V | 0.941 / 0.952 / 0.938 V | tt / ss_cold / ff_hot | schematic | the same CI adc_dc runs; unmet, pending |
-| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | up to 19.98 mV left at tt; 8 of 20 tt samples under the limit; 22 of 60 runs gave no value (14 with no flip within 20 mV, 8 with no operating point at ss_cold) | tt, ss_cold, ff_hot | schematic core (the row is for the extracted core) | CI on a clean clone, 2026-12-22; unmet, pending |
-| power at tt (power) | at most 20 uW | 11.96 uW (analog supply 5.10, reference 0.47, controller 6.39) | tt | schematic and OpenSTA | CI on a clean clone, 2026-12-22 |
+| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.835 LSB | tt | schematic | `signoff sim signoff/adc.toml adc_dc --corner tt`, 2026-12-23 |
+| code error at five DC inputs (code_error) | at most 2 LSB | 0.390 / 0.560 LSB | ss_cold / ff_hot | schematic | `signoff sim` of adc_dc at each corner, 2026-12-23 |
+| input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0195 / 1.0287 / 1.0067 V | tt / ss_cold / ff_hot | schematic | the same adc_dc runs |
+| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.172 / 1.766 / 0.766 mV worst of 20 samples; trim codes used -25 to 27, -31 to 31 and -22 to 22 | tt / ss_cold / ff_hot | schematic comparators (the row is for the extracted core) | CI on a clean clone, 2026-12-23 |
+| power at tt (power) | at most 20 uW | 11.10 uW (analog supply 4.51, reference 0.46, controller 6.13) | tt | schematic and OpenSTA | CI on a clean clone, 2026-12-23 |
 | controller bench failures (logic_bench) | 0 | 0 of 32 checks | none | RTL, with a behavioural residue, comparator and TDC written in the testbench (not the real-number model) | `python3 tests/logic/run_logic.py` |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | none | RTL, Icarus | `python3 tests/logic/run_logic.py` |
+| comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.140 / 0.106 / 0.176 mV | tt / ss_cold / ff_hot | .noise estimate of the first stage, timed by the extracted comparator | `signoff run signoff/comparator.toml`, 2026-12-23 |
 | SNDR, DNL, missing codes, mean decisions, model agreement | see `signoff/adc.limits.toml` | not measured: the real-number model is not built | | model | pending |
 | controller flow violations and slack | see `signoff/adc.limits.toml` | not measured: the flow is not built | | flow | pending |
-| time assist: decisions with ASSIST_EN high and low, four inputs | fewer than 11 with the assist, codes within 1 LSB | 4 to 7 decisions against 11; codes 193, 499, 514, 672 against 193, 499, 515, 672 | tt | schematic | `make assist`, 2026-12-22 |
-| CPU time of one transistor conversion | the plan assumed 60 s | 338 s alone; 438 to 534 s each with five side by side | tt, ff_hot, ss_cold | schematic | a conversion traced at tt and the three adc_dc runs, 2026-12-22 |
+| decisions a conversion with the assist, five DC inputs | fewer than 11 | 4 to 7 / 4 to 7 / 4 to 7 | tt / ss_cold / ff_hot | schematic | the adc_dc runs above |
+| CPU time of one transistor conversion | the plan's 90 s | 251 to 366 s in the single-corner runs, 373 to 404 s in CI | tt, ss_cold, ff_hot | schematic | the adc_dc runs above and CI (`conversion_cpu_s`) |
 
-Every run in this table is of the circuits as committed. The first converter runs, before the fixes in `doc/design_notes.md`, gave 5.9 LSB at tt.
+The comparator and TDC blocks have figures of their own, listed with their benches in `doc/design_review.rst` and `doc/design_notes.md`. The first converter runs, before the fixes in `doc/design_notes.md`, gave 5.9 LSB at tt.
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the machine, which the project needs but does not contain. `signoff run signoff/adc.toml` runs every bench at the locked corners and holds each figure to the locked limits in `signoff/adc.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
+The project is judged by `signoff`, a sign-off command installed on the machine, which the project needs but does not contain. `signoff run signoff/adc.toml` runs every bench at the locked corners and holds each figure to the locked limits in `signoff/adc.limits.toml`, and `signoff run signoff/comparator.toml` checks the drawn comparator (DRC, LVS, extraction and its input-noise row). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models and Icarus co-simulation library, xschem, Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), `signoff`, Python 3.11 with the packages in `requirements.txt`, and matplotlib for the plots.
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models and Icarus co-simulation library, xschem, Magic, KLayout, Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), `signoff`, Python 3.11 with the packages in `requirements.txt`, and matplotlib for the plots.
 
 | command | what it does |
 |---|---|
-| `make all` | netlists the xschem leaves, compiles the controller for co-simulation and synthesises it |
-| `make sim` | one typical conversion set: trim search, then five DC inputs, printing codes, decisions and TDC codes |
-| `make test` | the test command: pytest, then `signoff run signoff/adc.toml` |
+| `make all` | netlists the xschem leaves, draws the comparator, compiles the controller for co-simulation and synthesises it |
+| `make sim` | one typical conversion set outside the sign-off run: trim search, then five DC inputs, printing each probe, each conversion as it starts and ends, and a table of codes, decisions and TDC codes (about 8 minutes on 8 cores) |
+| `make test` | the test command: pytest, then `signoff run` on `signoff/comparator.toml` and `signoff/adc.toml` |
+| `make layout` | draws the comparator from the kit's device generators (`build/layout/comparator.gds`); `make layout-plot` redraws `doc/comparator_layout.png` |
 | `make review-r1` | one conversion with the TDC clear traced (`doc/r1_tdc_clear.png`) |
 | `make assist` | the same inputs with ASSIST_EN high and low |
+| `make trace` | the residue before every decision of four inputs against its TDC code, at ss_cold and ff_hot |
+| `make tolerance` | one conversion at the committed reltol and at 1e-4, at each corner |
+| `make crossings` | each block's shortest bench at ss 1.08 V -40 C, ff 1.08 V 85 C, ss with fast passives and ff with slow passives (`benches/crossings.toml`) |
 | `make plots` | the core's datasheet curves in `doc/` from the `comparator_delay` and `tdc_codes` runs |
 
 `.ci/run` installs the Python packages, checks the tools and runs `make test`.
@@ -69,7 +74,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | CLK | in | 2 MHz conversion clock |
 | RST_N | in | asynchronous reset, active low; the controller restarts at cycle 0 |
 | ASSIST_EN | in | 1 for the time assist, 0 for all eleven decisions |
-| TRIM_CMP[5:0] | in | comparator offset trim, two's complement, about 0.4 mV a code; a larger code makes FIRST_SIGN = 1 more likely |
+| TRIM_CMP[5:0] | in | comparator offset trim, two's complement, about 0.28 mV a code at tt; a larger code makes FIRST_SIGN = 1 more likely |
 | TRIM_TDC[3:0] | in | TDC offset delay on START; a larger code reads the residue as larger |
 | CODE[9:0] | out | offset-binary result, updated at cycle 14 |
 | EOC | out | high for the cycle in which CODE changes |
@@ -78,37 +83,40 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 
 ## Conversion
 
-Cycles 0 to 2 track, with the bottom plates at VCM and the 20-unit weight's bottom plates following the input. The rising edge of cycle 3 is the sampling instant. The comparator evaluates in the low phase of each cycle and the controller captures DEC and the TDC thermometer at the next rising edge. After a decision s with TDC code c the controller applies the weight with sign s, and the following weights with sign -s while the weight less the ones after it is at least Vtop/2^(c-2) LSB. CODE = 511 + Σ s_k W_k + d11, with d11 the eleventh decision as 0 or 1. A comparator that has not decided by the rising edge shows TDC code 8 and reads as +1. The skip table is generated by `rtl/gen_skip_table.py` (`make skip_table`).
+Cycles 0 to 2 track, with the bottom plates at VCM and the 64-unit weight's bottom plates following the input. The rising edge of cycle 3 is the sampling instant. The comparator evaluates in the low phase of each cycle and the controller captures DEC and the TDC thermometer at the next rising edge. After a decision s with TDC code c the controller applies the weight with sign s, and the following weights with sign -s while the weight less the ones after it is at least Vtop/2^(c-2) LSB. CODE = 511 + Σ s_k W_k + d11, with d11 the eleventh decision as 0 or 1. A comparator that has not decided by the rising edge shows TDC code 8 and reads as +1. The skip table is generated by `rtl/gen_skip_table.py` (`make skip_table`).
 
 ## Trim
 
 The trim procedure (`trim/`) acts as a tester. It drives the input and the trim pins and reads FIRST_SIGN and FIRST_TDC. It runs once per process at 1.2 V and 27 C, and the codes are then held over supply and temperature.
 
-1. The comparator code is a binary search on FIRST_SIGN at 0 V, followed by a residual search that picks the code nearer balance.
+1. The comparator code is a binary search on FIRST_SIGN at 0 V. The code above the flip balances between -1 and 0 steps and the code below one step higher, so one probe at half a step below 0 V picks the nearer of the two.
 2. The TDC code is the smallest delay code at which T4 clears at an input of 32 LSB × 2^(0.25-3), which places the reading at +0.25 code. Both input signs are searched and the median is taken. The procedure can then compare the found code with the one below and keep the nearer; the benches skip that step to save probes.
 
-On a tester every probe is a majority of 101 decisions, because a single noisy decision near balance misleads the binary search. A transient simulation is noise-free and declares itself so, which makes one decision a probe. In the benches the procedure runs on the comparator and TDC core loaded by the two capacitor arrays (`benches/core_probe.cir`), in one ngspice process per search, moved to the corner for the measurement.
+On a tester every probe is a majority of 101 decisions, because a single noisy decision near balance misleads the binary search. A transient simulation is noise-free and declares itself so, which makes one decision a probe. In the benches the procedure runs on the comparator and TDC core loaded by the two capacitor arrays (`benches/core_probe.cir`), in one ngspice process per search, moved to the corner for the measurement. `core_offset`, which needs FIRST_SIGN alone, runs on the two comparators with the arrays and the TDC's input load on DONE (`benches/comparator_probe.cir`), at less than half the CPU.
 
 The codes found for the nominal die of each process, at 1.2 V and 27 C, held at the corner's supply and temperature:
 
 | process | TRIM_CMP | TRIM_TDC | run |
 |---|---|---|---|
-| tt | 1 | 7 | `adc_dc` at tt (`make sim`), 2026-12-22 |
-| ss | -1 | 7 | `adc_dc` at ss_cold, 2026-12-22 |
-| ff | 0 | 7 | `adc_dc` at ff_hot, 2026-12-22 |
+| tt | 1 | 1 | `adc_dc` at tt, 2026-12-23 |
+| ss | 1 | 0 | `adc_dc` at ss_cold, 2026-12-23 |
+| ff | 1 | 4 | `adc_dc` at ff_hot, 2026-12-23 |
+
+The same codes are in `trim/codes.toml`, from which `power`, `review_r1`, `assist_compare`, `converter_trace` and `tolerance_check` take the trim pins as fixed test conditions rather than repeating the search.
 
 ## Benches
 
-Times are from the `signoff sim` runs of 2026-12-22 on this 8-core machine, with other runs beside them; CPU time is the sum over a bench's ngspice processes.
+Times are from this build's runs on this 8-core machine, with other runs beside them; CPU time is the sum over a bench's ngspice processes.
 
 | bench | purpose | rows | measured time |
 |---|---|---|---|
-| adc_dc | trim search at 1.2 V and 27 C, then five DC inputs on the whole transistor converter, one ngspice process each | converts_tt, code_error, input_range, model_agreement | about 4 min for the trim (21 probes), then 9 to 11 min wall and 36 to 45 CPU-min for the five conversions, at each corner |
-| core_offset | trim search and residual offset of the comparator and TDC core on the arrays, one ngspice process per sample | offset_trimmed | about 7 min wall for two samples side by side at ff_hot (18 and 30 probes); the row takes 20 samples at each of three corners |
-| power | trim search, two whole conversions for supply and reference power, and OpenSTA on the synthesised controller with their activity | power | about 4 min for the trim and two conversions side by side; each conversion now costs about 6 to 9 CPU-min as in adc_dc (the power run of the table predates the faster converter deck) |
+| adc_dc | trim search at 1.2 V and 27 C (15 probes), then five DC inputs on the whole transistor converter, one ngspice process each | converts_tt, code_error, input_range, model_agreement | 2 to 4 min for the trim, then 5 to 6 min wall and 21 to 30 CPU-min for the five conversions, at each corner |
+| core_offset | trim search at 1.2 V and 27 C and residual offset at the corner on the two comparators and the arrays, one ngspice process per sample | offset_trimmed | 15 probes a sample, 20 samples at each corner; about 1 min of CPU a sample, 19 min wall for the 60 samples in CI beside the other benches |
+| power | two whole conversions with the shipped trim for supply and reference power, and OpenSTA on the synthesised controller with their activity | power | two conversions of 6 to 7 CPU-min each, run side by side, then OpenSTA in seconds |
 | logic | the controller's RTL bench and reset test on Icarus | logic_bench, logic_reset | seconds |
+| comparator_noise (in `signoff/comparator.toml`) | .noise estimate of the first stage, timed by the extracted comparator's integration | input_noise | seconds at each corner |
 
-A whole `signoff run` therefore needs about 450 core-minutes (about 60 minutes on 8 cores), against the plan's 120 core-minutes: the converter is about six times slower than the 60 s a conversion the plan assumed, and core_offset's 60 trim searches cost about 4 minutes each. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `tdc_codes`, `clock_gate_timing`, `vcm_divider_dc`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `review_r1`, `assist_compare`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
+A whole CI run on a clean clone (2026-12-23) took 25.7 minutes on this 8-core machine and 167 CPU-minutes, against the 180 core-minute budget; most of it is the three adc_dc runs and core_offset. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
 
 ## Layout of the tree
 
@@ -116,14 +124,15 @@ A whole `signoff run` therefore needs about 450 core-minutes (about 60 minutes o
 |---|---|
 | `xschem/` | leaf schematics with the reason for each size beside the device |
 | `spice/` | hand-written levels above the leaves (`adc_core`, `adc_analog`, `sirtdc_adc`) and the controller's co-simulation harness |
+| `layout/` | the Magic script that draws the comparator, and its picture script |
 | `rtl/` | `sar_ctrl.sv`, the generated skip table and its generator |
 | `benches/` | ngspice decks, command benches and their measurement code |
 | `trim/` | the trim procedure and its ngspice session |
 | `flow/` | synthesis and controller power scripts |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the converter's and the drawn comparator's configurations, and the pending list |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` |
-| `doc/` | design review table, design notes and plots |
+| `doc/` | design review table, design notes, plots and the layout picture |
 
 ## Known gaps
 
-Everything that is not met or not built is listed in `signoff/pending` with its reason. The design failures met so far and their state are in `doc/design_notes.md`, and the review findings with their tests in `doc/design_review.md`.
+Everything that is not met or not built is listed in `signoff/pending` with its reason. The design failures met so far and their state are in `doc/design_notes.md`, and the review findings with their tests in `doc/design_review.rst`.
