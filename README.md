@@ -33,7 +33,7 @@ Every figure below is from the schematics of the leaves (the drawn comparator is
 | power at tt (power) | at most 20 uW | 11.10 uW (analog supply 4.51, reference 0.46, controller 6.13) | tt | schematic and OpenSTA | CI on a clean clone, 2026-12-23 |
 | controller bench failures (logic_bench) | 0 | 0 of 32 checks | none | RTL, with a behavioural residue, comparator and TDC written in the testbench (not the real-number model) | `python3 tests/logic/run_logic.py` |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | none | RTL, Icarus | `python3 tests/logic/run_logic.py` |
-| comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.140 / 0.106 / 0.176 mV | tt / ss_cold / ff_hot | .noise estimate of the first stage, timed by the extracted comparator | `signoff run signoff/comparator.toml`, 2026-12-23 |
+| comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.140 / 0.106 / 0.176 mV | tt / ss_cold / ff_hot | .noise estimate of the first stage, timed by the extracted comparator | CI on a clean clone (`signoff run signoff/comparator.toml`), 2026-12-23 |
 | SNDR, DNL, missing codes, mean decisions, model agreement | see `signoff/adc.limits.toml` | not measured: the real-number model is not built | | model | pending |
 | controller flow violations and slack | see `signoff/adc.limits.toml` | not measured: the flow is not built | | flow | pending |
 | decisions a conversion with the assist, five DC inputs | fewer than 11 | 4 to 7 / 4 to 7 / 4 to 7 | tt / ss_cold / ff_hot | schematic | the adc_dc runs above |
