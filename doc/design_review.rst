@@ -75,7 +75,7 @@ on schematics, and each result names the run that made it.
      - medium
      - one ngspice process per trim search, budgets per bench
      - the README's bench table gives each bench's measured time
-     - met: a whole CI run on a clean clone took 25.7 minutes and 167 CPU-minutes on 8 cores (2026-12-23), within the 180 core-minute budget; the README's bench table gives each bench's time
+     - met: a whole CI run on a clean clone took 24.0 minutes and 159 CPU-minutes on 8 cores (2026-12-23, SIGNOFF OPEN), within the 180 core-minute budget; the README's bench table gives each bench's time
    * - R10
      - the stress rule forbade the bootstrapped gate
      - medium
@@ -171,7 +171,7 @@ on schematics, and each result names the run that made it.
      - high
      - a DAC switch with few devices, a lighter core, benches that take the shipped trim pins
      - adc_dc prints ``conversion_cpu_s``; the README's bench table; one CI time
-     - partly: the DAC switch has 18 MOS and one resistor (was 44 MOS); a conversion costs 251 to 404 s of CPU against 90 s (listed); the whole CI run took 167 CPU-minutes (R9)
+     - partly: the DAC switch has 18 MOS and one resistor (was 44 MOS); a conversion costs 251 to 404 s of CPU against 90 s (listed); the whole CI run took 159 CPU-minutes (R9)
    * - B11
      - the core spends 3.65 pJ a decision against 2 pJ
      - low

@@ -52,7 +52,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | command | what it does |
 |---|---|
 | `make all` | netlists the xschem leaves, draws the comparator, compiles the controller for co-simulation and synthesises it |
-| `make sim` | one typical conversion set outside the sign-off run: trim search, then five DC inputs, printing each probe, each conversion as it starts and ends, and a table of codes, decisions and TDC codes (about 8 minutes on 8 cores) |
+| `make sim` | one typical conversion set outside the sign-off run: trim search, then five DC inputs, printing each probe, each conversion as it starts and ends, and a table of codes, decisions and TDC codes (458 s on 8 cores with other runs beside it, on a cut of the core just before the final TDC) |
 | `make test` | the test command: pytest, then `signoff run` on `signoff/comparator.toml` and `signoff/adc.toml` |
 | `make layout` | draws the comparator from the kit's device generators (`build/layout/comparator.gds`); `make layout-plot` redraws `doc/comparator_layout.png` |
 | `make review-r1` | one conversion with the TDC clear traced (`doc/r1_tdc_clear.png`) |
@@ -116,7 +116,7 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 | logic | the controller's RTL bench and reset test on Icarus | logic_bench, logic_reset | seconds |
 | comparator_noise (in `signoff/comparator.toml`) | .noise estimate of the first stage, timed by the extracted comparator's integration | input_noise | seconds at each corner |
 
-A whole CI run on a clean clone (2026-12-23) took 25.7 minutes on this 8-core machine and 167 CPU-minutes, against the 180 core-minute budget; most of it is the three adc_dc runs and core_offset. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
+A whole CI run on a clean clone (2026-12-23, ending SIGNOFF OPEN) took 24.0 minutes on this 8-core machine and 159 CPU-minutes, against the 180 core-minute budget; most of it is the three adc_dc runs and core_offset. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
 
 ## Layout of the tree
 
