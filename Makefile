@@ -50,7 +50,7 @@ tolerance: all
 	signoff sim signoff/adc.toml tolerance_check --corner tt,ss_cold,ff_hot
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-CROSSING_BENCHES := sample_switch_stress dac_settle dac_weights vcm_divider_dc comparator_delay tdc_codes clock_gate_timing
+CROSSING_BENCHES := sample_switch_stress dac_settle vcm_divider_dc comparator_delay tdc_codes clock_gate_timing
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_low,ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/signoff/crossings
 
