@@ -165,7 +165,7 @@ on schematics, and each result names the run that made it.
      - medium
      - one conversion at each corner with reltol 1e-4
      - ``make tolerance``
-     - open: ``make tolerance`` is written but was not run on this build
+     - met: ``make tolerance`` (2026-12-23) gave the same code and the same decisions and TDC codes at reltol 1e-4 as at 1e-3 at tt, ss_cold and ff_hot, for 1.76 to 1.90 times the CPU
    * - B10
      - the converter costs six times its CPU budget
      - high
