@@ -8,9 +8,9 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist layout layout-plot rtl synth skip_table sim test review-r1 assist trace tolerance crossings plots clean
+.PHONY: all netlist layout pex layout-plot rtl synth skip_table sim test review-r1 assist trace tolerance crossings plots clean
 
-all: netlist layout rtl synth
+all: netlist layout pex rtl synth
 
 # controller image for d_cosim
 rtl: build/rtl/sar_ctrl.vvp
@@ -79,6 +79,15 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1
 	test -s $@
+
+# extracted leaves for simulation, each device's fingers merged back into one instance
+DRAWN := comparator
+pex: $(patsubst %,build/pex/%.spice,$(DRAWN))
+
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/merge_fingers.py
+	@mkdir -p build/pex
+	signoff extract signoff/$*.toml $* >build/pex/$*.log 2>&1 || (cat build/pex/$*.log; false)
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 # picture of the drawn comparator for the documentation
 layout-plot: build/layout/comparator.gds
