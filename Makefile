@@ -74,10 +74,10 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/comparator.gds
 
-build/layout/%.gds: layout/%.tcl
+build/layout/comparator.gds: layout/core.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/core.log 2>&1
 	test -s $@
 
 # picture of the drawn comparator for the documentation
