@@ -64,6 +64,7 @@ plots: all
 test: all
 	python3 -m pytest -q tests
 	signoff run signoff/comparator.toml
+	signoff run signoff/tdc.toml
 	signoff run signoff/adc.toml
 
 netlist: $(NETLISTS)
@@ -72,17 +73,22 @@ netlist: $(NETLISTS)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/comparator.gds
+LAYOUTS := build/layout/comparator.gds build/layout/tdc.gds
 
-build/layout/comparator.gds: layout/core.tcl
+layout: $(LAYOUTS)
+
+# one Magic run draws every cell
+$(LAYOUTS) &: layout/core.tcl
 	@mkdir -p build/layout
-	rm -f $@
+	rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/core.log 2>&1
-	test -s $@
+	test -s build/layout/comparator.gds
+	test -s build/layout/tdc.gds
 
-# picture of the drawn comparator for the documentation
-layout-plot: build/layout/comparator.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/comparator_layout.png
+# pictures of the drawn cells for the documentation
+layout-plot: $(LAYOUTS)
+	$(PYTHON_EXE) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/tdc.gds doc/tdc_layout.png
 
 # netlist one leaf as a subcircuit
 # xschem comments out the top-level .subckt line unless lvs_netlist is set, which also

@@ -1,4 +1,6 @@
-# Comparator layout
+# Comparator and TDC layouts
+
+# comparator
 
 # device sizes: type, total W (um), L (um), fingers, drain, gate, source
 array set dev {
@@ -907,4 +909,436 @@ puts "comparator bounding box (um): [box values]"
 puts "writing build/layout/comparator.gds"
 file mkdir build/layout
 gds write build/layout/comparator.gds
+
+
+# TDC
+
+# Every TDC cell has a PMOS row over VDD at y = 0 and an NMOS row under VSS at its top, each
+# with its sources and drains facing its own rail, so that supply pins strap straight to the
+# rail on metal1. Tracks lie in channel b (PMOS sources and drains), m (gates) and t (NMOS
+# sources and drains). The rails themselves are drawn in the top cell, shared by the rows on
+# either side of them.
+array set tdc_frame {
+  line,height 12.05  line,pbase 2.55  line,nbase 9.94  line,well 5.25
+  detector,height 9.8  detector,pbase 1.65  detector,nbase 7.54  detector,well 3.95
+}
+
+# devices: name, type, W, L (um), drain, gate, source, centre x
+proc tdc_stage_devices {imbalance} {
+  return [list \
+    {P1 p 0.5 0.13 SL SG VDD 1.005} \
+    {P2 p 0.375 2 SA SB SL 3.25} \
+    [list P4 p $imbalance 2 SA VSS SL 6.46] \
+    {P3 p 0.375 2 SB SA SL 9.67} \
+    {P5 p 0.6 0.13 SGN SA VDD 14.345} \
+    {N3 n 0.225 2.25 SA SG VSS 2.095} \
+    {N4 n 0.225 2.25 SB SG VSS 5.585} \
+    {N1 n 0.5 2 SA SB VSS 8.92} \
+    {N2 n 0.5 2 SB SA VSS 12.10} \
+    {N5 n 0.3 0.13 SGN SA VSS 14.345}]
+}
+
+# tracks: net, channel, y (um)
+set stage_tracks {
+  SL b 2.1  SA b 1.65  SB b 1.2  SGN b 1.2
+  VSS m 5.82  SB m 6.27  SA m 6.72  SG m 7.17  SGN m 7.17
+  SA t 10.39  SB t 10.84  VSS t 11.29  SGN t 11.29
+}
+
+# spines: net, x, and the ends beyond its tracks
+# The output spine reaches down to the rail, where the detector below picks it up.
+set stage_spines {{SA 6.0} {VSS 7.1} {SB 9.5} {SGN 15.3 -0.1}}
+set stage_width 15.9
+
+# P4's gate sits next to the VDD rail, so it reaches VSS through its spine onto N1's source,
+# which is strapped to the rail and given a via as well
+set stage_extras {N1 VSS}
+
+set detector_devices {
+  {PA p 0.6 0.13 M IN VDD 13.5}
+  {PB p 0.6 0.13 OUT FB M 12.0}
+  {NA n 0.3 0.13 OUT IN VSS 13.5}
+  {NB n 0.3 0.13 OUT FB VSS 12.0}
+}
+set detector_tracks {M b 1.2  OUT b 0.75  IN m 4.52  FB m 4.97  OUT t 7.99}
+
+# the feedback spine stops 0.6 um short of the axis, where the crossover in the top cell
+# takes it; the top 1.5 um of the cell stay clear of metal3 and metal4 for that crossover
+set detector_spines {{OUT 10.4} {FB 11.0 9.35} {IN 15.3 -0.1}}
+set crossover {out 10.4 feedback 11.0 turn 9.8}
+
+set clear_devices {
+  {CP p 0.6 0.13 CLRB CLR VDD 7.0}
+  {CN n 0.3 0.13 CLRB CLR VSS 7.0}
+}
+set clear_tracks {CLRB b 1.2  CLR m 4.52  CLRB t 7.99}
+set clear_spines {{CLRB 9.0 -0.1 9.9}}
+
+# line input: pull-down, clear pull-up and the long keeper
+set entry_devices {
+  {EK p 0.15 10 OUT IN VDD 5.97}
+  {EP p 1 0.13 OUT CLRB VDD 12.245}
+  {EN n 0.5 0.13 OUT IN VSS 5.97}
+}
+set entry_tracks {OUT b 2.1  CLRB m 6.72  IN m 7.17  OUT m 7.17  OUT t 10.39}
+set entry_spines {{OUT 13.2} {CLRB 9.0 -0.1}}
+set entry_width 14.0
+
+# trim loads: one unit per finger, interleaved so that every bit shares the row's centroid
+set trim_order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
+set trim_pitch 2.18
+proc trim_devices {dummy} {
+  set devices {}
+  set i 0
+  foreach bit $::trim_order {
+    set net [expr {$dummy ? "VSS" : "TRIM$bit"}]
+    lappend devices [list U$i p 1 1 $net SG $net [expr {1.44 + $i * $::trim_pitch}]]
+    incr i
+  }
+  return $devices
+}
+set trim_width [expr {1.2 + 15 * 1.68 + 14 * 0.5}]
+
+# Place one single-finger device as place_device does, but with each gate contact kept to
+# its own gate: on a narrow long device the generator's gate strap comes within 0.175 um of
+# the contact metal (M1.b). Pins on the rail net strap straight to the rail.
+proc tdc_device {cell name x base flip rail rail_y} {
+  lassign $::dev($name) type w l nf drain gate source
+  lassign [dev_size $name] half wf
+  set cx [expr {$x + $half}]
+  set cy [expr {$base + $flip * (0.545 + $wf / 2)}]
+  if {$type eq "n"} {
+    set ly [expr {$cy - $wf / 2 - 0.275}]
+    set lx [expr {$cx - $half}]
+  } else {
+    set ly [expr {$cy - $wf / 2 - 0.405}]
+    set lx [expr {$cx - $half - 0.31}]
+  }
+  set before [cellname list allcells]
+  box [snap $lx]um [snap $ly]um [snap $lx]um [snap $ly]um
+  set instance [string map {. _} $name]
+  magic::gencell sg13g2::sg13_lv_${type}mos $instance w $wf l $l nf $nf \
+    guard 0 topc 1 botc 0 conn_gates 0 viasrc 0 viadrn 0 viagate 0
+  if {$flip < 0} {
+    if {$type ne "n"} { error "$name: only NMOS rows can be flipped" }
+    select cell $instance
+    upsidedown
+  }
+
+  # note generated cells whose channel must be narrowed
+  set def [lmap c [cellname list allcells] { if {$c in $before} continue; set c }]
+  if {[llength $def] && round($wf * 1000) % 10} { lappend ::narrow $def $type $wf }
+
+  set pins {}
+  foreach {net sx} [device_strips $name $x] {
+    if {$net eq $rail} {
+      rect metal1 [expr {$sx - 0.13}] [expr {$rail_y - $flip * 0.13}] [expr {$sx + 0.13}] [expr {$base + $flip * 0.6}]
+      continue
+    }
+    rect metal1 [expr {$sx - 0.13}] [expr {$base - $flip * 0.15}] [expr {$sx + 0.13}] [expr {$base + $flip * 0.6}]
+    via via1 $sx $base
+    lappend pins sd $net $sx [expr {$base + $flip * 0.15}]
+  }
+  set contact [expr {$cy + $flip * ($wf / 2 + 0.125)}]
+  set gy [expr {$contact + $flip * 0.45}]
+  rect metal1 [expr {$cx - 0.13}] [expr {$contact - $flip * 0.05}] [expr {$cx + 0.13}] [expr {$gy + $flip * 0.15}]
+  via via1 $cx $gy
+  lappend pins gate $gate $cx [expr {$gy - $flip * 0.15}]
+  return $pins
+}
+
+# The generator centres the gate on the 5 nm grid, so a finger width that is an odd multiple
+# of 5 nm (0.375, 0.225 um) comes out 5 nm too wide. The channel's outer 5 nm is turned back
+# into plain poly once every cell is drawn, since the generator redraws a shared cell each
+# time a device of its size is placed.
+proc narrow_channels {} {
+  foreach {def type width} $::narrow {
+    load $def
+    box -20um -20um 20um 20um
+    select area ${type}fet
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+
+    # take the strip off the whole straight edge: the full diffusion, or on a dogbone the
+    # narrow part between its contact ends
+    if {$width < 0.2995} {
+      set xa [expr {$x1 - 0.07}]
+      set xb [expr {$x2 + 0.07}]
+    } else {
+      box -20um [snap $y1]um 20um [snap [expr {$y1 + 0.005}]]um
+      select area ${type}diff
+      lassign [select bbox] xa ya xb yb
+      select clear
+    }
+    box [snap $xa]um [snap $y1]um [snap $xb]um [snap [expr {$y1 + 0.005}]]um
+    erase ${type}diff
+    erase ${type}fet
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap [expr {$y1 + 0.005}]]um
+    paint poly
+    puts [format "narrowed %s to %.3f um" $def [expr {$y2 - $y1 - 0.005}]]
+  }
+}
+set narrow {}
+
+# draw one cell from its table; edges are tracks run out to the cell's side, taps are vias
+# from a track straight up or down to a rail
+proc tdc_cell {name frame width devices tracks spines {edges {}} {extras {}} {taps {}}} {
+  global tdc_frame dev
+  set height $tdc_frame($frame,height)
+  puts "drawing $name"
+  load $name
+  box 0um 0um 0um 0um
+  set track_y [dict create]
+  foreach {net channel y} $tracks { dict set track_y "$net $channel" $y }
+
+  # place devices, supply pins strapped to their rails
+  set pins {}
+  foreach item $devices {
+    lassign $item device type w l drain gate source centre
+    set key $name.$device
+    set dev($key) [list $type $w $l 1 $drain $gate $source]
+    set x [expr {$centre - [lindex [dev_size $key] 0]}]
+    if {$type eq "p"} {
+      set base $tdc_frame($frame,pbase)
+      set flip 1
+      set rail VDD
+      set rail_y 0
+      set sd b
+    } else {
+      set base $tdc_frame($frame,nbase)
+      set flip -1
+      set rail VSS
+      set rail_y $height
+      set sd t
+    }
+    foreach {kind net px py} [tdc_device $name $key $x $base $flip $rail $rail_y] {
+      lappend pins $net [expr {$kind eq "gate" ? "m" : $sd}] $px $py
+    }
+    foreach {extra net} $extras {
+      if {$extra ne $device} { continue }
+      foreach {strip sx} [device_strips $key $x] {
+        if {$strip ne $net} { continue }
+        via via1 $sx $base
+        lappend pins $net $sd $sx [expr {$base + $flip * 0.15}]
+      }
+    }
+  }
+
+  # drop every pin onto its track on metal2
+  set segments {}
+  set reach [dict create]
+  set cuts [dict create]
+  foreach {net channel px py} $pins {
+    if {![dict exists $track_y "$net $channel"]} { error "$name: $net has no track in channel $channel" }
+    set y [dict get $track_y "$net $channel"]
+    set low [expr {min($y - 0.15, $py)}]
+    set high [expr {max($y + 0.15, $py)}]
+    rect metal2 [expr {$px - 0.1}] $low [expr {$px + 0.1}] $high
+    lappend segments $channel $net $px $low $high
+    dict lappend reach "$net $channel" $px
+    dict lappend cuts "$net $channel" $px
+  }
+  foreach {net channel px} $taps {
+    set y [dict get $track_y "$net $channel"]
+    set rail_y [expr {$net eq "VDD" ? 0 : $height}]
+    rect metal2 [expr {$px - 0.1}] [expr {min($y, $rail_y) - 0.15}] [expr {$px + 0.1}] [expr {max($y, $rail_y) + 0.15}]
+    rect metal1 [expr {$px - 0.15}] [expr {$rail_y - 0.15}] [expr {$px + 0.15}] [expr {$rail_y + 0.15}]
+    via via1 $px $rail_y
+    dict lappend reach "$net $channel" $px
+    dict lappend cuts "$net $channel" $px
+  }
+
+  # check metal2 between drops and rises of different nets
+  foreach {channel net x low high} $segments {
+    foreach {other_channel other x2 low2 high2} $segments {
+      if {$channel ne $other_channel || $net eq $other} { continue }
+      if {abs($x - $x2) < 0.41 && $low < $high2 + 0.21 && $low2 < $high + 0.21} {
+        error "$name: $net at $x and $other at $x2 clash on metal2 in channel $channel"
+      }
+    }
+  }
+
+  # one Via2 for each place on a track, none too close to the next
+  foreach key [dict keys $cuts] {
+    set xs [lsort -real -unique [dict get $cuts $key]]
+    set y [dict get $track_y $key]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+      if {$b - $a < 0.41} { error "$name: Via2 of $key at $a and $b too close" }
+    }
+    foreach px $xs { via via2 $px $y }
+    dict set cuts $key $xs
+  }
+
+  # run metal4 spines through every track of their net
+  foreach spine $spines {
+    set net [lindex $spine 0]
+    set sx [lindex $spine 1]
+    set ends [lrange $spine 2 end]
+    set low {}
+    set high {}
+    foreach key [dict keys $track_y "$net *"] {
+      set y [dict get $track_y $key]
+      foreach px [expr {[dict exists $cuts $key] ? [dict get $cuts $key] : {}}] {
+        if {abs($px - $sx) < 0.4} { error "$name: spine $net at $sx meets a Via2 at $px" }
+      }
+      via via3 $sx $y
+      dict lappend reach $key $sx
+      lappend low [expr {$y - 0.15}]
+      lappend high [expr {$y + 0.15}]
+    }
+    set low [tcl::mathfunc::min {*}$low {*}$ends]
+    set high [tcl::mathfunc::max {*}$high {*}$ends]
+    rect metal4 [expr {$sx - 0.1}] $low [expr {$sx + 0.1}] $high
+  }
+
+  # run tracks out to the cell's sides
+  foreach {net channel side} $edges {
+    dict lappend reach "$net $channel" [expr {$side eq "left" ? 0 : $width}]
+  }
+
+  # draw metal3 tracks, keeping nets that share one apart
+  set spans {}
+  foreach key [dict keys $reach] {
+    set xs [dict get $reach $key]
+    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    set high [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $low + 0.45)}]
+    set y [dict get $track_y $key]
+    foreach {other other_y other_low other_high} $spans {
+      if {abs($other_y - $y) < 0.4 && $low < $other_high + 0.3 && $other_low < $high + 0.3} {
+        error "$name: tracks of $key and $other meet"
+      }
+    }
+    lappend spans $key $y $low $high
+    rect metal3 $low [expr {$y - 0.1}] $high [expr {$y + 0.1}]
+  }
+
+  rect nwell 0 0 $width $tdc_frame($frame,well)
+}
+
+# rail with its substrate or well tap, from x1 to x2, metal1 running on to the strap at the end
+proc tdc_rail {net y x1 x2 metal_end} {
+  set kind [expr {$net eq "VDD" ? "nsubdiff" : "psubdiff"}]
+  rect $kind $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+  rect ${kind}cont [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+  rect metal1 [expr {$x1 - 0.2}] [expr {$y - 0.2}] $metal_end [expr {$y + 0.2}]
+  if {$net eq "VDD"} { rect nwell [expr {$x1 - 0.45}] [expr {$y - 0.6}] [expr {$x2 + 0.45}] [expr {$y + 0.6}] }
+}
+
+proc tdc_label {net layer x y index} {
+  rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+  box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+  label $net c $layer
+  port make $index
+}
+
+# draw the cells
+foreach {name imbalance} {tdc_stage_wide 0.33 tdc_stage_narrow 0.15} {
+  tdc_cell $name line $stage_width [tdc_stage_devices $imbalance] $stage_tracks $stage_spines \
+    {SG m left SGN m right} $stage_extras
+}
+tdc_cell tdc_trim line $trim_width [trim_devices 0] \
+  {TRIM3 b 2.1 TRIM2 b 1.65 TRIM1 b 1.2 TRIM0 b 0.75 SG m 7.17} {} {SG m left SG m right}
+tdc_cell tdc_trim_dummy line $trim_width [trim_devices 1] {VSS b 2.1 SG m 7.17} {} \
+  {SG m left SG m right} {} {VSS b 0.3}
+tdc_cell tdc_entry line $entry_width $entry_devices $entry_tracks $entry_spines {IN m left OUT m right}
+tdc_cell tdc_detector detector $stage_width $detector_devices $detector_tracks $detector_spines
+tdc_cell tdc_clear detector $entry_width $clear_devices $clear_tracks $clear_spines {CLR m left}
+
+# Columns left to right: line inputs, stage 0, trim loads, stages 1 to 8 over their
+# detectors. The S line and its detector halves lie above the axis (a VSS rail at y = 0),
+# the P line and its halves are their mirror images below it.
+load tdc
+box 0um 0um 0um 0um
+set line_height $tdc_frame(line,height)
+set detector_height $tdc_frame(detector,height)
+set x 0
+set columns {}
+foreach {kind s_cell p_cell width} [list \
+  entry tdc_entry tdc_entry $entry_width \
+  stage tdc_stage_wide tdc_stage_narrow $stage_width \
+  trim tdc_trim tdc_trim_dummy $trim_width \
+  detected tdc_stage_wide tdc_stage_wide $stage_width \
+  detected tdc_stage_narrow tdc_stage_wide $stage_width \
+  detected tdc_stage_narrow tdc_stage_wide $stage_width \
+  detected tdc_stage_narrow tdc_stage_wide $stage_width \
+  detected tdc_stage_narrow tdc_stage_wide $stage_width \
+  detected tdc_stage_narrow tdc_stage_wide $stage_width \
+  detected tdc_stage_narrow tdc_stage_wide $stage_width \
+  detected tdc_stage_narrow tdc_stage_wide $stage_width] {
+  getcell $s_cell child 0 0 parent ${x}um ${detector_height}um
+  getcell $p_cell v child 0 0 parent ${x}um [expr {-$detector_height}]um
+  if {$kind eq "detected"} {
+    getcell tdc_detector v child 0 0 parent ${x}um ${detector_height}um
+    getcell tdc_detector child 0 0 parent ${x}um [expr {-$detector_height}]um
+  }
+  if {$kind eq "entry"} {
+    getcell tdc_clear v child 0 0 parent ${x}um ${detector_height}um
+  }
+  lappend columns $kind $x
+  set x [expr {$x + $width}]
+}
+set right $x
+puts [format "tdc: %d columns, %.2f um wide" [expr {[llength $columns] / 2}] $right]
+
+# join the detector halves across the axis: each half's output reaches the other's feedback
+# gate, the S output on the inner turn and the P output around it
+set index 1
+set detector 0
+foreach {kind x} $columns {
+  if {$kind ne "detected"} { continue }
+  incr detector
+  set out [expr {$x + [dict get $crossover out]}]
+  set feedback [expr {$x + [dict get $crossover feedback]}]
+  set turn [expr {$x + [dict get $crossover turn]}]
+  set inner [expr {$detector_height - 7.99}]
+  rect metal4 [expr {$out - 0.1}] -0.75 [expr {$out + 0.1}] [expr {$inner + 0.15}]
+  rect metal4 [expr {$out - 0.1}] [expr {-$inner - 0.15}] [expr {$out + 0.1}] -1.05
+  rect metal4 [expr {$turn - 0.1}] -1.35 [expr {$turn + 0.1}] 0.75
+  rect metal3 [expr {$out - 0.15}] -0.7 [expr {$feedback + 0.15}] -0.5
+  rect metal3 [expr {$turn - 0.15}] 0.5 [expr {$feedback + 0.15}] 0.7
+  rect metal3 [expr {$turn - 0.15}] -1.3 [expr {$out + 0.15}] -1.1
+  foreach {vx vy} [list $out -0.6 $feedback -0.6 $feedback 0.6 $turn 0.6 $turn -1.2 $out -1.2] {
+    via via3 $vx $vy
+  }
+  lappend outputs T$detector $out
+}
+
+# clear line from the S input through the clear inverter to the P input
+set clear_x [expr {[lindex [lindex $entry_spines 1] 1]}]
+rect metal4 [expr {$clear_x - 0.1}] [expr {-$detector_height - 0.1}] [expr {$clear_x + 0.1}] 0.1
+
+# rails, joined by straps beyond the last column
+set vss_strap [expr {$right + 0.8}]
+set vdd_strap [expr {$right + 1.6}]
+set top [expr {$detector_height + $line_height}]
+foreach y [list $top 0 [expr {-$top}]] { tdc_rail VSS $y 0 $right [expr {$vss_strap + 0.3}] }
+foreach y [list $detector_height [expr {-$detector_height}]] { tdc_rail VDD $y 0 $right [expr {$vdd_strap + 0.3}] }
+rect metal2 [expr {$vss_strap - 0.15}] [expr {-$top - 0.2}] [expr {$vss_strap + 0.15}] [expr {$top + 0.2}]
+rect metal2 [expr {$vdd_strap - 0.15}] [expr {-$detector_height - 0.2}] [expr {$vdd_strap + 0.15}] [expr {$detector_height + 0.2}]
+foreach y [list $top 0 [expr {-$top}]] { via via1 $vss_strap $y }
+foreach y [list $detector_height [expr {-$detector_height}]] { via via1 $vdd_strap $y }
+
+# label the ports in the schematic's order
+set chain_y [expr {$detector_height + 7.17}]
+tdc_label START metal3 0.2 $chain_y $index
+tdc_label STOP metal3 0.2 [expr {-$chain_y}] [incr index]
+tdc_label CLR metal3 0.2 [expr {$detector_height - 4.52}] [incr index]
+set trim_x [dict get $columns trim]
+foreach bit {0 1 2 3} y {0.75 1.2 1.65 2.1} {
+  set first [lsearch $trim_order $bit]
+  set strip [expr {$trim_x + 1.44 + $first * $trim_pitch - 0.69}]
+  tdc_label TRIM$bit metal3 $strip [expr {$detector_height + $y}] [incr index]
+}
+foreach {net px} $outputs { tdc_label $net metal4 $px 1.2 [incr index] }
+tdc_label VDD metal2 $vdd_strap 0 [incr index]
+tdc_label VSS metal2 $vss_strap 0 [incr index]
+
+narrow_channels
+load tdc
+
+# write the layout
+select top cell
+puts "tdc bounding box (um): [box values]"
+puts "writing build/layout/tdc.gds"
+gds write build/layout/tdc.gds
 quit -noprompt

@@ -13,8 +13,12 @@ view.load_layout(gds, True)
 view.max_hier()
 view.zoom_fit()
 
-# size the picture to the macro, which is about three times taller than wide
+# size the picture to the macro, its longer side 1100 pixels
 box = view.active_cellview().layout().top_cell().dbbox()
-height = 1100
-width = int(height * box.width() / box.height()) + 20
+if box.height() >= box.width():
+    height = 1100
+    width = int(height * box.width() / box.height()) + 20
+else:
+    width = 1100
+    height = int(width * box.height() / box.width()) + 20
 view.save_image(png, width, height)

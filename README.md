@@ -43,7 +43,7 @@ The comparator and TDC blocks have figures of their own, listed with their bench
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the machine, which the project needs but does not contain. `signoff run signoff/adc.toml` runs every bench at the locked corners and holds each figure to the locked limits in `signoff/adc.limits.toml`, and `signoff run signoff/comparator.toml` checks the drawn comparator (DRC, LVS, extraction and its input-noise row). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
+The project is judged by `signoff`, a sign-off command installed on the machine, which the project needs but does not contain. `signoff run signoff/adc.toml` runs every bench at the locked corners and holds each figure to the locked limits in `signoff/adc.limits.toml`, `signoff run signoff/comparator.toml` checks the drawn comparator (DRC, LVS, extraction and its input-noise row), and `signoff run signoff/tdc.toml` checks the drawn TDC (DRC, LVS and extraction). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -51,10 +51,10 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 
 | command | what it does |
 |---|---|
-| `make all` | netlists the xschem leaves, draws the comparator, compiles the controller for co-simulation and synthesises it |
+| `make all` | netlists the xschem leaves, draws the comparator and the TDC, compiles the controller for co-simulation and synthesises it |
 | `make sim` | one typical conversion set outside the sign-off run: trim search, then five DC inputs, printing each probe, each conversion as it starts and ends, and a table of codes, decisions and TDC codes (458 s on 8 cores with other runs beside it, on a cut of the core just before the final TDC) |
-| `make test` | the test command: pytest, then `signoff run` on `signoff/comparator.toml` and `signoff/adc.toml` |
-| `make layout` | draws the comparator from the kit's device generators (`build/layout/comparator.gds`); `make layout-plot` redraws `doc/comparator_layout.png` |
+| `make test` | the test command: pytest, then `signoff run` on `signoff/comparator.toml`, `signoff/tdc.toml` and `signoff/adc.toml` |
+| `make layout` | draws the comparator and the TDC from the kit's device generators in one Magic run (`build/layout/comparator.gds`, `build/layout/tdc.gds`); `make layout-plot` redraws `doc/comparator_layout.png` and `doc/tdc_layout.png` |
 | `make review-r1` | one conversion with the TDC clear traced (`doc/r1_tdc_clear.png`) |
 | `make assist` | the same inputs with ASSIST_EN high and low |
 | `make trace` | the residue before every decision of four inputs against its TDC code, at ss_cold and ff_hot |
@@ -137,14 +137,14 @@ A whole CI run on a clean clone (2026-12-23, ending SIGNOFF OPEN) took 24.0 minu
 |---|---|
 | `xschem/` | leaf schematics with the reason for each size beside the device |
 | `spice/` | hand-written levels above the leaves (`adc_core`, `adc_analog`, `sirtdc_adc`) and the controller's co-simulation harness |
-| `layout/` | the Magic script that draws the comparator, and its picture script |
+| `layout/` | the Magic script that draws the comparator and the TDC, and its picture script |
 | `rtl/` | `sar_ctrl.sv`, the generated skip table and its generator |
 | `benches/` | ngspice decks, command benches and their measurement code |
 | `trim/` | the trim procedure and its ngspice session |
 | `flow/` | synthesis and controller power scripts |
-| `signoff/` | the locked limits, the converter's and the drawn comparator's configurations, and the pending list |
+| `signoff/` | the locked limits, the converter's configuration and those of the drawn comparator and TDC, and the pending list |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` |
-| `doc/` | design review table, design notes, plots and the layout picture |
+| `doc/` | design review table, design notes, plots and the layout pictures |
 
 ## Known gaps
 

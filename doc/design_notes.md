@@ -93,3 +93,11 @@ In the first build the Vernier lines were inverters loaded with MIM capacitors. 
 ## Core operating point at ss_cold
 
 The whole core (two comparators and the TDC) found no operating point at ss_cold at full supply, although each leaf converges alone, and without the TDC it converged with both DEC latches at their metastable midpoint (0.53 V). `tdc_codes` and `clock_gate_timing` therefore ramp the supply from 0 V, with the divider taps held stiff for the first 1.5 ns. With the redesigned comparator even the ramped decks at ss_cold fall back to a transient operating point ("source stepping failed", then "Transient op finished successfully"), and the same deck with the first build's TDC does too, so the cause lies in the comparator or the core, not the TDC. Their ss_cold figures are void until it is mended. The cause inside the solver was not found.
+
+## TDC layout: finger widths 5 nm too wide
+
+The first drawn TDC failed LVS on every 0.375/2 um latch PMOS (0.38 um in the layout) and every 0.225/2.25 um stage input NMOS (0.23 um), both outside the 1% that LVS allows. Magic's device generator grows the gate by half the width on each side of a point on the 5 nm grid, so a finger width that is an odd multiple of 5 nm comes out 5 nm wider. The layout script now takes the outer 5 nm off the straight edge of such a device's diffusion and turns that strip of channel into plain poly, after every cell is drawn. Two earlier forms of the fix failed. Narrowing only the channel left poly in a notch beside the source and drain (144 Gat.d errors), and narrowing each generated cell as soon as it was placed was undone, because the generator redraws a shared cell each time it places another device of that size. With the fix, `signoff run signoff/tdc.toml --only drawn` matches in LVS with no DRC error.
+
+## TDC layout: gate strap against the contact metal
+
+The stage input NMOS (0.225/2.25 um), the imbalance PMOS (0.15/2 um) and the input keeper (0.15/10 um) are drawn by the generator as dogbones with long gates. With its gate strap extended towards the neighbouring finger (conn_gates 1, as the comparator draws), the strap's metal1 came 0.175 um from the device's own source and drain contact metal, and the kit's deck gave 92 M1.b errors. The TDC draws its devices with conn_gates 0, which leaves each gate contact on its own gate and clears every M1.b error. The comparator, whose narrow devices have short gates, is drawn as before.
