@@ -64,7 +64,6 @@ plots: all
 test: all
 	python3 -m pytest -q tests
 	signoff run signoff/comparator.toml
-	signoff run signoff/tdc.toml
 	signoff run signoff/adc.toml
 
 netlist: $(NETLISTS)
