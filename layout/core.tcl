@@ -915,13 +915,40 @@ gds write build/layout/comparator.gds
 
 # Every TDC cell has a PMOS row over VDD at y = 0 and an NMOS row under VSS at its top, each
 # with its sources and drains facing its own rail, so that supply pins strap straight to the
-# rail on metal1. Tracks lie in channel b (PMOS sources and drains), m (gates) and t (NMOS
-# sources and drains). The rails themselves are drawn in the top cell, shared by the rows on
-# either side of them.
-array set tdc_frame {
-  line,height 12.05  line,pbase 2.55  line,nbase 9.94  line,well 5.25
-  detector,height 9.8  detector,pbase 1.65  detector,nbase 7.54  detector,well 3.95
+# rail on metal1. Tracks lie in channel b (PMOS sources and drains, b0 nearest the rail),
+# m (gates) and t (NMOS sources and drains, t0 nearest the row). The rails themselves are
+# drawn in the top cell, shared by the rows on either side of them. The track pitch is the
+# comparator's.
+set gate_gap 0.6
+
+# set out the tracks, row bases, well and height of one frame from the first track's height,
+# the track counts, the rows' heights and the margin above the last track (um)
+proc tdc_frame {frame first b_tracks pmos_height m_tracks nmos_height t_tracks margin} {
+  global tdc_frame track_pitch gate_gap
+  set y $first
+  for {set i 0} {$i < $b_tracks} {incr i} {
+    set tdc_frame($frame,b$i) $y
+    set y [expr {$y + $track_pitch}]
+  }
+  set tdc_frame($frame,pbase) $y
+  set tdc_frame($frame,well) [expr {$y + $pmos_height + 0.43}]
+  set y [expr {$y + $pmos_height + $gate_gap}]
+  for {set i 0} {$i < $m_tracks} {incr i} {
+    set tdc_frame($frame,m$i) $y
+    set y [expr {$y + $track_pitch}]
+  }
+  set y [expr {$y - $track_pitch + $gate_gap + $nmos_height}]
+  set tdc_frame($frame,nbase) $y
+  for {set i 0} {$i < $t_tracks} {incr i} {
+    set y [expr {$y + $track_pitch}]
+    set tdc_frame($frame,t$i) $y
+  }
+  set tdc_frame($frame,height) [expr {$y + $margin}]
 }
+tdc_frame line 0.45 4 2.27 4 1.77 3 0.45
+tdc_frame detector 0.45 2 1.87 2 1.57 1 1.45
+set line_height $tdc_frame(line,height)
+set detector_height $tdc_frame(detector,height)
 
 # devices: name, type, W, L (um), drain, gate, source, centre x
 proc tdc_stage_devices {imbalance} {
@@ -938,15 +965,16 @@ proc tdc_stage_devices {imbalance} {
     {N5 n 0.3 0.13 SGN SA VSS 14.345}]
 }
 
-# tracks: net, channel, y (um)
+# tracks: net and track
 set stage_tracks {
-  SL b 2.1  SA b 1.65  SB b 1.2  SGN b 1.2
-  VSS m 5.82  SB m 6.27  SA m 6.72  SG m 7.17  SGN m 7.17
-  SA t 10.39  SB t 10.84  VSS t 11.29  SGN t 11.29
+  SL b3  SA b2  SB b1  SGN b1
+  VSS m0  SB m1  SA m2  SG m3  SGN m3
+  SA t0  SB t1  VSS t2  SGN t2
 }
 
 # spines: net, x, and the ends beyond its tracks
-# The output spine reaches down to the rail, where the detector below picks it up.
+# The output spine reaches down to the rail, where the detector half next to the stage
+# picks it up.
 set stage_spines {{SA 6.0} {VSS 7.1} {SB 9.5} {SGN 15.3 -0.1}}
 set stage_width 15.9
 
@@ -960,19 +988,20 @@ set detector_devices {
   {NA n 0.3 0.13 OUT IN VSS 13.5}
   {NB n 0.3 0.13 OUT FB VSS 12.0}
 }
-set detector_tracks {M b 1.2  OUT b 0.75  IN m 4.52  FB m 4.97  OUT t 7.99}
+set detector_tracks {M b1  OUT b0  IN m0  FB m1  OUT t0}
 
-# the feedback spine stops 0.6 um short of the axis, where the crossover in the top cell
-# takes it; the top 1.5 um of the cell stay clear of metal3 and metal4 for that crossover
-set detector_spines {{OUT 10.4} {FB 11.0 9.35} {IN 15.3 -0.1}}
-set crossover {out 10.4 feedback 11.0 turn 9.8}
+# The crossover in the top cell joins the two halves on tracks near and far from the axis,
+# so the feedback spine stops short of the axis and the cell's margin above its last track
+# stays clear of metal3 and metal4.
+set crossover {out 10.4 feedback 11.0 turn 9.8 near 0.45 far 1.0}
+set detector_spines [list {OUT 10.4} [list FB 11.0 [expr {$detector_height - [dict get $crossover near] + 0.15}]] {IN 15.3 -0.1}]
 
 set clear_devices {
   {CP p 0.6 0.13 CLRB CLR VDD 7.0}
   {CN n 0.3 0.13 CLRB CLR VSS 7.0}
 }
-set clear_tracks {CLRB b 1.2  CLR m 4.52  CLRB t 7.99}
-set clear_spines {{CLRB 9.0 -0.1 9.9}}
+set clear_tracks {CLRB b1  CLR m0  CLRB t0}
+set clear_spines [list [list CLRB 9.0 -0.1 [expr {$detector_height + 0.1}]]]
 
 # line input: pull-down, clear pull-up and the long keeper
 set entry_devices {
@@ -980,7 +1009,7 @@ set entry_devices {
   {EP p 1 0.13 OUT CLRB VDD 12.245}
   {EN n 0.5 0.13 OUT IN VSS 5.97}
 }
-set entry_tracks {OUT b 2.1  CLRB m 6.72  IN m 7.17  OUT m 7.17  OUT t 10.39}
+set entry_tracks {OUT b3  CLRB m2  IN m3  OUT m3  OUT t0}
 set entry_spines {{OUT 13.2} {CLRB 9.0 -0.1}}
 set entry_width 14.0
 
@@ -1089,7 +1118,9 @@ proc tdc_cell {name frame width devices tracks spines {edges {}} {extras {}} {ta
   load $name
   box 0um 0um 0um 0um
   set track_y [dict create]
-  foreach {net channel y} $tracks { dict set track_y "$net $channel" $y }
+  foreach {net track} $tracks {
+    dict set track_y "$net [string index $track 0]" $tdc_frame($frame,$track)
+  }
 
   # place devices, supply pins strapped to their rails
   set pins {}
@@ -1237,8 +1268,8 @@ foreach {name imbalance} {tdc_stage_wide 0.33 tdc_stage_narrow 0.15} {
     {SG m left SGN m right} $stage_extras
 }
 tdc_cell tdc_trim line $trim_width [trim_devices 0] \
-  {TRIM3 b 2.1 TRIM2 b 1.65 TRIM1 b 1.2 TRIM0 b 0.75 SG m 7.17} {} {SG m left SG m right}
-tdc_cell tdc_trim_dummy line $trim_width [trim_devices 1] {VSS b 2.1 SG m 7.17} {} \
+  {TRIM3 b3 TRIM2 b2 TRIM1 b1 TRIM0 b0 SG m3} {} {SG m left SG m right}
+tdc_cell tdc_trim_dummy line $trim_width [trim_devices 1] {VSS b3 SG m3} {} \
   {SG m left SG m right} {} {VSS b 0.3}
 tdc_cell tdc_entry line $entry_width $entry_devices $entry_tracks $entry_spines {IN m left OUT m right}
 tdc_cell tdc_detector detector $stage_width $detector_devices $detector_tracks $detector_spines
@@ -1249,8 +1280,6 @@ tdc_cell tdc_clear detector $entry_width $clear_devices $clear_tracks $clear_spi
 # the P line and its halves are their mirror images below it.
 load tdc
 box 0um 0um 0um 0um
-set line_height $tdc_frame(line,height)
-set detector_height $tdc_frame(detector,height)
 set x 0
 set columns {}
 foreach {kind s_cell p_cell width} [list \
@@ -1290,14 +1319,16 @@ foreach {kind x} $columns {
   set out [expr {$x + [dict get $crossover out]}]
   set feedback [expr {$x + [dict get $crossover feedback]}]
   set turn [expr {$x + [dict get $crossover turn]}]
-  set inner [expr {$detector_height - 7.99}]
-  rect metal4 [expr {$out - 0.1}] -0.75 [expr {$out + 0.1}] [expr {$inner + 0.15}]
-  rect metal4 [expr {$out - 0.1}] [expr {-$inner - 0.15}] [expr {$out + 0.1}] -1.05
-  rect metal4 [expr {$turn - 0.1}] -1.35 [expr {$turn + 0.1}] 0.75
-  rect metal3 [expr {$out - 0.15}] -0.7 [expr {$feedback + 0.15}] -0.5
-  rect metal3 [expr {$turn - 0.15}] 0.5 [expr {$feedback + 0.15}] 0.7
-  rect metal3 [expr {$turn - 0.15}] -1.3 [expr {$out + 0.15}] -1.1
-  foreach {vx vy} [list $out -0.6 $feedback -0.6 $feedback 0.6 $turn 0.6 $turn -1.2 $out -1.2] {
+  set near [dict get $crossover near]
+  set far [dict get $crossover far]
+  set inner [expr {$detector_height - $tdc_frame(detector,t0)}]
+  rect metal4 [expr {$out - 0.1}] [expr {-$near - 0.15}] [expr {$out + 0.1}] [expr {$inner + 0.15}]
+  rect metal4 [expr {$out - 0.1}] [expr {-$inner - 0.15}] [expr {$out + 0.1}] [expr {-$far + 0.15}]
+  rect metal4 [expr {$turn - 0.1}] [expr {-$far - 0.15}] [expr {$turn + 0.1}] [expr {$near + 0.15}]
+  rect metal3 [expr {$out - 0.15}] [expr {-$near - 0.1}] [expr {$feedback + 0.15}] [expr {-$near + 0.1}]
+  rect metal3 [expr {$turn - 0.15}] [expr {$near - 0.1}] [expr {$feedback + 0.15}] [expr {$near + 0.1}]
+  rect metal3 [expr {$turn - 0.15}] [expr {-$far - 0.1}] [expr {$out + 0.15}] [expr {-$far + 0.1}]
+  foreach {vx vy} [list $out -$near $feedback -$near $feedback $near $turn $near $turn -$far $out -$far] {
     via via3 $vx $vy
   }
   lappend outputs T$detector $out
@@ -1319,17 +1350,18 @@ foreach y [list $top 0 [expr {-$top}]] { via via1 $vss_strap $y }
 foreach y [list $detector_height [expr {-$detector_height}]] { via via1 $vdd_strap $y }
 
 # label the ports in the schematic's order
-set chain_y [expr {$detector_height + 7.17}]
+set chain_y [expr {$detector_height + $tdc_frame(line,m3)}]
 tdc_label START metal3 0.2 $chain_y $index
 tdc_label STOP metal3 0.2 [expr {-$chain_y}] [incr index]
-tdc_label CLR metal3 0.2 [expr {$detector_height - 4.52}] [incr index]
+tdc_label CLR metal3 0.2 [expr {$detector_height - $tdc_frame(detector,m0)}] [incr index]
 set trim_x [dict get $columns trim]
-foreach bit {0 1 2 3} y {0.75 1.2 1.65 2.1} {
+foreach bit {0 1 2 3} {
+  set y $tdc_frame(line,b$bit)
   set first [lsearch $trim_order $bit]
   set strip [expr {$trim_x + 1.44 + $first * $trim_pitch - 0.69}]
   tdc_label TRIM$bit metal3 $strip [expr {$detector_height + $y}] [incr index]
 }
-foreach {net px} $outputs { tdc_label $net metal4 $px 1.2 [incr index] }
+foreach {net px} $outputs { tdc_label $net metal4 $px [expr {$near + 0.6}] [incr index] }
 tdc_label VDD metal2 $vdd_strap 0 [incr index]
 tdc_label VSS metal2 $vss_strap 0 [incr index]
 
