@@ -72,16 +72,20 @@ netlist: $(NETLISTS)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/comparator.gds
+LAYOUTS := build/layout/comparator.gds build/layout/tdc.gds
 
-build/layout/%.gds: layout/%.tcl
+layout: $(LAYOUTS)
+
+# one Magic run draws every cell
+$(LAYOUTS) &: layout/core.tcl
 	@mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1
-	test -s $@
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/core.log 2>&1
+	test -s build/layout/comparator.gds
+	test -s build/layout/tdc.gds
 
 # extracted leaves for simulation, each device's fingers merged back into one instance
-DRAWN := comparator
+DRAWN := comparator tdc
 pex: $(patsubst %,build/pex/%.spice,$(DRAWN))
 
 build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/merge_fingers.py
@@ -89,9 +93,10 @@ build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/merge_fingers.
 	signoff extract signoff/$*.toml $* >build/pex/$*.log 2>&1 || (cat build/pex/$*.log; false)
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
-# picture of the drawn comparator for the documentation
-layout-plot: build/layout/comparator.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/comparator_layout.png
+# pictures of the drawn cells for the documentation
+layout-plot: $(LAYOUTS)
+	$(PYTHON_EXE) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/tdc.gds doc/tdc_layout.png
 
 # netlist one leaf as a subcircuit
 # xschem comments out the top-level .subckt line unless lvs_netlist is set, which also
