@@ -90,7 +90,7 @@ pex: $(patsubst %,build/pex/%.spice,$(DRAWN))
 
 build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/merge_fingers.py
 	@mkdir -p build/pex
-	signoff extract signoff/$*.toml $* >build/pex/$*.log 2>&1 || (cat build/pex/$*.log; false)
+	signoff extract layout/extract.toml $* >build/pex/$*.log 2>&1 || (cat build/pex/$*.log; false)
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 # pictures of the drawn cells for the documentation
