@@ -64,6 +64,7 @@ plots: all
 test: all
 	python3 -m pytest -q tests
 	signoff run signoff/comparator.toml
+	signoff run signoff/tdc.toml
 	signoff run signoff/adc.toml
 
 netlist: $(NETLISTS)

@@ -101,3 +101,11 @@ The first drawn TDC failed LVS on every 0.375/2 um latch PMOS (0.38 um in the la
 ## TDC layout: gate strap against the contact metal
 
 The stage input NMOS (0.225/2.25 um), the imbalance PMOS (0.15/2 um) and the input keeper (0.15/10 um) are drawn by the generator as dogbones with long gates. With its gate strap extended towards the neighbouring finger (conn_gates 1, as the comparator draws), the strap's metal1 came 0.175 um from the device's own source and drain contact metal, and the kit's deck gave 92 M1.b errors. The TDC draws its devices with conn_gates 0, which leaves each gate contact on its own gate and clears every M1.b error. The comparator, whose narrow devices have short gates, is drawn as before.
+
+## Extracted fingers simulate as one device
+
+Magic extracts each finger of a drawn device as a device of its own, so the drawn comparator came out with 260 MOS against its schematic's 93, and every bench that simulates it cost about three times the CPU of the schematic (a whole `core_offset` run would have taken about 170 CPU-minutes alone). `make pex` therefore merges the fingers that share gate, bulk, both diffusion nets and finger size back into one instance with their count as ng and their areas and perimeters summed (`layout/merge_fingers.py`), which is the form the schematic and LVS use. Its DC currents equal the separate fingers' exactly, but the kit's PSP model gives the merged form a little less charge. Six separate 5/1 um fingers of the input pair discharged a 50 fF node 1.3% slower than one 30/1 um device of six fingers with the same areas, and in `comparator_noise` at tt the integration time is 2.53 ns merged against 3.36 ns with Magic's separate fingers (1.21 ns on the schematic). Which form the model card was fitted for was not settled. The benches simulate the merged netlist, which holds all of Magic's capacitance.
+
+## Drawn comparator: trim irregular at the carries
+
+On the extracted comparator `comparator_trim` at tt gave -1.66 mV at code 0, a mean step of 0.18 mV (0.28 mV on the schematic), a step of 0.055 mV from code 0 to +1 and of 3.09 mV from code 0 to -1, and a range of +4.13/-7.37 mV. `core_offset` at tt put 18 of 20 samples within the 1.953 mV limit, but sample 12 ended at code -32 with -2.14 mV and sample 16 at code 15 with +2.70 mV, and the searches ended again and again on the carry codes 15, -17, -1 and 31. The steered trim drain nets carry most of the first stage's load in the drawing (XP0 31.6 fF against XN0 28.0 fF, XP5 36.0 fF against XN5 34.7 fF, against 21 fF on FN itself), so each code moves unequal capacitance between FN and FP. That is the suspected cause, and it is being checked with the trim transfer on the extraction.
