@@ -48,14 +48,14 @@ let code = 0
 * scan STOP's delay in 0.5 ns steps; each threshold lies between the last step below it and the
 * first above it
 let bracket = vector(9)
-let d = -1
+let d = -2
 let prev = -1
 let found = 0
 while found < 8
   let dsec = d * 1e-9
   alterparam dly = $&dsec
   reset
-  tran 0.1n 90n
+  tran 0.1n 60n
   let last = length(v(t1)) - 1
   let c = (v(t1)[last] gt vh) + (v(t2)[last] gt vh) + (v(t3)[last] gt vh) + (v(t4)[last] gt vh)
   let c = c + (v(t5)[last] gt vh) + (v(t6)[last] gt vh) + (v(t7)[last] gt vh) + (v(t8)[last] gt vh)
@@ -86,7 +86,7 @@ while k <= 8
     let xsec = x * 1e-9
     alterparam dly = $&xsec
     reset
-    tran 0.1n 90n
+    tran 0.1n 60n
     let last = length(v(t1)) - 1
     let tk = v(t1)[last]
     if k = 2
