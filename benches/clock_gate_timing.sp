@@ -1,7 +1,8 @@
 * clock gate timing on the core and sample switch loads
 
-* supplies and divider taps. The supplies ramp up from 0 V, because the whole core (two comparators,
-* TDC and clock gate) finds no operating point at full supply at ss and -40 C.
+* supplies and divider taps. The run starts with uic from all nodes at 0 V and ramps the supplies,
+* because the core has no DC solution at ss and -40 C (see the design notes). The first CLK edge
+* then clears the TDC, so the decision starts from a reset reached by the circuit itself.
 vdd vdd 0 pwl(0 0 1n {vdd})
 vss vss 0 0
 vddb vddb 0 pwl(0 0 1n {vdd})
@@ -17,10 +18,12 @@ rvtp vtp_s vtp 20k
 rvtn vtn_s vtn 20k
 cvtp vtp 0 10p
 cvtn vtn 0 10p
-* hold the taps stiff while the supply ramps: the input pairs' charge would otherwise pull them
-* by tens of mV, and 20k with 10p takes hundreds of nanoseconds to recover
+* hold the taps stiff while the supply ramps. They start at 0 V, the input pairs' charge pulls
+* them by tens of mV, and 20k with 10p takes hundreds of nanoseconds to recover.
 svrp vrp_s vrp tapsw 0 tapswitch
 svrn vrn_s vrn tapsw 0 tapswitch
+svtp vtp_s vtp tapsw 0 tapswitch
+svtn vtn_s vtn tapsw 0 tapswitch
 vtapsw tapsw 0 pwl(0 1 1.5n 1 1.6n 0)
 .model tapswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 cvrp vrp 0 10p
@@ -67,12 +70,10 @@ ct6 t6 0 10f
 ct7 t7 0 10f
 ct8 t8 0 10f
 
-* the first CLK edge clears the TDC after the supply ramp
-
 .control
 set num_threads=1
 save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(dec) i(vddcore) i(vdd) v(clk) v(ck_cmp) v(track) v(track_bot) v(tdc_clr) v(sample_en) v(vdd) v(xcore.xmain.ckb) v(xcore.xreplica.ckb)
-tran 0.2n 545n
+tran 0.2n 545n uic
 let vsup = v(vdd)[length(v(vdd)) - 1]
 let vh = vsup / 2
 * TDC_CLR after the CLK rising edge

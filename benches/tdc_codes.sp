@@ -3,8 +3,9 @@
 .param lsb={vref/512}
 .param vtop={vref/16}
 
-* supplies and divider taps. The supply ramps up from 0 V, because the whole core (two comparators,
-* TDC and clock gate) finds no operating point at full supply at ss and -40 C.
+* supplies and divider taps. Every run starts with uic from all nodes at 0 V and ramps the supply,
+* because the core has no DC solution at ss and -40 C (see the design notes). The CLK edge at 2 ns
+* then clears the TDC, so each decision starts from a reset reached by the circuit itself.
 vdd vdd 0 pwl(0 0 1n {vdd})
 vsense vsense 0 {vdd}
 rsense vsense 0 1meg
@@ -21,10 +22,12 @@ rvtp vtp_s vtp 20k
 rvtn vtn_s vtn 20k
 cvtp vtp 0 10p
 cvtn vtn 0 10p
-* hold the taps stiff while the supply ramps: the input pairs' charge would otherwise pull them
-* by tens of mV, and 20k with 10p takes hundreds of nanoseconds to recover
+* hold the taps stiff while the supply ramps. They start at 0 V, the input pairs' charge pulls
+* them by tens of mV, and 20k with 10p takes hundreds of nanoseconds to recover.
 svrp vrp_s vrp tapsw 0 tapswitch
 svrn vrn_s vrn tapsw 0 tapswitch
+svtp vtp_s vtp tapsw 0 tapswitch
+svtn vtn_s vtn tapsw 0 tapswitch
 vtapsw tapsw 0 pwl(0 1 1.5n 1 1.6n 0)
 .model tapswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 cvrp vrp 0 10p
@@ -52,13 +55,18 @@ rinn inn_src inn 2k
 cinp inp 0 1.1p
 cinn inn 0 1.1p
 
-* trim pins: comparator at code 0, TDC at the code under search
+* trim pins: comparator at code 0, TDC at the code under search. The vtt sources hold the bits
+* (0 or 1) and the pins follow the supply, so that no well diode conducts during the ramp.
 vtc tc_src 0 0
 rtc tc_src trimc 1k
-vtt0 tt0s 0 0
-vtt1 tt1s 0 0
-vtt2 tt2s 0 0
-vtt3 tt3s 0 0
+vtt0 tt0b 0 0
+vtt1 tt1b 0 0
+vtt2 tt2b 0 0
+vtt3 tt3b 0 0
+btt0 tt0s 0 v=v(tt0b)*v(vdd)
+btt1 tt1s 0 v=v(tt1b)*v(vdd)
+btt2 tt2s 0 v=v(tt2b)*v(vdd)
+btt3 tt3s 0 v=v(tt3b)*v(vdd)
 rtt0 tt0s tt0 1k
 rtt1 tt1s tt1 1k
 rtt2 tt2s tt2 1k
@@ -92,14 +100,14 @@ ct8 t8 0 10f
 * circuit temperature, read back to restore the corner after the trim search
 btemp tnow 0 v=temper
 
-* the first CLK edge clears the TDC after the supply ramp
-
 .control
 set num_threads=1
 save v(vsense) v(tnow) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(dec)
-op
-let v0 = v(vsense)
-let t0 = v(tnow)
+
+* read the corner's supply and temperature from a short start
+tran 1p 10p uic
+let v0 = v(vsense)[length(v(vsense)) - 1]
+let t0 = v(tnow)[length(v(tnow)) - 1]
 set vcorner = "$&v0"
 set tcorner = "$&t0"
 echo "corner supply $vcorner V, temperature $tcorner C"
@@ -125,15 +133,15 @@ let lo = 0
 let hi = 16
 while hi - lo > 1
   let mid = floor((lo + hi) / 2)
-  let b0 = 1.2 * (mid - 2 * floor(mid / 2))
-  let b1 = 1.2 * (floor(mid / 2) - 2 * floor(mid / 4))
-  let b2 = 1.2 * (floor(mid / 4) - 2 * floor(mid / 8))
-  let b3 = 1.2 * floor(mid / 8)
+  let b0 = mid - 2 * floor(mid / 2)
+  let b1 = floor(mid / 2) - 2 * floor(mid / 4)
+  let b2 = floor(mid / 4) - 2 * floor(mid / 8)
+  let b3 = floor(mid / 8)
   alter vtt0 dc = $&b0
   alter vtt1 dc = $&b1
   alter vtt2 dc = $&b2
   alter vtt3 dc = $&b3
-  tran 0.5n 85n
+  tran 0.5n 85n uic
   let t4v = v(t4)[length(v(t4)) - 1]
   set tstr = "$&t4v"
   destroy all
@@ -158,10 +166,10 @@ reset
 option temp=$tcorner
 let vsup = $vcorner
 let vh = vsup / 2
-let b0 = vsup * (trim - 2 * floor(trim / 2))
-let b1 = vsup * (floor(trim / 2) - 2 * floor(trim / 4))
-let b2 = vsup * (floor(trim / 4) - 2 * floor(trim / 8))
-let b3 = vsup * floor(trim / 8)
+let b0 = trim - 2 * floor(trim / 2)
+let b1 = floor(trim / 2) - 2 * floor(trim / 4)
+let b2 = floor(trim / 4) - 2 * floor(trim / 8)
+let b3 = floor(trim / 8)
 alter vtt0 dc = $&b0
 alter vtt1 dc = $&b1
 alter vtt2 dc = $&b2
@@ -180,7 +188,7 @@ while k <= 8
     let vn = vc - r / 2
     alter vinp dc = $&vp
     alter vinn dc = $&vn
-    tran 0.5n 85n
+    tran 0.5n 85n uic
     let last = length(v(t1)) - 1
     let tk = v(t1)[last]
     if k = 2
@@ -255,7 +263,7 @@ while j < 4
   let vn = vc - r / 2
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 0.5n 85n
+  tran 0.5n 85n uic
   let last = length(v(t1)) - 1
   let c = (v(t1)[last] gt vh) + (v(t2)[last] gt vh) + (v(t3)[last] gt vh) + (v(t4)[last] gt vh)
   let c = c + (v(t5)[last] gt vh) + (v(t6)[last] gt vh) + (v(t7)[last] gt vh) + (v(t8)[last] gt vh)

@@ -8,7 +8,7 @@ The first comparator cut used a 62/0.5 um input pair (20 fingers) for a 1 mV off
 
 ## TDC outputs change about 1 ns after the capture edge
 
-When CLK rises the comparators reset, and in the first build the falling DONE edges raced down the Vernier lines, so T bits changed about 1 ns after CLK, until TDC_CLR (6.5 ns after CLK at tt) cleared them. The hold margin on T was therefore about 1 ns, which a routed controller's clock tree would eat. The rebuilt TDC latches each line's input when DONE falls and holds it until TDC_CLR, so no edge reaches an arbiter before the clear. In `clock_gate_timing` the earliest T change after CLK is now 11.81, 14.07 and 10.57 ns at tt, ss_cold and ff_hot, each after TDC_CLR starts (6.46, 7.87 and 5.67 ns), and DEC does not change before the next decision. The controller's flow takes the start of TDC_CLR less its 3 ns margin as the latest hold it can rely on, and 5.67 ns (ff_hot) as the minimum input delay of T and DEC. The ss_cold figures come from a run whose operating point fell back (see below).
+When CLK rises the comparators reset, and in the first build the falling DONE edges raced down the Vernier lines, so T bits changed about 1 ns after CLK, until TDC_CLR (6.5 ns after CLK at tt) cleared them. The hold margin on T was therefore about 1 ns, which a routed controller's clock tree would eat. The rebuilt TDC latches each line's input when DONE falls and holds it until TDC_CLR, so no edge reaches an arbiter before the clear. In `clock_gate_timing` the earliest T change after CLK is now 11.81, 14.07 and 10.57 ns at tt, ss_cold and ff_hot, each after TDC_CLR starts (6.46, 7.87 and 5.67 ns), and DEC does not change before the next decision. The controller's flow takes the start of TDC_CLR less its 3 ns margin as the latest hold it can rely on, and 5.67 ns (ff_hot) as the minimum input delay of T and DEC.
 
 ## OSDI models missing in the trim process
 
@@ -84,7 +84,7 @@ Three mechanisms remain. The bottom plates left on VCM swing by 150 to 220 mV at
 
 ## Core energy per decision
 
-`clock_gate_timing` at tt gave 3.65 pJ a decision for the comparator, replica and TDC in the first build, against a 2 pJ budget, with the TDC lines' MIM loads dominating. With the redesigned comparator and the latch-cell TDC the core takes 5.00, 2.04 and 11.93 pJ at tt, ss_cold and ff_hot. The TDC alone takes 1.48 pJ a full cycle at tt (1.50 pJ before) and 2.85 pJ at ff_hot (2.06 pJ before), where the leakage of its 18 short supply switches (0.5/0.13 um) over the hold of up to 250 ns is the likely cause. The rest is the two comparators' tail capacitors. It stays over budget.
+`clock_gate_timing` at tt gave 3.65 pJ a decision for the comparator, replica and TDC in the first build, against a 2 pJ budget, with the TDC lines' MIM loads dominating. With the redesigned comparator and the latch-cell TDC the core takes 4.64, 1.99 and 11.14 pJ at tt, ss_cold and ff_hot. The TDC alone takes 1.48 pJ a full cycle at tt (1.50 pJ before) and 2.85 pJ at ff_hot (2.06 pJ before), where the leakage of its 18 short supply switches (0.5/0.13 um) over the hold of up to 250 ns is the likely cause. The rest is the two comparators' tail capacitors. It stays over budget.
 
 ## TDC step did not follow the comparator's octave
 
@@ -92,4 +92,8 @@ In the first build the Vernier lines were inverters loaded with MIM capacitors. 
 
 ## Core operating point at ss_cold
 
-The whole core (two comparators and the TDC) found no operating point at ss_cold at full supply, although each leaf converges alone, and without the TDC it converged with both DEC latches at their metastable midpoint (0.53 V). `tdc_codes` and `clock_gate_timing` therefore ramp the supply from 0 V, with the divider taps held stiff for the first 1.5 ns. With the redesigned comparator even the ramped decks at ss_cold fall back to a transient operating point ("source stepping failed", then "Transient op finished successfully"), and the same deck with the first build's TDC does too, so the cause lies in the comparator or the core, not the TDC. Their ss_cold figures are void until it is mended. The cause inside the solver was not found.
+`tdc_codes` and `clock_gate_timing` fell back to a transient operating point at ss_cold ("source stepping failed", then "Transient op finished successfully"). They ramped the supply from 0 V, so every DC solution was taken at VDD = 0 V, and there the comparator has nodes with no DC path at all. With CK low and no supply, the tail capacitor node TC sits between two off switches, and the trim inverters' outputs TB0 to TB5 are held only by the gate leakage of the wide trim switches, while the input pair's gates sit at 0.6 V. At -40 C their leakage is too small to fix them. The comparator leaf alone with VDD at 0 V and its inputs at 0.6 V shows it: dynamic gmin stepping succeeds down to 1e-12 S and fails on the last step without gmin, source stepping stalls at 36 % of the sources, and the run falls back. The same deck converges at once at 27 C (TC at 38 mV). With a shunt (`gshunt`) of 1e-12, 1e-13 or 1e-14 S it converges and TC moves from 2.6 to 13 to 28 mV, and at 1e-15 S it fails again, so the ramp itself made the fallback.
+
+At full supply with CK low the leaves converge by gmin stepping, and so do the core and clock gate on ideal sources, but the whole bench does not. Many nodes of the core are set by leakage alone: the tail and trim nodes of each comparator (TS, XP0 to XP5, XN0 to XN5), the latch tail LT and the stack node DECI_nm, and in the TDC the latch tails SL and PL and the NOR stack nodes TM and PM. A 1 Tohm shunt from every node moves them by 50 to 170 mV and lets the bench converge, gmin stepping stalls near 8e-9 S, and removing the load capacitors or the source resistors makes it converge too. The Jacobian is badly conditioned, not singular. The DEC latches are not the cause: every converged solution, and the comparator alone, has them resolved (DECI at VDD, DECB at 0 V), not at their midpoint. These leakage nodes are inside the comparator and TDC schematics, and a DC path for each of them (a reset device on TC and LT, for example) would be needed for a true operating point.
+
+Both decks therefore start with `uic` from every node at 0 V and ramp the supplies over 1 ns, so no DC solution is computed. The ramp leaves the comparators in reset, and the first CLK edge clears the TDC through TDC_CLR before the decision, so every decision starts from a state that the circuit reaches itself. VTP and VTN are now held stiff during the first 1.5 ns like VRP and VRN. Before, they were not, and the ramp pulled them up by about 9 mV, which 20 kohm and 10 pF hold for hundreds of nanoseconds. The TDC trim pins follow the supply, because at 1.2 V on a pin with VDD at 0 V the trim capacitors' well diodes conducted. The old start also made the trim search depend on the runs before it: at code 1 T4 read set inside the search and clear in a run on its own. No log of either deck has a fallback at tt, ss_cold or ff_hot.
