@@ -62,7 +62,7 @@ on schematics, and each result names the run that made it.
      - high
      - replica START, Vernier cells from the latch's devices, trim to +0.25 code
      - ``tdc_codes`` at every corner with TRIM_TDC found at 1.2 V and 27 C and held
-     - open: with the trim held, every threshold within -0.06 to +0.44 code at tt, but T1 +0.94 code at ss_cold (the comparator's short top octave) and T7, T8 +0.56, +0.81 code at ff_hot (the step falls behind the octave); listed in ``signoff/pending``
+     - open: with the trim held, T2 to T8 within -0.06 to +0.31 code at tt and ss_cold, but T1 +0.81 and +0.94 code at tt and ss_cold (the comparator's short top octave) and T8 +0.69 code at ff_hot (the step falls behind the octave); listed in ``signoff/pending``
    * - R8
      - an offset trim through the first stage's current drifts with temperature
      - medium
@@ -87,7 +87,7 @@ on schematics, and each result names the run that made it.
      - high
      - DEC held by the SR latch through reset; T held until TDC_CLR starts
      - ``clock_gate_timing`` at every corner
-     - fixed: in ``clock_gate_timing`` the earliest T change after CLK is 11.81 and 10.57 ns at tt and ff_hot, after TDC_CLR starts at 6.46 and 5.67 ns, and DEC holds until the next decision; the ss_cold run (14.07 and 7.87 ns) fell back to a transient operating point and is void
+     - fixed: in ``clock_gate_timing`` the earliest T change after CLK is 11.82, 14.07 and 10.57 ns at tt, ss_cold and ff_hot, after TDC_CLR starts at 6.46, 7.87 and 5.67 ns, and DEC holds until the next decision
    * - S2
      - the offset trim trusts single noisy decisions
      - high
@@ -153,7 +153,7 @@ on schematics, and each result names the run that made it.
      - every node has a DC path in the circuit; no deck sets rshunt
      - every ngspice log of the converter and the trim tester is checked for a fallback
        operating point, which fails the run
-     - no deck sets rshunt; converter and trim-tester runs fail on a fallback operating point; the converter and trim searches found true operating points at every corner in this build, but ``tdc_codes`` and ``clock_gate_timing`` at ss_cold still fall back (listed)
+     - no deck sets rshunt; converter and trim-tester runs fail on a fallback operating point; the converter and trim searches found true operating points at every corner in this build, and ``tdc_codes`` and ``clock_gate_timing`` start with ``uic`` from 0 V, because the core has no DC solution at ss_cold (design notes)
    * - B8
      - the sample switch and divider miss at ff_hot (gate stress, hold droop, divider power)
      - medium
@@ -177,7 +177,7 @@ on schematics, and each result names the run that made it.
      - low
      - TDC and latch capacitance scaled together
      - ``clock_gate_timing`` energy at tt
-     - open: 5.00, 2.04 and 11.93 pJ a decision at tt, ss_cold and ff_hot (listed)
+     - open: 4.64, 1.99 and 11.14 pJ a decision at tt, ss_cold and ff_hot (listed)
    * - V1
      - a first stage that integrates for nanoseconds ends the logarithmic range below Vtop
      - high

@@ -88,7 +88,7 @@ Three mechanisms remain. The bottom plates left on VCM swing by 150 to 220 mV at
 
 ## TDC step did not follow the comparator's octave
 
-In the first build the Vernier lines were inverters loaded with MIM capacitors. At tt their step was about 8% short of the comparator's octave, and over corners it followed a large-signal delay rather than the latch's regeneration time constant. Each Vernier stage is now a copy of the comparator's second-stage latch at 1/8 scale, started by the stage before it with a small fixed imbalance from an always-on PMOS. The two lines differ only by that imbalance (0.15/2 um against 0.33/2 um, a ratio r of 2.2), so the step is a fraction of the latch's time constant, roughly tau times ln r, and it follows the latch over corners: 0.711, 0.866 and 0.650 ns at tt, ss_cold and ff_hot against the comparator's octave inside the core of 0.751, 0.876 and 0.756 ns. In `tdc_codes`, with the trim found at 1.2 V and 27 C and held, every threshold reads within -0.06 to +0.44 code of the target at tt. T1 reads +0.94 code at ss_cold, because the comparator's top octave there is 0.57 ns against about 0.9 ns below it, and T7 and T8 read +0.56 and +0.81 code at ff_hot, because the cell's step falls behind the octave there (ratio 0.86), which r cannot fix. At 1/16 scale with minimum widths the cell fired the wrong way, because the output inverter's load outweighed the imbalance.
+In the first build the Vernier lines were inverters loaded with MIM capacitors. At tt their step was about 8% short of the comparator's octave, and over corners it followed a large-signal delay rather than the latch's regeneration time constant. Each Vernier stage is now a copy of the comparator's second-stage latch at 1/8 scale, started by the stage before it with a small fixed imbalance from an always-on PMOS. The two lines differ only by that imbalance (0.15/2 um against 0.33/2 um, a ratio r of 2.2), so the step is a fraction of the latch's time constant, roughly tau times ln r, and it follows the latch over corners: 0.711, 0.866 and 0.650 ns at tt, ss_cold and ff_hot against the comparator's octave inside the core of 0.751, 0.876 and 0.756 ns. In `tdc_codes`, with the trim found at 1.2 V and 27 C and held, T2 to T8 read within -0.06 to +0.31 code of the target at tt and ss_cold. T1 reads +0.81 code at tt and +0.94 code at ss_cold, because the comparator's top octave is short (0.57 ns against about 0.9 ns below it at ss_cold), and T7 and T8 read +0.44 and +0.69 code at ff_hot, because the cell's step falls behind the octave there (ratio 0.86), which r cannot fix. These figures come from the deck that holds VTP and VTN through the supply ramp (see the core operating point below). Before, the taps were 24 mV high at tt and T1 read +0.44 code there. At 1/16 scale with minimum widths the cell fired the wrong way, because the output inverter's load outweighed the imbalance.
 
 ## Core operating point at ss_cold
 
@@ -96,4 +96,4 @@ In the first build the Vernier lines were inverters loaded with MIM capacitors. 
 
 At full supply with CK low the leaves converge by gmin stepping, and so do the core and clock gate on ideal sources, but the whole bench does not. Many nodes of the core are set by leakage alone: the tail and trim nodes of each comparator (TS, XP0 to XP5, XN0 to XN5), the latch tail LT and the stack node DECI_nm, and in the TDC the latch tails SL and PL and the NOR stack nodes TM and PM. A 1 Tohm shunt from every node moves them by 50 to 170 mV and lets the bench converge, gmin stepping stalls near 8e-9 S, and removing the load capacitors or the source resistors makes it converge too. The Jacobian is badly conditioned, not singular. The DEC latches are not the cause: every converged solution, and the comparator alone, has them resolved (DECI at VDD, DECB at 0 V), not at their midpoint. These leakage nodes are inside the comparator and TDC schematics, and a DC path for each of them (a reset device on TC and LT, for example) would be needed for a true operating point.
 
-Both decks therefore start with `uic` from every node at 0 V and ramp the supplies over 1 ns, so no DC solution is computed. The ramp leaves the comparators in reset, and the first CLK edge clears the TDC through TDC_CLR before the decision, so every decision starts from a state that the circuit reaches itself. VTP and VTN are now held stiff during the first 1.5 ns like VRP and VRN. Before, they were not, and the ramp pulled them up by about 9 mV, which 20 kohm and 10 pF hold for hundreds of nanoseconds. The TDC trim pins follow the supply, because at 1.2 V on a pin with VDD at 0 V the trim capacitors' well diodes conducted. The old start also made the trim search depend on the runs before it: at code 1 T4 read set inside the search and clear in a run on its own. No log of either deck has a fallback at tt, ss_cold or ff_hot.
+Both decks therefore start with `uic` from every node at 0 V and ramp the supplies over 1 ns, so no DC solution is computed. The ramp leaves the comparators in reset, and the first CLK edge clears the TDC through TDC_CLR before the decision, so every decision starts from a state that the circuit reaches itself. VTP and VTN are now held stiff during the first 1.5 ns like VRP and VRN. Before, they were not, and at tt the ramp left both about 24 mV high at the decision (0.637 and 0.610 V against 0.6125 and 0.5875 V), because 20 kohm and 10 pF take hundreds of nanoseconds to recover. The trim devices' gates take part of the tail charge, so this moved the TDC's thresholds: at tt the trim search now finds code 4 instead of 6, and T1 reads +0.81 code instead of +0.44. The TDC trim pins follow the supply, because at 1.2 V on a pin with VDD at 0 V the trim capacitors' well diodes conducted. The old start also made the trim search depend on the runs before it: at code 1 T4 read set inside the search and clear in a run on its own. No log of either deck has a fallback at tt, ss_cold or ff_hot.
