@@ -92,8 +92,8 @@ In the first build the Vernier lines were inverters loaded with MIM capacitors. 
 
 ## Core operating point at ss_cold
 
-`tdc_codes` and `clock_gate_timing` fell back to a transient operating point at ss_cold ("source stepping failed", then "Transient op finished successfully"). They ramped the supply from 0 V, so every DC solution was taken at VDD = 0 V, and there the comparator has nodes with no DC path at all. With CK low and no supply, the tail capacitor node TC sits between two off switches, and the trim inverters' outputs TB0 to TB5 are held only by the gate leakage of the wide trim switches, while the input pair's gates sit at 0.6 V. At -40 C their leakage is too small to fix them. The comparator leaf alone with VDD at 0 V and its inputs at 0.6 V shows it: dynamic gmin stepping succeeds down to 1e-12 S and fails on the last step without gmin, source stepping stalls at 36 % of the sources, and the run falls back. The same deck converges at once at 27 C (TC at 38 mV). With a shunt (`gshunt`) of 1e-12, 1e-13 or 1e-14 S it converges and TC moves from 2.6 to 13 to 28 mV, and at 1e-15 S it fails again, so the ramp itself made the fallback.
+`tdc_codes` and `clock_gate_timing` fell back to a transient operating point at ss_cold ("source stepping failed", then "Transient op finished successfully"). They ramped the supply from 0 V, so every DC solution was taken at VDD = 0 V, and there the comparator has nodes with no DC path at all. With CK low and no supply, the tail capacitor node TC sits between two off switches, and the trim inverters' outputs TB3 to TB5 are held only by the gate leakage of the wide trim switches, while the input pair's gates sit at 0.6 V. At -40 C their leakage is too small to fix them. The comparator leaf alone with VDD at 0 V and its inputs at 0.6 V shows it: dynamic gmin stepping succeeds down to 1e-12 S and fails on the last step without gmin, source stepping stalls at 36 % of the sources, and the run falls back. The same deck converges at once at 27 C (TC at 38 mV). With a shunt (`gshunt`) of 1e-12, 1e-13 or 1e-14 S it converges and TC moves from 2.6 to 13 to 28 mV, and at 1e-15 S it fails again, so the ramp itself made the fallback.
 
-At full supply with CK low the leaves converge by gmin stepping, and so do the core and clock gate on ideal sources, but the whole bench does not. Many nodes of the core are set by leakage alone: the tail and trim nodes of each comparator (TS, XP0 to XP5, XN0 to XN5), the latch tail LT and the stack node DECI_nm, and in the TDC the latch tails SL and PL and the NOR stack nodes TM and PM. A 1 Tohm shunt from every node moves them by 50 to 170 mV and lets the bench converge, gmin stepping stalls near 8e-9 S, and removing the load capacitors or the source resistors makes it converge too. The Jacobian is badly conditioned, not singular. The DEC latches are not the cause: every converged solution, and the comparator alone, has them resolved (DECI at VDD, DECB at 0 V), not at their midpoint. These leakage nodes are inside the comparator and TDC schematics, and a DC path for each of them (a reset device on TC and LT, for example) would be needed for a true operating point.
+At full supply with CK low the leaves converge by gmin stepping, and so do the core and clock gate on ideal sources, but the whole bench does not, and there even the transient operating point fails ("timestep too small"). Many nodes of the core are set by leakage alone: the tail and trim nodes of each comparator (TS, XP0 to XP5, XN0 to XN5), the latch tail LT and the stack node DECI_nm, and in the TDC the latch tails SL and PL and the NOR stack nodes TM and PM. A 1 Tohm shunt from every node moves them by 50 to 170 mV and lets the bench converge, gmin stepping stalls near 8e-9 S, and removing the load capacitors or the source resistors makes it converge too. The Jacobian is badly conditioned, not singular. The DEC latches are not the cause: every converged solution, and the comparator alone, has them resolved (one side at VDD, the other at 0 V), not at their midpoint. These leakage nodes are inside the comparator and TDC schematics, and a DC path for each of them (a reset device on TC and LT, for example) would be needed for a true operating point.
 
-Both decks therefore start with `uic` from every node at 0 V and ramp the supplies over 1 ns, so no DC solution is computed. The ramp leaves the comparators in reset, and the first CLK edge clears the TDC through TDC_CLR before the decision, so every decision starts from a state that the circuit reaches itself. VTP and VTN are now held stiff during the first 1.5 ns like VRP and VRN. Before, they were not, and at tt the ramp left both about 24 mV high at the decision (0.637 and 0.610 V against 0.6125 and 0.5875 V), because 20 kohm and 10 pF take hundreds of nanoseconds to recover. The trim devices' gates take part of the tail charge, so this moved the TDC's thresholds: at tt the trim search now finds code 4 instead of 6, and T1 reads +0.81 code instead of +0.44. The TDC trim pins follow the supply, because at 1.2 V on a pin with VDD at 0 V the trim capacitors' well diodes conducted. The old start also made the trim search depend on the runs before it: at code 1 T4 read set inside the search and clear in a run on its own. No log of either deck has a fallback at tt, ss_cold or ff_hot.
+Both decks therefore start with `uic` from every node at 0 V and ramp the supplies over 1 ns, so no DC solution is computed. The ramp leaves the comparators in reset, and the first CLK edge clears the TDC through TDC_CLR before the decision, so every decision starts from a state that the circuit reaches itself. VTP and VTN are now held stiff during the first 1.5 ns like VRP and VRN. Before, they were not, and at tt the ramp left both about 24 mV high at the decision (0.637 and 0.610 V against 0.6125 and 0.5875 V), because 20 kohm and 10 pF take hundreds of nanoseconds to recover. VTP and VTN drive the trim devices, which share the tail with the input pair, so this moved the TDC's thresholds (the START to STOP interval at the T4 probe changed by 73 ps). At tt the trim search now finds code 4 instead of 6, and T1 reads +0.81 code instead of +0.44. The TDC trim pins follow the supply, because at 1.2 V on a pin with VDD at 0 V the trim capacitors' well diodes conducted. The old start also made the trim search depend on the runs before it: at code 1 T4 read set inside the search and clear in a run on its own. No log of either deck has a fallback at tt, ss_cold or ff_hot.
