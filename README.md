@@ -120,7 +120,7 @@ A whole CI run on a clean clone (2026-12-23, ending SIGNOFF OPEN) took 24.0 minu
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench once (2026-12-23) at four corners that the sign-off corners do not reach. Every block worked at each of them. The TDC's reading error, already a listed miss at the sign-off corners, is the one figure that misses here too. The ss_cold_low column of `tdc_codes` and `clock_gate_timing` comes from the decks that start from 0 V with `uic` (`signoff sim benches/crossings.toml tdc_codes --corner ss_cold_low`, and the same for `clock_gate_timing`). The other three columns of `tdc_codes` were taken before VTP and VTN were held through the supply ramp and have not been rerun.
+`make crossings` ran each block's shortest bench once (2026-12-23) at four corners that the sign-off corners do not reach. Every block worked at each of them. The TDC's reading error, already a listed miss at the sign-off corners, is the one figure that misses here too. The `tdc_codes` and `clock_gate_timing` rows were rerun one corner at a time on the decks that start from 0 V with `uic` (`signoff sim benches/crossings.toml tdc_codes --corner CORNER -j 1`).
 
 | bench | ss, 1.08 V, -40 C | ff, 1.08 V, 85 C | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|
@@ -128,7 +128,7 @@ A whole CI run on a clean clone (2026-12-23, ending SIGNOFF OPEN) took 24.0 minu
 | dac_settle, 240-unit weight to 0.1 LSB (limit 100 ns) | 54.8 ns | 35.2 ns | 35.4 ns | 49.3 ns |
 | vcm_divider_dc, power (limit 0.5 uW) and Vtop error | 0.373 uW, 0.001 % | 0.456 uW, -0.13 % | 0.451 uW, 0.001 % | 0.370 uW, 0.12 % |
 | comparator_delay, 0.25 / 32 / 512 LSB | 10.58 / 4.65 / 4.26 ns | 13.23 / 6.36 / 5.87 ns | 10.03 / 4.62 / 4.09 ns | 8.86 / 4.17 / 3.75 ns |
-| tdc_codes, worst threshold error with the trim held (limit ±0.5 code) | +0.94 (T1) | +0.94 (T8) | +0.94 (T1) | +0.69 (T8) |
+| tdc_codes, worst threshold error with the trim held (limit ±0.5 code) | +0.94 (T1) | +0.94 (T8) | +0.94 (T1) | +0.56 (T8) |
 | clock_gate_timing, T hold margin after TDC_CLR starts | 6.20 ns | 6.14 ns | 6.20 ns | 4.65 ns |
 
 ## Layout of the tree
