@@ -43,7 +43,7 @@ The comparator and TDC blocks have figures of their own, listed with their bench
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the machine, which the project needs but does not contain. `signoff run signoff/adc.toml` runs every bench at the locked corners and holds each figure to the locked limits in `signoff/adc.limits.toml`, `signoff run signoff/comparator.toml` checks the drawn comparator (DRC, LVS, extraction and its input-noise row), and `signoff run signoff/tdc.toml --only drawn` checks the drawn TDC (DRC, LVS and extraction), whose configuration has no spec row yet, so a whole run of it fails. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
+The project is judged by `signoff`, a sign-off command installed on the machine, which the project needs but does not contain. `signoff run signoff/adc.toml` runs every bench at the locked corners and holds each figure to the locked limits in `signoff/adc.limits.toml`, `signoff run signoff/comparator.toml` checks the drawn comparator (DRC, LVS, extraction, its input-noise row and a planted layout fault), and `signoff run signoff/tdc.toml` checks the drawn TDC (DRC, LVS, extraction, its threshold-spacing row and a planted circuit fault). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -51,9 +51,9 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 
 | command | what it does |
 |---|---|
-| `make all` | netlists the xschem leaves, draws the comparator and the TDC, compiles the controller for co-simulation and synthesises it |
+| `make all` | netlists the xschem leaves, draws the comparator and the TDC and extracts them (`make layout pex`), compiles the controller for co-simulation and synthesises it |
 | `make sim` | one typical conversion set outside the sign-off run: trim search, then five DC inputs, printing each probe, each conversion as it starts and ends, and a table of codes, decisions and TDC codes (458 s on 8 cores with other runs beside it, on a cut of the core just before the final TDC) |
-| `make test` | the test command: pytest, then `signoff run` on `signoff/comparator.toml` and `signoff/adc.toml` |
+| `make test` | the test command: pytest, then `signoff run` on `signoff/comparator.toml`, `signoff/tdc.toml` and `signoff/adc.toml` |
 | `make layout` | draws the comparator and the TDC from the kit's device generators in one Magic run (`build/layout/comparator.gds`, `build/layout/tdc.gds`); `make layout-plot` redraws `doc/comparator_layout.png` and `doc/tdc_layout.png` |
 | `make review-r1` | one conversion with the TDC clear traced (`doc/r1_tdc_clear.png`) |
 | `make assist` | the same inputs with ASSIST_EN high and low |
