@@ -48,20 +48,44 @@ array set dev {
   XM42 {n 0.6 0.13 2 XN3 TRIM3 FP}
   XM43 {n 0.3 0.13 1 TB4 TRIM4 VSS}
   XM44 {p 0.6 0.13 1 TB4 TRIM4 VDD}
-  XM45 {n 8 2 16 XP4 TRP TS}
-  XM46 {n 8 2 16 XN4 TRN TS}
-  XM47 {n 1.2 0.13 4 XP4 TRIM4 FN}
-  XM48 {n 1.2 0.13 4 XP4 TB4 FP}
-  XM49 {n 1.2 0.13 4 XN4 TB4 FN}
-  XM50 {n 1.2 0.13 4 XN4 TRIM4 FP}
+  XM45 {n 4 2 8 XP4_0 TRP TS}
+  XM46 {n 4 2 8 XN4_0 TRN TS}
+  XM47 {n 0.6 0.13 2 XP4_0 TRIM4 FN}
+  XM48 {n 0.6 0.13 2 XP4_0 TB4 FP}
+  XM49 {n 0.6 0.13 2 XN4_0 TB4 FN}
+  XM50 {n 0.6 0.13 2 XN4_0 TRIM4 FP}
+  XM112 {n 4 2 8 XP4_1 TRP TS}
+  XM113 {n 4 2 8 XN4_1 TRN TS}
+  XM114 {n 0.6 0.13 2 XP4_1 TRIM4 FN}
+  XM115 {n 0.6 0.13 2 XP4_1 TB4 FP}
+  XM116 {n 0.6 0.13 2 XN4_1 TB4 FN}
+  XM117 {n 0.6 0.13 2 XN4_1 TRIM4 FP}
   XM51 {n 0.3 0.13 1 TB5 TRIM5 VSS}
   XM52 {p 0.6 0.13 1 TB5 TRIM5 VDD}
-  XM53 {n 16 2 32 XP5 TRP TS}
-  XM54 {n 16 2 32 XN5 TRN TS}
-  XM55 {n 2.4 0.13 8 XP5 TB5 FN}
-  XM56 {n 2.4 0.13 8 XP5 TRIM5 FP}
-  XM57 {n 2.4 0.13 8 XN5 TRIM5 FN}
-  XM58 {n 2.4 0.13 8 XN5 TB5 FP}
+  XM53 {n 4 2 8 XP5_0 TRP TS}
+  XM54 {n 4 2 8 XN5_0 TRN TS}
+  XM55 {n 0.6 0.13 2 XP5_0 TB5 FN}
+  XM56 {n 0.6 0.13 2 XP5_0 TRIM5 FP}
+  XM57 {n 0.6 0.13 2 XN5_0 TRIM5 FN}
+  XM58 {n 0.6 0.13 2 XN5_0 TB5 FP}
+  XM94 {n 4 2 8 XP5_1 TRP TS}
+  XM95 {n 4 2 8 XP5_2 TRP TS}
+  XM96 {n 4 2 8 XP5_3 TRP TS}
+  XM97 {n 4 2 8 XN5_1 TRN TS}
+  XM98 {n 4 2 8 XN5_2 TRN TS}
+  XM99 {n 4 2 8 XN5_3 TRN TS}
+  XM100 {n 0.6 0.13 2 XP5_1 TB5 FN}
+  XM101 {n 0.6 0.13 2 XP5_1 TRIM5 FP}
+  XM102 {n 0.6 0.13 2 XN5_1 TRIM5 FN}
+  XM103 {n 0.6 0.13 2 XN5_1 TB5 FP}
+  XM104 {n 0.6 0.13 2 XP5_2 TB5 FN}
+  XM105 {n 0.6 0.13 2 XP5_2 TRIM5 FP}
+  XM106 {n 0.6 0.13 2 XN5_2 TRIM5 FN}
+  XM107 {n 0.6 0.13 2 XN5_2 TB5 FP}
+  XM108 {n 0.6 0.13 2 XP5_3 TB5 FN}
+  XM109 {n 0.6 0.13 2 XP5_3 TRIM5 FP}
+  XM110 {n 0.6 0.13 2 XN5_3 TRIM5 FN}
+  XM111 {n 0.6 0.13 2 XN5_3 TB5 FP}
   XM59 {n 0.5 2 1 FP TRP TS}
   XM60 {n 0.5 2 1 FN TRN TS}
   XM61 {n 0.5 0.13 1 CKB CK VSS}
@@ -108,8 +132,8 @@ array set mim {
 
 # rows from top to bottom, each listed left to right, a number being a gap in um; a flipped
 # row has its gates below
-# The precharge pair and the second stage's input pair sit between the input pair and the
-# trim switches, so that every FN and FP pin lands in one of three adjacent channels. The gaps
+# The precharge pair, the second stage's input pair and the fixed trim pair sit between the
+# input pair and the trim rows, close to the FN and FP spines. The gaps
 # beside XM66 and XM67 make both halves of the latch equally wide, which keeps the logic pins of
 # the two top rows clear of each other. The kick-cancel channels XM92 and XM93 end the input
 # pair's row outside its dummies, next to the CK spines.
@@ -118,26 +142,38 @@ set rows {
   {XM11 XM90 XM88 XM85 XM84 XM79 XM82 XM78 XM72 0.81 XM66 XM67 0.81 XM70 XM74 XM75 XM61 XM51 XM43 XM35 XM27 XM19}
   {XM92 XM5 XM1 XM3 XM4 XM2 XM6 XM93}
   {XM9 XM10}
-  {XM55 XM57 XM47 XM49 XM68 XM69 XM50 XM48 XM58 XM56}
-  {flip XM39 XM41 XM31 XM33 XM23 XM25 XM15 XM17 XM60 XM7 XM8 XM59
-   XM18 XM16 XM26 XM24 XM34 XM32 XM42 XM40}
+  {XM68 XM69}
+  {flip XM60 XM7 XM8 XM59}
 }
 
 # devices drawn as equal parallel parts, so that the latch stays mirrored
 set split {XM63 2}
 
-# trim units: TRP and TRN halves of each bit, split into interdigitated chunks
-# The fixed pair XM59 and XM60 sits in the switch row, which keeps FN and FP out of the trim rows.
-set trim_pairs {{XM53 XM54} {XM45 XM46} {XM37 XM38} {XM29 XM30} {XM21 XM22} {XM13 XM14}}
-set chunk_fingers 8
-set trim_row_width 46
+# trim rows in facing pairs from the top, each unit chunk with its two switches on the axis
+# side; bit 5's second pair of rows and bit 4's second row swap the halves, so that both
+# halves of each bit share a centroid
+# Every chunk's drain net stays in one channel. Its mirror image across the axis is the other
+# half's chunk, which every code steers to the other side, so the load on FN and FP does not
+# change with the code. Long drain nets to a common switch row moved up to 7 fF between FN
+# and FP at one code step.
+set trim_rows {
+  {XM53 XM56 XM55 XM58 XM57 XM54}
+  {XM94 XM101 XM100 XM103 XM102 XM97}
+  {XM98 XM107 XM106 XM105 XM104 XM95}
+  {XM99 XM111 XM110 XM109 XM108 XM96}
+  {XM45 XM48 XM47 XM50 XM49 XM46}
+  {XM113 XM117 XM116 XM115 XM114 XM112}
+  {XM37 XM40 XM39 XM42 XM41 XM38}
+  {XM29 XM32 XM31 XM13 XM16 XM15 XM18 XM17 XM14 XM34 XM33 XM30}
+  {XM21 XM24 XM23 XM26 XM25 XM22}
+}
 
 # metal4 spines: groups in this order get slots 1, 2, ... away from the axis,
 # the first net of a group on the left, the second on the right, a lone net on both;
 # empty slots keep the first-stage spines apart
 set axis_spine TS
 set spine_slots {
-  {} {} {} {} {} {FN FP} {} {} {} {} {OUTP OUTN} {TRP TRN} {XP5 XN5} {XP4 XN4} {XP3 XN3} {XP2 XN2} {XP1 XN1} {XP0 XN0}
+  {} {} {} {} {} {FN FP} {} {} {} {} {OUTP OUTN} {TRP TRN} {} {} {} {} {} {}
   {OPB ONB} {TC CKB} {VSS} {VDD} {TB5 TRIM5} {TB4 TRIM4} {TB3 TRIM3} {TB2 TRIM2}
   {TB1 TRIM1} {TB0 TRIM0} {DECI DECB} {DEC DONE} {DONEI DONEB}
 }
@@ -146,7 +182,9 @@ set spine_slots {
 set kick_spines {{INP INN} {CK}}
 set kick_slot 31
 
-set paired {FN FP OUTP OUTN TRP TRN XP0 XN0 XP1 XN1 XP2 XN2 XP3 XN3 XP4 XN4 XP5 XN5 OPB ONB INP INN}
+set paired {FN FP OUTP OUTN TRP TRN OPB ONB INP INN
+  XP0 XN0 XP1 XN1 XP2 XN2 XP3 XN3 XP4_0 XN4_0 XP4_1 XN4_1
+  XP5_0 XN5_0 XP5_1 XN5_1 XP5_2 XN5_2 XP5_3 XN5_3}
 set ports {INP INN CK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRP TRN DEC DONE VDD VSS}
 
 # nets that keep one track between two facing trim rows drawn unalike
@@ -237,60 +275,6 @@ proc row_size {row} {
     set height [expr {max($height, $wf + 1.27 + [dogbone $name])}]
   }
   return [list $width $height]
-}
-
-# split trim pairs into chunks, one chunk above the other in columns of one kind,
-# columns ordered PNNP so that both halves of a bit share a centroid; an odd chunk a side
-# goes to the rows left over at the end
-proc trim_rows {} {
-  set columns {}
-  set singles {}
-  foreach pair $::trim_pairs {
-    lassign $pair positive negative
-    lassign $::dev($positive) type w l nf
-    set chunks [expr {($nf + $::chunk_fingers - 1) / $::chunk_fingers}]
-    foreach base $pair {
-      lassign $::dev($base) type w l nf drain gate source
-      for {set i 0} {$i < $chunks} {incr i} {
-        set fingers [expr {min($::chunk_fingers, $nf - $i * $::chunk_fingers)}]
-        set ::dev($base.$i) [list $type [expr {$w * $fingers / $nf}] $l $fingers $drain $gate $source]
-      }
-    }
-    if {$chunks % 2} {
-      set last [expr {$chunks - 1}]
-      lappend singles $positive.$last $negative.$last
-    }
-    set used($positive) 0
-    set used($negative) 0
-    for {set i 0} {$i < $chunks - $chunks % 2} {incr i} {
-      set base [expr {$i % 4 == 0 || $i % 4 == 3 ? $positive : $negative}]
-      lappend columns [list $base.$used($base) $base.[expr {$used($base) + 1}]]
-      incr used($base) 2
-    }
-  }
-  set result {}
-  set upper {}
-  set lower {}
-  foreach column $columns {
-    if {[llength $upper] && [lindex [row_size [concat $upper [lindex $column 0]]] 0] > $::trim_row_width} {
-      lappend result $upper $lower
-      set upper {}
-      set lower {}
-    }
-    lappend upper [lindex $column 0]
-    lappend lower [lindex $column 1]
-  }
-  if {[llength $upper]} { lappend result $upper $lower }
-  set row {}
-  foreach name $singles {
-    if {[llength $row] && [lindex [row_size [concat $row $name]] 0] > $::trim_row_width} {
-      lappend result $row
-      set row {}
-    }
-    lappend row $name
-  }
-  if {[llength $row]} { lappend result $row }
-  return $result
 }
 
 # source and drain nets of a device's strips with their positions; right of the axis an odd
@@ -676,7 +660,7 @@ foreach row $rows {
 set rows $drawn
 set trim_first [llength $rows]
 set k 0
-foreach row [trim_rows] {
+foreach row $trim_rows {
   lappend rows $row
   lappend flips [expr {$k % 2 ? -1 : 1}]
   incr k
