@@ -74,7 +74,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | CLK | in | 2 MHz conversion clock |
 | RST_N | in | asynchronous reset, active low; the controller restarts at cycle 0 |
 | ASSIST_EN | in | 1 for the time assist, 0 for all eleven decisions |
-| TRIM_CMP[5:0] | in | comparator offset trim, two's complement, about 0.28 mV a code at tt; a larger code makes FIRST_SIGN = 1 more likely |
+| TRIM_CMP[5:0] | in | comparator offset trim, two's complement, about 0.27 mV a code at tt on the extracted cell; a larger code makes FIRST_SIGN = 1 more likely |
 | TRIM_TDC[3:0] | in | TDC offset delay on START; a larger code reads the residue as larger |
 | CODE[9:0] | out | offset-binary result, updated at cycle 14 |
 | EOC | out | high for the cycle in which CODE changes |
@@ -116,7 +116,7 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 | logic | the controller's RTL bench and reset test on Icarus | logic_bench, logic_reset | seconds |
 | comparator_noise (in `signoff/comparator.toml`) | .noise estimate of the first stage, timed by the extracted comparator's integration | input_noise | seconds at each corner |
 
-A whole CI run on a clean clone (2026-12-23, ending SIGNOFF OPEN) took 24.0 minutes on this 8-core machine and 159 CPU-minutes, against the 180 core-minute budget; most of it is the three adc_dc runs and core_offset. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
+A whole CI run on a clean clone (2026-12-23, ending SIGNOFF OPEN) took 24.0 minutes on this 8-core machine and 159 CPU-minutes, against the 180 core-minute budget; most of it is the three adc_dc runs and core_offset. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
 
 ## Crossings
 

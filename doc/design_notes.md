@@ -50,6 +50,22 @@ The redesigned first stage takes its gain from the pair's gm/Id (about 20 at tt)
 
 The latch share misses a quarter at tt and ff_hot, where the gain is lowest; the second stage's input devices (M68, M69) dominate it, then the latch PMOS. Larger second-stage input devices (2.4/3 um) brought ff_hot to 0.274 and, with a 4/3 um latch PMOS, to 0.200, but bent the decision time at ss_cold beyond 0.35 octave from a straight line. The trim units moved to their own divider taps (VTP and VTN, 0.6 VREF ± VREF/80), with the drains steered to FN or FP: the step is 0.28, 0.17 and 0.33 mV and the held drift at the largest code 0.40, 0.52 and 0.48 mV at tt, ss_cold and ff_hot. At ss_cold the range (+5.1/-5.7 mV) falls short of 6 sigma (7.1 mV), and the step across the carry from code 0 to -1 is 3.1 steps. The step ratio between ff_hot and ss_cold is about 1.9, so no unit width gives both.
 
+## Comparator trim irregular on the extracted cell
+
+In the first drawn comparator every trim unit's drain net (XP0 to XN5) ran from the trim rows up to a shared switch row, 27 to 38 fF each. `comparator_trim_sweep` (the threshold at every code, bisected to 7.8 uV) at tt on the extraction gave a code-0 offset of -1.66 mV, a mean step of 0.182 mV, steps of -0.3 to -0.45 mV at every carry into bit 2 and jumps of 2.5 to 3.1 mV at the carries into bits 4 and 5. The schematic gave 0.242 to 0.320 mV at every code. Two scratch copies of the extracted netlist, run at 24 codes around the carries, located the cause:
+
+| netlist | code 0 (mV) | worst carry jump (mV) | least step (mV) |
+|---|---|---|---|
+| extracted | -1.66 | 3.09 | -0.45 |
+| drain nets' wiring capacitors removed | -0.27 | 0.50 | 0.10 |
+| the same replaced by equal grounded capacitors, each pair's mean | -1.93 | 3.63 | -0.21 |
+
+Equal capacitors did not help, so the imbalance was not the whole cause. The drain nets carry charge. In reset each one is pulled up by its switch against its own unit's leakage, so XP settles below XN (1.151 against 1.158 V for bit 0 at the operating point), and at each decision that difference times the net's capacitance lands on FN or FP. The error follows the net's capacitance rather than the bit's weight.
+
+The units of bits 4 and 5 are now 8-finger chunks, each with its own drain net and four switches drawn beside it in the trim rows, and the mirror image of every chunk across the axis is the other half's chunk. The drain nets are 2.2 to 6.6 fF and the capacitance that any code moves between FN and FP is below 0.1 fF. FN and FP grew from 21 to 40 fF, since they now reach every trim row, and the area from about 5,150 to 6,990 um2. The wiring still took about 15% off the step, so the units were widened from 0.5 to 0.6 um a finger. At tt on the extraction the offset at code 0 is +0.035 mV, the mean step 0.271 mV, every step between 0.008 and 0.344 mV and the range +8.48/-8.57 mV.
+
+The one short step is the sign carry (code -1 to 0), flat within the bench's resolution. Bit 0 weighs about 16% more than half of bit 1, because its drain net holds 2.2 fF for one unit against about 0.8 fF a unit in the other bits, so the sum of bits 0 to 4 equals bit 5.
+
 ## Comparator delay bench applied twice the residue
 
 `comparator_delay` put the residue r on each top plate with opposite signs, so each point was 2r differential and its 512 LSB point was 2 V (INP 1.6 V, INN -0.4 V), outside the converter's range. Its 0.5 ns step also made small residues decide about 0.25 ns early. The first redesign's apparent faults, a full-scale residue deciding 1.4 to 1.8 ns after the one at 32 LSB and a bent curve from 16 to 32 LSB, came from that. The bench now applies ±r/2 to each plate in 100 ns cycles with a 20 ps largest step and fits a straight line in log2 of the residue from 0.25 to 32 LSB. The octave step (the fit's slope) is 0.720, 0.870 and 0.712 ns at tt, ss_cold and ff_hot, every point lies within 0.216, 0.247 and 0.155 octave of the line, and every residue above 32 LSB decides earlier than the one at 32 LSB (the latest by 0.35, 0.27 and 0.45 ns).
