@@ -66,6 +66,8 @@ The units of bits 4 and 5 are now 8-finger chunks, each with its own drain net a
 
 The one short step is the sign carry (code -1 to 0), flat within the bench's resolution. Bit 0 weighs about 16% more than half of bit 1, because its drain net holds 2.2 fF for one unit against about 0.8 fF a unit in the other bits, so the sum of bits 0 to 4 equals bit 5.
 
+`core_offset` at tt on the extraction now trims all 20 samples to within 0.234 mV (codes -32 to 13). The fix is not enough at ss_cold. There `comparator_trim` on the extraction gives a mean step of only 0.084 mV and a range of +2.82/-2.46 mV (schematic 0.17 mV), while ff_hot gives 0.367 mV and ±11.5 mV. The likely cause, not yet shown by a run, is the NMOS steering switch. It cannot pass VDD, so a drain net idles near VDD in reset and its unit must first pull it down to FN or FP before any trim current reaches them. The smaller the unit current and the higher the threshold, the larger the share of each decision that this takes. CMOS switches, or steering at the unit gates with the drains fixed on FN and FP, are the candidates.
+
 ## Comparator delay bench applied twice the residue
 
 `comparator_delay` put the residue r on each top plate with opposite signs, so each point was 2r differential and its 512 LSB point was 2 V (INP 1.6 V, INN -0.4 V), outside the converter's range. Its 0.5 ns step also made small residues decide about 0.25 ns early. The first redesign's apparent faults, a full-scale residue deciding 1.4 to 1.8 ns after the one at 32 LSB and a bent curve from 16 to 32 LSB, came from that. The bench now applies ±r/2 to each plate in 100 ns cycles with a 20 ps largest step and fits a straight line in log2 of the residue from 0.25 to 32 LSB. The octave step (the fit's slope) is 0.720, 0.870 and 0.712 ns at tt, ss_cold and ff_hot, every point lies within 0.216, 0.247 and 0.155 octave of the line, and every residue above 32 LSB decides earlier than the one at 32 LSB (the latest by 0.35, 0.27 and 0.45 ns).
