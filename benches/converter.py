@@ -57,14 +57,24 @@ def input_pwl(values, vcm, sign):
 # 1e-4 at tt in 45% of the CPU; the tolerance_check bench repeats that comparison at each corner
 RELTOL = 1e-3
 
+# Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit, which took half
+# of the time points of a conversion. The decks set it back to the default of 7 with xtrtol.
+TRTOL = 7
+
+# the largest step, taken only between the bursts of activity after the clock edges
+MAX_STEP = 50e-9
+
 
 def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
-              assist=True, internal=False, whole_frames=False, reltol=RELTOL):
+              assist=True, internal=False, whole_frames=False, reltol=RELTOL, trtol=TRTOL,
+              max_step=MAX_STEP):
     """Deck of the whole converter converting one DC input a frame.
 
-    The run ends just after the last EOC, or with whole_frames at the end of the last frame.
+    The run ends 50 ns after the last result is read, in the middle of its EOC cycle, or with
+    whole_frames at the end of the last frame.
+    With trtol None the deck keeps the trtol of 1 that ngspice sets for XSPICE devices.
     """
-    stop = FRAME * (len(inputs) - 1) + (10.75e-6 if whole_frames else 8.1e-6)
+    stop = FRAME * (len(inputs) - 1) + (10.75e-6 if whole_frames else 7.8e-6)
     high = f"{vdd}"
     cmp_bits = trim_bits(trim_cmp, 6)
     tdc_bits = trim_bits(trim_tdc, 4)
@@ -124,7 +134,8 @@ def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         "option numdgt=7",
         "save " + " ".join(saved),
         f"option reltol={reltol:g}",
-        f"tran 10n {stop:.6g} 0 10n",
+        *([f"set xtrtol={trtol:d}"] if trtol else []),
+        f"tran 10n {stop:.6g} 0 {max_step:.3g}",
         "wrdata outputs.txt " + " ".join(saved),
         "quit",
         ".endc",
@@ -251,11 +262,12 @@ def decode(columns, vdd, count):
 
 def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         assist=True, internal=False, log=print, separate=False, whole_frames=False,
-        reltol=RELTOL):
+        reltol=RELTOL, trtol=TRTOL, max_step=MAX_STEP, jobs=None):
     """Simulate the converter on a list of DC inputs and decode each conversion.
 
     With separate, each input is converted from reset in an ngspice process of its own, and the
-    processes run side by side; otherwise one transient converts the inputs one after another.
+    processes run side by side, at most jobs at a time if it is given; otherwise one transient
+    converts the inputs one after another.
     Returns the decoded conversions, the saved vectors and the CPU seconds of each process.
     """
     workdir = pathlib.Path(workdir)
@@ -266,11 +278,12 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         raise RuntimeError(f"no controller image {CONTROLLER}: run make rtl")
     started = time.time()
     log(f"converter: {len(inputs)} conversions in {len(groups)} process(es), assist "
-        f"{'on' if assist else 'off'}, trim {trim_cmp}/{trim_tdc}, reltol {reltol:g}")
+        f"{'on' if assist else 'off'}, trim {trim_cmp}/{trim_tdc}, reltol {reltol:g}, "
+        f"trtol {trtol or 1}, largest step {max_step * 1e9:g} ns")
 
-    # start one ngspice process a group
-    running = {}
-    for index, (folder, group) in enumerate(zip(folders, groups)):
+    # start one ngspice process a group, at most jobs of them at a time
+    def start(index):
+        folder, group = folders[index], groups[index]
         folder.mkdir(parents=True, exist_ok=True)
         link = folder / CONTROLLER_LINK
         if link.is_symlink() or link.exists():
@@ -278,7 +291,8 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         link.symlink_to(CONTROLLER)
         deck = folder / "convert.sp"
         deck.write_text(deck_text(header, netlist, group, trim_cmp, trim_tdc, vdd, vref,
-                                  vcm_in, assist, internal, whole_frames, reltol))
+                                  vcm_in, assist, internal, whole_frames, reltol, trtol,
+                                  max_step))
         table = folder / "outputs.txt"
         if table.exists():
             table.unlink()
@@ -288,6 +302,12 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         running[process.pid] = (index, process, output)
         log(f"converter: {folder.name} started, "
             + ", ".join(f"{value * 1e3:+.3f} mV" for value in group))
+
+    running = {}
+    waiting = list(range(len(groups)))
+    limit = jobs or len(groups)
+    while waiting and len(running) < limit:
+        start(waiting.pop(0))
 
     # wait for each, with its own CPU time
     cpu = [0.0] * len(groups)
@@ -308,6 +328,8 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
             failed.append(f"{folder.name} ({'; '.join(problems[:3])})")
         log(f"converter: {folder.name} ended after {time.time() - started:.0f} s, "
             f"{cpu[index]:.0f} s CPU{', failed' if problems else ''}")
+        if waiting:
+            start(waiting.pop(0))
     if failed:
         raise RuntimeError("ngspice failed on " + ", ".join(failed))
 

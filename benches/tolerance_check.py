@@ -1,4 +1,4 @@
-"""One conversion at the committed tolerance and at reltol 1e-4"""
+"""One conversion at the committed tolerances and at reltol 1e-4"""
 
 import sys
 
@@ -9,6 +9,10 @@ LSB = 1.0 / 512
 INPUT_LSB = 150.7
 TIGHT_RELTOL = 1e-4
 
+# the reference keeps the trtol of 1 that ngspice sets for XSPICE devices, and a 10 ns step
+TIGHT_TRTOL = None
+TIGHT_MAX_STEP = 10e-9
+
 
 def main():
     settings = core.corner()
@@ -17,12 +21,14 @@ def main():
     results = {}
     try:
         trim_cmp, trim_tdc = core.shipped_codes(settings["process"])
-        for reltol in (converter.RELTOL, TIGHT_RELTOL):
+        for reltol, trtol, max_step in ((converter.RELTOL, converter.TRTOL, converter.MAX_STEP),
+                                        (TIGHT_RELTOL, TIGHT_TRTOL, TIGHT_MAX_STEP)):
             workdir = settings["dir"] / f"reltol_{reltol:g}"
             conversions, columns, cpu = converter.run(
                 workdir, settings["header"], settings["netlist"], [value], trim_cmp, trim_tdc,
                 settings["vdd"], settings["vref"], settings["vcm_in"], internal=True,
-                reltol=reltol, log=lambda text: print(text, flush=True))
+                reltol=reltol, trtol=trtol, max_step=max_step,
+                log=lambda text: print(text, flush=True))
             readings = converter.decision_readings(columns, settings["vdd"])
             results[reltol] = (conversions[0], [(dec, code) for _, dec, code in readings], cpu[0])
     except (SimulationError, RuntimeError, ValueError) as error:
