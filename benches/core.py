@@ -1,5 +1,6 @@
 """Comparator and TDC core as a tester"""
 
+import multiprocessing
 import os
 import pathlib
 import time
@@ -71,42 +72,106 @@ def core_tester(settings, log_name="core_probe.log", with_tdc=True):
 TRIM_STEP_VOLTS = 0.28e-3
 
 
-class ProbeLog:
-    """A tester that reports each probe as it is made."""
+# Probes run side by side in processes of their own. Every one after the first is a guess at
+# what the search will ask next, so it never changes the codes that the search finds.
+TRIM_WORKERS = 3
 
-    def __init__(self, tester, log):
-        self.tester = tester
-        self.log = log
-        self.noise_free = getattr(tester, "noise_free", False)
-        self.count = 0
+# the guessed outcomes of a probe: sign 0 with no TDC stage set, or sign 1 with all eight set
+GUESSES = ((0, 0), (1, 8))
+
+
+class Unanswered(Exception):
+    """A probe that the search needs and that has not been run."""
+
+    def __init__(self, query):
+        super().__init__(query)
+        self.query = query
+
+
+class Readings:
+    """A tester that answers from probes already run."""
+
+    noise_free = True
+
+    def __init__(self, readings):
+        self.readings = readings
 
     def decide(self, vin, trim_cmp, trim_tdc):
-        started = time.time()
-        sign, code = self.tester.decide(vin, trim_cmp, trim_tdc)
-        self.count += 1
-        self.log(f"trim: probe {self.count}: {vin * 1e3:+.4f} mV, trim {trim_cmp}/{trim_tdc}: "
-                 f"sign {sign}, TDC {code} ({time.time() - started:.1f} s)")
-        return sign, code
-
-    def set_condition(self, vdd, temp):
-        self.tester.set_condition(vdd, temp)
+        query = (vin, trim_cmp, trim_tdc)
+        if query not in self.readings:
+            raise Unanswered(query)
+        return self.readings[query]
 
 
-def find_trim(tester, log=print):
-    """Comparator and TDC trim codes at the trim condition, with the fewest probes."""
-    prober = procedure._Prober(ProbeLog(tester, log))
+def search(readings, log=print):
+    """The comparator and TDC trim searches, on probes already run."""
+    prober = procedure._Prober(Readings(readings))
     trim_cmp = procedure.comparator_trim(prober, 0, log, step_volts=TRIM_STEP_VOLTS)
     trim_tdc = procedure.tdc_trim(prober, trim_cmp, log=log, refine=False)
-    log(f"trim: {prober.probes} probes")
-    return trim_cmp, trim_tdc, prober
+    return trim_cmp, trim_tdc, prober.probes
 
 
-def trim_codes(settings, log=print):
-    """Run the trim search in its own ngspice process and return both codes."""
-    log(f"trim: search at {TRIM_VDD} V and {TRIM_TEMP:g} C on the core")
-    tester = core_tester(settings)
-    trim_cmp, trim_tdc, _ = find_trim(tester, log)
-    tester.session.close()
+def next_queries(readings, width):
+    """The search's next probe, then the probes that either outcome of earlier ones would need."""
+    queries = []
+    branches = [{}]
+    while branches and len(queries) < width:
+        guess = branches.pop(0)
+        try:
+            search({**readings, **guess}, log=lambda text: None)
+        except Unanswered as pending:
+            if pending.query not in queries:
+                queries.append(pending.query)
+                branches += [{**guess, pending.query: outcome} for outcome in GUESSES]
+        except ValueError:
+            if not guess:
+                raise
+    return queries
+
+
+def start_worker(settings, slots):
+    global worker_tester
+    worker_tester = core_tester(settings, log_name=f"core_probe_{slots.get()}.log")
+
+
+def probe(query):
+    started = time.time()
+    reading = worker_tester.decide(*query)
+    return query, reading, time.time() - started
+
+
+def find_trim(settings, log=print, workers=TRIM_WORKERS):
+    """Comparator and TDC trim codes at the trim condition, with up to workers probes at a time."""
+    context = multiprocessing.get_context("fork")
+    slots = context.Queue()
+    for slot in range(workers):
+        slots.put(slot)
+    readings = {}
+    rounds = 0
+    pool = context.Pool(workers, start_worker, (settings, slots))
+    try:
+        while queries := next_queries(readings, workers):
+            rounds += 1
+            for query, reading, seconds in pool.imap_unordered(probe, queries):
+                readings[query] = reading
+                vin, trim_cmp, trim_tdc = query
+                log(f"trim: probe {len(readings)}: {vin * 1e3:+.4f} mV, trim {trim_cmp}/{trim_tdc}: "
+                    f"sign {reading[0]}, TDC {reading[1]} ({seconds:.1f} s)")
+    finally:
+        pool.close()
+        pool.join()
+
+    # replay the search on the readings for its own messages
+    trim_cmp, trim_tdc, probes = search(readings, log)
+    log(f"trim: {probes} probes on the search's path, {len(readings)} run in {rounds} rounds")
+    return trim_cmp, trim_tdc, probes
+
+
+def trim_codes(settings, log=print, workers=TRIM_WORKERS):
+    """Run the trim search in ngspice processes of its own and return both codes."""
+    log(f"trim: search at {TRIM_VDD} V and {TRIM_TEMP:g} C on the core, "
+        f"{workers} probe(s) at a time")
+    trim_cmp, trim_tdc, _ = find_trim(settings, log, workers)
     print(f"trim_cmp = {trim_cmp}")
     print(f"trim_tdc = {trim_tdc}")
     return trim_cmp, trim_tdc
