@@ -14,7 +14,7 @@ INPUTS_LSB = [-460.3, -230.4, 0.4, 230.3, 460.4]
 TRACKING_UNITS = 64
 
 
-def main():
+def main(jobs=None):
     settings = core.corner()
     print(f"adc_dc: corner {settings['name']}", flush=True)
     inputs = [value * LSB * settings["vref"] for value in INPUTS_LSB]
@@ -24,13 +24,14 @@ def main():
 
     try:
         # trim at 1.2 V and 27 C on the core
-        trim_cmp, trim_tdc = core.trim_codes(settings, log=log)
+        workers = min(core.TRIM_WORKERS, jobs or core.TRIM_WORKERS)
+        trim_cmp, trim_tdc = core.trim_codes(settings, log=log, workers=workers)
 
         # convert at the corner with the trim held
         conversions, tables, cpu = converter.run(
             settings["dir"], settings["header"], settings["netlist"], inputs,
             trim_cmp, trim_tdc, settings["vdd"], settings["vref"],
-            settings["vcm_in"], separate=True, internal=True, log=log)
+            settings["vcm_in"], separate=True, internal=True, log=log, jobs=jobs)
         for item in conversions:
             columns = tables[item["columns"]]
             item["readings"] = converter.decision_readings(columns, settings["vdd"])

@@ -57,9 +57,10 @@ def input_pwl(values, vcm, sign):
 # 1e-4 at tt in 45% of the CPU; the tolerance_check bench repeats that comparison at each corner
 RELTOL = 1e-3
 
-# Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit, which took half
-# of the time points of a conversion. The decks set it back to the default of 7 with xtrtol.
-TRTOL = 7
+# Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit. The decks set
+# it to 3 with xtrtol, which saves a quarter of the Newton iterations. At the default of 7 the
+# TDC lines moved by 50 ps and the first TDC code of the tolerance check's input changed.
+TRTOL = 3
 
 # the largest step, taken only between the bursts of activity after the clock edges
 MAX_STEP = 50e-9

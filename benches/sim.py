@@ -74,8 +74,10 @@ def main():
     })
     from benches import adc_dc
 
+    # SIM_JOBS caps the ngspice processes that run at a time on a shared machine
+    jobs = int(os.environ.get("SIM_JOBS", "0")) or None
     started = time.time()
-    status = adc_dc.main()
+    status = adc_dc.main(jobs)
     print(f"sim: {'done' if status == 0 else 'failed'} in {time.time() - started:.0f} s; "
           f"decks and logs in {folder}")
     return status
