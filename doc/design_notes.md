@@ -16,9 +16,35 @@ The trim search runs ngspice as a shared library inside Python, which does not r
 
 ## Simulation time
 
-Almost all of the CPU goes into PSP device evaluation, about 5 us per MOS per Newton iteration; the arrays' 1,024 MIM units cost about a tenth of a core probe, and the sparse solver makes no difference. A conversion at 0.4 LSB and tt took 742 s of CPU with reltol 1e-4 and a 2 ns largest step, 411 s with reltol 1e-3 and 338 s with reltol 1e-3 and a 10 ns largest step, each with the same decisions, TDC codes and code, so the converter decks use the last settings and the core and block benches keep reltol 1e-4. Looser vntol (1e-5) and abstol (1e-10) saved nothing.
+Almost all of the CPU goes into PSP device evaluation, about 5 us per MOS per Newton iteration; the arrays' 1,024 MIM units cost about a tenth of a core probe, and the sparse solver makes no difference. A conversion at 0.4 LSB and tt took 742 s of CPU with reltol 1e-4 and a 2 ns largest step, 411 s with reltol 1e-3 and 338 s with reltol 1e-3 and a 10 ns largest step, each with the same decisions, TDC codes and code, so the converter decks use reltol 1e-3 and the core and block benches keep reltol 1e-4. Looser vntol (1e-5) and abstol (1e-10) saved nothing.
 
-The first build's twenty 44-device DAC switches were 880 of the converter's 1,570 MOS. The 18-device switch brought a conversion from 338 s to 248 s of CPU with the first build's comparator and TDC. With the redesigned comparator (96 instances each, main and replica) and the latch-cell TDC (260 MOS) a conversion costs 251 to 366 s of CPU in this build's adc_dc runs, with up to fifteen conversions side by side on 8 cores, against the 90 s budget. A core probe costs about 8 to 10 s of CPU, most of it in the TDC, so `core_offset`, which needs only FIRST_SIGN, runs on the two comparators alone, and the comparator trim picks the nearer code with one probe at half a step instead of a residual search, 15 probes a sample in all. The benches that only need trim pins (`power`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) take the shipped codes from `trim/codes.toml` instead of repeating adc_dc's search. The whole sign-off run's time is in the README.
+The first build's twenty 44-device DAC switches were 880 of the converter's 1,570 MOS. The 18-device switch brought a conversion from 338 s to 248 s of CPU with the first build's comparator and TDC. With the redesigned comparator (93 MOS each, main and replica) and the latch-cell TDC (260 MOS) the converter holds 974 MOS, and a conversion cost 251 to 366 s of CPU in the adc_dc runs of the previous build, against the 90 s budget. A core probe costs about 8 to 10 s of CPU, most of it in the TDC, so `core_offset`, which needs only FIRST_SIGN, runs on the two comparators alone, and the comparator trim picks the nearer code with one probe at half a step instead of a residual search, 15 probes a sample in all. The benches that only need trim pins (`power`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) take the shipped codes from `trim/codes.toml` instead of repeating adc_dc's search.
+
+### Where a conversion's time goes
+
+The CPU of a conversion follows its Newton iterations, about 5.5 ms each on this machine, 85% of it in device loads. `python3 -m benches.converter_profile` (0.4 LSB at tt by default) cuts the transient at every clock edge and prints ngspice's accepted and rejected time points and iterations for each half period. Summed by phase, at 0.4 LSB and tt:
+
+| phase | accepted, before | rejected, before | iterations, before | accepted, now | rejected, now | iterations, now |
+|---|---|---|---|---|---|---|
+| operating point and first 0.5 us, no clock | 65 | 0 | 129 | 27 | 0 | 53 |
+| reset and tracking (6 edges) | 1,106 | 397 | 4,931 | 678 | 247 | 3,489 |
+| sampling instant (1 edge) | 296 | 127 | 1,461 | 188 | 82 | 1,107 |
+| four decisions (8 edges) | 3,022 | 1,230 | 16,140 | 1,819 | 758 | 11,567 |
+| waiting for the result cycle (13 edges) | 2,222 | 799 | 9,750 | 1,341 | 477 | 6,791 |
+| result cycle to the end of the run | 533 | 191 | 2,349 | 200 | 71 | 995 |
+| total | 7,244 | 2,744 | 34,760 | 4,253 | 1,635 | 24,002 |
+
+"Before" is the previous deck (reltol 1e-3, trtol 1, 10 ns largest step, run to 8.1 us), "now" the present one (trtol 3, 50 ns largest step, run to 7.8 us). The operating point adds 1,393 iterations to each, since the direct Newton solution fails and dynamic gmin stepping finds it. The findings:
+
+- ngspice lowers trtol from 7 to 1 for the whole circuit whenever it holds an XSPICE device (the log says "Reducing trtol to 1 for xspice 'A' devices"), so the converter decks, unlike the core and block benches, ran with a truncation error bound seven times tighter. `set xtrtol=3` takes 29% of the iterations away. At 7 the saving was 41%, but in the tolerance check's conversion (150.7 LSB at tt) the replica comparator's DONE moved by 50 ps and the first TDC code read 1 instead of 0, so 3 is used, which moves START and STOP by 4 to 5 ps.
+- Every clock edge costs about 440 to 610 iterations even when nothing else happens. The TDC_CLR pulse generator in `clock_gate` (DA1 to DA5, CA, DB1 to DB9 and CB, sixteen inverters with 1 um channels, each loaded by a 3 by 3 um MIM) runs on both edges of every cycle, also while CMP_EN is low, and holds the step near 0.2 ns for about 18 ns after each edge. The clock gate alone, driven by a pulse clock through a bridge, took 593 iterations an edge at trtol 3, about as many as an idle edge of the converter. The 21 idle edges of a conversion are 47% of its iterations. Gating the pulse generator with CMP_EN would remove most of that, but it is a change to the clock gate's timing that has not been made.
+- A decision edge costs 1,330 to 1,530 iterations: the comparators regenerate, the TDC lines fire for up to 28 ns after the falling edge, and the DAC settles after the rising edge.
+- About a quarter of the time points are rejected for truncation error, not for Newton failures (itl4 at 30 gave exactly the same counts), and the clock gate alone rejects as many.
+- The quiet part of each half period took about 22 steps at 10 ns. A 50 ns largest step takes 6% of the iterations away and gave the same START and STOP times.
+
+The tolerance check (`signoff sim signoff/adc.toml tolerance_check --corner CORNER`) compares the present settings with reltol 1e-4, trtol 1 and a 10 ns step. Its 150.7 LSB input is a hard case, because the comparator delay flattens above 32 LSB, so at the first decision the two TDC lines reach the T1 arbiter within about 80 ps of each other (the first TDC code reads 1 at +230 LSB in adc_dc). The DEC latch sits at 1.066 V at the operating point and resolves at the first clock edge in a direction that depends on the tolerances (high at trtol 2, low at 1, 3 and 7), and with DEC high STOP came 68 ps earlier at the first decision. That start state belongs to the comparator and is left as it is.
+
+The trim search runs its probes in three ngspice processes. Each round runs the probe that the search needs next together with the probes that either outcome of it would need, and the search is then replayed on the readings, so it finds the same codes with the same 15 probes on its path (18 to 21 are run). At tt it took 68 s instead of 129 s.
 
 ## Floating top plates at the start of a conversion bench
 
