@@ -7,6 +7,7 @@ import time
 import tomllib
 
 from trim import procedure
+from trim.ngspice_session import SimulationError
 from trim.simulation import SimulationConfig, SimulationTester
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -129,14 +130,26 @@ def next_queries(readings, width):
     return queries
 
 
+# each worker process's own core tester, or the error that stopped it
+worker_tester = None
+
+
 def start_worker(settings, slots):
+    # Keep a start-up error for the first probe to raise, because a pool restarts a worker
+    # whose initializer fails, forever.
     global worker_tester
-    worker_tester = core_tester(settings, log_name=f"core_probe_{slots.get()}.log")
+    try:
+        worker_tester = core_tester(settings, log_name=f"core_probe_{slots.get()}.log")
+    except (SimulationError, SystemExit, OSError) as error:
+        worker_tester = SimulationError(f"core tester did not start: {error}")
 
 
 def probe(query):
+    if isinstance(worker_tester, Exception):
+        raise worker_tester
     started = time.time()
     reading = worker_tester.decide(*query)
+    worker_tester.session.log.flush()
     return query, reading, time.time() - started
 
 
@@ -158,7 +171,7 @@ def find_trim(settings, log=print, workers=TRIM_WORKERS):
                 log(f"trim: probe {len(readings)}: {vin * 1e3:+.4f} mV, trim {trim_cmp}/{trim_tdc}: "
                     f"sign {reading[0]}, TDC {reading[1]} ({seconds:.1f} s)")
     finally:
-        pool.close()
+        pool.terminate()
         pool.join()
 
     # replay the search on the readings for its own messages
