@@ -57,23 +57,29 @@ def input_pwl(values, vcm, sign):
 # 1e-4 at tt in 45% of the CPU; the tolerance_check bench repeats that comparison at each corner
 RELTOL = 1e-3
 
-# Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit. The decks set
-# it to 3 with xtrtol, which saves a quarter of the Newton iterations. At the default of 7 the
-# TDC lines moved by 50 ps and the first TDC code of the tolerance check's input changed.
-TRTOL = 3
+# Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit. The decks keep 1
+# through the first clock edge and from 100 ns before each sampling edge to the first falling
+# CLK edge after CMP_EN falls, and set 7 with xtrtol in between, where only the clock gate and
+# the tracking switches move. The comparators' DEC latches sit between their states at the
+# operating point and settle at the first edge in a direction that depends on trtol, which
+# moved the replica's first decision by 55 ps; a whole run at 3 or 7 changed TDC codes in the
+# tolerance check.
+TRTOL = 7
+SAMPLE_CYCLES = 3
 
-# the largest step, taken only between the bursts of activity after the clock edges
+# the largest step, taken only in the quiet part of each half clock period
 MAX_STEP = 50e-9
 
 
 def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
               assist=True, internal=False, whole_frames=False, reltol=RELTOL, trtol=TRTOL,
-              max_step=MAX_STEP):
+              max_step=MAX_STEP, report=False):
     """Deck of the whole converter converting one DC input a frame.
 
     The run ends 50 ns after the last result is read, in the middle of its EOC cycle, or with
     whole_frames at the end of the last frame.
-    With trtol None the deck keeps the trtol of 1 that ngspice sets for XSPICE devices.
+    With trtol None the deck keeps the trtol of 1 that ngspice sets for XSPICE devices for the
+    whole run. With report, ngspice's counters are printed at each change of trtol.
     """
     stop = FRAME * (len(inputs) - 1) + (10.75e-6 if whole_frames else 7.8e-6)
     high = f"{vdd}"
@@ -126,6 +132,8 @@ def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         f".ic v(xdut.xanalog.topp)={vcm_in + first / 2:.6f} v(xdut.xanalog.topn)={vcm_in - first / 2:.6f}",
     ]
     saved = OUTPUTS + ["i(vdd)", "i(vref)"] + (INTERNAL if internal else [])
+    if trtol:
+        saved += [name for name in ("clk", "xdut.cmp_en") if name not in saved]
     lines += [
         "",
         ".control",
@@ -135,14 +143,44 @@ def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         "option numdgt=7",
         "save " + " ".join(saved),
         f"option reltol={reltol:g}",
-        *([f"set xtrtol={trtol:d}"] if trtol else []),
-        f"tran 10n {stop:.6g} 0 {max_step:.3g}",
+        *transient_control(stop, max_step, len(inputs), trtol, vdd / 2, report),
         "wrdata outputs.txt " + " ".join(saved),
         "quit",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def transient_control(stop, max_step, frames, trtol, threshold, report=False):
+    """Control lines of the transient, at trtol outside the decision windows of each frame."""
+    tran = f"tran 10n {stop:.6g} 0 {max_step:.3g}"
+    summary = ["echo window end", "rusage all"] if report else []
+    if not trtol:
+        return [tran] + summary
+    counters = ["rusage time traniter accept rejected"]
+
+    # open at a fixed time before the sampling edge, close on CMP_EN and CLK
+    events = [(f"time > {CLOCK_PERIOD + 100e-9:.6g}", f"set xtrtol={trtol:d}", "tracking 0")]
+    for frame in range(frames):
+        opening = FIRST_FRAME + frame * FRAME + (SAMPLE_CYCLES - 1) * CLOCK_PERIOD - 100e-9
+        events += [(f"time > {opening:.6g}", "unset xtrtol", f"decisions {frame}"),
+                   (f"v(xdut.cmp_en) > {threshold:g}", None, None),
+                   (f"v(xdut.cmp_en) lt {threshold:g}", None, None),
+                   (f"v(clk) lt {threshold:g}", f"set xtrtol={trtol:d}", f"idle {frame}")]
+
+    # resume only a run that a condition stopped; resuming a finished run starts it again
+    resume = ["if time[length(time) - 1] lt end_time", "resume", "end"]
+    lines = [f"let end_time = {stop:.6g}"]
+    for number, (condition, setting, label) in enumerate(events):
+        lines.append(f"stop when {condition}")
+        lines += [tran] if number == 0 else resume
+        lines.append("delete all")
+        if setting:
+            lines.append(setting)
+        if report and label:
+            lines += [f"echo window {label}"] + counters
+    return lines + resume + summary
 
 
 def read_table(path):
@@ -280,7 +318,7 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
     started = time.time()
     log(f"converter: {len(inputs)} conversions in {len(groups)} process(es), assist "
         f"{'on' if assist else 'off'}, trim {trim_cmp}/{trim_tdc}, reltol {reltol:g}, "
-        f"trtol {trtol or 1}, largest step {max_step * 1e9:g} ns")
+        f"trtol {f'{trtol} outside the decisions' if trtol else 1}, largest step {max_step * 1e9:g} ns")
 
     # start one ngspice process a group, at most jobs of them at a time
     def start(index):

@@ -17,32 +17,20 @@ COUNTERS = {
 }
 
 
-def segmented(text, stop):
-    """The deck's transient cut at every clock edge, with ngspice's counters after each piece."""
-    edges = [HALF_PERIOD * k for k in range(1, int(round(stop / HALF_PERIOD)))]
-    lines = text.splitlines()
-    index = next(k for k, line in enumerate(lines) if line.startswith("tran "))
-    control = []
-    for number, edge in enumerate(edges):
-        control.append(f"stop when time > {edge:.6g}")
-        control.append(lines[index] if number == 0 else "resume")
-        control += [f"echo piece {edge:.6g}", "rusage time traniter accept rejected", "delete all"]
-    control += ["resume", f"echo piece {stop:.6g}", "rusage all"]
-    return "\n".join(lines[:index] + control + lines[index + 1:]) + "\n"
-
-
-def pieces(log):
-    """Counters of each piece of the run, as differences from the piece before."""
+def windows(log):
+    """ngspice's counters over each stretch of the run at one trtol."""
     rows = []
     last = dict.fromkeys(COUNTERS, 0.0)
-    for block in log.split("\npiece ")[1:]:
+    label = "first clock edge"
+    for block in log.split("\nwindow ")[1:]:
         values = {}
         for name, pattern in COUNTERS.items():
             match = re.search(pattern, block)
             if not match:
-                raise RuntimeError(f"no {name} counter after the piece ending {block.split()[0]} s")
+                raise RuntimeError(f"no {name} counter at the window {block.splitlines()[0]}")
             values[name] = float(match.group(1))
-        rows.append((float(block.split()[0]), {name: values[name] - last[name] for name in COUNTERS}))
+        rows.append((label, {name: values[name] - last[name] for name in COUNTERS}))
+        label = block.splitlines()[0].strip()
         last = values
     return rows
 
@@ -53,7 +41,7 @@ def main():
     parser.add_argument("--trim", type=int, nargs=2, default=(1, 1), metavar=("CMP", "TDC"))
     parser.add_argument("--reltol", type=float, default=converter.RELTOL)
     parser.add_argument("--trtol", type=int, default=converter.TRTOL,
-                        help="0 keeps the trtol of 1 that ngspice sets for XSPICE devices")
+                        help="trtol outside the decisions; 0 keeps ngspice's 1 for the whole run")
     parser.add_argument("--max-step", type=float, default=converter.MAX_STEP)
     parser.add_argument("--out", default="build/profile")
     arguments = parser.parse_args()
@@ -66,16 +54,15 @@ def main():
                                *arguments.trim, corner["vdd"], corner["params"]["vref"],
                                corner["params"]["vcm_in"], internal=True,
                                reltol=arguments.reltol, trtol=arguments.trtol or None,
-                               max_step=arguments.max_step)
-    stop = float(re.search(r"^tran \S+ (\S+)", text, re.MULTILINE).group(1))
-    (folder / "convert.sp").write_text(segmented(text, stop))
+                               max_step=arguments.max_step, report=True)
+    (folder / "convert.sp").write_text(text)
     link = folder / converter.CONTROLLER_LINK
     if not link.is_symlink():
         link.symlink_to(converter.CONTROLLER)
 
     # run it
     print(f"converter_profile: {arguments.input_lsb:+g} LSB at tt, reltol {arguments.reltol:g}, "
-          f"trtol {arguments.trtol or 1}, largest step {arguments.max_step * 1e9:g} ns", flush=True)
+          f"trtol {arguments.trtol or 1} outside the decisions, largest step {arguments.max_step * 1e9:g} ns", flush=True)
     with open(folder / "convert.log", "w") as output:
         process = subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT,
@@ -88,14 +75,19 @@ def main():
               file=sys.stderr)
         return 1
 
-    # one row a half clock period, the edge at its start
-    print(" from (us)  accepted  rejected  iterations  CPU (s)")
-    start = 0.0
-    for end, row in pieces(log):
-        print(f"{start * 1e6:10.2f}  {row['accepted']:8.0f}  {row['rejected']:8.0f}  "
-              f"{row['iterations']:10.0f}  {row['cpu']:7.1f}")
-        start = end
+    # accepted points of each half clock period, the edge at its start
     columns = converter.read_table(folder / "outputs.txt")
+    times = columns["time"]
+    print(" from (us)  accepted points")
+    for start in [HALF_PERIOD * k for k in range(int(times[-1] / HALF_PERIOD) + 1)]:
+        count = sum(1 for when in times if start <= when < start + HALF_PERIOD)
+        print(f"{start * 1e6:10.2f}  {count:15d}")
+
+    # counters of each stretch at one trtol
+    print("stretch                     accepted  rejected  iterations  CPU (s)")
+    for label, row in windows(log):
+        print(f"{label:26s}  {row['accepted']:8.0f}  {row['rejected']:8.0f}  "
+              f"{row['iterations']:10.0f}  {row['cpu']:7.1f}")
     result = converter.decode(columns, corner["vdd"], 1)[0]
     readings = converter.decision_readings(columns, corner["vdd"])
     print(f"code {result['code']}, {result['decisions']} decisions, (DEC, TDC) "

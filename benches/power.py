@@ -82,12 +82,14 @@ def main():
     print(f"power: corner {settings['name']}")
 
     try:
-        # hold the shipped trim pins; power hardly depends on them
+        # hold the shipped trim pins; power hardly depends on them. The supply current is
+        # integrated over the idle edges too, so the runs keep trtol 1 and a 10 ns step.
         trim_cmp, trim_tdc = core.shipped_codes(settings["process"])
         conversions, tables, _ = converter.run(
             workdir, settings["header"], settings["netlist"], INPUTS_V,
             trim_cmp, trim_tdc, settings["vdd"], settings["vref"],
-            settings["vcm_in"], internal=True, separate=True, whole_frames=True)
+            settings["vcm_in"], internal=True, separate=True, whole_frames=True,
+            trtol=None, max_step=10e-9)
 
         # average each run over one whole frame from the release of reset
         start = converter.FIRST_FRAME * 0.75
