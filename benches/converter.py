@@ -318,7 +318,8 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
     started = time.time()
     log(f"converter: {len(inputs)} conversions in {len(groups)} process(es), assist "
         f"{'on' if assist else 'off'}, trim {trim_cmp}/{trim_tdc}, reltol {reltol:g}, "
-        f"trtol {f'{trtol} outside the decisions' if trtol else 1}, largest step {max_step * 1e9:g} ns")
+        f"trtol {f'{trtol} outside the decisions' if trtol else 1}, "
+        f"largest step {max_step * 1e9:g} ns")
 
     # start one ngspice process a group, at most jobs of them at a time
     def start(index):

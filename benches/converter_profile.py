@@ -62,7 +62,8 @@ def main():
 
     # run it
     print(f"converter_profile: {arguments.input_lsb:+g} LSB at tt, reltol {arguments.reltol:g}, "
-          f"trtol {arguments.trtol or 1} outside the decisions, largest step {arguments.max_step * 1e9:g} ns", flush=True)
+          f"trtol {arguments.trtol or 1} outside the decisions, "
+          f"largest step {arguments.max_step * 1e9:g} ns", flush=True)
     with open(folder / "convert.log", "w") as output:
         process = subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT,

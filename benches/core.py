@@ -168,8 +168,9 @@ def find_trim(settings, log=print, workers=TRIM_WORKERS):
             for query, reading, seconds in pool.imap_unordered(probe, queries):
                 readings[query] = reading
                 vin, trim_cmp, trim_tdc = query
-                log(f"trim: probe {len(readings)}: {vin * 1e3:+.4f} mV, trim {trim_cmp}/{trim_tdc}: "
-                    f"sign {reading[0]}, TDC {reading[1]} ({seconds:.1f} s)")
+                log(f"trim: probe {len(readings)}: {vin * 1e3:+.4f} mV, "
+                    f"trim {trim_cmp}/{trim_tdc}: sign {reading[0]}, TDC {reading[1]} "
+                    f"({seconds:.1f} s)")
     finally:
         pool.terminate()
         pool.join()
