@@ -37,7 +37,7 @@ Every figure below is from the schematics of the leaves (the drawn comparator is
 | SNDR, DNL, missing codes, mean decisions, model agreement | see `signoff/adc.limits.toml` | not measured: the real-number model is not built | | model | pending |
 | controller flow violations and slack | see `signoff/adc.limits.toml` | not measured: the flow is not built | | flow | pending |
 | decisions a conversion with the assist, five DC inputs | fewer than 11 | 4 to 7 / 4 to 7 / 4 to 7 | tt / ss_cold / ff_hot | schematic | the adc_dc runs above |
-| CPU time of one transistor conversion | the plan's 90 s | 251 to 366 s in the single-corner runs, 373 to 404 s in CI | tt, ss_cold, ff_hot | schematic | the adc_dc runs above and CI (`conversion_cpu_s`) |
+| CPU time of one transistor conversion | the plan's 90 s | 168 to 224 s in `make sim` at tt, 214, 209 and 220 s for the tolerance check's conversion at tt, ss_cold and ff_hot, each with other runs beside it (see `doc/design_notes.md`, Simulation time) | tt, ss_cold, ff_hot | schematic | `SIM_JOBS=3 make sim` and `signoff sim signoff/adc.toml tolerance_check --corner CORNER`, this build |
 
 The comparator and TDC blocks have figures of their own, listed with their benches in `doc/design_review.rst` and `doc/design_notes.md`. The first converter runs, before the fixes in `doc/design_notes.md`, gave 5.9 LSB at tt.
 
@@ -52,7 +52,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | command | what it does |
 |---|---|
 | `make all` | netlists the xschem leaves, draws the comparator, compiles the controller for co-simulation and synthesises it |
-| `make sim` | one typical conversion set outside the sign-off run: trim search, then five DC inputs, printing each probe, each conversion as it starts and ends, and a table of codes, decisions and TDC codes (458 s on 8 cores with other runs beside it, on a cut of the core just before the final TDC) |
+| `make sim` | one typical conversion set outside the sign-off run: trim search, then five DC inputs, printing each probe, each conversion as it starts and ends, and a table of codes, decisions and TDC codes. `SIM_JOBS=N` runs at most N ngspice processes at a time. It took 525 s with `SIM_JOBS=3` (about 60 s for the trim, then the conversions in two waves); with the five conversions side by side it needs about 60 s plus the slowest conversion |
 | `make test` | the test command: pytest, then `signoff run` on `signoff/comparator.toml` and `signoff/adc.toml` |
 | `make layout` | draws the comparator from the kit's device generators (`build/layout/comparator.gds`); `make layout-plot` redraws `doc/comparator_layout.png` |
 | `make review-r1` | one conversion with the TDC clear traced (`doc/r1_tdc_clear.png`) |
@@ -92,7 +92,7 @@ The trim procedure (`trim/`) acts as a tester. It drives the input and the trim 
 1. The comparator code is a binary search on FIRST_SIGN at 0 V. The code above the flip balances between -1 and 0 steps and the code below one step higher, so one probe at half a step below 0 V picks the nearer of the two.
 2. The TDC code is the smallest delay code at which T4 clears at an input of 32 LSB × 2^(0.25-3), which places the reading at +0.25 code. Both input signs are searched and the median is taken. The procedure can then compare the found code with the one below and keep the nearer; the benches skip that step to save probes.
 
-On a tester every probe is a majority of 101 decisions, because a single noisy decision near balance misleads the binary search. A transient simulation is noise-free and declares itself so, which makes one decision a probe. In the benches the procedure runs on the comparator and TDC core loaded by the two capacitor arrays (`benches/core_probe.cir`), in one ngspice process per search, moved to the corner for the measurement. `core_offset`, which needs FIRST_SIGN alone, runs on the two comparators with the arrays and the TDC's input load on DONE (`benches/comparator_probe.cir`), at less than half the CPU.
+On a tester every probe is a majority of 101 decisions, because a single noisy decision near balance misleads the binary search. A transient simulation is noise-free and declares itself so, which makes one decision a probe. In the benches the procedure runs on the comparator and TDC core loaded by the two capacitor arrays (`benches/core_probe.cir`). In `adc_dc` three ngspice processes probe side by side: each round runs the probe that the search needs next together with those that either of its outcomes would need, and the search is replayed on the readings, so it finds the same codes as one process would. `core_offset`, which needs FIRST_SIGN alone, runs on the two comparators with the arrays and the TDC's input load on DONE (`benches/comparator_probe.cir`), at less than half the CPU, in one ngspice process a sample that is then moved to the corner for the measurement.
 
 The codes found for the nominal die of each process, at 1.2 V and 27 C, held at the corner's supply and temperature:
 
@@ -110,7 +110,7 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 
 | bench | purpose | rows | measured time |
 |---|---|---|---|
-| adc_dc | trim search at 1.2 V and 27 C (15 probes), then five DC inputs on the whole transistor converter, one ngspice process each | converts_tt, code_error, input_range, model_agreement | 2 to 4 min for the trim, then 5 to 6 min wall and 21 to 30 CPU-min for the five conversions, at each corner |
+| adc_dc | trim search at 1.2 V and 27 C (15 probes on the search's path, three at a time), then five DC inputs on the whole transistor converter, one ngspice process each | converts_tt, code_error, input_range, model_agreement | about 1 min for the trim, then 17 CPU-min for the five conversions at tt (`make sim`, this build); the other corners were not rerun on this build |
 | core_offset | trim search at 1.2 V and 27 C and residual offset at the corner on the two comparators and the arrays, one ngspice process per sample | offset_trimmed | 15 probes a sample, 20 samples at each corner; about 1 min of CPU a sample, 19 min wall for the 60 samples in CI beside the other benches |
 | power | two whole conversions with the shipped trim for supply and reference power, and OpenSTA on the synthesised controller with their activity | power | two conversions of 6 to 7 CPU-min each, run side by side, then OpenSTA in seconds |
 | logic | the controller's RTL bench and reset test on Icarus | logic_bench, logic_reset | seconds |

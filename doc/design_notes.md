@@ -22,27 +22,38 @@ The first build's twenty 44-device DAC switches were 880 of the converter's 1,57
 
 ### Where a conversion's time goes
 
-The CPU of a conversion follows its Newton iterations, about 5.5 ms each on this machine, 85% of it in device loads. `python3 -m benches.converter_profile` (0.4 LSB at tt by default) cuts the transient at every clock edge and prints ngspice's accepted and rejected time points and iterations for each half period. Summed by phase, at 0.4 LSB and tt:
+The CPU of a conversion follows its Newton iterations, about 5.5 ms each on this machine, 85% of it in device loads. `python3 -m benches.converter_profile` (0.4 LSB at tt by default) prints the accepted time points of each half clock period and ngspice's counters for each stretch of the run at one trtol. Summed by phase, at 0.4 LSB and tt, with the previous deck (reltol 1e-3, trtol 1, 10 ns largest step, run to 8.1 us) cut at every clock edge:
 
-| phase | accepted, before | rejected, before | iterations, before | accepted, now | rejected, now | iterations, now |
-|---|---|---|---|---|---|---|
-| operating point and first 0.5 us, no clock | 65 | 0 | 129 | 27 | 0 | 53 |
-| reset and tracking (6 edges) | 1,106 | 397 | 4,931 | 678 | 247 | 3,489 |
-| sampling instant (1 edge) | 296 | 127 | 1,461 | 188 | 82 | 1,107 |
-| four decisions (8 edges) | 3,022 | 1,230 | 16,140 | 1,819 | 758 | 11,567 |
-| waiting for the result cycle (13 edges) | 2,222 | 799 | 9,750 | 1,341 | 477 | 6,791 |
-| result cycle to the end of the run | 533 | 191 | 2,349 | 200 | 71 | 995 |
-| total | 7,244 | 2,744 | 34,760 | 4,253 | 1,635 | 24,002 |
+| phase | accepted points | rejected points | Newton iterations |
+|---|---|---|---|
+| operating point and first 0.5 us, no clock | 65 | 0 | 129 |
+| reset and tracking (6 edges) | 1,106 | 397 | 4,931 |
+| sampling instant (1 edge) | 296 | 127 | 1,461 |
+| four decisions (8 edges) | 3,022 | 1,230 | 16,140 |
+| waiting for the result cycle (13 edges) | 2,222 | 799 | 9,750 |
+| result cycle to the end of the run | 533 | 191 | 2,349 |
+| total | 7,244 | 2,744 | 34,760 |
 
-"Before" is the previous deck (reltol 1e-3, trtol 1, 10 ns largest step, run to 8.1 us), "now" the present one (trtol 3, 50 ns largest step, run to 7.8 us). The operating point adds 1,393 iterations to each, since the direct Newton solution fails and dynamic gmin stepping finds it. The findings:
+The operating point adds 1,393 iterations, since the direct Newton solution fails and dynamic gmin stepping finds it. The findings:
 
-- ngspice lowers trtol from 7 to 1 for the whole circuit whenever it holds an XSPICE device (the log says "Reducing trtol to 1 for xspice 'A' devices"), so the converter decks, unlike the core and block benches, ran with a truncation error bound seven times tighter. `set xtrtol=3` takes 29% of the iterations away. At 7 the saving was 41%, but in the tolerance check's conversion (150.7 LSB at tt) the replica comparator's DONE moved by 50 ps and the first TDC code read 1 instead of 0, so 3 is used, which moves START and STOP by 4 to 5 ps.
-- Every clock edge costs about 440 to 610 iterations even when nothing else happens. The TDC_CLR pulse generator in `clock_gate` (DA1 to DA5, CA, DB1 to DB9 and CB, sixteen inverters with 1 um channels, each loaded by a 3 by 3 um MIM) runs on both edges of every cycle, also while CMP_EN is low, and holds the step near 0.2 ns for about 18 ns after each edge. The clock gate alone, driven by a pulse clock through a bridge, took 593 iterations an edge at trtol 3, about as many as an idle edge of the converter. The 21 idle edges of a conversion are 47% of its iterations. Gating the pulse generator with CMP_EN would remove most of that, but it is a change to the clock gate's timing that has not been made.
-- A decision edge costs 1,330 to 1,530 iterations: the comparators regenerate, the TDC lines fire for up to 28 ns after the falling edge, and the DAC settles after the rising edge.
+- Every clock edge costs about 750 iterations at trtol 1 even when nothing else happens. The TDC_CLR pulse generator in `clock_gate` (DA1 to DA5, CA, DB1 to DB9 and CB, sixteen inverters with 1 um channels, each loaded by a 3 by 3 um MIM) runs on both edges of every cycle, also while CMP_EN is low, and holds the step near 0.2 ns for about 18 ns after each edge. The clock gate alone, driven by a pulse clock through a bridge, took 593 iterations an edge at trtol 3 and 419 at 7, as many as an idle edge of the converter at the same trtol. The 21 idle edges of a conversion (reset, tracking, waiting and result cycle) are about half of its iterations. Gating the pulse generator with CMP_EN would remove most of that, but it changes the clock gate's timing and has not been done.
+- A decision edge costs 1,500 to 2,200 iterations at trtol 1: the comparators regenerate, the TDC lines fire for up to 28 ns after the falling edge, and the DAC settles after the rising edge.
+- ngspice lowers trtol from 7 to 1 for the whole circuit whenever it holds an XSPICE device (the log says "Reducing trtol to 1 for xspice 'A' devices"), so the converter decks, unlike the core and block benches, run with a truncation error bound seven times tighter. `set xtrtol` raises it again, and it can be changed between a stop and a resume.
 - About a quarter of the time points are rejected for truncation error, not for Newton failures (itl4 at 30 gave exactly the same counts), and the clock gate alone rejects as many.
-- The quiet part of each half period took about 22 steps at 10 ns. A 50 ns largest step takes 6% of the iterations away and gave the same START and STOP times.
+- The quiet part of each half period took about 22 steps at 10 ns.
 
-The tolerance check (`signoff sim signoff/adc.toml tolerance_check --corner CORNER`) compares the present settings with reltol 1e-4, trtol 1 and a 10 ns step. Its 150.7 LSB input is a hard case, because the comparator delay flattens above 32 LSB, so at the first decision the two TDC lines reach the T1 arbiter within about 80 ps of each other (the first TDC code reads 1 at +230 LSB in adc_dc). The DEC latch sits at 1.066 V at the operating point and resolves at the first clock edge in a direction that depends on the tolerances (high at trtol 2, low at 1, 3 and 7), and with DEC high STOP came 68 ps earlier at the first decision. That start state belongs to the comparator and is left as it is.
+Looser truncation error over the whole run does not keep the result. At trtol 7 the tolerance check's conversion (150.7 LSB at tt) read its first TDC code as 1 instead of 0, and at trtol 3 the fourth TDC code at ss_cold read 3 instead of 4; the codes stayed the same, and trtol 3 took 29% of the iterations away. The first of these comes from the comparators, not from the decision itself. The DEC latches of both comparators sit between their states at the operating point (DEC at 1.066 V) and settle at the first clock edge, in reset, in a direction that depends on the tolerances. With the replica's latch settled high instead of low, its first DONE came 55 ps early, and the first TDC code of a large residue is a near tie because the comparator delay flattens above 32 LSB (the two TDC lines reach the T1 arbiter within about 80 ps at 150.7 LSB, and +230 LSB read 1 at trtol 3). A comparator whose DEC latch starts in a defined state would remove this dependence.
+
+The decks therefore keep trtol 1 through the first clock edge and from 100 ns before each sampling edge to the first falling CLK edge after CMP_EN falls, and run at 7 in between, where only the clock gate and the tracking switches move. The largest step is 50 ns, and a single conversion ends 50 ns after its result is read. At 150.7 LSB this gave the reference's code, decisions and TDC codes at tt, ss_cold and ff_hot, with 15% and 18% fewer iterations than the previous deck at tt and ss_cold (36,386 against 42,909 and 35,007 against 42,516); a conversion that decides in fewer steps waits longer at trtol 7 and saves more. `power` keeps trtol 1 and the 10 ns step, because it integrates the supply current over the idle edges too.
+
+With the present deck the same conversion takes 27,552 iterations in all against 36,153, and 173 s of CPU where the previous deck took 201 s (`python3 -m benches.converter_profile`; the CPU seconds move with the load that other runs put on the machine, the iteration counts do not):
+
+| stretch | trtol | accepted points | rejected points | Newton iterations |
+|---|---|---|---|---|
+| operating point and the first clock edge (to 0.6 us) | 1 | 263 | 102 | 1,257 |
+| tracking (0.6 to 1.9 us) | 7 | 383 | 104 | 1,851 |
+| sampling and four decisions (1.9 to 4.25 us) | 1 | 3,197 | 1,370 | 17,429 |
+| waiting and result cycle (4.25 to 7.8 us) | 7 | 1,133 | 326 | 5,622 |
 
 The trim search runs its probes in three ngspice processes. Each round runs the probe that the search needs next together with the probes that either outcome of it would need, and the search is then replayed on the readings, so it finds the same codes with the same 15 probes on its path (18 to 21 are run). At tt it took 68 s instead of 129 s.
 
