@@ -42,9 +42,9 @@ The operating point adds 1,393 iterations, since the direct Newton solution fail
 - About a quarter of the time points are rejected for truncation error, not for Newton failures (itl4 at 30 gave exactly the same counts), and the clock gate alone rejects as many.
 - The quiet part of each half period took about 22 steps at 10 ns.
 
-Looser truncation error over the whole run does not keep the result. At trtol 7 the tolerance check's conversion (150.7 LSB at tt) read its first TDC code as 1 instead of 0, and at trtol 3 the fourth TDC code at ss_cold read 3 instead of 4; the codes stayed the same, and trtol 3 took 29% of the iterations away. The first of these comes from the comparators, not from the decision itself. The DEC latches of both comparators sit between their states at the operating point (DEC at 1.066 V) and settle at the first clock edge, in reset, in a direction that depends on the tolerances. With the replica's latch settled high instead of low, its first DONE came 55 ps early, and the first TDC code of a large residue is a near tie because the comparator delay flattens above 32 LSB (the two TDC lines reach the T1 arbiter within about 80 ps at 150.7 LSB, and +230 LSB read 1 at trtol 3). A comparator whose DEC latch starts in a defined state would remove this dependence.
+Looser truncation error over the whole run does not keep the result. At trtol 7 the tolerance check's conversion (150.7 LSB at tt) read its first TDC code as 1 instead of 0, and at trtol 3 the fourth TDC code at ss_cold read 3 instead of 4; the codes stayed the same, and trtol 3 took 29% of the iterations away. The first of these comes from the comparators, not from the decision itself. The DEC latches of the two comparators are not set to a defined state before the first evaluation (at 150.7 LSB and tt the main DEC sits at 1.066 V at the operating point), and they settle at the first clock edge, in reset, in a direction that depends on the tolerances. With the replica's latch settled high instead of low, its first DONE came 55 ps early, and the first TDC code of a large residue is a near tie because the comparator delay flattens above 32 LSB (the two TDC lines reach the T1 arbiter within about 80 ps at 150.7 LSB, and +230 LSB read 1 at trtol 3). A comparator whose DEC latch starts in a defined state would remove this dependence.
 
-The decks therefore keep trtol 1 through the first clock edge and from 100 ns before each sampling edge to the first falling CLK edge after CMP_EN falls, and run at 7 in between, where only the clock gate and the tracking switches move. The largest step is 50 ns, and a single conversion ends 50 ns after its result is read. At 150.7 LSB this gave the reference's code, decisions and TDC codes at tt, ss_cold and ff_hot, with 15% and 18% fewer iterations than the previous deck at tt and ss_cold (36,386 against 42,909 and 35,007 against 42,516); a conversion that decides in fewer steps waits longer at trtol 7 and saves more. `power` keeps trtol 1 and the 10 ns step, because it integrates the supply current over the idle edges too.
+The decks therefore keep trtol 1 through the first clock edge and from 100 ns before each sampling edge to the first falling CLK edge after CMP_EN falls, and run at 7 in between, where only the clock gate and the tracking switches move. The largest step is 50 ns, and a single conversion ends 50 ns after its result is read. At 150.7 LSB this gave the reference's code, decisions and TDC codes at tt, ss_cold and ff_hot, with 15% and 18% fewer iterations than the previous deck at tt and ss_cold (36,386 against 42,909 and 35,007 against 42,516); a conversion that decides in fewer steps waits longer at trtol 7 and saves more. The five conversions of `make sim` at tt read the same codes, decisions and TDC codes as the previous deck gives for the same inputs, where a whole run at trtol 3 had changed the TDC codes of four of them. `power` keeps trtol 1 and the 10 ns step, because it integrates the supply current over the idle edges too.
 
 With the present deck the same conversion takes 27,552 iterations in all against 36,153, and 173 s of CPU where the previous deck took 201 s (`python3 -m benches.converter_profile`; the CPU seconds move with the load that other runs put on the machine, the iteration counts do not):
 
