@@ -60,10 +60,9 @@ RELTOL = 1e-3
 # Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit. The decks keep 1
 # through the first clock edge and from 100 ns before each sampling edge to the first falling
 # CLK edge after CMP_EN falls, and set 7 with xtrtol in between, where only the clock gate and
-# the tracking switches move. The comparators' DEC latches sit between their states at the
-# operating point and settle at the first edge in a direction that depends on trtol, which
-# moved the replica's first decision by 55 ps; a whole run at 3 or 7 changed TDC codes in the
-# tolerance check.
+# the tracking switches move. The comparators' DEC latches are not set at the operating point
+# and settle at the first edge in a direction that depends on trtol, which moved the replica's
+# first decision by 55 ps; a whole run at 3 or 7 changed TDC codes in the tolerance check.
 TRTOL = 7
 SAMPLE_CYCLES = 3
 
