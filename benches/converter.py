@@ -57,14 +57,30 @@ def input_pwl(values, vcm, sign):
 # 1e-4 at tt in 45% of the CPU; the tolerance_check bench repeats that comparison at each corner
 RELTOL = 1e-3
 
+# Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit. The decks keep 1
+# through the first clock edge and from 100 ns before each sampling edge to the first falling
+# CLK edge after CMP_EN falls, and set 7 with xtrtol in between, where only the clock gate and
+# the tracking switches move. The comparators' DEC latches are not set at the operating point
+# and settle at the first edge in a direction that depends on trtol, which moved the replica's
+# first decision by 55 ps; a whole run at 3 or 7 changed TDC codes in the tolerance check.
+TRTOL = 7
+SAMPLE_CYCLES = 3
+
+# the largest step, taken only in the quiet part of each half clock period
+MAX_STEP = 50e-9
+
 
 def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
-              assist=True, internal=False, whole_frames=False, reltol=RELTOL):
+              assist=True, internal=False, whole_frames=False, reltol=RELTOL, trtol=TRTOL,
+              max_step=MAX_STEP, report=False):
     """Deck of the whole converter converting one DC input a frame.
 
-    The run ends just after the last EOC, or with whole_frames at the end of the last frame.
+    The run ends 50 ns after the last result is read, in the middle of its EOC cycle, or with
+    whole_frames at the end of the last frame.
+    With trtol None the deck keeps the trtol of 1 that ngspice sets for XSPICE devices for the
+    whole run. With report, ngspice's counters are printed at each change of trtol.
     """
-    stop = FRAME * (len(inputs) - 1) + (10.75e-6 if whole_frames else 8.1e-6)
+    stop = FRAME * (len(inputs) - 1) + (10.75e-6 if whole_frames else 7.8e-6)
     high = f"{vdd}"
     cmp_bits = trim_bits(trim_cmp, 6)
     tdc_bits = trim_bits(trim_tdc, 4)
@@ -115,6 +131,8 @@ def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         f".ic v(xdut.xanalog.topp)={vcm_in + first / 2:.6f} v(xdut.xanalog.topn)={vcm_in - first / 2:.6f}",
     ]
     saved = OUTPUTS + ["i(vdd)", "i(vref)"] + (INTERNAL if internal else [])
+    if trtol:
+        saved += [name for name in ("clk", "xdut.cmp_en") if name not in saved]
     lines += [
         "",
         ".control",
@@ -124,13 +142,44 @@ def deck_text(header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         "option numdgt=7",
         "save " + " ".join(saved),
         f"option reltol={reltol:g}",
-        f"tran 10n {stop:.6g} 0 10n",
+        *transient_control(stop, max_step, len(inputs), trtol, vdd / 2, report),
         "wrdata outputs.txt " + " ".join(saved),
         "quit",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def transient_control(stop, max_step, frames, trtol, threshold, report=False):
+    """Control lines of the transient, at trtol outside the decision windows of each frame."""
+    tran = f"tran 10n {stop:.6g} 0 {max_step:.3g}"
+    summary = ["echo window end", "rusage all"] if report else []
+    if not trtol:
+        return [tran] + summary
+    counters = ["rusage time traniter accept rejected"]
+
+    # open at a fixed time before the sampling edge, close on CMP_EN and CLK
+    events = [(f"time > {CLOCK_PERIOD + 100e-9:.6g}", f"set xtrtol={trtol:d}", "tracking 0")]
+    for frame in range(frames):
+        opening = FIRST_FRAME + frame * FRAME + (SAMPLE_CYCLES - 1) * CLOCK_PERIOD - 100e-9
+        events += [(f"time > {opening:.6g}", "unset xtrtol", f"decisions {frame}"),
+                   (f"v(xdut.cmp_en) > {threshold:g}", None, None),
+                   (f"v(xdut.cmp_en) lt {threshold:g}", None, None),
+                   (f"v(clk) lt {threshold:g}", f"set xtrtol={trtol:d}", f"idle {frame}")]
+
+    # resume only a run that a condition stopped; resuming a finished run starts it again
+    resume = ["if time[length(time) - 1] lt end_time", "resume", "end"]
+    lines = [f"let end_time = {stop:.6g}"]
+    for number, (condition, setting, label) in enumerate(events):
+        lines.append(f"stop when {condition}")
+        lines += [tran] if number == 0 else resume
+        lines.append("delete all")
+        if setting:
+            lines.append(setting)
+        if report and label:
+            lines += [f"echo window {label}"] + counters
+    return lines + resume + summary
 
 
 def read_table(path):
@@ -251,11 +300,12 @@ def decode(columns, vdd, count):
 
 def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         assist=True, internal=False, log=print, separate=False, whole_frames=False,
-        reltol=RELTOL):
+        reltol=RELTOL, trtol=TRTOL, max_step=MAX_STEP, jobs=None):
     """Simulate the converter on a list of DC inputs and decode each conversion.
 
     With separate, each input is converted from reset in an ngspice process of its own, and the
-    processes run side by side; otherwise one transient converts the inputs one after another.
+    processes run side by side, at most jobs at a time if it is given; otherwise one transient
+    converts the inputs one after another.
     Returns the decoded conversions, the saved vectors and the CPU seconds of each process.
     """
     workdir = pathlib.Path(workdir)
@@ -266,11 +316,13 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         raise RuntimeError(f"no controller image {CONTROLLER}: run make rtl")
     started = time.time()
     log(f"converter: {len(inputs)} conversions in {len(groups)} process(es), assist "
-        f"{'on' if assist else 'off'}, trim {trim_cmp}/{trim_tdc}, reltol {reltol:g}")
+        f"{'on' if assist else 'off'}, trim {trim_cmp}/{trim_tdc}, reltol {reltol:g}, "
+        f"trtol {f'{trtol} outside the decisions' if trtol else 1}, "
+        f"largest step {max_step * 1e9:g} ns")
 
-    # start one ngspice process a group
-    running = {}
-    for index, (folder, group) in enumerate(zip(folders, groups)):
+    # start one ngspice process a group, at most jobs of them at a time
+    def start(index):
+        folder, group = folders[index], groups[index]
         folder.mkdir(parents=True, exist_ok=True)
         link = folder / CONTROLLER_LINK
         if link.is_symlink() or link.exists():
@@ -278,7 +330,8 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         link.symlink_to(CONTROLLER)
         deck = folder / "convert.sp"
         deck.write_text(deck_text(header, netlist, group, trim_cmp, trim_tdc, vdd, vref,
-                                  vcm_in, assist, internal, whole_frames, reltol))
+                                  vcm_in, assist, internal, whole_frames, reltol, trtol,
+                                  max_step))
         table = folder / "outputs.txt"
         if table.exists():
             table.unlink()
@@ -288,6 +341,12 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         running[process.pid] = (index, process, output)
         log(f"converter: {folder.name} started, "
             + ", ".join(f"{value * 1e3:+.3f} mV" for value in group))
+
+    running = {}
+    waiting = list(range(len(groups)))
+    limit = jobs or len(groups)
+    while waiting and len(running) < limit:
+        start(waiting.pop(0))
 
     # wait for each, with its own CPU time
     cpu = [0.0] * len(groups)
@@ -308,6 +367,8 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
             failed.append(f"{folder.name} ({'; '.join(problems[:3])})")
         log(f"converter: {folder.name} ended after {time.time() - started:.0f} s, "
             f"{cpu[index]:.0f} s CPU{', failed' if problems else ''}")
+        if waiting:
+            start(waiting.pop(0))
     if failed:
         raise RuntimeError("ngspice failed on " + ", ".join(failed))
 
