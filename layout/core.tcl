@@ -18,74 +18,74 @@ array set dev {
   XM12 {p 0.6 0.13 1 TB0 TRIM0 VDD}
   XM13 {n 0.6 2 1 XP0 TRP TS}
   XM14 {n 0.6 2 1 XN0 TRN TS}
-  XM15 {n 0.15 0.26 1 XP0 TRIM0 FN}
-  XM16 {n 0.15 0.26 1 XP0 TB0 FP}
-  XM17 {n 0.15 0.26 1 XN0 TB0 FN}
-  XM18 {n 0.15 0.26 1 XN0 TRIM0 FP}
+  XM15 {p 0.3 0.13 1 XP0 TB0 FN}
+  XM16 {p 0.3 0.13 1 XP0 TRIM0 FP}
+  XM17 {p 0.3 0.13 1 XN0 TRIM0 FN}
+  XM18 {p 0.3 0.13 1 XN0 TB0 FP}
   XM19 {n 0.3 0.13 1 TB1 TRIM1 VSS}
   XM20 {p 0.6 0.13 1 TB1 TRIM1 VDD}
   XM21 {n 1.2 2 2 XP1 TRP TS}
   XM22 {n 1.2 2 2 XN1 TRN TS}
-  XM23 {n 0.15 0.13 1 XP1 TRIM1 FN}
-  XM24 {n 0.15 0.13 1 XP1 TB1 FP}
-  XM25 {n 0.15 0.13 1 XN1 TB1 FN}
-  XM26 {n 0.15 0.13 1 XN1 TRIM1 FP}
+  XM23 {p 0.3 0.13 1 XP1 TB1 FN}
+  XM24 {p 0.3 0.13 1 XP1 TRIM1 FP}
+  XM25 {p 0.3 0.13 1 XN1 TRIM1 FN}
+  XM26 {p 0.3 0.13 1 XN1 TB1 FP}
   XM27 {n 0.3 0.13 1 TB2 TRIM2 VSS}
   XM28 {p 0.6 0.13 1 TB2 TRIM2 VDD}
   XM29 {n 2.4 2 4 XP2 TRP TS}
   XM30 {n 2.4 2 4 XN2 TRN TS}
-  XM31 {n 0.3 0.13 1 XP2 TRIM2 FN}
-  XM32 {n 0.3 0.13 1 XP2 TB2 FP}
-  XM33 {n 0.3 0.13 1 XN2 TB2 FN}
-  XM34 {n 0.3 0.13 1 XN2 TRIM2 FP}
+  XM31 {p 0.3 0.13 1 XP2 TB2 FN}
+  XM32 {p 0.3 0.13 1 XP2 TRIM2 FP}
+  XM33 {p 0.3 0.13 1 XN2 TRIM2 FN}
+  XM34 {p 0.3 0.13 1 XN2 TB2 FP}
   XM35 {n 0.3 0.13 1 TB3 TRIM3 VSS}
   XM36 {p 0.6 0.13 1 TB3 TRIM3 VDD}
   XM37 {n 4.8 2 8 XP3 TRP TS}
   XM38 {n 4.8 2 8 XN3 TRN TS}
-  XM39 {n 0.6 0.13 2 XP3 TRIM3 FN}
-  XM40 {n 0.6 0.13 2 XP3 TB3 FP}
-  XM41 {n 0.6 0.13 2 XN3 TB3 FN}
-  XM42 {n 0.6 0.13 2 XN3 TRIM3 FP}
+  XM39 {p 0.6 0.13 2 XP3 TB3 FN}
+  XM40 {p 0.6 0.13 2 XP3 TRIM3 FP}
+  XM41 {p 0.6 0.13 2 XN3 TRIM3 FN}
+  XM42 {p 0.6 0.13 2 XN3 TB3 FP}
   XM43 {n 0.3 0.13 1 TB4 TRIM4 VSS}
   XM44 {p 0.6 0.13 1 TB4 TRIM4 VDD}
   XM45 {n 4.8 2 8 XP4_0 TRP TS}
   XM46 {n 4.8 2 8 XN4_0 TRN TS}
-  XM47 {n 0.6 0.13 2 XP4_0 TRIM4 FN}
-  XM48 {n 0.6 0.13 2 XP4_0 TB4 FP}
-  XM49 {n 0.6 0.13 2 XN4_0 TB4 FN}
-  XM50 {n 0.6 0.13 2 XN4_0 TRIM4 FP}
+  XM47 {p 0.6 0.13 2 XP4_0 TB4 FN}
+  XM48 {p 0.6 0.13 2 XP4_0 TRIM4 FP}
+  XM49 {p 0.6 0.13 2 XN4_0 TRIM4 FN}
+  XM50 {p 0.6 0.13 2 XN4_0 TB4 FP}
   XM112 {n 4.8 2 8 XP4_1 TRP TS}
   XM113 {n 4.8 2 8 XN4_1 TRN TS}
-  XM114 {n 0.6 0.13 2 XP4_1 TRIM4 FN}
-  XM115 {n 0.6 0.13 2 XP4_1 TB4 FP}
-  XM116 {n 0.6 0.13 2 XN4_1 TB4 FN}
-  XM117 {n 0.6 0.13 2 XN4_1 TRIM4 FP}
+  XM114 {p 0.6 0.13 2 XP4_1 TB4 FN}
+  XM115 {p 0.6 0.13 2 XP4_1 TRIM4 FP}
+  XM116 {p 0.6 0.13 2 XN4_1 TRIM4 FN}
+  XM117 {p 0.6 0.13 2 XN4_1 TB4 FP}
   XM51 {n 0.3 0.13 1 TB5 TRIM5 VSS}
   XM52 {p 0.6 0.13 1 TB5 TRIM5 VDD}
   XM53 {n 4.8 2 8 XP5_0 TRP TS}
   XM54 {n 4.8 2 8 XN5_0 TRN TS}
-  XM55 {n 0.6 0.13 2 XP5_0 TB5 FN}
-  XM56 {n 0.6 0.13 2 XP5_0 TRIM5 FP}
-  XM57 {n 0.6 0.13 2 XN5_0 TRIM5 FN}
-  XM58 {n 0.6 0.13 2 XN5_0 TB5 FP}
+  XM55 {p 0.6 0.13 2 XP5_0 TRIM5 FN}
+  XM56 {p 0.6 0.13 2 XP5_0 TB5 FP}
+  XM57 {p 0.6 0.13 2 XN5_0 TB5 FN}
+  XM58 {p 0.6 0.13 2 XN5_0 TRIM5 FP}
   XM94 {n 4.8 2 8 XP5_1 TRP TS}
   XM95 {n 4.8 2 8 XP5_2 TRP TS}
   XM96 {n 4.8 2 8 XP5_3 TRP TS}
   XM97 {n 4.8 2 8 XN5_1 TRN TS}
   XM98 {n 4.8 2 8 XN5_2 TRN TS}
   XM99 {n 4.8 2 8 XN5_3 TRN TS}
-  XM100 {n 0.6 0.13 2 XP5_1 TB5 FN}
-  XM101 {n 0.6 0.13 2 XP5_1 TRIM5 FP}
-  XM102 {n 0.6 0.13 2 XN5_1 TRIM5 FN}
-  XM103 {n 0.6 0.13 2 XN5_1 TB5 FP}
-  XM104 {n 0.6 0.13 2 XP5_2 TB5 FN}
-  XM105 {n 0.6 0.13 2 XP5_2 TRIM5 FP}
-  XM106 {n 0.6 0.13 2 XN5_2 TRIM5 FN}
-  XM107 {n 0.6 0.13 2 XN5_2 TB5 FP}
-  XM108 {n 0.6 0.13 2 XP5_3 TB5 FN}
-  XM109 {n 0.6 0.13 2 XP5_3 TRIM5 FP}
-  XM110 {n 0.6 0.13 2 XN5_3 TRIM5 FN}
-  XM111 {n 0.6 0.13 2 XN5_3 TB5 FP}
+  XM100 {p 0.6 0.13 2 XP5_1 TRIM5 FN}
+  XM101 {p 0.6 0.13 2 XP5_1 TB5 FP}
+  XM102 {p 0.6 0.13 2 XN5_1 TB5 FN}
+  XM103 {p 0.6 0.13 2 XN5_1 TRIM5 FP}
+  XM104 {p 0.6 0.13 2 XP5_2 TRIM5 FN}
+  XM105 {p 0.6 0.13 2 XP5_2 TB5 FP}
+  XM106 {p 0.6 0.13 2 XN5_2 TB5 FN}
+  XM107 {p 0.6 0.13 2 XN5_2 TRIM5 FP}
+  XM108 {p 0.6 0.13 2 XP5_3 TRIM5 FN}
+  XM109 {p 0.6 0.13 2 XP5_3 TB5 FP}
+  XM110 {p 0.6 0.13 2 XN5_3 TB5 FN}
+  XM111 {p 0.6 0.13 2 XN5_3 TRIM5 FP}
   XM59 {n 0.6 2 1 FP TRP TS}
   XM60 {n 0.6 2 1 FN TRN TS}
   XM61 {n 0.5 0.13 1 CKB CK VSS}
@@ -156,16 +156,18 @@ set split {XM63 2}
 # half's chunk, which every code steers to the other side, so the load on FN and FP does not
 # change with the code. Long drain nets to a common switch row moved up to 7 fF between FN
 # and FP at one code step.
+# The PMOS switches of each group share one well island in the NMOS row, with its tap in the
+# gap of the substrate strip; the 0.6 um spacers keep the well clear of the units.
 set trim_rows {
-  {XM53 XM56 XM55 XM58 XM57 XM54}
-  {XM94 XM101 XM100 XM103 XM102 XM97}
-  {XM98 XM107 XM106 XM105 XM104 XM95}
-  {XM99 XM111 XM110 XM109 XM108 XM96}
-  {XM45 XM48 XM47 XM50 XM49 XM46}
-  {XM113 XM117 XM116 XM115 XM114 XM112}
-  {XM37 XM40 XM39 XM42 XM41 XM38}
-  {XM29 XM32 XM31 XM13 XM16 XM15 XM18 XM17 XM14 XM34 XM33 XM30}
-  {XM21 XM24 XM23 XM26 XM25 XM22}
+  {XM53 0.6 XM56 XM55 XM58 XM57 0.6 XM54}
+  {XM94 0.6 XM101 XM100 XM103 XM102 0.6 XM97}
+  {XM98 0.6 XM107 XM106 XM105 XM104 0.6 XM95}
+  {XM99 0.6 XM111 XM110 XM109 XM108 0.6 XM96}
+  {XM45 0.6 XM48 XM47 XM50 XM49 0.6 XM46}
+  {XM113 0.6 XM117 XM116 XM115 XM114 0.6 XM112}
+  {XM37 0.6 XM40 XM39 XM42 XM41 0.6 XM38}
+  {XM29 0.6 XM32 XM31 0.6 XM13 0.6 XM16 XM15 XM18 XM17 0.6 XM14 0.6 XM34 XM33 0.6 XM30}
+  {XM21 0.6 XM24 XM23 XM26 XM25 0.6 XM22}
 }
 
 # metal4 spines: groups in this order get slots 1, 2, ... away from the axis,
@@ -367,7 +369,6 @@ proc place_device {name x base flip bars} {
     set lx [expr {$cx - $half - 0.31}]
     set ly [expr {$cy - $wf / 2 - 0.405}]
   }
-  if {$flip < 0 && $type ne "n"} { error "$name: only NMOS rows can be flipped" }
 
   # a dogbone's outline is taller on its gate side, which the flip turns towards the row
   if {$flip < 0} { set ly [expr {$ly - $overhang}] }
@@ -377,10 +378,15 @@ proc place_device {name x base flip bars} {
     magic::gencell sg13g2::sg13_lv_${type}mos $instance w $wf l $l nf $nf \
       guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0
 
-    # an NMOS outline is symmetric about the device centre, so it flips in place
+    # an NMOS outline is symmetric about the device centre, so it flips in place; a PMOS
+    # outline is not, so it is moved after the flip to mirror an unflipped one about the base
     if {$flip < 0} {
       select cell $instance
       upsidedown
+      if {$type ne "n"} {
+        set shift [snap [expr {$base - 0.14 - [lindex [box values] 3]}]]
+        if {$shift > 0} { move n ${shift}um } elseif {$shift < 0} { move s [expr {-$shift}]um }
+      }
     }
   }
 
@@ -439,7 +445,7 @@ proc row_nets {row} {
     lappend gate_nets $gate
     for {set i 0} {$i <= $nf} {incr i} { lappend sd_nets [expr {$i % 2 ? $source : $drain}] }
   }
-  lappend gate_nets [expr {$type eq "n" ? "VSS" : "VDD"}]
+  foreach item [row_taps $row] { lappend gate_nets [lindex $item 1] }
   return [list $gate_nets $sd_nets]
 }
 
@@ -561,6 +567,67 @@ proc pack_tracks {order spans} {
   return $packed
 }
 
+# device outlines of a row about the axis: name, type, left and right diffusion edge
+proc row_outlines {row} {
+  set x [expr {-[lindex [row_size $row] 0] / 2}]
+  set outlines {}
+  foreach name $row {
+    if {[string is double $name]} {
+      set x [expr {$x + $name}]
+      continue
+    }
+    set right [expr {$x + 2 * [lindex [dev_size $name] 0]}]
+    lappend outlines [list $name [lindex $::dev($name) 0] $x $right]
+    set x [expr {$right + $::device_gap}]
+  }
+  return $outlines
+}
+
+# well islands of an NMOS row: the x extent of each run of PMOS, with the gap in its middle
+proc row_islands {row} {
+  set islands {}
+  set run {}
+  foreach outline [concat [row_outlines $row] {{end n 0 0}}] {
+    if {[lindex $outline 1] eq "p"} {
+      lappend run $outline
+      continue
+    }
+    if {[llength $run]} {
+      set middle [expr {[llength $run] / 2}]
+      if {[llength $run] < 2} { error "a well island needs two devices for its tap via" }
+      set gap [expr {([lindex $run [expr {$middle - 1}] 3] + [lindex $run $middle 2]) / 2}]
+      lappend islands [list [expr {[lindex $run 0 2] - 0.31}] [expr {[lindex $run end 3] + 0.31}] $gap]
+      set run {}
+    }
+  }
+  return $islands
+}
+
+# tap strips on a row's gate side: diffusion, net, x extent and via; a row of one type has one
+# strip, an NMOS row with PMOS islands a substrate strip broken at each island's well
+proc row_taps {row} {
+  set left [expr {-[lindex [row_size $row] 0] / 2}]
+  set types [lsort -unique [lmap outline [row_outlines $row] {lindex $outline 1}]]
+  if {[llength $types] == 1} {
+    set diffusion [expr {$types eq "n" ? "psubdiff" : "nsubdiff"}]
+    set net [expr {$types eq "n" ? "VSS" : "VDD"}]
+    return [list [list $diffusion $net [expr {$left - 1.2}] [expr {-$left + 0.4}] [expr {$left - 0.8}]]]
+  }
+  if {[lindex [row_outlines $row] 0 1] ne "n"} { error "a mixed row must begin with an NMOS" }
+  set taps {}
+  set start [expr {$left - 1.2}]
+  set via [expr {$left - 0.8}]
+  foreach island [row_islands $row] {
+    lassign $island low high gap
+    lappend taps [list psubdiff VSS $start [expr {$low - 0.3}] $via]
+    lappend taps [list nsubdiff VDD [expr {$low + 0.3}] [expr {$high - 0.3}] $gap]
+    set start [expr {$high + 0.3}]
+    set via [expr {$start + 0.4}]
+  }
+  lappend taps [list psubdiff VSS $start [expr {-$left + 1.2}] [expr {-$left + 0.8}]]
+  return $taps
+}
+
 # place a row's devices and bars about the axis; returns its gate pins, with the tap's, and
 # its source and drain pins
 proc place_row {row flip base} {
@@ -584,9 +651,11 @@ proc place_row {row flip base} {
   foreach net $bars {
     lappend pins(sd) $net {*}[draw_bar $::bar_x($net) [expr {$base - $flip * $::strap_depth}] $flip]
   }
-  set body [expr {[lindex $::dev([lindex [devices $row] 0]) 0] eq "n" ? "VSS" : "VDD"}]
   set tap [expr {$flip > 0 ? $base + $height + 0.5 : $base - $height - 0.5}]
-  lappend pins(gate) $body [expr {$left - 0.8}] [expr {$tap - $flip * 0.15}]
+  foreach item [row_taps $row] {
+    lassign $item diffusion net low high via
+    lappend pins(gate) $net $via [expr {$tap - $flip * 0.15}]
+  }
   return [list $pins(gate) $pins(sd)]
 }
 
@@ -738,13 +807,23 @@ for {set r 0} {$r <= [llength $rows]} {incr r} {
 
   # tap the substrate or well on the gate side
   set tap [expr {$flip > 0 ? $row_top + 0.5 : $row_bottom - 0.5}]
-  set diffusion [expr {$type eq "n" ? "psubdiff" : "nsubdiff"}]
-  rect $diffusion [expr {$left - 1.2}] [expr {$tap - 0.15}] [expr {-$left + 0.4}] [expr {$tap + 0.15}]
-  rect ${diffusion}cont [expr {$left - 1.13}] [expr {$tap - 0.08}] [expr {-$left + 0.33}] [expr {$tap + 0.08}]
-  rect metal1 [expr {$left - 1.18}] [expr {$tap - 0.13}] [expr {-$left + 0.38}] [expr {$tap + 0.13}]
-  via via1 [expr {$left - 0.8}] $tap
+  foreach item [row_taps $row] {
+    lassign $item diffusion net low high via
+    rect $diffusion $low [expr {$tap - 0.15}] $high [expr {$tap + 0.15}]
+    rect ${diffusion}cont [expr {$low + 0.07}] [expr {$tap - 0.08}] [expr {$high - 0.07}] [expr {$tap + 0.08}]
+    rect metal1 [expr {$low + 0.02}] [expr {$tap - 0.13}] [expr {$high - 0.02}] [expr {$tap + 0.13}]
+    via via1 $via $tap
+  }
   if {$type eq "p"} {
     rect nwell [expr {$left - 1.6}] [expr {$row_bottom - 0.45}] [expr {-$left + 0.75}] [expr {$tap + 0.55}]
+  }
+
+  # well islands of the PMOS in an NMOS row, from their switch side to past the tap
+  if {$type eq "n"} {
+    foreach island [row_islands $row] {
+      lassign $island low high
+      rect nwell $low [expr {$base + $flip * 0.1}] $high [expr {$tap + $flip * 0.55}]
+    }
   }
 
   if {$flip > 0} {
