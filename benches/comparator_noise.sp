@@ -4,8 +4,11 @@
 * linearised at its mid-integration operating point (tail node and drains held where the
 * transient of the real cell puts them), its input-referred density comes from .noise, and a
 * boxcar of the integration time weights it: rms^2 = integral of S(f) sinc^2(pi f T) df, which
-* is S/(2T) for white noise. T runs from CK rising to the peak of the first stage's differential
-* output, after which it adds no signal.
+* is S/(2T) for white noise. T runs from CK rising to the moment the second stage fires, taken
+* as the minimum of the latch outputs' common mode once the latch supply is up: there the
+* second-stage input devices, weakened by the falling FN and FP, stop holding both outputs down.
+* At a 1 LSB input that moment follows the common mode of FN and FP alone, so T does not change
+* with the offset as the peak of FP-FN did.
 
 .param lsb={vref/512}
 
@@ -67,24 +70,26 @@ hout2 outn 0 vhn 1k
 set num_threads=1
 
 * integration time and the mid-integration operating point from the cell
-save v(ck) v(xdut.fn) v(xdut.fp) v(xdut.tc) v(vdd)
+save v(ck) v(xdut.fn) v(xdut.fp) v(xdut.tc) v(xdut.outp) v(xdut.outn) v(xdut.lt) v(vdd)
 tran 0.01n 30n
 let vs = v(vdd)[0]
 let vh = vs / 2
+let vlt = 0.9 * vs
 let fm = (v(xdut.fn) + v(xdut.fp)) / 2
-let fd = v(xdut.fp) - v(xdut.fn)
+let om = (v(xdut.outp) + v(xdut.outn)) / 2
 meas tran t_ck when v(ck)=$&vh rise=1
-meas tran t_fire max_at fd from=5n to=30n
+meas tran t_lt when v(xdut.lt)=$&vlt rise=1
+meas tran t_fire min_at om from=$&t_lt to=30n
 let tw = t_fire - t_ck
 let tmid = t_ck + tw / 2
 meas tran tc_mid find v(xdut.tc) at=$&tmid
 meas tran fm_mid find fm at=$&tmid
 meas tran fm_fire find fm at=$&t_fire
-let peak_drop_v = vs - fm_fire
+let fire_drop_v = vs - fm_fire
 set twstr = "$&tw"
 set tcstr = "$&tc_mid"
 set fmstr = "$&fm_mid"
-echo "peak_drop_v = $&peak_drop_v"
+echo "fire_drop_v = $&fire_drop_v"
 alter vtc dc = $tcstr
 alter vdp dc = $fmstr
 delete all
