@@ -74,7 +74,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | CLK | in | 2 MHz conversion clock |
 | RST_N | in | asynchronous reset, active low; the controller restarts at cycle 0 |
 | ASSIST_EN | in | 1 for the time assist, 0 for all eleven decisions |
-| TRIM_CMP[5:0] | in | comparator offset trim, two's complement, about 0.27 mV a code at tt on the extracted cell; a larger code makes FIRST_SIGN = 1 more likely |
+| TRIM_CMP[5:0] | in | comparator offset trim, two's complement, about 0.34 mV a code at tt (0.27 mV at ss_cold, 0.37 mV at ff_hot) on the extracted cell; a larger code makes FIRST_SIGN = 1 more likely |
 | TRIM_TDC[3:0] | in | TDC offset delay on START; a larger code reads the residue as larger |
 | CODE[9:0] | out | offset-binary result, updated at cycle 14 |
 | EOC | out | high for the cycle in which CODE changes |

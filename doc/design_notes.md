@@ -131,3 +131,38 @@ Magic extracts each finger of a drawn device as a device of its own, so the draw
 ## Drawn comparator: trim irregular at the carries
 
 On the extracted comparator `comparator_trim` at tt gave -1.66 mV at code 0, a mean step of 0.18 mV (0.28 mV on the schematic), a step of 0.055 mV from code 0 to +1 and of 3.09 mV from code 0 to -1, and a range of +4.13/-7.37 mV. `core_offset` at tt put 18 of 20 samples within the 1.953 mV limit, but sample 12 ended at code -32 with -2.14 mV and sample 16 at code 15 with +2.70 mV, and the searches ended again and again on the carry codes 15, -17, -1 and 31. The steered trim drain nets carry most of the first stage's load in the drawing (XP0 31.6 fF against XN0 28.0 fF, XP5 36.0 fF against XN5 34.7 fF, against 21 fF on FN itself), so each code moves unequal capacitance between FN and FP. That is the suspected cause, and it is being checked with the trim transfer on the extraction.
+
+## Drawn comparator: trim step small at ss_cold
+
+After the drain nets were shortened, `comparator_trim` on the extraction gave a mean step of 0.271 mV at tt and 0.367 mV at ff_hot but only 0.084 mV at ss_cold, with a range of +2.82/-2.46 mV there against the 7 mV that 6 sigma needs. The steering switches were NMOS with their gates at VDD. A drain net could pass its unit's current to FN or FP only once it had fallen a threshold (with body effect) below VDD, so in reset it rested wherever leakage left it (1.081 V for XP3 and 1.094 V for XN3 at tt, 0.881 V at ss_cold) and at each decision the unit first had to discharge its own net. `comparator_steering` shows how much of a code's current had reached FN and FP when the second stage fires:
+
+| netlist | corner | change of FP-FN from code 0 to +16 at the firing | XP3 at reset and at the firing |
+|---|---|---|---|
+| NMOS switches | tt | 0.176 mV | 1.081 V, 0.833 V |
+| NMOS switches | ss_cold | 0.112 mV | 0.881 V, 0.670 V |
+| PMOS switches | tt | 8.31 mV | 1.202 V, 0.950 V |
+| PMOS switches | ss_cold | 8.11 mV | 1.083 V, 0.877 V |
+
+With NMOS switches almost nothing had arrived by then, so the step came from the late part of a decision and shrank where the decision was slow and the threshold high. A copy of the extracted netlist with only the 40 switches made PMOS (gates complemented, bulk on VDD) gave steps of 0.339, 0.268 and 0.371 mV at tt, ss_cold and ff_hot before anything was redrawn, which confirmed the cause.
+
+The switches are now PMOS. A PMOS passes FN and FP at VDD, so every drain net rests at VDD in reset, XP and XN rest at the same level, and a net follows its side from the first moment of a decision. The bit 0 and bit 1 switches grew from 0.15 um to one 0.3/0.13 um finger like bit 2's, since the PCell's narrow PMOS put its gate contact metal 0.165 um from the contact metal (M1.b). Their size no longer sets a drop, which stays under 1 mV near VDD. In the layout each group of switches keeps its place in the trim row, in a well island of its own with an n tap in a gap of the substrate strip, and 0.6 um spacers keep the well clear of the units. The cell grew from 6,987 to 7,390 um2.
+
+On the extraction `comparator_trim` now gives:
+
+| corner | code 0 | mean step | steps at code 0 (up, down) | range |
+|---|---|---|---|---|
+| tt | -0.031 mV | 0.339 mV | 0.344, 0.302 mV | +10.54/-10.84 mV |
+| ss_cold | -0.013 mV | 0.269 mV | 0.282, 0.232 mV | +8.37/-8.60 mV |
+| ff_hot | -0.187 mV | 0.371 mV | 0.374, 0.332 mV | +11.52/-11.85 mV |
+
+The sign carry (code -1 to 0), flat before, is now a full step at every corner.
+
+## Noise bench timed by the offset
+
+`comparator_noise` took its integration time as the time from CK to the peak of FP-FN. That peak comes when the latch has resolved, which depends on the overdrive, so once the trimmed offset was near zero the time read 5.97 ns at tt, while the first stage's common mode falls the 0.26 V at which the second stage fires in about 1 ns. The noise figure scales with the integration time and was optimistic. The bench now ends the integration at the minimum of the latch outputs' common mode after the latch supply has risen. There the second-stage input devices, weakened by the falling FN and FP, stop holding both outputs down, and at a 1 LSB input that moment follows the common mode of FN and FP alone. It gives a firing drop of 0.255 V at tt, which agrees with `comparator_stages`. On the extraction with the PMOS switches (`signoff run signoff/comparator.toml`):
+
+| corner | firing drop | integration | noise |
+|---|---|---|---|
+| tt | 0.255 V | 0.994 ns | 0.164 mV |
+| ss_cold | 0.208 V | 1.292 ns | 0.121 mV |
+| ff_hot | 0.282 V | 0.889 ns | 0.205 mV |
