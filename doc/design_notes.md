@@ -155,7 +155,9 @@ On the extraction `comparator_trim` now gives:
 | ss_cold | -0.013 mV | 0.269 mV | 0.282, 0.232 mV | +8.37/-8.60 mV |
 | ff_hot | -0.187 mV | 0.371 mV | 0.374, 0.332 mV | +11.52/-11.85 mV |
 
-The sign carry (code -1 to 0), flat before, is now a full step at every corner.
+The sign carry (code -1 to 0), flat before, is now a full step at every corner. The deck of `comparator_trim_sweep` run directly in ngspice at tt, in three parts of about 21 codes each, gives a monotonic transfer with every step between 0.297 mV (code -1 to 0) and 0.352 mV, a mean of 0.339 mV and +10.55/-10.84 mV of range.
+
+`core_offset` (20 samples a corner) now trims every sample to within 0.172 mV at tt and 0.391 mV at ss_cold, with codes -8 to 17 at both.
 
 ## Noise bench timed by the offset
 
