@@ -29,11 +29,11 @@ Every figure below is from the schematics of the leaves (the drawn comparator is
 | code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.835 LSB | tt | schematic | `signoff sim signoff/adc.toml adc_dc --corner tt`, 2026-12-23 |
 | code error at five DC inputs (code_error) | at most 2 LSB | 0.390 / 0.560 LSB | ss_cold / ff_hot | schematic | `signoff sim` of adc_dc at each corner, 2026-12-23 |
 | input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0195 / 1.0287 / 1.0067 V | tt / ss_cold / ff_hot | schematic | the same adc_dc runs |
-| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.172 / 1.766 / 0.766 mV worst of 20 samples; trim codes used -25 to 27, -31 to 31 and -22 to 22 | tt / ss_cold / ff_hot | schematic comparators (the row is for the extracted core) | CI on a clean clone, 2026-12-23 |
+| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.172 / 0.391 / 0.891 mV worst of 20 samples; trim codes used -8 to 17, -8 to 17 and -8 to 19 | tt / ss_cold / ff_hot | extracted comparator, schematic arrays and divider | `signoff sim signoff/adc.toml core_offset --corner CORNER -j 3`, 2026-12-23 |
 | power at tt (power) | at most 20 uW | 11.10 uW (analog supply 4.51, reference 0.46, controller 6.13) | tt | schematic and OpenSTA | CI on a clean clone, 2026-12-23 |
 | controller bench failures (logic_bench) | 0 | 0 of 32 checks | none | RTL, with a behavioural residue, comparator and TDC written in the testbench (not the real-number model) | `python3 tests/logic/run_logic.py` |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | none | RTL, Icarus | `python3 tests/logic/run_logic.py` |
-| comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.140 / 0.106 / 0.176 mV | tt / ss_cold / ff_hot | .noise estimate of the first stage, timed by the extracted comparator | CI on a clean clone (`signoff run signoff/comparator.toml`), 2026-12-23 |
+| comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.164 / 0.121 / 0.205 mV | tt / ss_cold / ff_hot | .noise estimate of the first stage over the time to the second stage's firing, timed by the extracted comparator | `signoff run signoff/comparator.toml`, 2026-12-23 |
 | SNDR, DNL, missing codes, mean decisions, model agreement | see `signoff/adc.limits.toml` | not measured: the real-number model is not built | | model | pending |
 | controller flow violations and slack | see `signoff/adc.limits.toml` | not measured: the flow is not built | | flow | pending |
 | decisions a conversion with the assist, five DC inputs | fewer than 11 | 4 to 7 / 4 to 7 / 4 to 7 | tt / ss_cold / ff_hot | schematic | the adc_dc runs above |
