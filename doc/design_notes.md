@@ -168,3 +168,14 @@ The sign carry (code -1 to 0), flat before, is now a full step at every corner. 
 | tt | 0.255 V | 0.994 ns | 0.164 mV |
 | ss_cold | 0.208 V | 1.292 ns | 0.121 mV |
 | ff_hot | 0.282 V | 0.889 ns | 0.205 mV |
+
+## PMOS trim steering slowed the comparator against the TDC
+
+With the steering switches conducting from the start of a decision, every unit's drain net and its switches now load FN or FP, where the NMOS switches had kept them apart for most of the integration. The comparator got slower and its octave longer. `comparator_delay` run directly on the extraction at tt:
+
+| netlist | delay at 1 LSB | delay at 32 LSB | step per octave, 0.25 to 32 LSB |
+|---|---|---|---|
+| NMOS switches | 10.40 ns | 6.71 ns | 0.63 to 0.78 ns |
+| PMOS switches | 11.63 ns | 7.24 ns | 0.82 to 0.93 ns |
+
+The TDC step (0.711 ns at tt) no longer follows it. `signoff sim signoff/adc.toml tdc_codes --corner tt` moved from a TDC trim code of 5 and a worst threshold error of +0.44 code (T1) to code 15, the end of the TDC trim, and +0.56 code (T8), beyond the 0.5 code limit. This is not fixed. Either the Vernier ratio r must grow by about the ratio of the octaves (about 1.15), or the load that the drain nets add to FN and FP must shrink. The shipped trim codes in `trim/codes.toml` were found on the NMOS-steered comparator and must be found again with `adc_dc` at each corner.
