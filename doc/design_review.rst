@@ -69,7 +69,7 @@ on schematics, and each result names the run that made it.
      - trim through an auxiliary pair driven from VREF-derived levels of its own
      - ``core_offset`` at every corner; ``comparator_trim`` with an applied offset driving the
        trim to each end of its range; ``comparator_drift``
-     - the trim uses taps of its own, VTP and VTN; ``comparator_trim`` applies ±7.5 and ±14 mV and with the first redesigned cut drove the search to codes 18/-21 and 31/-32 at tt (not rerun on the second cut); ``core_offset`` in CI (2026-12-23) left at most 0.172, 1.766 and 0.766 mV over 20 samples at tt, ss_cold and ff_hot, with the trim found at 1.2 V and 27 C and held, using codes up to ±31 at ss_cold (met on the schematic comparators; the extracted core waits for the TDC's layout)
+     - the trim uses taps of its own, VTP and VTN; ``comparator_trim`` applies ±7.5 and ±14 mV and with the first redesigned cut drove the search to codes 18/-21 and 31/-32 at tt (not rerun on the second cut); ``core_offset`` in CI (2026-12-23) left at most 0.172, 1.766 and 0.766 mV over 20 samples at tt, ss_cold and ff_hot, with the trim found at 1.2 V and 27 C and held, using codes up to ±31 at ss_cold (met on the schematic comparators). On the extracted core with PMOS trim switches ``core_offset`` gave at most 0.172, 0.391 and 0.891 mV over 20 samples at tt, ss_cold and ff_hot (single-corner ``signoff sim`` runs of this build, 2026-12-23), after the first drawn trim had left 8 of 60 samples outside the limit at its carries (design notes)
    * - R9
      - the CI budget priced only the whole conversions
      - medium
@@ -121,13 +121,13 @@ on schematics, and each result names the run that made it.
      - high
      - pair sized for offset and noise, kick at most 2 mV an edge, VCM movement at most 1 mV
      - ``comparator_kick`` at every corner; adc_dc prints ``vcm_move_mv``
-     - kick met: -1.13, -1.51 and -0.93 mV per edge; VCM movement open: 1.3 mV at a lone DAC step and up to 11 mV after an edge in a whole conversion at tt (listed)
+     - kick met on the schematic (-1.13, -1.51 and -0.93 mV per edge) but not on the extracted comparator, +12.1/-13.4 mV at tt, where 8.6 fF of CK-to-input wiring over-cancels beside the MIM (listed); VCM movement open: 1.3 mV at a lone DAC step and up to 11 mV after an edge in a whole conversion at tt (listed)
    * - B3
      - trim units and split devices made with m share one mismatch draw
      - low
      - each device that the layout splits is its own instance, fingers by ng
      - the schematics; the extracted core's core_offset against the schematic's
-     - the pair's quarters, dummies, trim bits and latch halves are instances of their own (fingers by ng); the drawn comparator matches its schematic in LVS; the extracted core's core_offset waits for the TDC's layout
+     - the pair's quarters, dummies, trim bits and latch halves are instances of their own (fingers by ng); the drawn comparator and TDC match their schematics in LVS, and the converter benches simulate their extractions
    * - B4
      - the decision time is not logarithmic to 32 LSB at ss_cold, and the TDC does not follow the
        octave

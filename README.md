@@ -22,7 +22,7 @@ The comparator's decision time grows by a nearly constant step each time the res
 
 ## Results
 
-Every figure below is from the schematics of the leaves (the drawn comparator is judged on its own in `signoff/comparator.toml`; the converter benches do not simulate it yet), simulated in ngspice, except where it says otherwise. Each names the run that made it. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
+Since this build every converter bench simulates the drawn comparator and TDC from their extractions (`make layout pex`); figures marked schematic were measured before that and are being rerun on the extracted core. The drawn blocks are also judged alone in `signoff/comparator.toml` and `signoff/tdc.toml`. Each figure names the run that made it. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
 
 | figure | limit | measured | corner | from | run |
 |---|---|---|---|---|---|
