@@ -11,7 +11,7 @@ LSB = 1.0 / 512
 INPUTS_LSB = [-460.3, -230.4, 0.4, 230.3, 460.4]
 
 # units whose bottom plates follow the input while tracking, as wired in adc_analog
-TRACKING_UNITS = 64
+TRACKING_UNITS = 90
 
 
 def main(jobs=None):

@@ -57,9 +57,9 @@ xcore inp inn ck_cmp tdc_clr vss vss vss vss vss vss vss vss vss vddc vrp vrn vt
 + t1 t2 t3 t4 t5 t6 t7 t8 vddc vss adc_core
 .include $ROOT/spice/adc_core.spice
 
-* loads: two top-plate and two bottom-plate sample switches (50 fF each), two dac_switch TRACK pins
+* loads: two top-plate and six bottom-plate sample switches (50 fF each), six dac_switch TRACK pins
 ctrack track 0 100f
-ctrack_bot track_bot 0 140f
+ctrack_bot track_bot 0 420f
 cdec dec 0 10f
 ct1 t1 0 10f
 ct2 t2 0 10f

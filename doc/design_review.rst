@@ -107,7 +107,7 @@ on schematics, and each result names the run that made it.
      - medium
      - N units follow the input while tracking, N at least 512·(p + 0.0216)
      - the project row ``input_range`` in adc_dc at every corner
-     - met: 1.0195, 1.0287 and 1.0067 V at tt, ss_cold and ff_hot with the 64-unit plates tracking (adc_dc, 2026-12-23)
+     - met with 90 units tracking (the 64-, 20- and 6-unit weights): 1.0591, 1.0699 and 1.0447 V at tt, ss_cold and ff_hot on the extracted core (``signoff sim signoff/adc.toml adc_dc --corner CORNER``, 2026-12-23, this build)
    * - B1
      - the comparator's first stage has no gain, so the latch and trim devices set the offset
      - high
@@ -146,7 +146,7 @@ on schematics, and each result names the run that made it.
      - medium
      - a smaller parasitic and a larger tracking weight, range at least 1.02 V
      - the project row ``input_range`` at every corner
-     - the row is met with 64 tracking units (S4), but the plan's 1.02 V is not: the top-plate parasitic measured from adc_dc's gain is 10.5 %, 9.6 % and 11.7 % at tt, ss_cold and ff_hot (the comparator's input now carries about 87 fF a side in reset), which needs 71 units at ff_hot (listed)
+     - met: on the extracted core the top-plate parasitic measured from adc_dc's gain is 11.88 %, 10.97 % and 13.19 % at tt, ss_cold and ff_hot, which needs 79 units at ff_hot; 90 units track and the range is at least 1.0447 V (S4)
    * - B7
      - the ss models need a 1 Tohm shunt for an operating point
      - high

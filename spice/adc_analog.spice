@@ -16,10 +16,14 @@ xref VREF VCM VRP VRN VTP VTN VSS vcm_divider
 xsp VINP TOPP TRACK VDD VSS sample_switch
 xsn VINN TOPN TRACK VDD VSS sample_switch
 
-* the 64-unit bottom plates follow the input while tracking; with a top-plate parasitic p
-* the range is VREF/((1 + p) - 64/512), which stays above 1.02 V for p up to 10.3%
-xbp VINP BP2 TRACK_BOT VDD VSS sample_switch
-xbn VINN BN2 TRACK_BOT VDD VSS sample_switch
+* the 64-, 20- and 6-unit bottom plates follow the input while tracking; with a top-plate
+* parasitic p the range is VREF/((1 + p) - 90/512), which stays above 1.02 V for p up to 15.3%
+xbp2 VINP BP2 TRACK_BOT VDD VSS sample_switch
+xbn2 VINN BN2 TRACK_BOT VDD VSS sample_switch
+xbp4 VINP BP4 TRACK_BOT VDD VSS sample_switch
+xbn4 VINN BN4 TRACK_BOT VDD VSS sample_switch
+xbp6 VINP BP6 TRACK_BOT VDD VSS sample_switch
+xbn6 VINN BN6 TRACK_BOT VDD VSS sample_switch
 
 * capacitor arrays, dummy unit held at VCM
 xarp TOPP BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9 VCM dac_array
@@ -30,9 +34,9 @@ xswp0 BP0 UP0 DN0 VSS VREF VCM VDD VSS dac_switch
 xswp1 BP1 UP1 DN1 VSS VREF VCM VDD VSS dac_switch
 xswp2 BP2 UP2 DN2 TRACK_BOT VREF VCM VDD VSS dac_switch
 xswp3 BP3 UP3 DN3 VSS VREF VCM VDD VSS dac_switch
-xswp4 BP4 UP4 DN4 VSS VREF VCM VDD VSS dac_switch
+xswp4 BP4 UP4 DN4 TRACK_BOT VREF VCM VDD VSS dac_switch
 xswp5 BP5 UP5 DN5 VSS VREF VCM VDD VSS dac_switch
-xswp6 BP6 UP6 DN6 VSS VREF VCM VDD VSS dac_switch
+xswp6 BP6 UP6 DN6 TRACK_BOT VREF VCM VDD VSS dac_switch
 xswp7 BP7 UP7 DN7 VSS VREF VCM VDD VSS dac_switch
 xswp8 BP8 UP8 DN8 VSS VREF VCM VDD VSS dac_switch
 xswp9 BP9 UP9 DN9 VSS VREF VCM VDD VSS dac_switch
@@ -42,9 +46,9 @@ xswn0 BN0 DN0 UP0 VSS VREF VCM VDD VSS dac_switch
 xswn1 BN1 DN1 UP1 VSS VREF VCM VDD VSS dac_switch
 xswn2 BN2 DN2 UP2 TRACK_BOT VREF VCM VDD VSS dac_switch
 xswn3 BN3 DN3 UP3 VSS VREF VCM VDD VSS dac_switch
-xswn4 BN4 DN4 UP4 VSS VREF VCM VDD VSS dac_switch
+xswn4 BN4 DN4 UP4 TRACK_BOT VREF VCM VDD VSS dac_switch
 xswn5 BN5 DN5 UP5 VSS VREF VCM VDD VSS dac_switch
-xswn6 BN6 DN6 UP6 VSS VREF VCM VDD VSS dac_switch
+xswn6 BN6 DN6 UP6 TRACK_BOT VREF VCM VDD VSS dac_switch
 xswn7 BN7 DN7 UP7 VSS VREF VCM VDD VSS dac_switch
 xswn8 BN8 DN8 UP8 VSS VREF VCM VDD VSS dac_switch
 xswn9 BN9 DN9 UP9 VSS VREF VCM VDD VSS dac_switch
@@ -78,6 +82,6 @@ cwbn9 BN9 VSS 1f
 * estimated wiring: references and clocks across the macro
 cwvcm VCM VSS 30f
 cwtrk TRACK VSS 15f
-cwtrkb TRACK_BOT VSS 15f
+cwtrkb TRACK_BOT VSS 30f
 cwclr TDC_CLR VSS 5f
 .ends adc_analog

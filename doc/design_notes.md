@@ -216,3 +216,7 @@ With the steering switches conducting from the start of a decision, every unit's
 | PMOS switches | 11.63 ns | 7.24 ns | 0.82 to 0.93 ns |
 
 The TDC step (0.711 ns at tt) no longer follows it. `signoff sim signoff/adc.toml tdc_codes --corner tt` moved from a TDC trim code of 5 and a worst threshold error of +0.44 code (T1) to code 15, the end of the TDC trim, and +0.56 code (T8), beyond the 0.5 code limit. This is not fixed. Either the Vernier ratio r must grow by about the ratio of the octaves (about 1.15), or the load that the drain nets add to FN and FP must shrink. The shipped trim codes in `trim/codes.toml` were found on the NMOS-steered comparator and must be found again with `adc_dc` at each corner.
+
+## Input range on the extracted core
+
+With the comparator and the TDC extracted, the top-plate parasitic taken from adc_dc's best-fit gain rose from 10.5 % to 12.06 % at tt, and the range with 64 tracking units fell to 1.0036 V at tt and 0.9868 V at ff_hot (CI on the clean clone of the build before this one), below the project row's 1.0 V. The extraction adds the input wiring and the kick-cancelling parts' wiring to the top plates. The 20- and 6-unit weights now follow the input as well, each with its own pair of bootstrapped switches on TRACK_BOT, so 90 units track. adc_dc on the extracted core gives 11.88 %, 10.97 % and 13.19 % at tt, ss_cold and ff_hot (79 units needed at ff_hot) and a range of 1.0591, 1.0699 and 1.0447 V, with a code error of 0.691, 0.299 and 0.691 LSB (`signoff sim signoff/adc.toml adc_dc --corner CORNER`, this build). The `clock_gate_timing` bench now loads TRACK_BOT with six bottom-plate switches.
