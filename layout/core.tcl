@@ -119,15 +119,13 @@ array set dev {
   XM89 {p 1 0.13 1 DONEB DONEI VDD}
   XM90 {n 0.5 0.13 1 DONE DONEB VSS}
   XM91 {p 1 0.13 1 DONE DONEB VDD}
-  XM92 {n 1.3 1.3 1 CK INP CK}
-  XM93 {n 1.3 1.3 1 CK INN CK}
+  XM92 {n 12.3 0.13 2 CK INP CK}
+  XM93 {n 12.3 0.13 2 CK INN CK}
 }
 
 # MIM capacitors: W, L (um), top plate, bottom plate
 array set mim {
   XC1 {20 20 TC VSS}
-  XC2 {2.3 2.3 INP CK}
-  XC3 {2.3 2.3 INN CK}
 }
 
 # rows from top to bottom, each listed left to right, a number being a gap in um; a flipped
@@ -180,9 +178,9 @@ set spine_slots {
   {TB1 TRIM1} {TB0 TRIM0} {DECI DECB} {DEC DONE} {DONEI DONEB}
 }
 
-# the kick capacitors' nets run just outside the tail capacitor
-set kick_spines {{INP INN} {CK}}
-set kick_slot 31
+# CK keeps one empty slot beyond the others
+set kick_spines {{CK}}
+set kick_slot 33
 
 set paired {FN FP OUTP OUTN TRP TRN OPB ONB INP INN
   XP0 XN0 XP1 XN1 XP2 XN2 XP3 XN3 XP4_0 XN4_0 XP4_1 XN4_1
@@ -887,16 +885,11 @@ foreach r [array names drops] {
 if {$clashes} { error "$clashes metal2 clashes" }
 
 
-# place the tail and kick capacitors over the trim rows
+# place the tail capacitor over the trim rows
 set tapped {}
 set cap_top [expr {$trim_top - 2.5}]
 lassign $mim(XC1) w l
 set cap_places [list XC1 [expr {-$w / 2 - 0.6}] [expr {$cap_top - $l - 1.2}]]
-foreach {name net} {XC2 INP XC3 INN} {
-  lassign $mim($name) w l
-  set cx [expr {$spine_x($net) + ($spine_x($net) < 0 ? -1 : 1) * $spine_pitch / 2}]
-  lappend cap_places $name [expr {$cx - $w / 2 - 0.6}] [expr {$cap_top - $l - 1.2}]
-}
 foreach {name x0 y0} $cap_places {
   lassign $mim($name) w l top bottom
   puts "placing $name ($top, $bottom)"
