@@ -121,7 +121,7 @@ on schematics, and each result names the run that made it.
      - high
      - pair sized for offset and noise, kick at most 2 mV an edge, VCM movement at most 1 mV
      - ``comparator_kick`` at every corner; adc_dc prints ``vcm_move_mv``
-     - kick met on the schematic (-1.13, -1.51 and -0.93 mV per edge) but not on the extracted comparator, +12.1/-13.4 mV at tt, where 8.6 fF of CK-to-input wiring over-cancels beside the MIM (listed); VCM movement open: 1.3 mV at a lone DAC step and up to 11 mV after an edge in a whole conversion at tt (listed)
+     - kick met on the extracted comparator, rising/falling +0.28/-1.26, -0.36/-0.84 and +1.31/-1.90 mV at tt, ss_cold and ff_hot, and on the schematic -1.11/-1.16, -1.82/-1.28 and +0.12/-1.55 mV (``comparator_kick``, this build), with a 12.3/0.13 um NMOS from each input to CK as the only canceller; VCM movement open: 1.3 mV at a lone DAC step and up to 10.4 mV after an edge in a whole conversion (listed)
    * - B3
      - trim units and split devices made with m share one mismatch draw
      - low

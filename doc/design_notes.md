@@ -4,7 +4,7 @@ Each entry is a design failure met while building the converter, with its cause 
 
 ## Comparator input pair kicks the floating top plates
 
-The first comparator cut used a 62/0.5 um input pair (20 fingers) for a 1 mV offset sigma. In `core_probe` at tt, the rising comparator clock pulled both top plates down by about 0.19 V and VRP/VRN by about the same, because the pair's gate-to-channel charge moves with the tail node while the top plates float, and through the arrays VCM moved by about 110 mV. The redesigned comparator keeps the pair in weak to moderate inversion (its tail takes a fixed charge from a MIM capacitor) and cancels the rest of the settled gate-charge step with a 2.3 um MIM and a 1.3/1.3 um NMOS channel from each input to CK. The MIM alone left -4.7 and +3.4 mV at ff_hot, because the pair's channel charge follows the threshold and a MIM does not; the MOS channel follows it. `comparator_kick` gives -1.13, -1.51 and -0.93 mV per edge at tt, ss_cold and ff_hot.
+The first comparator cut used a 62/0.5 um input pair (20 fingers) for a 1 mV offset sigma. In `core_probe` at tt, the rising comparator clock pulled both top plates down by about 0.19 V and VRP/VRN by about the same, because the pair's gate-to-channel charge moves with the tail node while the top plates float, and through the arrays VCM moved by about 110 mV. The redesigned comparator keeps the pair in weak to moderate inversion (its tail takes a fixed charge from a MIM capacitor) and cancels the rest of the settled gate-charge step from each input to CK. The first canceller, a 2.3 um MIM with a 1.3/1.3 um NMOS channel, gave -1.13, -1.51 and -0.93 mV per edge on the schematic at tt, ss_cold and ff_hot. A MIM alone had left -4.7 and +3.4 mV at ff_hot, because the pair's channel charge follows the threshold and a MIM does not. The drawn cell needed a MOS canceller only (below).
 
 ## TDC outputs change about 1 ns after the capture edge
 
@@ -220,3 +220,7 @@ The TDC step (0.711 ns at tt) no longer follows it. `signoff sim signoff/adc.tom
 ## Input range on the extracted core
 
 With the comparator and the TDC extracted, the top-plate parasitic taken from adc_dc's best-fit gain rose from 10.5 % to 12.06 % at tt, and the range with 64 tracking units fell to 1.0036 V at tt and 0.9868 V at ff_hot (CI on the clean clone of the build before this one), below the project row's 1.0 V. The extraction adds the input wiring and the kick-cancelling parts' wiring to the top plates. The 20- and 6-unit weights now follow the input as well, each with its own pair of bootstrapped switches on TRACK_BOT, so 90 units track. adc_dc on the extracted core gives 11.88 %, 10.97 % and 13.19 % at tt, ss_cold and ff_hot (79 units needed at ff_hot) and a range of 1.0591, 1.0699 and 1.0447 V, with a code error of 0.691, 0.299 and 0.691 LSB (`signoff sim signoff/adc.toml adc_dc --corner CORNER`, this build). The `clock_gate_timing` bench now loads TRACK_BOT with six bottom-plate switches.
+
+## Comparator kick on the drawn cell
+
+The extracted comparator kicked the top plates by +12.1/-13.4 mV an edge at tt against 2 mV. The INP and INN spines of the 2.3 um kick MIMs ran 42 um beside the CK spine at 0.25 um, which added 8.75 fF from CK to each input. Moving CK two slots out with a VSS shield between the spines cut that coupling to 0.54 fF, but the kick fell only to +4.3/-5.4 mV. With every CK-to-input capacitor deleted from the extracted netlist it was still +3.8/-4.9 mV, so the wiring was not the main cause. The extracted devices carry pre_layout=0, which takes about 9 nm of overlap off every gate. The schematic with pre_layout=0 on the input pair alone moved its antisymmetric kick by +2.8 mV, because the pair's gate-to-FN charge shrank while the MIM stayed the same, and with pre_layout=0 on every device it gave +1.6/-3.3 mV. No MIM size serves both views. The MIMs are removed, and each input cancels the kick with one 12.3/0.13 um NMOS in two fingers, gate on the input and both sides on CK, whose overlap charge changes with extraction as the pair's does. With no MIM, INP and INN need no spine, and the extracted CK-to-input coupling is 0.28 fF. `comparator_kick` gives +0.28/-1.26, -0.36/-0.84 and +1.31/-1.90 mV (rising/falling) at tt, ss_cold and ff_hot on the extraction and -1.11/-1.16, -1.82/-1.28 and +0.12/-1.55 mV on the schematic. The margin is small at ff_hot on the extraction and at ss_cold on the schematic, and a width change of 0.3 um on the cancel devices breaks one of them. The input capacitance fell from 102/87 fF (reset/evaluate, extracted, tt) to 77/73 fF. The octave step of the decision time at tt rose from 0.864 to 0.893 ns (`comparator_delay`, extracted), because CK carries the wider cancel devices.
