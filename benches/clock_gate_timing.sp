@@ -76,12 +76,22 @@ save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(dec) i(vddcore) i(vdd) v(
 tran 0.2n 545n uic
 let vsup = v(vdd)[length(v(vdd)) - 1]
 let vh = vsup / 2
-* TDC_CLR after the CLK rising edge
+* TDC_CLR after the first decision's edge and after the capture edge. The pulse generator waits
+* for CMP_EN, which rises after the first edge, so only the capture edge's pulse bounds the hold.
+let clr_first = -1
+let clr_first_end = -1
 let clr_start = -1
 let clr_end = -1
-meas tran clr_start trig v(clk) val=$&vh rise=1 targ v(tdc_clr) val=$&vh rise=1
-meas tran clr_end trig v(clk) val=$&vh rise=1 targ v(tdc_clr) val=$&vh fall=1
-let tdc_clr_start_ns = clr_start * 1e9
+meas tran clr_first trig v(clk) val=$&vh rise=1 targ v(tdc_clr) val=$&vh rise=1
+meas tran clr_first_end trig v(clk) val=$&vh rise=1 targ v(tdc_clr) val=$&vh fall=1
+meas tran clr_start trig v(clk) val=$&vh rise=2 targ v(tdc_clr) val=$&vh rise=2
+meas tran clr_end trig v(clk) val=$&vh rise=2 targ v(tdc_clr) val=$&vh fall=2
+let tdc_clr_first_start_ns = clr_first * 1e9
+let tdc_clr_first_width_ns = (clr_first_end - clr_first) * 1e9
+let starts = vector(2)
+let starts[0] = clr_start
+let starts[1] = clr_first
+let tdc_clr_start_ns = vecmin(starts) * 1e9
 let tdc_clr_width_ns = (clr_end - clr_start) * 1e9
 * CK_CMP after the CLK falling edge, and each comparator's own latch clock, which includes its CK load
 let ck = -1
@@ -157,7 +167,7 @@ let dec_first_change_ns = hold[0]
 let t_first_change_ns = vecmin(hold[1,8])
 let clr_start_margin_ns = tdc_clr_start_ns - 3.5
 let clr_end_ns = clr_end * 1e9
-let hold_margin_ns = vecmin(hold) - tdc_clr_start_ns
+let hold_margin_ns = vecmin(hold) - clr_start * 1e9
 echo "t_first_change_ns = $&t_first_change_ns"
 echo "dec_first_change_ns = $&dec_first_change_ns"
 echo "hold_margin_ns = $&hold_margin_ns"
@@ -167,10 +177,12 @@ echo "core_energy_pj = $&core_energy_pj"
 echo "clock_gate_energy_pj = $&clock_gate_energy_pj"
 echo "tdc_clr_start_ns = $&tdc_clr_start_ns"
 echo "tdc_clr_width_ns = $&tdc_clr_width_ns"
+echo "tdc_clr_first_start_ns = $&tdc_clr_first_start_ns"
+echo "tdc_clr_first_width_ns = $&tdc_clr_first_width_ns"
 echo "ck_cmp_delay_ns = $&ck_cmp_delay_ns"
 * count failed measurements
 let bad = 0
-let checks = vector(9)
+let checks = vector(11)
 let checks[0] = ck
 let checks[1] = ckm
 let checks[2] = ckr
@@ -180,6 +192,8 @@ let checks[5] = clr_start
 let checks[6] = clr_end
 let checks[7] = trk
 let checks[8] = bot
+let checks[9] = clr_first
+let checks[10] = clr_first_end
 if vecmin(checks) < 0
   echo "failed measurements"
 end

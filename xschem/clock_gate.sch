@@ -208,13 +208,13 @@ C {lab_pin.sym} 1020 210 0 1 {name=l_M36_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 240 0 1 {name=l_M36_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=M37 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 210 0 1 {name=l_M37_D sig_type=std_logic lab=DA1}
-C {lab_pin.sym} 1180 240 0 0 {name=l_M37_G sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} 1180 240 0 0 {name=l_M37_G sig_type=std_logic lab=CLR_CK}
 C {lab_pin.sym} 1220 270 0 1 {name=l_M37_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 240 0 1 {name=l_M37_B sig_type=std_logic lab=VSS}
 T {start delay after the CLK rising edge} 1180 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 240 0 0 {name=M38 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l_M38_D sig_type=std_logic lab=DA1}
-C {lab_pin.sym} 1380 240 0 0 {name=l_M38_G sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} 1380 240 0 0 {name=l_M38_G sig_type=std_logic lab=CLR_CK}
 C {lab_pin.sym} 1420 210 0 1 {name=l_M38_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 240 0 1 {name=l_M38_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C3 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
@@ -457,3 +457,44 @@ C {lab_pin.sym} 1020 1390 0 1 {name=l_M76_D sig_type=std_logic lab=TDC_CLR}
 C {lab_pin.sym} 980 1360 0 0 {name=l_M76_G sig_type=std_logic lab=CLRN}
 C {lab_pin.sym} 1020 1330 0 1 {name=l_M76_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 1360 0 1 {name=l_M76_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1360 0 0 {name=M77 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1330 0 1 {name=l_M77_D sig_type=std_logic lab=CLR_CKB}
+C {lab_pin.sym} 1180 1360 0 0 {name=l_M77_G sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} 1220 1390 0 1 {name=l_M77_S sig_type=std_logic lab=CLR_CKB_nm}
+C {lab_pin.sym} 1220 1360 0 1 {name=l_M77_B sig_type=std_logic lab=VSS}
+T {TDC_CLR pulse only at decision edges. The latch sets when CLKD and CMP_EN are both high and holds until CLK falls, so the first decision's edge, where CMP_EN rises after CLK, gets a whole pulse a little later, and the edge where CMP_EN falls gets a whole pulse rather than a runt.} 1180 1400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1360 0 0 {name=M78 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1330 0 1 {name=l_M78_D sig_type=std_logic lab=CLR_CKB_nm}
+C {lab_pin.sym} 1380 1360 0 0 {name=l_M78_G sig_type=std_logic lab=CMP_EN}
+C {lab_pin.sym} 1420 1390 0 1 {name=l_M78_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 1360 0 1 {name=l_M78_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1520 0 0 {name=M79 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1490 0 1 {name=l_M79_D sig_type=std_logic lab=CLR_CKB_nm}
+C {lab_pin.sym} -20 1520 0 0 {name=l_M79_G sig_type=std_logic lab=CLR_CK}
+C {lab_pin.sym} 20 1550 0 1 {name=l_M79_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1520 0 1 {name=l_M79_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1520 0 0 {name=M80 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1550 0 1 {name=l_M80_D sig_type=std_logic lab=CLR_CKB}
+C {lab_pin.sym} 180 1520 0 0 {name=l_M80_G sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} 220 1490 0 1 {name=l_M80_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 1520 0 1 {name=l_M80_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1520 0 0 {name=M81 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1550 0 1 {name=l_M81_D sig_type=std_logic lab=CLR_CKB_pm}
+C {lab_pin.sym} 380 1520 0 0 {name=l_M81_G sig_type=std_logic lab=CMP_EN}
+C {lab_pin.sym} 420 1490 0 1 {name=l_M81_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1520 0 1 {name=l_M81_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1520 0 0 {name=M82 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1550 0 1 {name=l_M82_D sig_type=std_logic lab=CLR_CKB}
+C {lab_pin.sym} 580 1520 0 0 {name=l_M82_G sig_type=std_logic lab=CLR_CK}
+C {lab_pin.sym} 620 1490 0 1 {name=l_M82_S sig_type=std_logic lab=CLR_CKB_pm}
+C {lab_pin.sym} 620 1520 0 1 {name=l_M82_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1520 0 0 {name=M83 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1490 0 1 {name=l_M83_D sig_type=std_logic lab=CLR_CK}
+C {lab_pin.sym} 780 1520 0 0 {name=l_M83_G sig_type=std_logic lab=CLR_CKB}
+C {lab_pin.sym} 820 1550 0 1 {name=l_M83_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1520 0 1 {name=l_M83_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1520 0 0 {name=M84 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1550 0 1 {name=l_M84_D sig_type=std_logic lab=CLR_CK}
+C {lab_pin.sym} 980 1520 0 0 {name=l_M84_G sig_type=std_logic lab=CLR_CKB}
+C {lab_pin.sym} 1020 1490 0 1 {name=l_M84_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 1520 0 1 {name=l_M84_B sig_type=std_logic lab=VDD}
