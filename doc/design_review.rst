@@ -115,7 +115,7 @@ on schematics, and each result names the run that made it.
        most a quarter
      - ``comparator_stages`` (both stages' shares and the gain) and ``comparator_offset`` over 20
        samples at every corner; ``core_offset``
-     - partly: offset sigma over 20 samples on the extracted comparator 1.21, 1.08 and 1.54 mV at tt, ss_cold and ff_hot (``comparator_offset --samples 20``, this build, met); on the schematic (the bench alters devices by their schematic names) gain 5.29, 6.90 and 4.11 and latch share 0.254, 0.165 and 0.394, so the share misses a quarter at tt and ff_hot (``comparator_stages --schematic``, this build, listed)
+     - partly: offset sigma over 20 samples on the extracted comparator 1.26, 1.17 and 1.42 mV at tt, ss_cold and ff_hot (``comparator_offset --samples 20``, this build with the 0.6 um trim fingers, met); on the schematic (the bench alters devices by their schematic names) gain 5.29, 6.90 and 4.11 and latch share 0.254, 0.165 and 0.394, so the share misses a quarter at tt and ff_hot (``comparator_stages --schematic``, listed)
    * - B2
      - the input pair kicks the floating top plates by about 90 mV and VCM by about 110 mV
      - high
@@ -190,7 +190,7 @@ on schematics, and each result names the run that made it.
      - high
      - trim levels of its own, no current cap, held-drift bound of 1.2 mV
      - ``comparator_drift`` at the largest trim code at -40 C and 85 C; core_offset
-     - met on the extracted comparator: held drift at the largest code 0.195, 0.041 and 0.303 mV, range -10.55/+10.84, -8.38/+8.60 and -11.75/+12.10 mV at tt, ss_cold and ff_hot (``comparator_drift``, this build) against 6 sigma of 7.26, 6.48 and 9.24 mV (B1), step 0.339, 0.269 and 0.371 mV (``comparator_trim``, previous build, same drawn trim)
+     - met on the extracted comparator with 0.54 um trim unit fingers: held drift at the largest code 0.328, 0.092 and 0.561 mV, range -10.64/+10.93, -8.17/+8.38 and -12.13/+12.48 mV, so a step of 0.342, 0.263 and 0.391 mV, at tt, ss_cold and ff_hot (``comparator_drift``, this build), against 6 sigma of 7.56, 7.02 and 8.52 mV (B1)
    * - V3
      - the kick, VCM movement, divider power and settling budgets contradicted each other
      - high

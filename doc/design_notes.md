@@ -224,3 +224,7 @@ With the comparator and the TDC extracted, the top-plate parasitic taken from ad
 ## Comparator kick on the drawn cell
 
 The extracted comparator kicked the top plates by +12.1/-13.4 mV an edge at tt against 2 mV. The INP and INN spines of the 2.3 um kick MIMs ran 42 um beside the CK spine at 0.25 um, which added 8.75 fF from CK to each input. Moving CK two slots out with a VSS shield between the spines cut that coupling to 0.54 fF, but the kick fell only to +4.3/-5.4 mV. With every CK-to-input capacitor deleted from the extracted netlist it was still +3.8/-4.9 mV, so the wiring was not the main cause. The extracted devices carry pre_layout=0, which takes about 9 nm of overlap off every gate. The schematic with pre_layout=0 on the input pair alone moved its antisymmetric kick by +2.8 mV, because the pair's gate-to-FN charge shrank while the MIM stayed the same, and with pre_layout=0 on every device it gave +1.6/-3.3 mV. No MIM size serves both views. The MIMs are removed, and each input cancels the kick with one 12.3/0.13 um NMOS in two fingers, gate on the input and both sides on CK, whose overlap charge changes with extraction as the pair's does. With no MIM, INP and INN need no spine, and the extracted CK-to-input coupling is 0.28 fF. `comparator_kick` gives +0.28/-1.26, -0.36/-0.84 and +1.31/-1.90 mV (rising/falling) at tt, ss_cold and ff_hot on the extraction and -1.11/-1.16, -1.82/-1.28 and +0.12/-1.55 mV on the schematic. The margin is small at ff_hot on the extraction and at ss_cold on the schematic, and a width change of 0.3 um on the cancel devices breaks one of them. The input capacitance fell from 102/87 fF (reset/evaluate, extracted, tt) to 77/73 fF. The octave step of the decision time at tt rose from 0.864 to 0.893 ns (`comparator_delay`, extracted), because CK carries the wider cancel devices.
+
+## Trim step after the kick canceller change
+
+With the MOS kick canceller the drawn comparator's trim grew by about 10 % at every corner, and at ff_hot the range of -13.00/+13.38 mV gave a step of 0.419 mV against 0.4 mV (`comparator_drift`, which prints the threshold at both ends of the range at 27 C). The input common mode during the integration is no longer pulled by the over-cancelling MIM, so the pair runs at a slightly lower gm against the same trim current. The trim unit fingers went from 0.6 to 0.54 um. The step became 0.342, 0.263 and 0.391 mV at tt, ss_cold and ff_hot, the range at ss_cold -8.17/+8.38 mV against 6 sigma of 7.02 mV (sigma 1.17 mV over 20 samples), and the held drift at the largest code at most 0.561 mV. The step fell by 7 % rather than 10 %, because the drain nets' wiring does not scale with the units. `signoff run signoff/comparator.toml` passes DRC, LVS and its noise row with the narrower units.
