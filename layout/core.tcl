@@ -1326,7 +1326,7 @@ proc tdc_label {net layer x y index} {
 }
 
 # draw the cells
-foreach {name imbalance} {tdc_stage_wide 0.33 tdc_stage_narrow 0.15} {
+foreach {name imbalance} {tdc_stage_wide 0.36 tdc_stage_narrow 0.15 tdc_stage_lead 0.28} {
   tdc_cell $name line $stage_width [tdc_stage_devices $imbalance] $stage_tracks $stage_spines \
     {SG m left SGN m right} $stage_extras
 }
@@ -1347,7 +1347,7 @@ set x 0
 set columns {}
 foreach {kind s_cell p_cell width} [list \
   entry tdc_entry tdc_entry $entry_width \
-  stage tdc_stage_wide tdc_stage_narrow $stage_width \
+  stage tdc_stage_lead tdc_stage_narrow $stage_width \
   trim tdc_trim tdc_trim_dummy $trim_width \
   detected tdc_stage_wide tdc_stage_wide $stage_width \
   detected tdc_stage_narrow tdc_stage_wide $stage_width \
