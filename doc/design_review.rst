@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed (findings R1 to R10), the 
 for its timing and trim (S1 to S4), the first whole-converter build from its netlists, logs and
 waveforms (B1 to B11), and the plan revised after that build (V1 to V5). Each finding is listed with
 its failing case, its severity, the fix, the test or run that covers it and its result now. Runs are
-on schematics, and each result names the run that made it.
+on the schematic or the extracted core, as each result says, and each result names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -56,13 +56,13 @@ on schematics, and each result names the run that made it.
      - replica at a 32 LSB overdrive, comparator logarithmic to 32 LSB at every corner
      - ``comparator_delay`` from 0.25 to 512 LSB at tt, ss_cold and ff_hot, and adc_dc's ±90 %
        inputs at ss_cold
-     - met: octave step 0.720, 0.870 and 0.712 ns at tt, ss_cold and ff_hot, every point from 0.25 to 32 LSB within 0.216, 0.247 and 0.155 octave of a straight line, every residue above 32 LSB earlier than the one at 32 LSB; adc_dc at ss_cold reads the ±90 % inputs' first decisions as TDC code 1 and gives a code error of 0.390 LSB
+     - met: octave step 0.720, 0.870 and 0.712 ns at tt, ss_cold and ff_hot, every point from 0.25 to 32 LSB within 0.216, 0.247 and 0.155 octave of a straight line, every residue above 32 LSB earlier than the one at 32 LSB; adc_dc at ss_cold reads the ±90 % inputs' first decisions as TDC code 1 and gives a code error of 0.390 LSB (all on the schematic); on the extracted comparator before the kick canceller change the octave step is 0.864, 1.050 and 0.817 ns, and 0.893 ns at tt after it (``comparator_delay``, this build); adc_dc on the extracted core reads every ±90 % input's first decision as code 0
    * - R7
      - the TDC reading error used up the guard and the decision margin
      - high
      - replica START, Vernier cells from the latch's devices, trim to +0.25 code
      - ``tdc_codes`` at every corner with TRIM_TDC found at 1.2 V and 27 C and held
-     - open: with the trim held, T2 to T8 within -0.06 to +0.31 code at tt and ss_cold, but T1 +0.81 and +0.94 code at tt and ss_cold (the comparator's short top octave) and T8 +0.69 code at ff_hot (the step falls behind the octave); listed in ``signoff/pending``
+     - open: on the extracted core with the trim held, every threshold within -0.06 to +0.19 code at tt (trim 10) and -0.31 to +0.19 code at ff_hot (trim 15, the end of the range), T2 to T8 within -0.19 to +0.06 code at ss_cold, but T1 +0.56 code there (trim 3), where the comparator's delay flattens above 16 LSB (``tdc_codes``, this build); a full-scale residue reads code 0 at every corner; listed in ``signoff/pending``
    * - R8
      - an offset trim through the first stage's current drifts with temperature
      - medium
@@ -87,7 +87,7 @@ on schematics, and each result names the run that made it.
      - high
      - DEC held by the SR latch through reset; T held until TDC_CLR starts
      - ``clock_gate_timing`` at every corner
-     - fixed: in ``clock_gate_timing`` the earliest T change after CLK is 11.82, 14.07 and 10.57 ns at tt, ss_cold and ff_hot, after TDC_CLR starts at 6.46, 7.87 and 5.67 ns, and DEC holds until the next decision
+     - fixed (B5): the earliest T change after CLK is 12.80, 15.43 and 11.36 ns at tt, ss_cold and ff_hot, after TDC_CLR starts at 6.56, 8.04 and 5.75 ns, and DEC holds until the next decision (``clock_gate_timing``, this build)
    * - S2
      - the offset trim trusts single noisy decisions
      - high
@@ -107,7 +107,7 @@ on schematics, and each result names the run that made it.
      - medium
      - N units follow the input while tracking, N at least 512·(p + 0.0216)
      - the project row ``input_range`` in adc_dc at every corner
-     - met with 90 units tracking (the 64-, 20- and 6-unit weights): 1.0591, 1.0699 and 1.0447 V at tt, ss_cold and ff_hot on the extracted core (``signoff sim signoff/adc.toml adc_dc --corner CORNER``, 2026-12-23, this build)
+     - met with 90 units tracking (the 64-, 20- and 6-unit weights): 1.0835, 1.0953 and 1.0684 V at tt, ss_cold and ff_hot on the extracted core (``signoff sim signoff/adc.toml adc_dc --corner CORNER``, this build)
    * - B1
      - the comparator's first stage has no gain, so the latch and trim devices set the offset
      - high
@@ -134,19 +134,19 @@ on schematics, and each result names the run that made it.
      - high
      - a comparator logarithmic to Vtop and a TDC step that follows its octave at every corner
      - ``comparator_delay`` and ``tdc_codes`` at every corner; ``make trace`` at ss_cold and ff_hot
-     - the comparator is logarithmic to Vtop at every corner (R6); the TDC step follows it within 5 % at tt and ss_cold but 14 % short at ff_hot (R7); ``make trace`` at ss_cold and ff_hot (2026-12-23, shipped trim): over the decisions that read codes 2 to 7, which bound a skip, no residue read more than 0.93 code (ss_cold) and 0.45 code (ff_hot) smaller than it is, and every residue above Vtop read code 1 or less, so this part is met; the worst figures were taken from that run's saved traces after the bench was corrected to leave out code 1, which bounds no skip
+     - the comparator is logarithmic to Vtop at every corner (R6); on the extracted core the TDC step is 0.825, 1.088 and 0.750 ns against an octave of 0.864, 1.050 and 0.817 ns (R7); ``make trace`` on the schematic core at ss_cold and ff_hot (2026-12-23, shipped trim): over the decisions that read codes 2 to 7, which bound a skip, no residue read more than 0.93 code (ss_cold) and 0.45 code (ff_hot) smaller than it is, and every residue above Vtop read code 1 or less, so this part is met on the schematic core; the worst figures were taken from that run's saved traces after the bench was corrected to leave out code 1, which bounds no skip; the trace was not rerun on the extracted core
    * - B5
      - the T outputs change about 1 ns after the capture edge
      - high
      - T and DEC held from the capture edge until TDC_CLR starts
      - ``clock_gate_timing`` at every corner
-     - fixed at tt and ff_hot (S1)
+     - met: on the extracted core T first changes 12.80, 15.43 and 11.36 ns after CLK at tt, ss_cold and ff_hot, after TDC_CLR starts at the capture edge at 6.56, 8.04 and 5.75 ns (3.06, 4.54 and 2.25 ns beyond 3 ns plus 0.5 ns of clock insertion), and DEC does not change within the 35 ns run (``clock_gate_timing``, this build)
    * - B6
      - the range misses ±1.0 V because of a 6 % top-plate parasitic
      - medium
      - a smaller parasitic and a larger tracking weight, range at least 1.02 V
      - the project row ``input_range`` at every corner
-     - met: on the extracted core the top-plate parasitic measured from adc_dc's gain is 11.88 %, 10.97 % and 13.19 % at tt, ss_cold and ff_hot, which needs 79 units at ff_hot; 90 units track and the range is at least 1.0447 V (S4)
+     - met: on the extracted core the top-plate parasitic measured from adc_dc's gain is 9.75 %, 8.80 % and 11.06 % at tt, ss_cold and ff_hot, which needs 68 units at ff_hot; 90 units track and the range is at least 1.0684 V (S4)
    * - B7
      - the ss models need a 1 Tohm shunt for an operating point
      - high
@@ -165,19 +165,19 @@ on schematics, and each result names the run that made it.
      - medium
      - one conversion at each corner with reltol 1e-4
      - ``make tolerance``
-     - met: ``make tolerance`` (2026-12-23) gave the same code and the same decisions and TDC codes at reltol 1e-4 as at 1e-3 at tt, ss_cold and ff_hot, for 1.76 to 1.90 times the CPU
+     - open on the extracted core: at tt both runs read 661 with 8 decisions (one TDC code 4 against 5), at ss_cold the committed tolerances read 661 with 6 decisions and reltol 1e-4 660 with 7, with the residue of the fourth decision within 2 to 5 uV of a TDC threshold (``signoff sim signoff/adc.toml tolerance_check``, this build's clock gate, listed); the schematic core gave the same code, decisions and TDC codes at every corner
    * - B10
      - the converter costs six times its CPU budget
      - high
      - a DAC switch with few devices, a lighter core, benches that take the shipped trim pins
      - adc_dc prints ``conversion_cpu_s``; the README's bench table; one CI time
-     - partly: the DAC switch has 18 MOS and one resistor (was 44 MOS); a conversion costs 251 to 404 s of CPU against 90 s (listed); the whole CI run took 159 CPU-minutes (R9)
+     - partly: the DAC switch has 18 MOS and one resistor (was 44 MOS) and the clear pulse runs only at decision edges; a conversion at 0.4 LSB and tt costs 145 s of CPU (``converter_profile``, 21,944 iterations) and 129 to 338 s in make sim and adc_dc beside other runs, against 90 s (listed)
    * - B11
      - the core spends 3.65 pJ a decision against 2 pJ
      - low
      - TDC and latch capacitance scaled together
      - ``clock_gate_timing`` energy at tt
-     - open: 4.64, 1.99 and 11.14 pJ a decision at tt, ss_cold and ff_hot (listed)
+     - open: 6.64, 3.03 and 13.87 pJ a decision at tt, ss_cold and ff_hot on the extracted core (``clock_gate_timing``, this build, listed)
    * - V1
      - a first stage that integrates for nanoseconds ends the logarithmic range below Vtop
      - high

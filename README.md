@@ -22,22 +22,27 @@ The comparator's decision time grows by a nearly constant step each time the res
 
 ## Results
 
-Since this build every converter bench simulates the drawn comparator and TDC from their extractions (`make layout pex`); figures marked schematic were measured before that and are being rerun on the extracted core. The drawn blocks are also judged alone in `signoff/comparator.toml` and `signoff/tdc.toml`. Each figure names the run that made it. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
+Every converter bench simulates the drawn comparator and TDC from their extractions (`make layout pex`), with the other leaves from their schematics. The drawn blocks are also judged alone in `signoff/comparator.toml` and `signoff/tdc.toml`. Each figure names the run that made it, and "this build" means a single-corner run of the committed sources, outside CI. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
 
 | figure | limit | measured | corner | from | run |
 |---|---|---|---|---|---|
-| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.835 LSB | tt | schematic | `signoff sim signoff/adc.toml adc_dc --corner tt`, 2026-12-23 |
-| code error at five DC inputs (code_error) | at most 2 LSB | 0.390 / 0.560 LSB | ss_cold / ff_hot | schematic | `signoff sim` of adc_dc at each corner, 2026-12-23 |
-| input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0195 / 1.0287 / 1.0067 V | tt / ss_cold / ff_hot | schematic | the same adc_dc runs |
-| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.172 / 0.391 / 0.891 mV worst of 20 samples; trim codes used -8 to 17, -8 to 17 and -8 to 19 | tt / ss_cold / ff_hot | extracted comparator, schematic arrays and divider | `signoff sim signoff/adc.toml core_offset --corner CORNER -j 3`, 2026-12-23 |
-| power at tt (power) | at most 20 uW | 11.10 uW (analog supply 4.51, reference 0.46, controller 6.13) | tt | schematic and OpenSTA | CI on a clean clone, 2026-12-23 |
+| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.495 LSB | tt | extracted core | `signoff sim signoff/adc.toml adc_dc --corner tt`, this build |
+| code error at five DC inputs (code_error) | at most 2 LSB | 0.292 / 0.499 LSB | ss_cold / ff_hot | extracted core | `signoff sim signoff/adc.toml adc_dc --corner CORNER`, this build |
+| input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0835 / 1.0953 / 1.0684 V | tt / ss_cold / ff_hot | extracted core | the same adc_dc runs |
+| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.172 / 0.391 / 0.891 mV worst of 20 samples | tt / ss_cold / ff_hot | extracted comparator (before the kick canceller and trim unit changes), schematic arrays and divider | `signoff sim signoff/adc.toml core_offset --corner CORNER -j 3`, previous build |
+| untrimmed comparator offset sigma | the plan's 2 mV | 1.26 / 1.17 / 1.42 mV over 20 samples | tt / ss_cold / ff_hot | extracted comparator | `signoff sim signoff/adc.toml comparator_offset --samples 20 --corner CORNER`, this build with 0.6 um trim fingers |
+| comparator trim step, range and held drift | step at most 0.4 mV, range at least 6 sigma, drift at most 1.2 mV | step 0.342 / 0.263 / 0.391 mV, range ±10.6 / ±8.2 / ±12.1 mV, drift 0.33 / 0.09 / 0.56 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_drift`, this build |
+| comparator kick on the top plates, rising / falling edge | the plan's 2 mV | +0.28/-1.26, -0.36/-0.84, +1.31/-1.90 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_kick`, this build |
+| TDC reading error with the trim held | the plan's ±0.5 code | +0.19 / +0.56 (T1) / -0.31 code | tt / ss_cold / ff_hot | extracted core | `tdc_codes`, this build (listed) |
+| power at tt (power) | at most 20 uW | 11.10 uW (analog supply 4.51, reference 0.46, controller 6.13) | tt | schematic and OpenSTA | CI on a clean clone, previous build |
 | controller bench failures (logic_bench) | 0 | 0 of 32 checks | none | RTL, with a behavioural residue, comparator and TDC written in the testbench (not the real-number model) | `python3 tests/logic/run_logic.py` |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | none | RTL, Icarus | `python3 tests/logic/run_logic.py` |
-| comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.164 / 0.121 / 0.205 mV | tt / ss_cold / ff_hot | .noise estimate of the first stage over the time to the second stage's firing, timed by the extracted comparator | `signoff run signoff/comparator.toml`, 2026-12-23 |
+| comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.205 mV, worst of the three corners | tt, ss_cold, ff_hot | .noise estimate of the first stage over the time to the second stage's firing, timed by the extracted comparator | `signoff run signoff/comparator.toml`, this build |
+| TDC threshold spacing (tdc_spacing, threshold_spacing row) | at most 0.25 code | 0.066 / 0.061 / 0.038 code, step 0.825 / 1.088 / 0.750 ns | tt / ss_cold / ff_hot | extracted TDC | `signoff run signoff/tdc.toml`, this build |
 | SNDR, DNL, missing codes, mean decisions, model agreement | see `signoff/adc.limits.toml` | not measured: the real-number model is not built | | model | pending |
 | controller flow violations and slack | see `signoff/adc.limits.toml` | not measured: the flow is not built | | flow | pending |
-| decisions a conversion with the assist, five DC inputs | fewer than 11 | 4 to 7 / 4 to 7 / 4 to 7 | tt / ss_cold / ff_hot | schematic | the adc_dc runs above |
-| CPU time of one transistor conversion | the plan's 90 s | 168 to 224 s in `make sim` at tt, 214, 209 and 220 s for the tolerance check's conversion at tt, ss_cold and ff_hot, each with other runs beside it (see `doc/design_notes.md`, Simulation time) | tt, ss_cold, ff_hot | schematic | `SIM_JOBS=3 make sim` and `signoff sim signoff/adc.toml tolerance_check --corner CORNER`, this build |
+| decisions a conversion with the assist, five DC inputs | fewer than 11 | 4 to 7 | tt / ss_cold / ff_hot | extracted core | the adc_dc runs above |
+| CPU time of one transistor conversion | the plan's 90 s | 145 s at 0.4 LSB (`python3 -m benches.converter_profile`), 129 to 342 s in `make sim` and adc_dc with other runs beside them | tt, ss_cold, ff_hot | extracted core | this build |
 
 The comparator and TDC blocks have figures of their own, listed with their benches in `doc/design_review.rst` and `doc/design_notes.md`. The first converter runs, before the fixes in `doc/design_notes.md`, gave 5.9 LSB at tt.
 
@@ -52,7 +57,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | command | what it does |
 |---|---|
 | `make all` | netlists the xschem leaves, draws the comparator and the TDC and extracts them (`make layout pex`), compiles the controller for co-simulation and synthesises it |
-| `make sim` | one typical conversion set outside the sign-off run: trim search, then five DC inputs, printing each probe, each conversion as it starts and ends, and a table of codes, decisions and TDC codes. `SIM_JOBS=N` runs at most N ngspice processes at a time. It took 525 s with `SIM_JOBS=3` (about 60 s for the trim, then the conversions in two waves); with the five conversions side by side it needs about 60 s plus the slowest conversion |
+| `make sim` | one typical conversion set outside the sign-off run: trim search, then five DC inputs, printing each probe, each conversion as it starts and ends, and a table of codes, decisions and TDC codes. `SIM_JOBS=N` runs at most N ngspice processes at a time. It took 540 s with `SIM_JOBS=2`; with the five conversions side by side it needs about 70 s for the trim plus the slowest conversion, about 4.3 minutes on 8 cores (estimated, not measured on an idle machine) |
 | `make test` | the test command: pytest, then `signoff run` on `signoff/comparator.toml`, `signoff/tdc.toml` and `signoff/adc.toml` |
 | `make layout` | draws the comparator and the TDC from the kit's device generators in one Magic run (`build/layout/comparator.gds`, `build/layout/tdc.gds`); `make layout-plot` redraws `doc/comparator_layout.png` and `doc/tdc_layout.png` |
 | `make review-r1` | one conversion with the TDC clear traced (`doc/r1_tdc_clear.png`) |
@@ -98,9 +103,11 @@ The codes found for the nominal die of each process, at 1.2 V and 27 C, held at 
 
 | process | TRIM_CMP | TRIM_TDC | run |
 |---|---|---|---|
-| tt | 1 | 1 | `adc_dc` at tt, 2026-12-23 |
-| ss | 1 | 0 | `adc_dc` at ss_cold, 2026-12-23 |
-| ff | 1 | 4 | `adc_dc` at ff_hot, 2026-12-23 |
+| tt | 1 | 15 | `adc_dc` at tt on the extracted core, this build |
+| ss | 1 | 12 | `adc_dc` at ss_cold on the extracted core, this build |
+| ff | 1 | 15 | `adc_dc` at ff_hot on the extracted core, this build |
+
+TRIM_TDC at the end of its range with the tt and ff processes is listed in `signoff/pending` (tdc_reading_error).
 
 The same codes are in `trim/codes.toml`, from which `power`, `review_r1`, `assist_compare`, `converter_trace` and `tolerance_check` take the trim pins as fixed test conditions rather than repeating the search.
 
@@ -116,11 +123,11 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 | logic | the controller's RTL bench and reset test on Icarus | logic_bench, logic_reset | seconds |
 | comparator_noise (in `signoff/comparator.toml`) | .noise estimate of the first stage, timed by the extracted comparator's integration | input_noise | seconds at each corner |
 
-A whole CI run on a clean clone (2026-12-23, ending SIGNOFF OPEN) took 24.0 minutes on this 8-core machine and 159 CPU-minutes, against the 180 core-minute budget; most of it is the three adc_dc runs and core_offset. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
+A whole CI run on a clean clone of an earlier build (2026-12-23, ending SIGNOFF OPEN) took 24.0 minutes on this 8-core machine and 159 CPU-minutes, against the 180 core-minute budget; most of it is the three adc_dc runs and core_offset. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench once (2026-12-23) at four corners that the sign-off corners do not reach. Every block worked at each of them. The TDC's reading error, already a listed miss at the sign-off corners, is the one figure that misses here too. The `tdc_codes` and `clock_gate_timing` rows were rerun one corner at a time on the decks that start from 0 V with `uic` (`signoff sim benches/crossings.toml tdc_codes --corner CORNER -j 1`).
+`make crossings` ran each block's shortest bench once (2026-12-23, on an earlier build with the schematic comparator and TDC) at four corners that the sign-off corners do not reach. It was not rerun after the core was drawn, the kick canceller and TDC ratio changed and the clear pulse was gated. Every block worked at each of them. The TDC's reading error, already a listed miss at the sign-off corners, is the one figure that misses here too. The `tdc_codes` and `clock_gate_timing` rows were rerun one corner at a time on the decks that start from 0 V with `uic` (`signoff sim benches/crossings.toml tdc_codes --corner CORNER -j 1`).
 
 | bench | ss, 1.08 V, -40 C | ff, 1.08 V, 85 C | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|

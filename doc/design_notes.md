@@ -8,7 +8,7 @@ The first comparator cut used a 62/0.5 um input pair (20 fingers) for a 1 mV off
 
 ## TDC outputs change about 1 ns after the capture edge
 
-When CLK rises the comparators reset, and in the first build the falling DONE edges raced down the Vernier lines, so T bits changed about 1 ns after CLK, until TDC_CLR (6.5 ns after CLK at tt) cleared them. The hold margin on T was therefore about 1 ns, which a routed controller's clock tree would eat. The rebuilt TDC latches each line's input when DONE falls and holds it until TDC_CLR, so no edge reaches an arbiter before the clear. In `clock_gate_timing` the earliest T change after CLK is now 11.81, 14.07 and 10.57 ns at tt, ss_cold and ff_hot, each after TDC_CLR starts (6.46, 7.87 and 5.67 ns), and DEC does not change before the next decision. The controller's flow takes the start of TDC_CLR less its 3 ns margin as the latest hold it can rely on, and 5.67 ns (ff_hot) as the minimum input delay of T and DEC.
+When CLK rises the comparators reset, and in the first build the falling DONE edges raced down the Vernier lines, so T bits changed about 1 ns after CLK, until TDC_CLR (6.5 ns after CLK at tt) cleared them. The hold margin on T was therefore about 1 ns, which a routed controller's clock tree would eat. The rebuilt TDC latches each line's input when DONE falls and holds it until TDC_CLR, so no edge reaches an arbiter before the clear. In `clock_gate_timing` on the extracted core, with the clear pulse gated by CMP_EN, the earliest T change after CLK is 12.80, 15.43 and 11.36 ns at tt, ss_cold and ff_hot, each after TDC_CLR starts at the capture edge (6.56, 8.04 and 5.75 ns), and DEC does not change before the next decision. The controller's flow takes 5.75 ns (ff_hot) as the minimum input delay of T and DEC.
 
 ## OSDI models missing in the trim process
 
@@ -36,7 +36,7 @@ The CPU of a conversion follows its Newton iterations, about 5.5 ms each on this
 
 The operating point adds 1,393 iterations, since the direct Newton solution fails and dynamic gmin stepping finds it. The findings:
 
-- Every clock edge costs about 750 iterations at trtol 1 even when nothing else happens. The TDC_CLR pulse generator in `clock_gate` (DA1 to DA5, CA, DB1 to DB9 and CB, sixteen inverters with 1 um channels, each loaded by a 3 by 3 um MIM) runs on both edges of every cycle, also while CMP_EN is low, and holds the step near 0.2 ns for about 18 ns after each edge. The clock gate alone, driven by a pulse clock through a bridge, took 593 iterations an edge at trtol 3 and 419 at 7, as many as an idle edge of the converter at the same trtol. The 21 idle edges of a conversion (reset, tracking, waiting and result cycle) are about half of its iterations. Gating the pulse generator with CMP_EN would remove most of that, but it changes the clock gate's timing and has not been done.
+- Every clock edge costs about 750 iterations at trtol 1 even when nothing else happens. The TDC_CLR pulse generator in `clock_gate` (DA1 to DA5, CA, DB1 to DB9 and CB, sixteen inverters with 1 um channels, each loaded by a 3 by 3 um MIM) runs on both edges of every cycle, also while CMP_EN is low, and holds the step near 0.2 ns for about 18 ns after each edge. The clock gate alone, driven by a pulse clock through a bridge, took 593 iterations an edge at trtol 3 and 419 at 7, as many as an idle edge of the converter at the same trtol. The 21 idle edges of a conversion (reset, tracking, waiting and result cycle) are about half of its iterations. The pulse generator is now gated (below).
 - A decision edge costs 1,500 to 2,200 iterations at trtol 1: the comparators regenerate, the TDC lines fire for up to 28 ns after the falling edge, and the DAC settles after the rising edge.
 - ngspice lowers trtol from 7 to 1 for the whole circuit whenever it holds an XSPICE device (the log says "Reducing trtol to 1 for xspice 'A' devices"), so the converter decks, unlike the core and block benches, run with a truncation error bound seven times tighter. `set xtrtol` raises it again, and it can be changed between a stop and a resume.
 - About a quarter of the time points are rejected for truncation error, not for Newton failures (itl4 at 30 gave exactly the same counts), and the clock gate alone rejects as many.
@@ -54,6 +54,12 @@ With the present deck the same conversion takes 27,552 iterations in all against
 | tracking (0.6 to 1.9 us) | 7 | 383 | 104 | 1,851 |
 | sampling and four decisions (1.9 to 4.25 us) | 1 | 3,197 | 1,370 | 17,429 |
 | waiting and result cycle (4.25 to 7.8 us) | 7 | 1,133 | 326 | 5,622 |
+
+### Clear pulse only at decision edges
+
+A latch set by CLKD and CMP_EN and cleared when CLK falls now drives the TDC_CLR delay line, so the sixteen slow stages stay still while CMP_EN is low. The first decision, whose CMP_EN rises a clock-to-output delay after CLK, gets a whole pulse about 1 to 2.4 ns later, which still ends about 230 ns before the comparator fires, and the edge at which CMP_EN falls also gets a whole pulse rather than a runt. `clock_gate_timing` now measures the start of TDC_CLR at the capture edge as well as at the first edge and judges the hold against the capture edge's pulse. `converter_profile` at 0.4 LSB and tt gave 21,944 iterations and 145 s of CPU against 26,880 and 179 s for the ungated clock gate run beside it, with the same code, decisions and TDC codes. 81 % of the iterations are now in the decision window, about 380 time points a low phase (40 % rejected, mostly while the TDC lines fire) and 340 a high phase (the clear pulse and the DAC settling). In an idle cycle the clock gate takes 0.036 pJ instead of 0.709 pJ at tt, about 0.9 uW less at 100 kS/s. trtol 7 in the high phases of the decision window cut the iterations by a further 7 % with identical readings at tt and ss_cold, but was not kept because the tolerance check cannot clear it (next paragraph). A self-resetting clear pulse that falls back inside the high phase is the next candidate and is not built.
+
+The tolerance check's input of 150.7 LSB lies within 2 to 5 uV of a TDC threshold at its fourth or fifth decision on the extracted core. At ss_cold the loose run reads 661 with 6 decisions and the reltol 1e-4 run 660 with 7, and the ungated clock gate gives the same pair, so the gate is not the cause. At tt both read 661 with 8 decisions, with one TDC code 4 against 5. The check stays as it is and is listed.
 
 The trim search runs its probes in three ngspice processes. Each round runs the probe that the search needs next together with the probes that either outcome of it would need, and the search is then replayed on the readings, so it finds the same codes with the same 15 probes on its path (18 to 21 are run). At tt it took 68 s instead of 129 s.
 
@@ -219,7 +225,7 @@ The TDC step (0.711 ns at tt) no longer follows it. `signoff sim signoff/adc.tom
 
 ## Input range on the extracted core
 
-With the comparator and the TDC extracted, the top-plate parasitic taken from adc_dc's best-fit gain rose from 10.5 % to 12.06 % at tt, and the range with 64 tracking units fell to 1.0036 V at tt and 0.9868 V at ff_hot (CI on the clean clone of the build before this one), below the project row's 1.0 V. The extraction adds the input wiring and the kick-cancelling parts' wiring to the top plates. The 20- and 6-unit weights now follow the input as well, each with its own pair of bootstrapped switches on TRACK_BOT, so 90 units track. adc_dc on the extracted core gives 11.88 %, 10.97 % and 13.19 % at tt, ss_cold and ff_hot (79 units needed at ff_hot) and a range of 1.0591, 1.0699 and 1.0447 V, with a code error of 0.691, 0.299 and 0.691 LSB (`signoff sim signoff/adc.toml adc_dc --corner CORNER`, this build). The `clock_gate_timing` bench now loads TRACK_BOT with six bottom-plate switches.
+With the comparator and the TDC extracted, the top-plate parasitic taken from adc_dc's best-fit gain rose from 10.5 % to 12.06 % at tt, and the range with 64 tracking units fell to 1.0036 V at tt and 0.9868 V at ff_hot (CI on the clean clone of the build before this one), below the project row's 1.0 V. The extraction adds the input wiring and the kick-cancelling parts' wiring to the top plates. The 20- and 6-unit weights now follow the input as well, each with its own pair of bootstrapped switches on TRACK_BOT, so 90 units track. adc_dc on the extracted core then gave 11.88 %, 10.97 % and 13.19 % at tt, ss_cold and ff_hot (79 units needed at ff_hot) and a range of 1.0591, 1.0699 and 1.0447 V. With the MIM kick cancellers gone (below) the parasitic fell to 9.75 %, 8.80 % and 11.06 %, and the range is 1.0835, 1.0953 and 1.0684 V with a code error of 0.495, 0.292 and 0.499 LSB (`signoff sim signoff/adc.toml adc_dc --corner CORNER`, this build). 84 units would now do, but the 90 were kept. The `clock_gate_timing` bench now loads TRACK_BOT with six bottom-plate switches.
 
 ## Comparator kick on the drawn cell
 
@@ -228,3 +234,9 @@ The extracted comparator kicked the top plates by +12.1/-13.4 mV an edge at tt a
 ## Trim step after the kick canceller change
 
 With the MOS kick canceller the drawn comparator's trim grew by about 10 % at every corner, and at ff_hot the range of -13.00/+13.38 mV gave a step of 0.419 mV against 0.4 mV (`comparator_drift`, which prints the threshold at both ends of the range at 27 C). The input common mode during the integration is no longer pulled by the over-cancelling MIM, so the pair runs at a slightly lower gm against the same trim current. The trim unit fingers went from 0.6 to 0.54 um. The step became 0.342, 0.263 and 0.391 mV at tt, ss_cold and ff_hot, the range at ss_cold -8.17/+8.38 mV against 6 sigma of 7.02 mV (sigma 1.17 mV over 20 samples), and the held drift at the largest code at most 0.561 mV. The step fell by 7 % rather than 10 %, because the drain nets' wiring does not scale with the units. `signoff run signoff/comparator.toml` passes DRC, LVS and its noise row with the narrower units.
+
+## TDC step against the PMOS-steered comparator
+
+On the extracted core at tt, `tdc_codes` needed TRIM_TDC 15, the end of its range, and read T8 +0.56 code. `comparator_delay` on the extracted comparator gave an octave of 0.864, 1.050 and 0.817 ns at tt, ss_cold and ff_hot, while the Vernier step in `tdc_spacing` was 0.757, 0.994 and 0.688 ns, about 14 % short at tt, so the trim had to move every threshold to place T4 and the spread ran past its range. The fast line's imbalance device is now 0.36 um against the slow line's 0.15 um (a ratio of 2.4, with a DC current ratio of 2.26 to 2.32 at every corner), which makes the step 0.825, 1.088 and 0.750 ns. Stage 0 of the START line is a cell of its own (`tdc_stage_lead`) with a 0.28 um imbalance, which adds about 0.28 ns (about six trim codes) to the START path. With the trim found at 1.2 V and 27 C and held, `tdc_codes` on this build reads every threshold within -0.06 to +0.19 code at tt (trim 10) and -0.31 to +0.19 code at ff_hot (trim 15), but T1 at +0.56 code at ss_cold (trim 3), where the comparator's delay flattens above 16 LSB (0.844 ns from 16 to 32 LSB and 0.576 ns from 32 to 64 LSB against about 1.05 ns below). No single ratio meets T1 at both ss_cold and ff_hot: 0.38 um gave +0.69 and -0.44 code, 0.36 um gives +0.56 and -0.44 code. The drawn Vernier columns are still two identical cells side by side, and the area is unchanged.
+
+The trim procedure in adc_dc, which probes the core on the two arrays with the divider's taps (`core_probe`), finds TRIM_TDC 15 at tt and ff_hot and 12 at ss_cold, where `tdc_codes` finds 10, 15 and 3. A copy of the `tdc_codes` deck at tt with its inputs let float from 4 ns before the decision found 11 instead of 10, so the floating top plates are not the cause. The comparator trim (code 1 in `core_probe`, 0 in `tdc_codes`) and the divider's taps against stiff sources remain to be tested. The converter converts with the procedure's codes (code error 0.495, 0.292 and 0.499 LSB), but a code at the end of the range leaves no margin, so this stays open.
