@@ -127,16 +127,18 @@ A whole CI run on a clean clone of an earlier build (2026-12-23, ending SIGNOFF 
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench once (2026-12-23, on an earlier build with the schematic comparator and TDC) at four corners that the sign-off corners do not reach. It was not rerun after the core was drawn, the kick canceller and TDC ratio changed and the clear pulse was gated. Every block worked at each of them. The TDC's reading error, already a listed miss at the sign-off corners, is the one figure that misses here too. The `tdc_codes` and `clock_gate_timing` rows were rerun one corner at a time on the decks that start from 0 V with `uic` (`signoff sim benches/crossings.toml tdc_codes --corner CORNER -j 1`).
+`make crossings` ran each block's shortest bench once on this build (extracted comparator and TDC, the clear pulse gated) at four corners that the sign-off corners do not reach. Every block worked at each of them. The TDC's reading error misses ±0.5 code at three of them: at ff with 1.08 V and 85 C the trim found at 1.2 V and 27 C sits at the end of its range, and with ss transistors and bcs passives the comparator's octave (1.33 ns, its tail charge set by a MIM) outgrows the TDC step, which the MIM corner does not move. Both are listed in `signoff/pending`.
 
 | bench | ss, 1.08 V, -40 C | ff, 1.08 V, 85 C | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|
 | sample_switch_stress, largest \|Vgs\| (limit 1.32 V) | 1.184 V | 1.127 V | 1.293 V | 1.253 V |
 | dac_settle, 240-unit weight to 0.1 LSB (limit 100 ns) | 54.8 ns | 35.2 ns | 35.4 ns | 49.3 ns |
 | vcm_divider_dc, power (limit 0.5 uW) and Vtop error | 0.373 uW, 0.001 % | 0.456 uW, -0.13 % | 0.451 uW, 0.001 % | 0.370 uW, 0.12 % |
-| comparator_delay, 0.25 / 32 / 512 LSB | 10.58 / 4.65 / 4.26 ns | 13.23 / 6.36 / 5.87 ns | 10.03 / 4.62 / 4.09 ns | 8.86 / 4.17 / 3.75 ns |
-| tdc_codes, worst threshold error with the trim held (limit ±0.5 code) | +0.94 (T1) | +0.94 (T8) | +0.94 (T1) | +0.56 (T8) |
-| clock_gate_timing, T hold margin after TDC_CLR starts | 6.20 ns | 6.14 ns | 6.20 ns | 4.65 ns |
+| comparator_delay, 0.25 / 32 / 512 LSB, and the octave step | 15.66 / 8.24 / 7.32 ns, 1.06 ns | 15.63 / 8.98 / 8.72 ns, 0.97 ns | 18.04 / 8.65 / 6.81 ns, 1.33 ns | 11.11 / 6.25 / 5.59 ns, 0.70 ns |
+| tdc_codes, worst threshold error with the trim held (limit ±0.5 code) | +0.56 (T1, trim 3) | -0.94 (T8, trim 15) | +0.94 (T6 to T8, trim 15) | +0.44 (T1, trim 3) |
+| clock_gate_timing, T hold margin after TDC_CLR starts | 7.37 ns | 7.04 ns | 7.30 ns | 5.33 ns |
+
+The run: `make crossings` (`signoff sim benches/crossings.toml ... -j 4`), this build, 2026-12-23.
 
 ## Layout of the tree
 
