@@ -127,7 +127,7 @@ A whole CI run on a clean clone of an earlier build (2026-12-23, ending SIGNOFF 
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench once on this build (extracted comparator and TDC, the clear pulse gated) at four corners that the sign-off corners do not reach. Every block worked at each of them. The TDC's reading error misses ±0.5 code at three of them: at ff with 1.08 V and 85 C the trim found at 1.2 V and 27 C sits at the end of its range, and with ss transistors and bcs passives the comparator's octave (1.33 ns, its tail charge set by a MIM) outgrows the TDC step, which the MIM corner does not move. Both are listed in `signoff/pending`.
+`make crossings` ran each block's shortest bench once on this build (extracted comparator and TDC, the clear pulse gated) at four corners that the sign-off corners do not reach. Every block worked at each of them. The TDC's reading error misses ±0.5 code at three of them: at ff with 1.08 V and 85 C the trim found at 1.2 V and 27 C sits at the end of its range, and with ss transistors and bcs passives the comparator's octave grows to 1.33 ns (its tail charge is set by a MIM); the TDC step at that corner was not measured. Both are listed in `signoff/pending`.
 
 | bench | ss, 1.08 V, -40 C | ff, 1.08 V, 85 C | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|
