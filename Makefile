@@ -31,7 +31,7 @@ skip_table:
 	python3 rtl/gen_skip_table.py
 
 # one typical conversion set: trim, five DC inputs, codes, decisions and TDC codes
-sim: netlist rtl
+sim: netlist pex rtl
 	python3 -m benches.sim
 
 # review runs outside the rows

@@ -8,6 +8,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEAVES = ["sample_switch", "dac_array", "dac_switch", "vcm_divider", "comparator", "tdc", "clock_gate"]
+DRAWN = {"comparator", "tdc"}
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 CORNER_LIBS = {"tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt")}
 
@@ -40,11 +41,15 @@ def prepare(folder, name):
     header += [f".param {key}={value}" for key, value in corner["params"].items()]
     (folder / "header.spice").write_text("\n".join(header) + "\n")
 
+    # take the drawn leaves from their extraction, as the sign-off benches do
     netlists = []
     for leaf in LEAVES:
-        path = ROOT / "build" / "xschem" / f"{leaf}.spice"
+        if leaf in DRAWN:
+            path = ROOT / "build" / "pex" / f"{leaf}.spice"
+        else:
+            path = ROOT / "build" / "xschem" / f"{leaf}.spice"
         if not path.exists():
-            raise SystemExit(f"{path} is missing: run make netlist")
+            raise SystemExit(f"{path} is missing: run make all")
         netlists.append(path.read_text())
     (folder / "cells.spice").write_text("\n".join(netlists))
 

@@ -57,7 +57,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | command | what it does |
 |---|---|
 | `make all` | netlists the xschem leaves, draws the comparator and the TDC and extracts them (`make layout pex`), compiles the controller for co-simulation and synthesises it |
-| `make sim` | one typical conversion set outside the sign-off run: trim search, then five DC inputs, printing each probe, each conversion as it starts and ends, and a table of codes, decisions and TDC codes. `SIM_JOBS=N` runs at most N ngspice processes at a time. It took 540 s with `SIM_JOBS=2`; with the five conversions side by side it needs about 70 s for the trim plus the slowest conversion, about 4.3 minutes on 8 cores (estimated, not measured on an idle machine) |
+| `make sim` | one typical conversion set outside the sign-off run: trim search, then five DC inputs, printing each probe, each conversion as it starts and ends, and a table of codes, decisions and TDC codes. `SIM_JOBS=N` runs at most N ngspice processes at a time. It simulates the drawn comparator and TDC from their extractions, as the sign-off benches do. On this 8-core machine with nothing else running it took 341 s (about 85 s for the trim, then the five conversions side by side, the slowest 253 s of CPU), against the 5 minutes aimed at, which is listed in `signoff/pending` |
 | `make test` | the test command: pytest, then `signoff run` on `signoff/comparator.toml`, `signoff/tdc.toml` and `signoff/adc.toml` |
 | `make layout` | draws the comparator and the TDC from the kit's device generators in one Magic run (`build/layout/comparator.gds`, `build/layout/tdc.gds`); `make layout-plot` redraws `doc/comparator_layout.png` and `doc/tdc_layout.png` |
 | `make review-r1` | one conversion with the TDC clear traced (`doc/r1_tdc_clear.png`) |
