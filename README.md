@@ -26,15 +26,15 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 
 | figure | limit | measured | corner | from | run |
 |---|---|---|---|---|---|
-| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.495 LSB | tt | extracted core | `signoff sim signoff/adc.toml adc_dc --corner tt`, this build |
-| code error at five DC inputs (code_error) | at most 2 LSB | 0.292 / 0.499 LSB | ss_cold / ff_hot | extracted core | `signoff sim signoff/adc.toml adc_dc --corner CORNER`, this build |
+| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.495 LSB | tt | extracted core | `signoff sim signoff/adc.toml adc_dc --corner tt` and CI on a clean clone, this build |
+| code error at five DC inputs (code_error) | at most 2 LSB | 0.292 / 0.499 LSB | ss_cold / ff_hot | extracted core | `signoff sim signoff/adc.toml adc_dc --corner CORNER` and CI on a clean clone, this build |
 | input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0835 / 1.0953 / 1.0684 V | tt / ss_cold / ff_hot | extracted core | the same adc_dc runs |
-| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.172 / 0.391 / 0.891 mV worst of 20 samples | tt / ss_cold / ff_hot | extracted comparator (before the kick canceller and trim unit changes), schematic arrays and divider | `signoff sim signoff/adc.toml core_offset --corner CORNER -j 3`, previous build |
+| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.141 / 0.359 / 0.828 mV worst of 20 samples | tt / ss_cold / ff_hot | extracted comparator, schematic arrays and divider | CI on a clean clone of this build (`signoff run signoff/adc.toml`), 2026-12-23 |
 | untrimmed comparator offset sigma | the plan's 2 mV | 1.26 / 1.17 / 1.42 mV over 20 samples | tt / ss_cold / ff_hot | extracted comparator | `signoff sim signoff/adc.toml comparator_offset --samples 20 --corner CORNER`, this build with 0.6 um trim fingers |
 | comparator trim step, range and held drift | step at most 0.4 mV, range at least 6 sigma, drift at most 1.2 mV | step 0.342 / 0.263 / 0.391 mV, range ±10.6 / ±8.2 / ±12.1 mV, drift 0.33 / 0.09 / 0.56 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_drift`, this build |
 | comparator kick on the top plates, rising / falling edge | the plan's 2 mV | +0.28/-1.26, -0.36/-0.84, +1.31/-1.90 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_kick`, this build |
 | TDC reading error with the trim held | the plan's ±0.5 code | +0.19 / +0.56 (T1) / -0.31 code | tt / ss_cold / ff_hot | extracted core | `tdc_codes`, this build (listed) |
-| power at tt (power) | at most 20 uW | 11.10 uW (analog supply 4.51, reference 0.46, controller 6.13) | tt | schematic and OpenSTA | CI on a clean clone, previous build |
+| power at tt (power) | at most 20 uW | 12.09 uW (analog supply 5.51, reference 0.46, controller 6.13) | tt | extracted core, schematic leaves and OpenSTA | CI on a clean clone of this build, 2026-12-23 |
 | controller bench failures (logic_bench) | 0 | 0 of 32 checks | none | RTL, with a behavioural residue, comparator and TDC written in the testbench (not the real-number model) | `python3 tests/logic/run_logic.py` |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | none | RTL, Icarus | `python3 tests/logic/run_logic.py` |
 | comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.205 mV, worst of the three corners | tt, ss_cold, ff_hot | .noise estimate of the first stage over the time to the second stage's firing, timed by the extracted comparator | `signoff run signoff/comparator.toml`, this build |
@@ -123,7 +123,7 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 | logic | the controller's RTL bench and reset test on Icarus | logic_bench, logic_reset | seconds |
 | comparator_noise (in `signoff/comparator.toml`) | .noise estimate of the first stage, timed by the extracted comparator's integration | input_noise | seconds at each corner |
 
-A whole CI run on a clean clone of an earlier build (2026-12-23, ending SIGNOFF OPEN) took 24.0 minutes on this 8-core machine and 159 CPU-minutes, against the 180 core-minute budget; most of it is the three adc_dc runs and core_offset. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
+A whole CI run on a clean clone of this build (2026-12-23, SIGNOFF PASS for the comparator and the TDC, SIGNOFF OPEN for the converter) took about 33 minutes on this 8-core machine, of which `signoff/adc.toml` took 20.4 minutes; its CPU time was not summed. An earlier build's CI took 159 CPU-minutes against the 180 core-minute budget, most of it the three adc_dc runs and core_offset. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
 
 ## Crossings
 

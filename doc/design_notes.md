@@ -240,3 +240,7 @@ With the MOS kick canceller the drawn comparator's trim grew by about 10 % at ev
 On the extracted core at tt, `tdc_codes` needed TRIM_TDC 15, the end of its range, and read T8 +0.56 code. `comparator_delay` on the extracted comparator gave an octave of 0.864, 1.050 and 0.817 ns at tt, ss_cold and ff_hot, while the Vernier step in `tdc_spacing` was 0.757, 0.994 and 0.688 ns, about 14 % short at tt, so the trim had to move every threshold to place T4 and the spread ran past its range. The fast line's imbalance device is now 0.36 um against the slow line's 0.15 um (a ratio of 2.4, with a DC current ratio of 2.26 to 2.32 at every corner), which makes the step 0.825, 1.088 and 0.750 ns. Stage 0 of the START line is a cell of its own (`tdc_stage_lead`) with a 0.28 um imbalance, which adds about 0.28 ns (about six trim codes) to the START path. With the trim found at 1.2 V and 27 C and held, `tdc_codes` on this build reads every threshold within -0.06 to +0.19 code at tt (trim 10) and -0.31 to +0.19 code at ff_hot (trim 15), but T1 at +0.56 code at ss_cold (trim 3), where the comparator's delay flattens above 16 LSB (0.844 ns from 16 to 32 LSB and 0.576 ns from 32 to 64 LSB against about 1.05 ns below). No single ratio meets T1 at both ss_cold and ff_hot: 0.38 um gave +0.69 and -0.44 code, 0.36 um gives +0.56 and -0.44 code. The drawn Vernier columns are still two identical cells side by side, and the area is unchanged.
 
 The trim procedure in adc_dc, which probes the core on the two arrays with the divider's taps (`core_probe`), finds TRIM_TDC 15 at tt and ff_hot and 12 at ss_cold, where `tdc_codes` finds 10, 15 and 3. Two scratch copies of the `tdc_codes` deck at tt narrow it down. With its inputs let float from 4 ns before the decision it found 11 instead of 10, and with VRP and VRN behind 600 kohm and 0.4 pF, as the divider's taps are, it found 7. Neither moves the code towards 15, so the floating top plates and the taps are not the cause. The comparator trim (code 1 in `core_probe`, 0 in `tdc_codes`), the comparator clock (a bench buffer in `core_probe`, the clock gate in `tdc_codes`) and the start (an operating point against a supply ramp) remain to be tested. The converter converts with the procedure's codes (code error 0.495, 0.292 and 0.499 LSB), but a code at the end of the range leaves no margin, so this stays open.
+
+## make sim ran the schematic core
+
+`make sim` built its own netlists from the xschem leaves only, so after the core was drawn it still simulated the schematic comparator and TDC while every sign-off bench simulated their extractions. On this build its trim search found TRIM_TDC 0 at tt, where adc_dc on the extracted core found 15, with the same comparator code. It now takes the comparator and the TDC from `build/pex` (the `sim` target depends on `pex`) and finds 15 with a code error of 0.495 LSB, as adc_dc does. The extraction therefore moves the procedure's TDC code by 15 codes, about 0.75 ns between START and STOP, which leaves TRIM_TDC at the end of its range (TDC step against the PMOS-steered comparator, above). Where in the drawn cells that delay arises was not traced.
