@@ -69,7 +69,7 @@ on the schematic or the extracted core, as each result says, and each result nam
      - trim through an auxiliary pair driven from VREF-derived levels of its own
      - ``core_offset`` at every corner; ``comparator_trim`` with an applied offset driving the
        trim to each end of its range; ``comparator_drift``
-     - the trim uses taps of its own, VTP and VTN; ``comparator_trim`` applies ±7.5 and ±14 mV and with the first redesigned cut drove the search to codes 18/-21 and 31/-32 at tt (not rerun on the second cut); ``core_offset`` in CI (2026-12-23) left at most 0.172, 1.766 and 0.766 mV over 20 samples at tt, ss_cold and ff_hot, with the trim found at 1.2 V and 27 C and held, using codes up to ±31 at ss_cold (met on the schematic comparators). On the extracted core with PMOS trim switches ``core_offset`` gave at most 0.172, 0.391 and 0.891 mV over 20 samples at tt, ss_cold and ff_hot (single-corner ``signoff sim`` runs of this build, 2026-12-23), after the first drawn trim had left 8 of 60 samples outside the limit at its carries (design notes)
+     - the trim uses taps of its own, VTP and VTN; ``comparator_trim`` applies ±7.5 and ±14 mV and with the first redesigned cut drove the search to codes 18/-21 and 31/-32 at tt (not rerun on the second cut); ``core_offset`` in CI (2026-12-23) left at most 0.172, 1.766 and 0.766 mV over 20 samples at tt, ss_cold and ff_hot, with the trim found at 1.2 V and 27 C and held, using codes up to ±31 at ss_cold (met on the schematic comparators). On the extracted core with PMOS trim switches, the MOS kick canceller and 0.54 um trim fingers ``core_offset`` gave at most 0.141, 0.359 and 0.828 mV over 20 samples at tt, ss_cold and ff_hot (CI on a clean clone of this build, 2026-12-23, met), after the first drawn trim had left 8 of 60 samples outside the limit at its carries (design notes)
    * - R9
      - the CI budget priced only the whole conversions
      - medium
