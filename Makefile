@@ -8,9 +8,9 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist layout pex layout-plot rtl synth skip_table sim test review-r1 assist trace tolerance crossings plots clean
+.PHONY: all netlist layout pex layout-plot rtl synth flow skip_table sim test review-r1 assist trace tolerance crossings plots clean
 
-all: netlist layout pex rtl synth
+all: netlist layout pex rtl synth flow
 
 # controller image for d_cosim
 rtl: build/rtl/sar_ctrl.vvp
@@ -25,6 +25,16 @@ synth: build/flow/sar_ctrl_synth.v
 build/flow/sar_ctrl_synth.v: rtl/sar_ctrl.sv rtl/skip_table.svh flow/synth.tcl
 	@mkdir -p build/flow
 	yosys -q -l build/flow/synth.log -c flow/synth.tcl
+
+# controller placed and routed by the OpenROAD flow, timed at the slow and fast libraries
+FLOW_INPUTS := rtl/sar_ctrl.sv rtl/skip_table.svh flow/route.sh flow/config.mk flow/sar_ctrl.sdc \
+	flow/make_tracks.tcl flow/fastroute.tcl flow/check.tcl flow/antenna.tcl
+NUM_CORES ?= 2
+
+flow: build/flow/sar_ctrl.v
+
+build/flow/sar_ctrl.v: $(FLOW_INPUTS)
+	NUM_CORES=$(NUM_CORES) sh flow/route.sh
 
 # regenerate the committed skip table
 skip_table:

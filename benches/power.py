@@ -49,11 +49,13 @@ def record_activity(tables, conversions, vdd, path):
 
 
 def controller_power(workdir, record, count):
-    """Replay the recorded run on the synthesised controller and read OpenSTA's power."""
+    """Replay the recorded run on the routed controller and read OpenSTA's power."""
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    netlist = ROOT / "build" / "flow" / "sar_ctrl_synth.v"
-    if not netlist.exists():
-        raise RuntimeError(f"{netlist} is missing: run make all")
+    netlist = ROOT / "build" / "flow" / "sar_ctrl.v"
+    parasitics = ROOT / "build" / "flow" / "sar_ctrl.spef"
+    for path in (netlist, parasitics):
+        if not path.exists():
+            raise RuntimeError(f"{path} is missing: run make all")
     image = workdir / "activity_gl.vvp"
     vcd = workdir / "sar_ctrl_activity.vcd"
     subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-o", str(image),
@@ -66,7 +68,8 @@ def controller_power(workdir, record, count):
     print(replay.stdout.strip())
     if not re.search(r"^\d+ passed, 0 failed$", replay.stdout, re.MULTILINE):
         raise RuntimeError("the gate-level replay does not match the transistor run")
-    environment = dict(os.environ, SAR_CTRL_NETLIST=str(netlist), SAR_CTRL_VCD=str(vcd))
+    environment = dict(os.environ, SAR_CTRL_NETLIST=str(netlist), SAR_CTRL_SPEF=str(parasitics),
+                       SAR_CTRL_VCD=str(vcd))
     sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "power.tcl")],
                          capture_output=True, text=True, cwd=ROOT, env=environment, timeout=600)
     (workdir / "sta.log").write_text(sta.stdout + sta.stderr)

@@ -1,21 +1,23 @@
 #!/bin/sh
-# Controller power: synthesis, recorded conversion set, gate-level replay, OpenSTA
+# Controller power: recorded conversion set, replay on the routed netlist, OpenSTA
 set -e
 cd "$(dirname "$0")/.."
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 CELLS=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 mkdir -p build/flow build/rtl
 
-echo "synthesising sar_ctrl"
-yosys -q -l build/flow/synth.log -c flow/synth.tcl
+if [ ! -s build/flow/sar_ctrl.v ] || [ ! -s build/flow/sar_ctrl.spef ]; then
+  echo "ERROR: no routed controller in build/flow, run make flow"
+  exit 1
+fi
 
 echo "recording a conversion set on the RTL"
 iverilog -g2012 -I rtl -I benches -o build/flow/activity_rtl.vvp rtl/sar_ctrl.sv benches/logic_activity.sv
 vvp -n build/flow/activity_rtl.vvp +record=build/flow/conversion_set.txt
 
-echo "replaying it on the gate-level netlist"
+echo "replaying it on the routed netlist"
 iverilog -g2012 -I benches -o build/flow/activity_gl.vvp "$CELLS/sg13g2_udp.v" "$CELLS/sg13g2_stdcell.v" \
-  build/flow/sar_ctrl_synth.v benches/logic_activity.sv 2>build/flow/activity_gl.log
+  build/flow/sar_ctrl.v benches/logic_activity.sv 2>build/flow/activity_gl.log
 vvp -n build/flow/activity_gl.vvp +replay=build/flow/conversion_set.txt \
   +vcd=build/flow/sar_ctrl_activity.vcd | tee build/flow/replay.log
 grep -q "^[0-9]* passed, 0 failed$" build/flow/replay.log

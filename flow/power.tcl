@@ -1,6 +1,6 @@
 # sar_ctrl power from gate-level activity
 # Run from the project root: sta -no_init -no_splash -exit flow/power.tcl
-# SAR_CTRL_NETLIST, SAR_CTRL_VCD and SAR_CTRL_VCD_SCOPE override the defaults.
+# SAR_CTRL_NETLIST, SAR_CTRL_SPEF, SAR_CTRL_VCD and SAR_CTRL_VCD_SCOPE override the defaults.
 
 proc setting {name default} {
   if {[info exists ::env($name)]} { return $::env($name) }
@@ -14,26 +14,39 @@ proc fail {message} {
 
 set pdk_root [setting PDK_ROOT /opt/pdk]
 set liberty $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-set netlist [setting SAR_CTRL_NETLIST build/flow/sar_ctrl_synth.v]
+set netlist [setting SAR_CTRL_NETLIST build/flow/sar_ctrl.v]
+set parasitics [setting SAR_CTRL_SPEF build/flow/sar_ctrl.spef]
 set vcd [setting SAR_CTRL_VCD build/flow/sar_ctrl_activity.vcd]
 set scope [setting SAR_CTRL_VCD_SCOPE logic_activity/dut]
 
-# Read the cells and the netlist
-foreach path [list $liberty $netlist $vcd] {
+# Read the cells and the routed netlist
+foreach path [list $liberty $netlist $parasitics $vcd flow/sar_ctrl.sdc] {
   if {![file readable $path]} { fail "cannot read $path" }
 }
 if {[catch {read_liberty $liberty} message]} { fail "read_liberty: $message" }
 if {[catch {read_verilog $netlist} message]} { fail "read_verilog: $message" }
 if {[catch {link_design sar_ctrl} message] || [get_cells *] eq ""} { fail "link_design: $message" }
 
-# Clock at 2 MHz
-create_clock -name clk -period 500 [get_ports clk]
-set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
-set_output_delay 0 -clock clk [all_outputs]
-set_input_transition 0.1 [all_inputs]
+# Constrain it as routed and annotate the extracted wiring
+if {[catch {read_sdc flow/sar_ctrl.sdc} message]} { fail "read_sdc: $message" }
+set_propagated_clock [all_clocks]
+if {[catch {read_spef $parasitics} message]} { fail "read_spef: $message" }
 
-# Estimated load of the receiving buffer and wire on every output, in pF
-set_load 0.01 [all_outputs]
+# Check the annotation. The clock tree's dummy loads (clkload*) drive no net and have none.
+sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set parasitic_summary [sta::redirect_string_end]
+set unannotated {}
+foreach line [lrange [split $parasitic_summary "\n"] 1 end] {
+  set name [string trim $line]
+  if {$name ne "" && ![string match "Found *" $name] && ![string match clkload* $name]} {
+    lappend unannotated $name
+  }
+}
+if {![string match "Found *" $parasitic_summary] || [llength $unannotated] > 0} {
+  fail "drivers without parasitics: $unannotated"
+}
+puts "parasitics from $parasitics on every loaded net"
 
 # Annotate switching activity from the gate-level run
 puts "reading activity from $vcd (scope $scope)"

@@ -100,12 +100,12 @@ module sar_ctrl (
     end
   end
 
-  // Sum the weights applied downwards. Every weight has been applied by the result cycle,
-  // so 511 + sum(s_k W_k) + d11 equals twice this sum plus d11 and stays within 0 to 1023.
+  // Sum the weights that the result cycle will hold downwards. Every weight has been applied
+  // by then, so 511 + sum(s_k W_k) + d11 equals twice this sum plus d11 and stays within 0 to 1023.
   always_comb begin
     total = '0;
     for (int k = 0; k < LAST_STEP; k++)
-      if (dac_dn[k]) total = total + WEIGHTS[8*k +: 8];
+      if (dn_next[k]) total = total + WEIGHTS[8*k +: 8];
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -136,20 +136,20 @@ module sar_ctrl (
     end
   end
 
-  // Hold the result in latches open for the result cycle. Their inputs settle just after
-  // the edge that starts it and stay put until the next conversion clears the DAC, and
-  // latches save the clock power of nineteen flops that would load once a conversion.
-  always_latch begin
+  // Load the result at the edge that raises eoc, from the state that edge loads, so that the
+  // results change in the cycle in which eoc is high. Flops keep these paths timed on clk, at
+  // about 2 uW of clock power against latches (OpenSTA on the routed netlist).
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code = '0;
-      decisions = 4'd0;
-      first_sign = 1'b0;
-      first_tdc = 4'd0;
-    end else if (eoc) begin
-      code = {total, last_bit};
-      decisions = used;
-      first_sign = held_sign;
-      first_tdc = held_tdc;
+      code <= '0;
+      decisions <= 4'd0;
+      first_sign <= 1'b0;
+      first_tdc <= 4'd0;
+    end else if (cycle_next == RESULT_CYCLE) begin
+      code <= {total, last_bit_next};
+      decisions <= used_next;
+      first_sign <= held_sign_next;
+      first_tdc <= held_tdc_next;
     end
   end
 
