@@ -58,9 +58,9 @@ def controller_power(workdir, record, count):
             raise RuntimeError(f"{path} is missing: run make all")
     image = workdir / "activity_gl.vvp"
     vcd = workdir / "sar_ctrl_activity.vcd"
-    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-o", str(image),
+    subprocess.run(["iverilog", "-g2012", "-o", str(image),
                     f"{pdk_root}/{CELLS}/sg13g2_udp.v", f"{pdk_root}/{CELLS}/sg13g2_stdcell.v",
-                    str(netlist), str(ROOT / "benches" / "logic_activity.sv")],
+                    str(netlist), str(ROOT / "tests" / "logic" / "logic_activity.sv")],
                    check=True, capture_output=True)
     replay = subprocess.run(["vvp", "-n", str(image), f"+replay={record}", f"+vcd={vcd}",
                              f"+conversions={count}"],

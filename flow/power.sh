@@ -12,12 +12,12 @@ if [ ! -s build/flow/sar_ctrl.v ] || [ ! -s build/flow/sar_ctrl.spef ]; then
 fi
 
 echo "recording a conversion set on the RTL"
-iverilog -g2012 -I rtl -I benches -o build/flow/activity_rtl.vvp rtl/sar_ctrl.sv benches/logic_activity.sv
+iverilog -g2012 -I rtl -o build/flow/activity_rtl.vvp rtl/sar_ctrl.sv tests/logic/logic_activity.sv
 vvp -n build/flow/activity_rtl.vvp +record=build/flow/conversion_set.txt
 
 echo "replaying it on the routed netlist"
-iverilog -g2012 -I benches -o build/flow/activity_gl.vvp "$CELLS/sg13g2_udp.v" "$CELLS/sg13g2_stdcell.v" \
-  build/flow/sar_ctrl.v benches/logic_activity.sv 2>build/flow/activity_gl.log
+iverilog -g2012 -o build/flow/activity_gl.vvp "$CELLS/sg13g2_udp.v" "$CELLS/sg13g2_stdcell.v" \
+  build/flow/sar_ctrl.v tests/logic/logic_activity.sv 2>build/flow/activity_gl.log
 vvp -n build/flow/activity_gl.vvp +replay=build/flow/conversion_set.txt \
   +vcd=build/flow/sar_ctrl_activity.vcd | tee build/flow/replay.log
 grep -q "^[0-9]* passed, 0 failed$" build/flow/replay.log

@@ -14,9 +14,19 @@ module logic_reset;
 
   sar_ctrl dut (.*);
 
-  `include "logic_model.sv"
-
   always #250 clk = !clk;
+
+  // Drive random comparator and TDC levels in each low phase once reset is released,
+  // bubbles included, and clear the TDC after each rising edge as the clock gate does
+  bit driving = 1'b0;
+  always @(negedge clk) if (driving) begin
+    #100;
+    dec = $urandom;
+    tdc = $urandom;
+  end
+  always @(posedge clk) if (driving) begin
+    #5 tdc = 8'h00;
+  end
 
   wire [45:0] outputs = {sample_en, cmp_en, dac_up, dac_dn, code, eoc, decisions, first_sign, first_tdc};
 
@@ -47,7 +57,7 @@ module logic_reset;
     assist_en = 1'b1;
     dec = 1'b0;
     tdc = 8'h00;
-    vin_lsb = 123.4;
+    driving = 1'b1;
     #13 rst_n = 1'b1;
     repeat (45) begin
       @(posedge clk);
