@@ -34,7 +34,7 @@ module logic_bench;
     end
   endtask
 
-  // Controller's weights, weight k at index k
+  // Return the controller's weight k
   function automatic int design_weight(input int k);
     case (k)
       0: return 240;
@@ -51,7 +51,7 @@ module logic_bench;
     endcase
   endfunction
 
-  // Parameters, read from the model's own file
+  // Read the parameters from the model's own file
   string parameters;
   real tracking_gain = 0.0, unit_step_mv = 0.0, offset_mv = 0.0, trim_step_mv = 0.0, offset_trim = 0.0;
   real weight[10];
@@ -96,12 +96,12 @@ module logic_bench;
           "parameter file is not ideal: noise, pedestal or offset present");
   endtask
 
-  // Decision of an ideal comparator, with TDC code 8 (below Vtop/2^7) read as +1
+  // Decide as an ideal comparator, reading TDC code 8 (below Vtop/2^7) as +1
   function automatic bit reads_positive(input real residue);
     return residue >= 0.0 || -residue < VTOP_LSB / 2.0 ** 7;
   endfunction
 
-  // Eleven plain decisions on the residue that the input leaves
+  // Take eleven plain decisions on the residue that the input leaves
   function automatic int ideal_code(input real volts);
     real residue;
     int total;
@@ -120,9 +120,9 @@ module logic_bench;
     return (total < 0) ? 0 : (total > 1023) ? 1023 : total;
   endfunction
 
-  // Weights set without a comparison after step `step` with TDC code `tdc_code`: the
-  // following weights take the opposite sign while the weight less the ones after it is
-  // at least Vtop/2^(code-2), and the eleventh decision counts as a weight of zero
+  // Count the weights set without a comparison after a step and its TDC code. They follow
+  // while the weight less the ones after it is at least Vtop/2^(code-2), as the README gives
+  // the rule, with the eleventh decision as a weight of zero.
   function automatic int rule_skips(input int step, input int tdc_code);
     real bound, remaining;
     int count;
@@ -138,6 +138,7 @@ module logic_bench;
     return count;
   endfunction
 
+  // Decode the thermometer as its run of ones from T1
   function automatic int thermometer_code(input logic [7:0] t);
     int value = 8;
     for (int k = 7; k >= 0; k--)
@@ -145,7 +146,7 @@ module logic_bench;
     return value;
   endfunction
 
-  // Decision monitor
+  // Monitor every decision
   int expected_step = 0;
   int frame_decisions = 0;
   int implied_last = -1;
@@ -158,6 +159,7 @@ module logic_bench;
   int residue_errors = 0;
   int count_errors = 0;
 
+  // Restart the walk with each frame and at reset
   always @(posedge dut.sample_en) begin
     expected_step = 0;
     frame_decisions = 0;
@@ -230,18 +232,19 @@ module logic_bench;
     end
   end
 
+  // Check the decision count and the last bit at each result
   always @(posedge eoc) begin
     #1;
     if (decisions != frame_decisions || expected_step < STEPS) begin
       count_errors++;
       if (count_errors <= 5)
-        $display("FAIL %0d decisions reported, %0d by the rule, stopped before step %0d",
+        $display("FAIL %0d decisions reported, %0d seen, the rule at step %0d of 11",
                  decisions, frame_decisions, expected_step);
     end
     if (implied_last < 0 || code[0] != implied_last[0]) skip_errors++;
   end
 
-  // Sequence checks at every rising edge
+  // Check the sequence at every rising edge
   integer cycle = -1;
   integer enabled_cycles = 0;
   integer sequence_errors = 0;
@@ -286,11 +289,11 @@ module logic_bench;
     int result, used, reference;
     reference = ideal_code(residue_lsb / lsb_per_volt);
     convert(residue_lsb / lsb_per_volt, assist, result, used);
-    $display("%+8.2f LSB assist %0d: code %0d, %0d decisions, ideal %0d", residue_lsb, assist, result,
+    $display("%8.2f LSB assist %0d: code %0d, %0d decisions, ideal %0d", residue_lsb, assist, result,
              used, reference);
-    check(reference == expected, $sformatf("%+.2f LSB: ideal code %0d, expected %0d", residue_lsb,
+    check(reference == expected, $sformatf("%.2f LSB: ideal code %0d, expected %0d", residue_lsb,
                                            reference, expected));
-    check(result == expected, $sformatf("%+.2f LSB assist %0d gave %0d, expected %0d", residue_lsb,
+    check(result == expected, $sformatf("%.2f LSB assist %0d gave %0d, expected %0d", residue_lsb,
                                         assist, result, expected));
   endtask
 
@@ -302,6 +305,8 @@ module logic_bench;
   initial begin
     read_parameters();
     #1000 rst_n = 1'b1;
+
+    // Convert the review's inputs and a few more in both modes
 
     $display("known inputs");
     for (int assist = 0; assist < 2; assist++) begin
@@ -315,6 +320,7 @@ module logic_bench;
       known_code(700.0, 1023, assist);
     end
 
+    // Sweep the range, each input with the assist off and then on
     $display("sweep with the assist off and on");
     code_errors = 0;
     spread_errors = 0;
@@ -343,6 +349,7 @@ module logic_bench;
     check(full_errors == 0, $sformatf("%0d conversions with the assist off used fewer than eleven decisions", full_errors));
     check(sum_on < sum_off, "the assist did not reduce the mean decisions");
 
+    // Convert beyond full scale, where an end code must hold
     $display("inputs beyond full scale");
     full_errors = 0;
     foreach (volts_beyond[index]) begin
@@ -351,12 +358,13 @@ module logic_bench;
         expected = (volts_beyond[index] > 0.0) ? 1023 : 0;
         if (result != expected) begin
           full_errors++;
-          $display("FAIL %+.3f V assist %0d gave %0d", volts_beyond[index], assist, result);
+          $display("FAIL %.3f V assist %0d gave %0d", volts_beyond[index], assist, result);
         end
       end
     end
     check(full_errors == 0, $sformatf("%0d inputs beyond full scale did not read an end code", full_errors));
 
+    // Reset during the fourth decision of a frame, then convert twice
     $display("reset in the middle of a frame");
     convert(300.2 / lsb_per_volt, 1'b1, result, used);
     @(posedge dut.sample_en);
@@ -385,6 +393,7 @@ module logic_bench;
     convert(-57.3 / lsb_per_volt, 1'b1, result, used);
     check(result == ideal_code(-57.3 / lsb_per_volt), $sformatf("second conversion after reset gave %0d", result));
 
+    // Tally the monitors
     $display("%0d decisions monitored, %0d weights set without a comparison", monitored, skip_checks);
     check(monitored > 1000 && skip_checks > 100, "too few decisions monitored");
     check(step_errors == 0, $sformatf("%0d decisions at an unexpected step", step_errors));
