@@ -8,9 +8,9 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist layout pex layout-plot rtl synth flow skip_table sim test review-r1 assist trace tolerance crossings plots clean
+.PHONY: all netlist layout pex layout-plot rtl synth model flow skip_table sim test review-r1 assist trace tolerance crossings plots clean
 
-all: netlist layout pex rtl synth flow
+all: netlist layout pex rtl synth model flow
 
 # controller image for d_cosim
 rtl: build/rtl/sar_ctrl.vvp
@@ -120,3 +120,13 @@ build/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# the real-number model around the controller's RTL, compiled once
+MODEL_SOURCES := model/sar_adc_model.sv model/model_bench.sv rtl/sar_ctrl.sv rtl/skip_table.svh
+model: build/model/sar_adc_model
+
+build/model/sar_adc_model: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing --sched-zero-delay -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC -Irtl --top-module model_bench \
+	  --Mdir build/model/obj -o ../sar_adc_model model/sar_adc_model.sv rtl/sar_ctrl.sv \
+	  model/model_bench.sv >build/model/verilator.log 2>&1 || (cat build/model/verilator.log; false)

@@ -98,3 +98,48 @@ def run_log_problems(text):
     if not text.strip():
         return ["empty log"]
     return [line.strip() for line in text.splitlines() if _RUN_PROBLEMS.search(line)]
+
+
+def sndr_db(codes, signal_bin):
+    """SNDR of a coherently sampled tone: the signal bin against every other bin but DC.
+
+    The record must hold a whole number of periods, so no window is used and the tone stays in
+    one bin.
+    """
+    import numpy as np
+
+    values = np.asarray(codes, dtype=float)
+    count = len(values)
+    if count < 16 or not np.all(np.isfinite(values)):
+        raise ValueError("a spectrum needs at least 16 finite codes")
+    if not 0 < signal_bin < count // 2:
+        raise ValueError(f"signal bin {signal_bin} outside 1 to {count // 2 - 1}")
+    power = np.abs(np.fft.rfft(values - values.mean())) ** 2
+    signal = power[signal_bin]
+    rest = power[1:].sum() - signal
+    if signal <= 0:
+        raise ValueError("no signal in the tone's bin")
+    if rest <= 0:
+        return math.inf
+    return 10 * math.log10(signal / rest)
+
+
+def code_density(codes, size=1024):
+    """DNL and INL in LSB of every inner code, and the inner codes never hit, from a ramp.
+
+    The end codes collect everything beyond the range and are left out; each inner code's
+    width is its hits against the mean hits of the inner codes.
+    """
+    import numpy as np
+
+    values = np.asarray(codes)
+    if len(values) == 0 or values.min() < 0 or values.max() >= size:
+        raise ValueError(f"codes must lie in 0 to {size - 1}")
+    hits = np.bincount(values, minlength=size)[1:size - 1].astype(float)
+    if hits.sum() == 0:
+        raise ValueError("the ramp hit no inner code")
+    dnl = hits / hits.mean() - 1.0
+    inl = np.cumsum(dnl)
+    inl -= np.linspace(inl[0], inl[-1], len(inl))
+    missing = int(np.sum(hits == 0))
+    return dnl, inl, missing

@@ -126,6 +126,7 @@ def deck_text(header, netlist, plan, vdd, temp, vref, vcm_in):
         "set wr_vecnames",
         "option numdgt=7",
         f"option temp={temp}",
+        "option reltol=1e-3",
         "save v(ck_cmp) v(xcore.stop) v(xcore.start) v(dec) " + " ".join(f"v(t{k})" for k in range(1, 9)),
         f"tran 0.5n {stop:.6g} uic",
         "rusage totiter",

@@ -50,7 +50,7 @@ module sar_adc_model (
   // Read one "name value" line a parameter
   task automatic load(input string path);
     int fd, status, index;
-    string name;
+    string name, line;
     real value;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: cannot read %s", path);
@@ -58,9 +58,12 @@ module sar_adc_model (
     delay_points = 0;
     unit_sigma = 0.0;
     noise_on = 1;
-    forever begin
-      status = $fscanf(fd, "%s %f\n", name, value);
-      if (status != 2) break;
+    while (!$feof(fd)) begin
+      line = "";
+      status = $fgets(line, fd);
+      if (status == 0 || line.len() <= 1 || line.substr(0, 0) == "#") continue;
+      if ($sscanf(line, "%s %f", name, value) != 2)
+        $fatal(1, "model: cannot read the line '%s' of %s", line, path);
       if (name == "unit_step_mv") unit_step_mv = value;
       else if (name == "tracking_gain") tracking_gain = value;
       else if (name == "unit_cap_ff") unit_cap_ff = value;
@@ -165,6 +168,12 @@ module sar_adc_model (
     if (state == 0) state = 1;
     load(parameters);
     draw_weights();
+
+    // Restart the noise from a seed of its own, so that a die keeps its weights across runs
+    if ($value$plusargs("noise_seed=%d", seed)) begin
+      state = 64'h2545f4914f6cdd1d ^ 64'(seed) * 64'hbf58476d1ce4e5b9;
+      if (state == 0) state = 1;
+    end
     held_lsb = 0.0;
     dec = 1'b0;
     tdc = 8'h00;

@@ -130,3 +130,56 @@ def test_missing_or_empty_log_fails():
     with pytest.raises(ValueError):
         measure.run_log_problems(None)
     assert measure.run_log_problems("   \n") == ["empty log"]
+
+
+def test_sndr_of_a_pure_tone_is_quantisation():
+    import numpy as np
+    count, cycles = 4096, 409
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    codes = np.round(511.5 + 400 * np.sin(phase))
+    # an ideal quantiser at 400 codes of amplitude: 6.02 * log2(800 / sqrt(12))... about 56.0 dB
+    ideal = 10 * np.log10((400 ** 2 / 2) / (1 / 12))
+    assert measure.sndr_db(codes, cycles) == pytest.approx(ideal, abs=0.5)
+
+
+def test_sndr_sees_noise_and_the_wrong_bin():
+    import numpy as np
+    count, cycles = 4096, 409
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    clean = 400 * np.sin(phase)
+    noisy = clean + np.random.default_rng(3).normal(0, 4, count)
+    # 4 LSB rms against 283 LSB rms is 37 dB
+    assert measure.sndr_db(noisy, cycles) == pytest.approx(37.0, abs=0.5)
+    assert measure.sndr_db(noisy, cycles + 1) < 0
+
+
+def test_sndr_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        measure.sndr_db([1.0, float("nan")] * 10, 3)
+    with pytest.raises(ValueError):
+        measure.sndr_db([1.0] * 64, 40)
+
+
+def test_code_density_finds_wide_narrow_and_missing_codes():
+    import numpy as np
+    hits = np.full(1024, 10)
+    hits[100] = 20
+    hits[200] = 5
+    hits[300] = 0
+    codes = np.repeat(np.arange(1024), hits)
+    dnl, _, missing = measure.code_density(codes)
+    mean = hits[1:1023].mean()
+    assert dnl[99] == pytest.approx(20 / mean - 1)
+    assert dnl[199] == pytest.approx(5 / mean - 1)
+    assert dnl[299] == pytest.approx(-1.0)
+    assert missing == 1
+    # order of the codes does not matter
+    shuffled = np.random.default_rng(1).permutation(codes)
+    assert measure.code_density(shuffled)[2] == 1
+
+
+def test_code_density_refuses_out_of_range():
+    with pytest.raises(ValueError):
+        measure.code_density([0, 1024])
+    with pytest.raises(ValueError):
+        measure.code_density([])

@@ -1,0 +1,58 @@
+"""Steps shared by the model benches"""
+
+import math
+import sys
+
+from benches import core
+from model import characterise, run
+from trim import procedure
+
+VREF_VTOP = 1.0 / 16
+
+# the majority of decisions a probe, as on a tester
+VOTES = procedure.DEFAULT_VOTES
+
+
+def log(text):
+    print(text, flush=True)
+
+
+def vtop_lsb(unit_step_mv, vref):
+    """The replica's overdrive in DAC LSB at the top plates."""
+    return VREF_VTOP * vref * 1e3 / unit_step_mv
+
+
+def characterised(settings, trim_cmp, trim_tdc, full, noise_on=True, blocks=None, condition=None,
+                  name="model_parameters.txt"):
+    """Block simulations at the run's corner, or the core's at another supply and temperature,
+    and the parameter file made from them."""
+    dac, noise, unit_cap_ff, unit_sigma = blocks or characterise.blocks(settings, log)
+    vdd, temp = condition or (settings["vdd"], settings["temp"])
+    volts_per_lsb = dac["unit_step_mv"] * 1e-3
+    core_fit = characterise.core(settings["dir"], settings["header"], settings["netlist"], settings,
+                                 trim_cmp, trim_tdc, full, vdd, temp, volts_per_lsb, log)
+    path = characterise.write_parameters(settings["dir"] / name, dac, noise["noise_mv"], unit_cap_ff,
+                                         unit_sigma, core_fit, temp, noise_on)
+    return path, (dac, noise, unit_cap_ff, unit_sigma), core_fit
+
+
+def print_blocks(blocks):
+    dac, noise, unit_cap_ff, unit_sigma = blocks
+    print(f"unit_step_mv = {dac['unit_step_mv']:.5f}")
+    print(f"tracking_gain = {dac['tracking_gain']:.5f}")
+    print(f"top_plate_parasitic_pct = {dac['top_plate_parasitic_pct']:.3f}")
+    print(f"comparator_noise_mv = {noise['noise_mv']:.4f}")
+    print(f"unit_cap_ff = {unit_cap_ff:.4f}")
+    print(f"unit_sigma_pct = {unit_sigma * 100:.4f}")
+
+
+def trim_die(settings, parameters, tracking_gain, seed, quiet=False):
+    """The trim procedure on one model die, with the model's noise on."""
+    tester = run.ModelTester(settings["dir"], parameters, tracking_gain, seed, VOTES)
+    result = procedure.trim_all(tester, VOTES, log=(lambda text: None) if quiet else log)
+    return result
+
+
+def fail(name, error):
+    print(f"{name} failed: {error}", file=sys.stderr)
+    return 1
