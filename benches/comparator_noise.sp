@@ -1,14 +1,19 @@
 * comparator input-referred noise from .noise
 
-* ngspice devices are silent in transient, so the noise is estimated. The first stage is
-* linearised at its mid-integration operating point (tail node and drains held where the
-* transient of the real cell puts them), its input-referred density comes from .noise, and a
-* boxcar of the integration time weights it: rms^2 = integral of S(f) sinc^2(pi f T) df, which
-* is S/(2T) for white noise. T runs from CK rising to the moment the second stage fires, taken
-* as the minimum of the latch outputs' common mode once the latch supply is up: there the
-* second-stage input devices, weakened by the falling FN and FP, stop holding both outputs down.
-* At a 1 LSB input that moment follows the common mode of FN and FP alone, so T does not change
-* with the offset as the peak of FP-FN did.
+* ngspice devices are silent in transient, so the noise is estimated for each stage. Each stage is
+* linearised at the middle of its own integration window, with its bias levels taken from a
+* transient of the real cell, its input-referred density comes from .noise, and a boxcar of the
+* window weights it: rms^2 = integral of S(f) sinc^2(pi f T) df, which is S/(2T) for white noise.
+* The first stage integrates from CK rising to the moment the second stage fires, taken as the
+* minimum of the latch outputs' common mode once the latch supply is up: there the second-stage
+* input devices, weakened by the falling FN and FP, stop holding both outputs down. At a 1 LSB
+* input that moment follows the common mode of FN and FP alone, so T does not change with the
+* offset as the peak of FP-FN did. The latch integrates its input devices' current from the moment
+* its supply LT is up to the same firing moment, so its noise is referred to FN-FP over that window
+* and then to the input through the first stage's gain at the firing moment, read from two
+* transients at +1 and -1 LSB. The total is the root-sum-square of the two stages. Ending the
+* latch window at the firing moment leaves out the regeneration that follows, so the latch figure
+* is an upper estimate: its noise falls as the square root of a longer window.
 
 .param lsb={vref/512}
 
@@ -66,10 +71,32 @@ rdn1 vdrain dn_h 1e-3
 hout out 0 vhp 1k
 hout2 outn 0 vhn 1k
 
+* linearised latch: input devices on FN and FP, both cross-coupled pairs, LT and the outputs held
+* at their mid-window levels; the differential output current is the output
+vlg lg 0 {vcm_in}
+vldiff vld 0 dc 0 ac 1
+elp lgp lg vld 0 0.5
+eln lgn lg vld 0 -0.5
+vlt lt_l 0 {vdd}
+vlo lo_l 0 {vdd/2}
+vlop lo_l lop 0
+vlon lo_l lon 0
+xl68 lop lgp vss vss sg13_lv_nmos w=1.8u l=2.25u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xl69 lon lgn vss vss sg13_lv_nmos w=1.8u l=2.25u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xl66 lop lon_g vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xl67 lon lop_g vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xl64 lop lon_g lt_l vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xl65 lon lop_g lt_l vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* the cross-coupled gates see the held outputs
+vlgp lo_l lop_g 0
+vlgn lo_l lon_g 0
+hlout lout 0 vlop 1k
+hlout2 loutn 0 vlon 1k
+
 .control
 set num_threads=1
 
-* integration time and the mid-integration operating point from the cell
+* integration windows and the mid-window operating points from the cell at +1 LSB
 save v(ck) v(xdut.fn) v(xdut.fp) v(xdut.tc) v(xdut.outp) v(xdut.outn) v(xdut.lt) v(vdd)
 tran 0.01n 30n
 let vs = v(vdd)[0]
@@ -77,6 +104,7 @@ let vh = vs / 2
 let vlt = 0.9 * vs
 let fm = (v(xdut.fn) + v(xdut.fp)) / 2
 let om = (v(xdut.outp) + v(xdut.outn)) / 2
+let fd = v(xdut.fp) - v(xdut.fn)
 meas tran t_ck when v(ck)=$&vh rise=1
 meas tran t_lt when v(xdut.lt)=$&vlt rise=1
 meas tran t_fire min_at om from=$&t_lt to=30n
@@ -86,17 +114,59 @@ meas tran tc_mid find v(xdut.tc) at=$&tmid
 meas tran fm_mid find fm at=$&tmid
 meas tran fm_fire find fm at=$&t_fire
 let fire_drop_v = vs - fm_fire
+let tl = t_fire - t_lt
+let tlmid = t_lt + tl / 2
+meas tran fm_latch find fm at=$&tlmid
+meas tran om_latch find om at=$&tlmid
+meas tran lt_latch find v(xdut.lt) at=$&tlmid
+meas tran fd_plus find fd at=$&t_fire
 set twstr = "$&tw"
+set tlstr = "$&tl"
+set tltstr = "$&t_lt"
+set tfstr = "$&t_fire"
 set tcstr = "$&tc_mid"
 set fmstr = "$&fm_mid"
+set fmlstr = "$&fm_latch"
+set omlstr = "$&om_latch"
+set ltlstr = "$&lt_latch"
+set fdpstr = "$&fd_plus"
 echo "fire_drop_v = $&fire_drop_v"
+if tl <= 0
+  echo "latch window not found"
+end
+
+* the same decision at -1 LSB, for the first stage's gain at the firing moment, which is the
+* gain that a threshold shift on the second-stage input devices sees
+let vp = @vinn[dc]
+let vn = @vinp[dc]
+set vpstr = "$&vp"
+set vnstr = "$&vn"
+alter vinp dc = $vpstr
+alter vinn dc = $vnstr
+tran 0.01n 30n
+let vs = v(vdd)[0]
+let vlt = 0.9 * vs
+let om = (v(xdut.outp) + v(xdut.outn)) / 2
+let fd = v(xdut.fp) - v(xdut.fn)
+meas tran t_lt_minus when v(xdut.lt)=$&vlt rise=1
+meas tran t_fire_minus min_at om from=$&t_lt_minus to=30n
+meas tran fd_minus find fd at=$&t_fire_minus
+let first_stage_gain = ($fdpstr - fd_minus) / ($vnstr - $vpstr) / 2
+set gainstr = "$&first_stage_gain"
+echo "first_stage_gain = $&first_stage_gain"
+alter vinp dc = $vnstr
+alter vinn dc = $vpstr
+
 alter vtc dc = $tcstr
 alter vdp dc = $fmstr
+alter vlg dc = $fmlstr
+alter vlo dc = $omlstr
+alter vlt dc = $ltlstr
 delete all
 
-* input-referred density of the linearised stage
+* input-referred density of the linearised first stage
 noise v(out, outn) vdiff dec 20 1e3 1e12
-setplot noise1
+setplot previous
 let f = frequency
 let tw = $twstr
 let s = inoise_spectrum^2
@@ -105,7 +175,7 @@ let w = (sin(arg) / arg)^2
 * integrate over log frequency: sum of s*w*f*ln(10)/20
 let y = s * w * f
 let var = mean(y) * length(y) * ln(10) / 20
-let noise_mv = sqrt(var) * 1000
+let noise_first_mv = sqrt(var) * 1000
 let s_white = s[length(s) - 81]
 let noise_white_mv = sqrt(s_white / (2 * tw)) * 1000
 let integration_ns = tw * 1e9
@@ -117,6 +187,31 @@ end
 echo "integration_ns = $&integration_ns"
 echo "tail_level_v = $tcstr"
 echo "noise_white_mv = $&noise_white_mv"
+echo "noise_first_mv = $&noise_first_mv"
+set firststr = "$&noise_first_mv"
+
+* density of the linearised latch at FN-FP over its window, then at the input
+noise v(lout, loutn) vldiff dec 20 1e3 1e12
+setplot previous
+let f = frequency
+let tl = $tlstr
+let s = inoise_spectrum^2
+let arg = pi * f * tl
+let w = (sin(arg) / arg)^2
+let y = s * w * f
+let var = mean(y) * length(y) * ln(10) / 20
+let gain = $gainstr
+let noise_latch_mv = sqrt(var) / gain * 1000
+let latch_window_ns = tl * 1e9
+let latch_node_mv = sqrt(var) * 1000
+echo "latch_window_ns = $&latch_window_ns"
+echo "latch_node_mv = $&latch_node_mv"
+echo "noise_latch_mv = $&noise_latch_mv"
+
+* root-sum-square of the two stages
+let noise_first_mv = $firststr
+let noise_mv = sqrt(noise_first_mv^2 + noise_latch_mv^2)
 echo "noise_mv = $&noise_mv"
+echo "cpu_s = `python3 $ROOT/benches/ngspice_cpu.py`"
 .endc
 .end

@@ -144,13 +144,13 @@ cwclr tdc_clr vss 5f
 * bias the floating top plates at the input common mode. In hold they reach the supplies only
 * through the off switches and the idle comparator, and with 1 Tohm the operating point finds no
 * solution at ss_cold. 1 Gohm holds them for the operating point and the .ac, where it adds
-* 1.4e-3 in quadrature; the switch then raises it to 1 Tohm, which moves a held plate by less than
-* 1 uV over the run.
+* 1.4e-3 in quadrature. The switch then opens, because even 1 Tohm moves a held plate away from
+* 27 C through the capacitor model (see the hold droop in the design notes).
 vbias bias 0 {vcm_in}
 vbias_hold bias_hold 0 pwl(0 1 0.1u 1 0.11u 0)
 sbiasp bias topp bias_hold 0 bias_switch
 sbiasn bias topn bias_hold 0 bias_switch
-.model bias_switch sw vt=0.5 vh=0.1 ron=1e9 roff=1e12
+.model bias_switch sw vt=0.5 vh=0.1 ron=1e9 roff=1e16
 .nodeset v(topp)={vcm_in} v(topn)={vcm_in}
 
 * test current into the top plates for .ac, open in the transient
