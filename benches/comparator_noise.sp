@@ -8,12 +8,14 @@
 * minimum of the latch outputs' common mode once the latch supply is up: there the second-stage
 * input devices, weakened by the falling FN and FP, stop holding both outputs down. At a 1 LSB
 * input that moment follows the common mode of FN and FP alone, so T does not change with the
-* offset as the peak of FP-FN did. The latch integrates its input devices' current from the moment
-* its supply LT is up to the same firing moment, so its noise is referred to FN-FP over that window
-* and then to the input through the first stage's gain at the firing moment, read from two
-* transients at +1 and -1 LSB. The total is the root-sum-square of the two stages. Ending the
-* latch window at the firing moment leaves out the regeneration that follows, so the latch figure
-* is an upper estimate: its noise falls as the square root of a longer window.
+* offset as the peak of FP-FN did.
+* The latch integrates its input devices' current from the moment its supply LT is up to the firing
+* moment and then regenerates with a time constant tau, for several ns at 1 LSB, while FP-FN keeps
+* growing. What enters the latch at time t is weighted by 1 up to the firing moment and by
+* exp(-(t - tf)/tau) after it. The latch density at FN-FP is weighted by the boxcar of equal noise,
+* (integral of w)^2 / (integral of w^2), and referred to the input through the first stage's gain
+* under the same weight, both taken from transients at +1 and -1 LSB. The total is the
+* root-sum-square of the two stages.
 
 .param lsb={vref/512}
 
@@ -119,9 +121,7 @@ let tlmid = t_lt + tl / 2
 meas tran fm_latch find fm at=$&tlmid
 meas tran om_latch find om at=$&tlmid
 meas tran lt_latch find v(xdut.lt) at=$&tlmid
-meas tran fd_plus find fd at=$&t_fire
 set twstr = "$&tw"
-set tlstr = "$&tl"
 set tltstr = "$&t_lt"
 set tfstr = "$&t_fire"
 set tcstr = "$&tc_mid"
@@ -129,14 +129,12 @@ set fmstr = "$&fm_mid"
 set fmlstr = "$&fm_latch"
 set omlstr = "$&om_latch"
 set ltlstr = "$&lt_latch"
-set fdpstr = "$&fd_plus"
 echo "fire_drop_v = $&fire_drop_v"
 if tl <= 0
   echo "latch window not found"
 end
 
-* the same decision at -1 LSB, for the first stage's gain at the firing moment, which is the
-* gain that a threshold shift on the second-stage input devices sees
+* the same decision at -1 LSB
 let vp = @vinn[dc]
 let vn = @vinp[dc]
 set vpstr = "$&vp"
@@ -144,18 +142,46 @@ set vnstr = "$&vn"
 alter vinp dc = $vpstr
 alter vinn dc = $vnstr
 tran 0.01n 30n
-let vs = v(vdd)[0]
-let vlt = 0.9 * vs
-let om = (v(xdut.outp) + v(xdut.outn)) / 2
 let fd = v(xdut.fp) - v(xdut.fn)
-meas tran t_lt_minus when v(xdut.lt)=$&vlt rise=1
-meas tran t_fire_minus min_at om from=$&t_lt_minus to=30n
-meas tran fd_minus find fd at=$&t_fire_minus
-let first_stage_gain = ($fdpstr - fd_minus) / ($vnstr - $vpstr) / 2
-set gainstr = "$&first_stage_gain"
-echo "first_stage_gain = $&first_stage_gain"
+let od = v(xdut.outp) - v(xdut.outn)
+meas tran t_small_minus when od=-5m fall=1 from=$tfstr
+meas tran t_large_minus when od=-50m fall=1 from=$tfstr
 alter vinp dc = $vnstr
 alter vinn dc = $vpstr
+
+* regeneration time constant of the latch from both decisions
+setplot tran1
+let od = v(xdut.outp) - v(xdut.outn)
+meas tran t_small_plus when od=5m rise=1 from=$tfstr
+meas tran t_large_plus when od=50m rise=1 from=$tfstr
+let tau = (t_large_plus - t_small_plus + tran2.t_large_minus - tran2.t_small_minus) / 2 / ln(10)
+set taustr = "$&tau"
+let latch_tau_ns = tau * 1e9
+echo "latch_tau_ns = $&latch_tau_ns"
+
+* weight of what enters the latch at time t: 1 up to the firing moment, then exp(-(t - tf)/tau),
+* since later entries are regenerated for less time; noise and signal share the weight
+let tf = $tfstr
+let w = (time le tf) + (time gt tf) * exp(-(time - tf) / tau * (time gt tf))
+let fw = fd * w
+let ww = w * w
+meas tran w_sum integ w from=$tltstr to=30n
+meas tran ww_sum integ ww from=$tltstr to=30n
+meas tran fw_plus integ fw from=$tltstr to=30n
+let latch_window = w_sum^2 / ww_sum
+set lwstr = "$&latch_window"
+set wsstr = "$&w_sum"
+setplot tran2
+let tau = $taustr
+let tf = $tfstr
+let w = (time le tf) + (time gt tf) * exp(-(time - tf) / tau * (time gt tf))
+let fw = fd * w
+meas tran fw_minus integ fw from=$tltstr to=30n
+
+* the first stage's gain as the latch weights it
+let first_stage_gain = (tran1.fw_plus - fw_minus) / $wsstr / ($vnstr - $vpstr) / 2
+set gainstr = "$&first_stage_gain"
+echo "first_stage_gain = $&first_stage_gain"
 
 alter vtc dc = $tcstr
 alter vdp dc = $fmstr
@@ -194,7 +220,7 @@ set firststr = "$&noise_first_mv"
 noise v(lout, loutn) vldiff dec 20 1e3 1e12
 setplot previous
 let f = frequency
-let tl = $tlstr
+let tl = $lwstr
 let s = inoise_spectrum^2
 let arg = pi * f * tl
 let w = (sin(arg) / arg)^2
