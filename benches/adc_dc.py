@@ -3,6 +3,7 @@
 import sys
 
 from benches import converter, core, measure
+from model import bench as model_bench, run as model_run
 from trim.ngspice_session import SimulationError
 
 LSB = 1.0 / 512
@@ -36,6 +37,12 @@ def main(jobs=None):
             columns = tables[item["columns"]]
             item["readings"] = converter.decision_readings(columns, settings["vdd"])
             item["vcm_move"] = converter.vcm_movement(columns, item["readings"])
+
+        # the model at the same inputs, trim and corner, from its own block simulations; the
+        # transistor runs are noise-free, so the model's noise is off
+        parameters, _, _ = model_bench.characterised(settings, trim_cmp, trim_tdc, full=False,
+                                                     noise_on=False, draw=False)
+        model_rows = model_run.convert(settings["dir"], parameters, inputs, trim_cmp, trim_tdc)
     except (SimulationError, RuntimeError, ValueError) as error:
         print(f"adc_dc failed: {error}", file=sys.stderr)
         return 1
@@ -64,6 +71,10 @@ def main(jobs=None):
     print(f"tracking_units_needed = {512 * (parasitic + 0.0216):.1f}")
     print(f"vcm_edge_mv = {max(item['vcm_move'] for item in conversions) * 1e3:.3f}")
     print(f"conversion_cpu_s = {max(cpu):.1f}")
+    for index, row in enumerate(model_rows):
+        print(f"model_code_{index} = {row[0]}")
+    print(f"model_code_diff_lsb = "
+          f"{measure.max_code_difference([row[0] for row in model_rows], [item['code'] for item in conversions])}")
     return 0
 
 

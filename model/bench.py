@@ -23,10 +23,13 @@ def vtop_lsb(unit_step_mv, vref):
 
 
 def characterised(settings, trim_cmp, trim_tdc, full, noise_on=True, blocks=None, condition=None,
-                  name="model_parameters.txt"):
+                  name="model_parameters.txt", draw=True):
     """Block simulations at the run's corner, or the core's at another supply and temperature,
-    and the parameter file made from them."""
+    and the parameter file made from them. Without draw the model keeps the simulated weights
+    and draws no capacitor mismatch of its own."""
     dac, noise, unit_cap_ff, unit_sigma = blocks or characterise.blocks(settings, log)
+    if not draw:
+        unit_sigma = 0.0
     vdd, temp = condition or (settings["vdd"], settings["temp"])
     volts_per_lsb = dac["unit_step_mv"] * 1e-3
     core_fit = characterise.core(settings["dir"], settings["header"], settings["netlist"], settings,

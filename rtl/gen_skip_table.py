@@ -6,7 +6,9 @@ import sys
 from pathlib import Path
 
 WEIGHTS = (240, 128, 64, 36, 20, 11, 6, 3, 2, 1)
-VTOP_LSB = 32.0
+# The replica's VREF/16 in DAC LSB at the top plates, where one unit's step is 1.7761 mV at tt
+# (dac_gain), so the table and the TDC's thresholds share one scale
+VTOP_LSB = 35.2
 GUARD_CODES = 1
 TDC_CODES = 8
 

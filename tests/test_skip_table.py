@@ -86,16 +86,17 @@ def test_known_answers():
 
     # A 10 LSB residue after the 36-unit step reads code 2, which makes the next decision known.
     assert rows[3][2] == 1
-    assert rows[3][3] == 2
+    assert rows[3][3] == 1
     assert rows[3][4] == 2
     assert rows[3][5] == 3
     assert rows[0][2] == 3
     assert rows[0][8] == 4
-    assert rows[9][7] == 1
+    assert rows[9][8] == 1
+    assert rows[9][7] == 0
     assert rows[9][6] == 0
     assert all(rows[step][code] == 0 for step in range(STEPS) for code in (0, 1))
-    assert gen.bound_lsb(2) == 32.0
-    assert gen.bound_lsb(8) == 0.5
+    assert gen.bound_lsb(2) == gen.VTOP_LSB
+    assert gen.bound_lsb(8) == gen.VTOP_LSB / 64
 
 
 def convert(vin_lsb, rows):
@@ -108,7 +109,7 @@ def convert(vin_lsb, rows):
     while step < STEPS:
         decisions += 1
         magnitude = abs(residue)
-        code = sum(1 for k in range(1, 9) if magnitude < 32.0 / 2 ** (k - 1))
+        code = sum(1 for k in range(1, 9) if magnitude < gen.VTOP_LSB / 2 ** (k - 1))
         decision = 1 if code == 8 else sign(residue)
         skipped = rows[step][code]
         for index, value in enumerate([decision] + [-decision] * skipped):
@@ -143,8 +144,8 @@ def test_ideal_conversion_sweep():
         code, decisions = convert(vin, rows)
         plain, plain_decisions = convert(vin, no_skip)
         assert plain_decisions == STEPS
-        # Code 8 takes +1, which acts as a comparator threshold at -0.25 LSB.
-        assert code == plain == math.floor(vin + 0.25) + 512, vin
+        # Code 8 takes +1, which acts as a comparator threshold at -Vtop/128.
+        assert code == plain == math.floor(vin + gen.VTOP_LSB / 128) + 512, vin
         total += decisions
     mean = total / len(inputs)
     print(f"mean decisions with an exact TDC: {mean:.2f}")

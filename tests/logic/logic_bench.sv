@@ -3,7 +3,7 @@
 
 module logic_bench;
 
-  localparam real VTOP_LSB = 32.0;
+  localparam real VTOP_LSB = 35.2;
   localparam int GUARD_CODES = 1;
   localparam int STEPS = 11;
   localparam real SETTLED = 1e-6;
@@ -192,8 +192,9 @@ module logic_bench;
         step_errors++;
         if (step_errors <= 5) $display("FAIL decision at step %0d, expected step %0d", step, expected_step);
       end
-      if ((tdc_code < 8 && magnitude < VTOP_LSB / 2.0 ** tdc_code)
-          || (tdc_code > 0 && magnitude >= VTOP_LSB / 2.0 ** (tdc_code - 1)))
+      // a residue on a threshold itself may read either code
+      if ((tdc_code < 8 && magnitude < VTOP_LSB / 2.0 ** tdc_code - 1e-9)
+          || (tdc_code > 0 && magnitude >= VTOP_LSB / 2.0 ** (tdc_code - 1) + 1e-9))
         tdc_errors++;
       if (sign != reads_positive(residue)) sign_errors++;
       skips = assist_en ? rule_skips(step, tdc_code) : 0;
