@@ -142,15 +142,16 @@ cwtrkb track_bot vss 30f
 cwclr tdc_clr vss 5f
 
 * bias the floating top plates at the input common mode. In hold they reach the supplies only
-* through the off switches and the idle comparator, and with 1 Tohm the operating point finds no
-* solution at ss_cold. 1 Gohm holds them for the operating point and the .ac, where it adds
-* 1.4e-3 in quadrature. The switch then opens, because even 1 Tohm moves a held plate away from
-* 27 C through the capacitor model (see the hold droop in the design notes).
+* through the off switches and the idle comparator. 1 Mohm holds them for the transient's
+* operating point, which under mismatch finds no solution with 1 Gohm, and the switch opens
+* before the first sampling edge, because even 1 Tohm moves a held plate away from 27 C through
+* the capacitor model (see the hold droop in the design notes). The .ac raises it to 1 Gohm,
+* where it adds 1.4e-3 in quadrature.
 vbias bias 0 {vcm_in}
 vbias_hold bias_hold 0 pwl(0 1 0.1u 1 0.11u 0)
 sbiasp bias topp bias_hold 0 bias_switch
 sbiasn bias topn bias_hold 0 bias_switch
-.model bias_switch sw vt=0.5 vh=0.1 ron=1e9 roff=1e16
+.model bias_switch sw vt=0.5 vh=0.1 ron=1e6 roff=1e16
 .nodeset v(topp)={vcm_in} v(topn)={vcm_in}
 
 * test current into the top plates for .ac, open in the transient
@@ -218,6 +219,7 @@ delete all
 * its bottom plate equals the current that its bottom plate returns through its own switch and
 * sense source per ampere put into the floating top plate. The P and N tops take opposite currents,
 * which leaves the VCM net still.
+altermod bias_switch ron=1e9
 ac lin 1 100k 100k
 let share = vector(11) * 0
 let leak = vector(11) * 0
