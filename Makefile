@@ -64,11 +64,13 @@ CROSSING_BENCHES := sample_switch_stress dac_settle vcm_divider_dc comparator_de
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_low,ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/signoff/crossings
 
-# datasheet curves of the core at tt
+# datasheet curves from the model benches: the core's decision time and TDC code at the three
+# corners, the model's spectrum, code density and decisions
 plots: all
-	signoff sim signoff/adc.toml comparator_delay --corner tt
-	signoff sim signoff/adc.toml tdc_codes --corner tt
-	python3 benches/plot_core.py
+	signoff sim signoff/adc.toml model_decisions --corner tt,ss_cold,ff_hot -j 3
+	signoff sim signoff/adc.toml model_sndr --corner tt --samples 0
+	signoff sim signoff/adc.toml model_linearity --corner tt --samples 0
+	python3 benches/plot_datasheet.py
 
 # the test command: every configuration in signoff/
 test: all

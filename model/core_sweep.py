@@ -1,6 +1,6 @@
 """Comparator and TDC core: one swept transient, and the model's parameters from it"""
 
-import math
+import json
 import pathlib
 import subprocess
 
@@ -126,7 +126,10 @@ def deck_text(header, netlist, plan, vdd, temp, vref, vcm_in):
         "set wr_vecnames",
         "option numdgt=7",
         f"option temp={temp}",
-        "option reltol=1e-3",
+        # trapezoidal at reltol 1e-3 took 30% of the iterations of gear at 1e-4 and moved the
+        # first six decisions by at most 45 ps (main) and 70 ps (replica) at ff, 1.2 V and 27 C;
+        # gear at 1e-3 stopped there on a timestep too small at the replica's input
+        "option reltol=1e-3 method=trap",
         "save v(ck_cmp) v(xcore.stop) v(xcore.start) v(dec) " + " ".join(f"v(t{k})" for k in range(1, 9)),
         f"tran 0.5n {stop:.6g} uic",
         "rusage totiter",
@@ -155,7 +158,10 @@ def run(folder, header, netlist, plan, vdd, temp, vref, vcm_in, log=print):
     if process.returncode != 0 or not table.exists() or problems:
         raise RuntimeError(f"core sweep failed in {folder}: exit {process.returncode}; "
                            + "; ".join(problems[:3]))
-    return read(table, plan, vdd, vref)
+    readings = read(table, plan, vdd, vref)
+    with open(folder / "readings.json", "w") as handle:
+        json.dump({"vdd": vdd, "temp": temp, "readings": readings}, handle, indent=1)
+    return readings
 
 
 def _crossing(times, values, level, start, stop):
@@ -197,8 +203,8 @@ def read(table, plan, vdd, vref):
             code += 1
         readings.append({
             "input_lsb": value, "trim_cmp": trim_cmp, "trim_tdc": trim_tdc,
-            "main_ns": None if main is None else (main - clock) * 1e9,
-            "replica_ns": (replica - clock) * 1e9,
+            "main_ns": None if main is None else float((main - clock) * 1e9),
+            "replica_ns": float((replica - clock) * 1e9),
             "dec": int(column["v(dec)"][sample] > half), "code": code,
         })
     return readings
