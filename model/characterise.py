@@ -188,13 +188,14 @@ def print_core(core_fit, unit_step_mv, vtop_lsb, label=""):
     print(f"{prefix}tdc_step_ns = {core_fit['tdc_step_ns']:.4f}")
     print(f"{prefix}tdc_trim_ns = {core_fit['tdc_trim_ns']:.5f}")
     print(f"{prefix}tdc_misread_codes = {core_fit['misread_held'] + core_fit['misread_trim']}")
-    worst = 0.0
+    worst = 0.25
     for positive, sign in ((True, "positive"), (False, "negative")):
         levels = fit.thresholds_lsb(core_fit, positive)
         for stage, level in enumerate(levels, start=1):
-            # reading error in codes against the skip table's Vtop, positive when read small
+            # Reading error in codes against the skip table's Vtop, positive when read small. T1
+            # bounds no skip, since code 1 skips nothing, so it is printed but not counted.
             error = math.log2(level / vtop_lsb) + (stage - 1)
-            if abs(error - 0.25) > abs(worst - 0.25):
+            if stage > 1 and abs(error - 0.25) > abs(worst - 0.25):
                 worst = error
             print(f"{prefix}threshold_{sign}_{stage}_lsb = {level:.4f}")
     print(f"{prefix}reading_error_worst_codes = {worst - 0.25:+.3f}")

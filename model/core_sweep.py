@@ -10,9 +10,10 @@ from benches import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# decisions one after another, each its own 60 ns cycle: input set in the first 25 ns, the
-# comparators evaluate for 30 ns and the TDC is cleared before the next
-CYCLE = 60e-9
+# decisions one after another, each its own 100 ns cycle: input set in the first 25 ns, then
+# 75 ns of evaluation, because at ss_cold the START line takes about 50 ns to reach its last
+# stage and a 35 ns window read no code above 4
+CYCLE = 100e-9
 EVALUATE = 25e-9
 CLEAR = 15e-9
 FIRST = 10e-9

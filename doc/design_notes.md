@@ -244,3 +244,27 @@ The trim procedure in adc_dc, which probes the core on the two arrays with the d
 ## make sim ran the schematic core
 
 `make sim` built its own netlists from the xschem leaves only, so after the core was drawn it still simulated the schematic comparator and TDC while every sign-off bench simulated their extractions. On this build its trim search found TRIM_TDC 0 at tt, where adc_dc on the extracted core found 15, with the same comparator code. It now takes the comparator and the TDC from `build/pex` (the `sim` target depends on `pex`) and finds 15 with a code error of 0.495 LSB, as adc_dc does. The extraction therefore moves the procedure's TDC code by 15 codes, about 0.75 ns between START and STOP, which leaves TRIM_TDC at the end of its range (TDC step against the PMOS-steered comparator, above). Where in the drawn cells that delay arises was not traced.
+
+## Comparator noise with the latch
+
+`comparator_noise` integrated the first stage alone (0.205 mV worst), while the latch carries a quarter to 0.4 of the offset variance and the first stage's gain is only about 2.5 to 3.2 when the latch fires. The bench now adds the latch's input-referred noise, from a linearised copy of the latch at its mid-window levels, weighted by 1 up to the firing moment and by exp(-(t - tf)/tau) after it, and referred to the input through the first stage's gain under the same weight. At 2 LSB it gives 0.526 mV at tt and 0.696 mV at ff_hot (first stage 0.166 and 0.205 mV, latch 0.500 and 0.665 mV), against the 0.6 mV the comparator is designed for (`signoff sim signoff/comparator.toml comparator_noise --corner tt,ff_hot`, this build). The estimate depends on the window: ending it at the firing moment gave 0.91 to 1.13 mV, and the gains of 3.79 to 7.44 that `comparator_stages` measures on the schematic would shrink the latch term by 1.5 to 2.3 times. The transients run at 2 LSB, because at 1 LSB a mismatch sample's offset (sigma about 1.3 mV) turned one of the two decisions and the measures failed in 1 of 10 model_sndr samples at tt; 2 LSB reads about 7 % more than 1 LSB. The row stays open at ff_hot (listed in `signoff/pending`); the cure is more first-stage gain at the firing moment or a larger latch, which moves the octave and the TDC with it.
+
+## dac_gain operating point under mismatch
+
+With the floating top plates held at the input common mode through 1 Gohm for the operating point, 3 of 10 and 9 of 20 mismatch samples at tt found no operating point before the transient (gmin and source stepping failed, and ngspice fell back to a transient start, which voids the run). 1 Mohm holds the plates firmly enough for every sample tried, and the bench switch opens 0.1 us into the run, long before the first sampling edge. The .ac of the hold state raises it to 1 Gohm with `altermod`, where the plates' quadrature stays at 1e-3.
+
+## Model simulator
+
+The real-number model first ran in Icarus at about 1,100 conversions a second, so a code-density ramp of 131,072 conversions would have cost two minutes of CPU for each of 60 runs. Icarus also mis-compiled a `case` on a string (a compare of mismatched widths at run time). The model is compiled by Verilator once in `make all` (`build/model/sar_adc_model`, about 10 s) and converts about 30,000 a second; its parameters and inputs are read at run time, and its noise comes from its own xorshift generator, so a seed gives the same draw in either simulator. The controller's Icarus benches run the same model source.
+
+## Core sweep window at ss_cold
+
+The first core sweep gave each decision a 35 ns window. At ss_cold the START line needs about 50 ns to reach its last stage, so no decision read a code above 4, the fitted Vernier step came out at 1.66 ns against an octave of 1.04 ns, and model_decisions gave 10.0 mean decisions at ss_cold. The window is now 75 ns of a 100 ns cycle. With gear integration at reltol 1e-3 the sweep at ff, 1.2 V and 27 C stopped on a timestep too small at the replica's input; trapezoidal integration at 1e-3 runs through in 30 % of the iterations of gear at 1e-4, and moved the first six decisions by at most 45 ps (main) and 70 ps (replica).
+
+## One scale for the skip table
+
+The replica's overdrive is VREF/16, 62.5 mV at the top plates, while the skip table assumed 32 DAC LSB, and one DAC LSB at the top plates is VREF/512/(1 + p). `dac_gain` measures the unit step at 1.7761, 1.7914 and 1.7578 mV at tt, ss_cold and ff_hot, which puts the replica at 35.19, 34.89 and 35.56 DAC LSB. Every reading error printed against VREF/16 in volts was therefore 0.14 code short against the table. The table is regenerated for 35.2 DAC LSB (`rtl/gen_skip_table.py`), so a TDC threshold at VREF/16/2^(k-1) in volts is where the table expects it, within 0.01 code at ss_cold and ff_hot. The other way, VRP and VRN at 32 DAC LSB, would have changed the divider and rerun every core bench. The bound is about 10 % larger, which skips a little less, and a code 8 now acts as a threshold at -0.275 LSB rather than -0.25 LSB.
+
+## Controller power after routing
+
+The synthesised controller was estimated at 6.13 uW at tt. Routed, with its clock tree, the result flops that replace the latches and the flow's parasitics, it takes 11.30 uW (flops 7.45, clock tree 2.10, logic 1.75 uW; OpenSTA on the routed netlist with the gate-level replay's activity). The kit's default clock tree of 30 sg13g2_buf_16 had taken 11.6 uW alone; small buffers with a 60 um buffer distance give 21 sg13g2_buf_2. The 19 result flops cost about 2.2 uW against latches, which a clock gate could recover, but the platform marks sg13g2_lgcp_1 as not to be used. The converter's power row still holds with about 17.3 uW at tt.
