@@ -177,5 +177,8 @@ def thresholds_lsb(parameters, positive):
     levels = []
     for stage in range(8):
         delay = parameters["replica_ns"] + parameters["threshold_ns"] + stage * parameters["tdc_step_ns"]
-        levels.append(overdrive_for(parameters["tables"], delay, positive))
+        overdrive = overdrive_for(parameters["tables"], delay, positive)
+        # the residue is the overdrive plus the offset, on either side of it
+        levels.append(overdrive + parameters["offset_lsb"] if positive
+                      else overdrive - parameters["offset_lsb"])
     return levels
