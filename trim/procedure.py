@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 VREF = 1.0
 LSB_VOLTS = VREF / 512
-VTOP_LSB = 32.0
+# the replica's overdrive at the top plates, VREF/16, which the skip table takes as 35.2 DAC LSB
+VTOP_VOLTS = VREF / 16
 TDC_TARGET_CODES = 0.25
 CMP_CODES = range(-32, 32)
 TDC_CODES = range(0, 16)
@@ -127,13 +128,13 @@ def comparator_trim(prober, trim_tdc=0, log=print, step_volts=None):
 
 
 def tdc_threshold_volts(stage, target_codes=TDC_TARGET_CODES):
-    """Input at which T_stage should flip: 32 LSB * 2^(target - (stage - 1))."""
-    return VTOP_LSB * 2.0 ** (target_codes - (stage - 1)) * LSB_VOLTS
+    """Top-plate input at which T_stage should flip: Vtop * 2^(target - (stage - 1))."""
+    return VTOP_VOLTS * 2.0 ** (target_codes - (stage - 1))
 
 
 def reading_error_codes(threshold_volts, stage):
     """Reading error in codes of a T_stage threshold, positive when the TDC reads small."""
-    return math.log2(abs(threshold_volts) / (VTOP_LSB * LSB_VOLTS)) + (stage - 1)
+    return math.log2(abs(threshold_volts) / VTOP_VOLTS) + (stage - 1)
 
 
 def tdc_flip_volts(prober, stage, trim_cmp, trim_tdc, polarity=1, steps=10):
