@@ -6,17 +6,15 @@
 * window weights it: rms^2 = integral of S(f) sinc^2(pi f T) df, which is S/(2T) for white noise.
 * The first stage integrates from CK rising to the moment the second stage fires, taken as the
 * minimum of the latch outputs' common mode once the latch supply is up: there the second-stage
-* input devices, weakened by the falling FN and FP, stop holding both outputs down. At a small
+* input devices, weakened by the falling FN and FP, stop holding both outputs down. At a 1 LSB
 * input that moment follows the common mode of FN and FP alone, so T does not change with the
-* offset as the peak of FP-FN did. The transients run at 2 LSB, because at 1 LSB the offset of a
-* mismatch sample (sigma about 1.3 mV) can turn one of the two decisions; 2 LSB reads about 7%
-* more noise than 1 LSB at tt and ff_hot.
+* offset as the peak of FP-FN did.
 * The latch integrates its input devices' current from the moment its supply LT is up to the firing
-* moment and then regenerates with a time constant tau, for several ns near balance, while FP-FN keeps
+* moment and then regenerates with a time constant tau, for several ns at 1 LSB, while FP-FN keeps
 * growing. What enters the latch at time t is weighted by 1 up to the firing moment and by
 * exp(-(t - tf)/tau) after it. The latch density at FN-FP is weighted by the boxcar of equal noise,
 * (integral of w)^2 / (integral of w^2), and referred to the input through the first stage's gain
-* under the same weight, both taken from transients at +2 and -2 LSB. The total is the
+* under the same weight, both taken from transients at +1 and -1 LSB. The total is the
 * root-sum-square of the two stages.
 
 .param lsb={vref/512}
@@ -24,7 +22,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* transient part: the cell itself at a 2 LSB input
+* transient part: the cell itself at a 1 LSB input
 vtrp trp_src 0 {0.6*vref + vref/80}
 vtrn trn_src 0 {0.6*vref - vref/80}
 rtrp trp_src trp 500k
@@ -38,8 +36,8 @@ xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 vclk ckin 0 pulse(0 {vdd} 5n 100p 100p 200n 400n)
 xb1 ckin ckb vdd vss bench_inv
 xb2 ckb ck vdd vss bench_inv
-vinp inp_src 0 {vcm_in + lsb}
-vinn inn_src 0 {vcm_in - lsb}
+vinp inp_src 0 {vcm_in + lsb/2}
+vinn inn_src 0 {vcm_in - lsb/2}
 rinp inp_src inp 2k
 rinn inn_src inn 2k
 cinp inp 0 1.1p
@@ -100,7 +98,7 @@ hlout2 loutn 0 vlon 1k
 .control
 set num_threads=1
 
-* integration windows and the mid-window operating points from the cell at +2 LSB
+* integration windows and the mid-window operating points from the cell at +1 LSB
 save v(ck) v(xdut.fn) v(xdut.fp) v(xdut.tc) v(xdut.outp) v(xdut.outn) v(xdut.lt) v(vdd)
 tran 0.01n 30n
 let vs = v(vdd)[0]
@@ -136,7 +134,7 @@ if tl <= 0
   echo "latch window not found"
 end
 
-* the same decision at -2 LSB
+* the same decision at -1 LSB
 let vp = @vinn[dc]
 let vn = @vinp[dc]
 set vpstr = "$&vp"

@@ -3,7 +3,7 @@
 import sys
 
 from benches import core, measure
-from model import bench, run
+from model import bench, characterise, run
 
 # about 128 conversions a code over a ramp a little beyond full scale at the pins
 CONVERSIONS = 131072
@@ -17,12 +17,14 @@ def main():
         trim_cmp, trim_tdc = core.shipped_codes(settings["process"])
         parameters, blocks, core_fit = bench.characterised(settings, trim_cmp, trim_tdc, full=False)
         bench.print_blocks(blocks)
-        trimmed = bench.trim_die(settings, parameters, blocks[0]["tracking_gain"], seed=1, quiet=True)
+        seed = characterise.die_seed(settings)
+        trimmed = bench.trim_die(settings, parameters, blocks[0]["tracking_gain"], seed=seed, quiet=True)
         bench.log(f"model_linearity: die trimmed to {trimmed.trim_cmp}/{trimmed.trim_tdc}")
 
         step = 2 * RAMP_VOLTS / (CONVERSIONS - 1)
         inputs = [-RAMP_VOLTS + step * n for n in range(CONVERSIONS)]
-        rows = run.convert(settings["dir"], parameters, inputs, trimmed.trim_cmp, trimmed.trim_tdc)
+        rows = run.convert(settings["dir"], parameters, inputs, trimmed.trim_cmp, trimmed.trim_tdc,
+                           seed=seed)
         dnl, inl, missing = measure.code_density([row[0] for row in rows])
     except (RuntimeError, ValueError) as error:
         return bench.fail("model_linearity", error)

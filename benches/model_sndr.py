@@ -4,7 +4,7 @@ import math
 import sys
 
 from benches import core, measure
-from model import bench, run
+from model import bench, characterise, run
 
 SAMPLES = 4096
 # a prime number of periods in the record, near 10 kHz at 100 kS/s
@@ -21,12 +21,14 @@ def main():
         bench.print_blocks(blocks)
 
         # trim this die on the model, with its noise on
-        trimmed = bench.trim_die(settings, parameters, blocks[0]["tracking_gain"], seed=1, quiet=True)
+        seed = characterise.die_seed(settings)
+        trimmed = bench.trim_die(settings, parameters, blocks[0]["tracking_gain"], seed=seed, quiet=True)
         bench.log(f"model_sndr: die trimmed to {trimmed.trim_cmp}/{trimmed.trim_tdc}")
 
         amplitude = settings["vref"] * 10 ** (LEVEL_DBFS / 20)
         inputs = [amplitude * math.sin(2 * math.pi * PERIODS * n / SAMPLES + 0.3) for n in range(SAMPLES)]
-        rows = run.convert(settings["dir"], parameters, inputs, trimmed.trim_cmp, trimmed.trim_tdc)
+        rows = run.convert(settings["dir"], parameters, inputs, trimmed.trim_cmp, trimmed.trim_tdc,
+                           seed=seed)
         codes = [row[0] for row in rows]
         sndr = measure.sndr_db(codes, PERIODS)
     except (RuntimeError, ValueError) as error:

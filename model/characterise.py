@@ -165,16 +165,42 @@ def sampled(settings):
     return "_mismatch" in pathlib.Path(settings["header"]).read_text()
 
 
+def nominal_header(settings):
+    """The run's header with the kit's nominal sections in place of its mismatch sections."""
+    text = pathlib.Path(settings["header"]).read_text()
+    lines = [re.sub(r"^(\.lib\s+\S+\s+\S+)_mismatch\s*$", r"\1", line) for line in text.splitlines()]
+    path = pathlib.Path(settings["dir"]) / "header_nominal.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
 def blocks(settings, log=print):
-    """dac_gain, comparator_noise and the unit capacitor at the run's corner."""
-    folder, header, netlist = settings["dir"], settings["header"], settings["netlist"]
+    """dac_gain, comparator_noise and the unit capacitor at the run's corner.
+
+    In a mismatch sample these run on the nominal devices: the whole sampling path found no
+    operating point in most ss_cold samples, and the noise bench's decisions follow the
+    sample's offset. The model then draws each unit capacitor itself from the kit's cap_cmim
+    matching, with the sample's seed, and the comparator's and TDC's mismatch comes from the
+    core sweep, which keeps the sample's devices.
+    """
+    folder, netlist = settings["dir"], settings["netlist"]
+    header = nominal_header(settings) if sampled(settings) else settings["header"]
     dac = dac_scale(folder, header, netlist, log)
     dac["vref"] = settings["vref"]
     noise = comparator_noise(folder, header, netlist, log)
     unit_cap_ff = unit_capacitance(folder, header, netlist, log)
     width, length = unit_geometry()
-    unit_sigma = 0.0 if sampled(settings) else kit_unit_sigma(width, length)
-    return dac, noise, unit_cap_ff, unit_sigma
+    return dac, noise, unit_cap_ff, kit_unit_sigma(width, length)
+
+
+def die_seed(settings):
+    """The model's own seed: the mismatch sample's, as the header gives it, or 1 for the nominal die."""
+    if not sampled(settings):
+        return 1
+    match = re.search(r"^\.option\s+seed=(\d+)", pathlib.Path(settings["header"]).read_text(), re.MULTILINE)
+    if not match:
+        raise RuntimeError("the mismatch sample's header gives no seed")
+    return int(match.group(1))
 
 
 def print_core(core_fit, unit_step_mv, vtop_lsb, label=""):

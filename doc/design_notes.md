@@ -247,11 +247,11 @@ The trim procedure in adc_dc, which probes the core on the two arrays with the d
 
 ## Comparator noise with the latch
 
-`comparator_noise` integrated the first stage alone (0.205 mV worst), while the latch carries a quarter to 0.4 of the offset variance and the first stage's gain is only about 2.5 to 3.2 when the latch fires. The bench now adds the latch's input-referred noise, from a linearised copy of the latch at its mid-window levels, weighted by 1 up to the firing moment and by exp(-(t - tf)/tau) after it, and referred to the input through the first stage's gain under the same weight. At 2 LSB it gives 0.526 mV at tt and 0.696 mV at ff_hot (first stage 0.166 and 0.205 mV, latch 0.500 and 0.665 mV), against the 0.6 mV the comparator is designed for (`signoff sim signoff/comparator.toml comparator_noise --corner tt,ff_hot`, this build). The estimate depends on the window: ending it at the firing moment gave 0.91 to 1.13 mV, and the gains of 3.79 to 7.44 that `comparator_stages` measures on the schematic would shrink the latch term by 1.5 to 2.3 times. The transients run at 2 LSB, because at 1 LSB a mismatch sample's offset (sigma about 1.3 mV) turned one of the two decisions and the measures failed in 1 of 10 model_sndr samples at tt; 2 LSB reads about 7 % more than 1 LSB. The row stays open at ff_hot (listed in `signoff/pending`); the cure is more first-stage gain at the firing moment or a larger latch, which moves the octave and the TDC with it.
+`comparator_noise` integrated the first stage alone (0.205 mV worst), while the latch carries a quarter to 0.4 of the offset variance and the first stage's gain is only about 2.5 to 3.2 when the latch fires. The bench now adds the latch's input-referred noise, from a linearised copy of the latch at its mid-window levels, weighted by 1 up to the firing moment and by exp(-(t - tf)/tau) after it, and referred to the input through the first stage's gain under the same weight. It gives 0.492, 0.365 and 0.665 mV at tt, ss_cold and ff_hot (first stage 0.166, 0.123 and 0.205 mV, latch 0.463, 0.343 and 0.632 mV), against the 0.6 mV the comparator is designed for (`signoff sim signoff/comparator.toml comparator_noise --corner tt,ss_cold,ff_hot`, this build). The estimate depends on the window: ending it at the firing moment gave 0.91 to 1.13 mV, and the gains of 3.79 to 7.44 that `comparator_stages` measures on the schematic would shrink the latch term by 1.5 to 2.3 times. At ff_hot the model's SNDR falls to about 56 dB with this noise. The row stays open at ff_hot (listed in `signoff/pending`); the cure is more first-stage gain at the firing moment or a quieter latch, which moves the octave and the TDC with it.
 
-## dac_gain operating point under mismatch
+## Block runs of the model under mismatch
 
-With the floating top plates held at the input common mode through 1 Gohm for the operating point, 3 of 10 and 9 of 20 mismatch samples at tt found no operating point before the transient (gmin and source stepping failed, and ngspice fell back to a transient start, which voids the run). 1 Mohm holds the plates firmly enough for every sample tried, and the bench switch opens 0.1 us into the run, long before the first sampling edge. The .ac of the hold state raises it to 1 Gohm with `altermod`, where the plates' quadrature stays at 1e-3.
+With the floating top plates held at the input common mode through 1 Gohm for the operating point, `dac_gain` found no operating point in 3 of 10 mismatch samples at tt (gmin and source stepping failed and ngspice fell back to a transient start, which voids the run). 1 Mohm for the operating point, opened 0.1 us into the run and raised to 1 Gohm with `altermod` for the .ac, served at tt, but at ss_cold 7 of 10 samples still found no operating point, with the kit's poly resistors beyond their vmax during gmin stepping. `comparator_noise` at 1 LSB failed its measures in 1 of 10 samples at tt and ff_hot, because the sample's offset turned one of its two decisions. In a mismatch sample the model benches therefore run `dac_gain`, `comparator_noise` and the unit capacitor on the kit's nominal sections, and the model draws each unit capacitor from the kit's cap_cmim matching with the sample's seed, which is the draw those devices would have made. The comparator's and the TDC's mismatch still come from the core sweep on the sample's devices. The converter's own operating point under mismatch at ss_cold is therefore not shown by any bench.
 
 ## Model simulator
 
