@@ -220,8 +220,12 @@ def print_core(core_fit, unit_step_mv, vtop_lsb, label=""):
         for stage, level in enumerate(levels, start=1):
             # Reading error in codes against the skip table's Vtop, positive when read small. T1
             # bounds no skip, since code 1 skips nothing, so it is printed but not counted.
+            print(f"{prefix}threshold_{sign}_{stage}_lsb = {level:.4f}")
+            if level <= 0:
+                # the offset lies beyond this threshold, so one sign never reaches it
+                print(f"{prefix}threshold_{sign}_{stage}: beyond the offset, no reading error")
+                continue
             error = math.log2(level / vtop_lsb) + (stage - 1)
             if stage > 1 and abs(error - 0.25) > abs(worst - 0.25):
                 worst = error
-            print(f"{prefix}threshold_{sign}_{stage}_lsb = {level:.4f}")
     print(f"{prefix}reading_error_worst_codes = {worst - 0.25:+.3f}")
