@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed (findings R1 to R10), the converter plan again
 for its timing and trim (S1 to S4), the first whole-converter build from its netlists, logs and
-waveforms (B1 to B11), and the plan revised after that build (V1 to V5). Each finding is listed with
+waveforms (B1 to B11), the plan revised after that build (V1 to V5), and the build with the comparator
+and TDC drawn and extracted (D1 to D9, with the notes M1 to M5 for the model and the flow). Each finding is listed with
 its failing case, its severity, the fix, the test or run that covers it and its result now. Runs are
 on the schematic or the extracted core, as each result says, and each result names the run that made it.
 
@@ -35,9 +36,10 @@ on the schematic or the extracted core, as each result says, and each result nam
      - the plain sum of signed weights loses the LSB
      - high
      - CODE = 511 + signed weights + d11
-     - ``benches/logic_bench.sv`` through ``tests/test_logic.py``: +0.3 and +1.7 LSB give 512 and 513,
-       -600 and +700 LSB give 0 and 1023, with the assist on and off
-     - 32 passed, 0 failed
+     - ``tests/logic/logic_bench.sv`` around the real-number model with ideal blocks
+       (``tests/cases/model_ideal.txt``): +0.3 and +1.7 LSB give 512 and 513, -600 and +700 LSB give
+       0 and 1023, with the assist on and off
+     - 50 passed, 0 failed (``python3 tests/logic/run_logic.py``, this build)
    * - R4
      - one capacitor per weight makes the MSB one LSB light
      - high
@@ -209,3 +211,88 @@ on the schematic or the extracted core, as each result says, and each result nam
      - T and DEC hold until TDC_CLR starts, at least 3 ns plus the clock insertion delay
      - ``clock_gate_timing`` at every corner; the controller flow's minimum input delay
      - fixed at tt and ff_hot (S1); the controller's flow, which takes the minimum input delay, is not built
+
+   * - D1
+     - the TDC trim ends at the end of its range, and the core reads negative residues later than positive ones
+     - high
+     - find the asymmetry and the extraction's extra delay at their cause; the procedure reports a search that ends at a range end; the trim lands with 2 codes of room
+     - the procedure's picks for both signs and its room at the three corners; ``tdc_codes`` for both signs
+     - open (listed as tdc_reading_error): the model takes its thresholds for each sign from the core sweep, and its trim on 20 model dies at 1.2 V and 27 C finds TRIM_TDC D1_CODES; the production procedure on ``core_probe`` still finds 15, 12 and 15 (``adc_dc``, this build). The cause and the room are the drawn core's repairs
+   * - D2
+     - the datasheet's core curves showed the first build's comparator
+     - medium
+     - every committed plot drawn by its generator from the committed design
+     - ``make plots`` (``benches/plot_datasheet.py``)
+     - fixed: the curves in ``doc/`` are drawn from model_decisions at the three corners and model_sndr and model_linearity at tt on this build
+   * - D3
+     - VCM moves about 9 mV at the first evaluation
+     - high
+     - return the tracking units without charging VCM, or hold VCM stiff at that edge
+     - a converter run printing VCM's movement at every edge at every corner
+     - open (listed as vcm_movement): 8.74 mV at tt (``adc_dc`` vcm_edge_mv, this build)
+   * - D4
+     - the sample switch is overstressed at ff_hot
+     - medium
+     - mend at the bootstrap's boost
+     - ``sample_switch_stress`` at every corner
+     - open (listed): 1.382 V at ff_hot, the switch unchanged
+   * - D5
+     - the core and the controller spend more than planned
+     - medium
+     - scale the tail's charge and the TDC loads with the step; gate the controller's clock
+     - ``clock_gate_timing`` energy; ``power``
+     - open (listed as core_energy); the routed controller takes 11.30 uW at tt, more than the 6.13 uW of the synthesised netlist (``flow/power.sh`` on the routed netlist), so ``power`` gives D5_POWER
+   * - D6
+     - two scales for one threshold: the skip table in DAC LSB, the replica, the trim and the TDC benches in top-plate volts
+     - high
+     - one scale from a bench that measures one unit's top-plate step
+     - ``dac_gain`` at every corner; the TDC's thresholds in DAC LSB
+     - fixed: ``dac_gain`` gives 1.7761, 1.7914 and 1.7578 mV a unit at tt, ss_cold and ff_hot, so the replica's VREF/16 is 35.19, 34.89 and 35.56 DAC LSB, and the skip table is regenerated for 35.2. On this scale the model's thresholds T2 to T8 for both signs with the trim held read D6_ERRORS (model_decisions, this build); ``converter_trace`` prints its residues in DAC LSB but was not rerun
+   * - D7
+     - the noise estimate leaves the latch out
+     - high
+     - add the latch's noise referred through the first stage's gain and feed the whole to the model
+     - ``comparator_noise`` with both stages at every corner; ``model_sndr``
+     - open (listed as comparator:spec:input_noise): 0.492, 0.365 and 0.665 mV at tt, ss_cold and ff_hot; model_sndr with that noise gives D7_SNDR
+   * - D8
+     - the CPU budget does not hold
+     - medium
+     - a cheaper conversion; sum the CPU of every CI run
+     - the summed CPU of a clean-clone CI run with the model benches
+     - open: D8_CPU
+   * - D9
+     - the TDC misreads at two crossings
+     - medium
+     - a tail charge and TDC step that track the same devices; the trim with room
+     - ``make crossings``
+     - open (listed as crossings); not rerun on this build
+   * - M1
+     - no bench gave the model the array's gain, so the agreement would have been circular
+     - high
+     - a block bench for the unit step, the tracking attenuation and the pedestal
+     - ``dac_gain``; model_agreement; the planted replica-tap fault
+     - fixed: tracking gain 0.83929, 0.83781 and 0.84114 and pedestals within 0.17 mV (``dac_gain``); the model's codes at adc_dc's five inputs are within 1 LSB of the transistors' at every corner (``adc_dc``, this build)
+   * - M2
+     - a copy of the decode moved a fine ramp by -0.3 LSB
+     - medium
+     - the model runs the controller's own RTL
+     - ``model_linearity``; the logic bench around the model
+     - fixed: the model instantiates ``rtl/sar_ctrl.sv``; DNL at most D2_DNL LSB with no missing code over 20 samples at tt (model_linearity, this build); a code 8 acts as a threshold at -Vtop/128
+   * - M3
+     - result latches untimed, reset flops unchecked, wrong minimum input delay, power at the typical library only
+     - high
+     - time every endpoint, recovery and removal on RST_N, the minimum input delay from TDC_CLR
+     - ``flow``; ``power`` on the routed netlist
+     - fixed: the result latches are flops loaded at the edge that raises EOC; no unconstrained endpoint, 0 violations, setup slack 193.88 ns and hold slack 0.199 ns (removal included) with the 5 % derate, DEC and T with a minimum input delay of 5.75 ns (``make flow`` and the flow bench, this build)
+   * - M4
+     - kT/C of the tracking units is frozen into the top-plate charge
+     - low
+     - the model adds it, referred through the array
+     - ``model/sar_adc_model.sv`` (sampling noise)
+     - fixed: the model's sampling noise is the top plates' kT/C plus the 90 tracking units' bottom-plate kT/C scaled by their share of the top-plate capacitance
+   * - M5
+     - no run shows the first codes after power-up; the code size at the pins and the input load were not given
+     - low
+     - datasheet figures
+     - ``vcm_settle``; adc_dc's input range
+     - fixed in ``doc/datasheet.md``: discard four conversions after power-up; code size 2.09 to 2.14 mV at the pins
