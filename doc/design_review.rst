@@ -217,7 +217,7 @@ on the schematic or the extracted core, as each result says, and each result nam
      - high
      - find the asymmetry and the extraction's extra delay at their cause; the procedure reports a search that ends at a range end; the trim lands with 2 codes of room
      - the procedure's picks for both signs and its room at the three corners; ``tdc_codes`` for both signs
-     - open (listed as tdc_reading_error): the model takes its thresholds for each sign from the core sweep, and its trim on 20 model dies at 1.2 V and 27 C finds TRIM_TDC D1_CODES; the production procedure on ``core_probe`` still finds 15, 12 and 15 (``adc_dc``, this build). The cause and the room are the drawn core's repairs
+     - open (listed as tdc_reading_error): the model takes its thresholds for each sign from the core sweep, and its trim on 20 model dies at 1.2 V and 27 C finds TRIM_TDC 9 at tt and 0 and 15 at ss_cold and ff_hot, the last two at the ends of its range; the production procedure on ``core_probe`` still finds 15, 12 and 15 (``adc_dc``, this build). The cause and the room are the drawn core's repairs
    * - D2
      - the datasheet's core curves showed the first build's comparator
      - medium
@@ -241,19 +241,19 @@ on the schematic or the extracted core, as each result says, and each result nam
      - medium
      - scale the tail's charge and the TDC loads with the step; gate the controller's clock
      - ``clock_gate_timing`` energy; ``power``
-     - open (listed as core_energy); the routed controller takes 11.30 uW at tt, more than the 6.13 uW of the synthesised netlist (``flow/power.sh`` on the routed netlist), so ``power`` gives D5_POWER
+     - open (listed as core_energy); the routed controller takes 11.30 uW at tt, more than the 6.13 uW of the synthesised netlist (``flow/power.sh`` on the routed netlist), so ``power`` gives 17.56 uW at tt (analog supply 5.92, reference 0.46 and controller 11.18 uW; ``signoff sim signoff/adc.toml power``, this build), within the 20 uW row
    * - D6
      - two scales for one threshold: the skip table in DAC LSB, the replica, the trim and the TDC benches in top-plate volts
      - high
      - one scale from a bench that measures one unit's top-plate step
      - ``dac_gain`` at every corner; the TDC's thresholds in DAC LSB
-     - fixed: ``dac_gain`` gives 1.7761, 1.7914 and 1.7578 mV a unit at tt, ss_cold and ff_hot, so the replica's VREF/16 is 35.19, 34.89 and 35.56 DAC LSB, and the skip table is regenerated for 35.2. On this scale the model's thresholds T2 to T8 for both signs with the trim held read D6_ERRORS (model_decisions, this build); ``converter_trace`` prints its residues in DAC LSB but was not rerun
+     - fixed: ``dac_gain`` gives 1.7761, 1.7914 and 1.7578 mV a unit at tt, ss_cold and ff_hot, so the replica's VREF/16 is 35.19, 34.89 and 35.56 DAC LSB, and the skip table is regenerated for 35.2. On this scale the model's thresholds T2 to T8 for both signs with the trim held read within -0.75, -0.80 and -0.84 code of the +0.25 code target at tt, ss_cold and ff_hot against ±0.5 code (listed as tdc_reading_error), while the mean decisions are 7.86, 7.96 and 7.58 (model_decisions, this build); ``converter_trace`` prints its residues in DAC LSB but was not rerun
    * - D7
      - the noise estimate leaves the latch out
      - high
      - add the latch's noise referred through the first stage's gain and feed the whole to the model
      - ``comparator_noise`` with both stages at every corner; ``model_sndr``
-     - open (listed as comparator:spec:input_noise): 0.492, 0.365 and 0.665 mV at tt, ss_cold and ff_hot; model_sndr with that noise gives D7_SNDR
+     - open (listed as comparator:spec:input_noise): 0.492, 0.365 and 0.665 mV at tt, ss_cold and ff_hot; model_sndr with that noise gives 57.0 to 57.5 dB at tt, 57.4 to 58.3 dB at ss_cold and 54.1 to 56.4 dB at ff_hot over 10 samples each (model_sndr, this build), so the SNDR row misses at ff_hot (listed)
    * - D8
      - the CPU budget does not hold
      - medium
@@ -277,7 +277,7 @@ on the schematic or the extracted core, as each result says, and each result nam
      - medium
      - the model runs the controller's own RTL
      - ``model_linearity``; the logic bench around the model
-     - fixed: the model instantiates ``rtl/sar_ctrl.sv``; DNL at most D2_DNL LSB with no missing code over 20 samples at tt (model_linearity, this build); a code 8 acts as a threshold at -Vtop/128
+     - fixed: the model instantiates ``rtl/sar_ctrl.sv``; DNL at most 0.598 LSB with no missing code over 20 samples at tt (model_linearity, this build); a code 8 acts as a threshold at -Vtop/128
    * - M3
      - result latches untimed, reset flops unchecked, wrong minimum input delay, power at the typical library only
      - high

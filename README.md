@@ -26,23 +26,26 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 
 | figure | limit | measured | corner | from | run |
 |---|---|---|---|---|---|
-| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.495 LSB | tt | extracted core | `signoff sim signoff/adc.toml adc_dc --corner tt` and CI on a clean clone, this build |
-| code error at five DC inputs (code_error) | at most 2 LSB | 0.292 / 0.499 LSB | ss_cold / ff_hot | extracted core | `signoff sim signoff/adc.toml adc_dc --corner CORNER` and CI on a clean clone, this build |
-| input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0835 / 1.0953 / 1.0684 V | tt / ss_cold / ff_hot | extracted core | the same adc_dc runs |
-| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.141 / 0.359 / 0.828 mV worst of 20 samples | tt / ss_cold / ff_hot | extracted comparator, schematic arrays and divider | CI on a clean clone of this build (`signoff run signoff/adc.toml`), 2026-12-23 |
-| untrimmed comparator offset sigma | the plan's 2 mV | 1.26 / 1.17 / 1.42 mV over 20 samples | tt / ss_cold / ff_hot | extracted comparator | `signoff sim signoff/adc.toml comparator_offset --samples 20 --corner CORNER`, this build with 0.6 um trim fingers |
-| comparator trim step, range and held drift | step at most 0.4 mV, range at least 6 sigma, drift at most 1.2 mV | step 0.342 / 0.263 / 0.391 mV, range ±10.6 / ±8.2 / ±12.1 mV, drift 0.33 / 0.09 / 0.56 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_drift`, this build |
-| comparator kick on the top plates, rising / falling edge | the plan's 2 mV | +0.28/-1.26, -0.36/-0.84, +1.31/-1.90 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_kick`, this build |
-| TDC reading error with the trim held | the plan's ±0.5 code | +0.19 / +0.56 (T1) / -0.31 code | tt / ss_cold / ff_hot | extracted core | `tdc_codes`, this build (listed) |
-| power at tt (power) | at most 20 uW | 12.09 uW (analog supply 5.51, reference 0.46, controller 6.13) | tt | extracted core, schematic leaves and OpenSTA | CI on a clean clone of this build, 2026-12-23 |
-| controller bench failures (logic_bench) | 0 | 0 of 32 checks | none | RTL, with a behavioural residue, comparator and TDC written in the testbench (not the real-number model) | `python3 tests/logic/run_logic.py` |
+| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.495 LSB | tt | extracted core | `signoff run signoff/adc.toml` and CI on a clean clone, this build |
+| code error at five DC inputs (code_error) | at most 2 LSB | 0.292 / 0.499 LSB | ss_cold / ff_hot | extracted core | the same runs |
+| input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0835 / 1.0953 / 1.0684 V | tt / ss_cold / ff_hot | extracted core | the same runs |
+| model against transistor codes at the five inputs (model_agreement) | at most 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
+| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.828 mV worst of 60 samples (ff_hot) | tt, ss_cold, ff_hot | extracted comparator, schematic arrays and divider | the same runs |
+| SNDR, 10 kHz at -1 dBFS (sndr) | at least 56 dB over 10 samples | 56.95 / 57.36 / 54.14 dB worst | tt / ss_cold / ff_hot | model | `signoff sim signoff/adc.toml model_sndr --corner tt,ss_cold,ff_hot`, this build (listed at ff_hot) |
+| DNL, code density (dnl) | at most 0.9 LSB over 20 samples | 0.598 LSB worst | tt | model | `signoff sim signoff/adc.toml model_linearity --corner tt`, this build |
+| missing codes (missing_codes) | 0 | 0 in every sample | tt | model | the same run |
+| mean decisions over 4,096 uniform inputs, trim held (decisions) | below 9.5 (stretch 8.5) | 7.86 / 7.96 / 7.58 | tt / ss_cold / ff_hot | model | `signoff sim signoff/adc.toml model_decisions --corner tt,ss_cold,ff_hot`, this build |
+| power at tt (power) | at most 20 uW | 17.56 uW (analog supply 5.92, reference 0.46, controller 11.18) | tt | extracted core, schematic leaves, OpenSTA on the routed controller | `signoff sim signoff/adc.toml power --corner tt`, this build |
+| controller bench failures (logic_bench) | 0 | 0 of 50 checks | none | RTL around the real-number model with ideal blocks (`tests/cases/model_ideal.txt`) | `python3 tests/logic/run_logic.py` |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | none | RTL, Icarus | `python3 tests/logic/run_logic.py` |
-| comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.205 mV, worst of the three corners | tt, ss_cold, ff_hot | .noise estimate of the first stage over the time to the second stage's firing, timed by the extracted comparator | `signoff run signoff/comparator.toml`, this build |
-| TDC threshold spacing (tdc_spacing, threshold_spacing row) | at most 0.25 code | 0.066 / 0.061 / 0.038 code, step 0.825 / 1.088 / 0.750 ns | tt / ss_cold / ff_hot | extracted TDC | `signoff run signoff/tdc.toml`, this build |
-| SNDR, DNL, missing codes, mean decisions, model agreement | see `signoff/adc.limits.toml` | not measured: the real-number model is not built | | model | pending |
-| controller flow violations and slack | see `signoff/adc.limits.toml` | not measured: the flow is not built | | flow | pending |
-| decisions a conversion with the assist, five DC inputs | fewer than 11 | 4 to 7 | tt / ss_cold / ff_hot | extracted core | the adc_dc runs above |
-| CPU time of one transistor conversion | the plan's 90 s | 145 s at 0.4 LSB (`python3 -m benches.converter_profile`), 129 to 342 s in `make sim` and adc_dc with other runs beside them | tt, ss_cold, ff_hot | extracted core | this build |
+| controller flow violations, setup and hold slack (flow_violations, flow_setup_slack, flow_hold_slack) | 0, at least 0 ns, at least 0 ns | 0, 193.86 ns, 0.198 ns | slow and fast libraries, 5 % derate | routed controller | `make flow` and `signoff sim signoff/adc.toml flow`, this build |
+| comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.492 / 0.365 / 0.665 mV | tt / ss_cold / ff_hot | .noise estimate of both stages, timed by the extracted comparator | `signoff sim signoff/comparator.toml comparator_noise`, this build (listed at ff_hot) |
+| TDC threshold spacing (tdc_spacing, threshold_spacing row) | at most 0.25 code | 0.066 / 0.061 / 0.038 code | tt / ss_cold / ff_hot | extracted TDC | `signoff run signoff/tdc.toml`, previous build (the TDC is unchanged) |
+| array scale (dac_gain): unit step, top-plate parasitic, tracking gain | | 1.7761 / 1.7914 / 1.7578 mV, 9.97 / 9.03 / 11.11 %, 0.8393 / 0.8378 / 0.8411 | tt / ss_cold / ff_hot | schematic arrays and switches, extracted comparator | `signoff sim signoff/adc.toml dac_gain`, this build |
+| TDC reading error with the trim held, T2 to T8 both signs, in DAC LSB | the plan's ±0.5 code | -0.75 / -0.80 / -0.84 code worst | tt / ss_cold / ff_hot | model's core sweep on the extracted core | model_decisions, this build (listed) |
+| untrimmed comparator offset sigma | the plan's 2 mV | 1.26 / 1.17 / 1.42 mV over 20 samples | tt / ss_cold / ff_hot | extracted comparator | `comparator_offset`, previous build (the comparator is unchanged) |
+| comparator kick on the top plates, rising / falling edge | the plan's 2 mV | +0.28/-1.26, -0.36/-0.84, +1.31/-1.90 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_kick`, previous build |
+| CPU time of one transistor conversion | the plan's 90 s | 289 to 324 s in the adc_dc runs of this build, with other runs beside them | tt, ss_cold, ff_hot | extracted core | `signoff run signoff/adc.toml`, this build |
 
 The comparator and TDC blocks have figures of their own, listed with their benches in `doc/design_review.rst` and `doc/design_notes.md`. The first converter runs, before the fixes in `doc/design_notes.md`, gave 5.9 LSB at tt.
 

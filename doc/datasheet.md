@@ -23,7 +23,7 @@ Every figure below names the run that made it. "Model" figures come from the rea
 
 ## Conversion timing
 
-A conversion takes 20 cycles of CLK. The input is tracked in cycles 0 to 2 and sampled at the rising edge of cycle 3. The comparator then evaluates in the low phase of each cycle and the controller takes its decision and TDC code at the next rising edge, for at most eleven decisions. CODE, DECISIONS, FIRST_SIGN and FIRST_TDC change at the rising edge that starts cycle 14, and EOC is high for that cycle. Cycles 15 to 19 are idle. The input source sees the top plates of both capacitor arrays and the bottom plates of 90 of their 512 units a side while tracking, which is about 1.28 pF a side including the top-plate parasitic; the bottom plates of the 90 tracking units (about 0.19 pF a side) are recharged from the input at every sample.
+A conversion takes 20 cycles of CLK. The input is tracked in cycles 0 to 2 and sampled at the rising edge of cycle 3. The comparator then evaluates in the low phase of each cycle and the controller takes its decision and TDC code at the next rising edge, for at most eleven decisions. CODE, DECISIONS, FIRST_SIGN and FIRST_TDC change at the rising edge that starts cycle 14, and EOC is high for that cycle. Cycles 15 to 19 are idle. The input source charges the top plates through the sample switches, about 1.2 pF a side with their parasitic, and the bottom plates of the 90 tracking units (0.19 pF a side), whose charge is drawn anew at every sample.
 
 With ASSIST_EN low every conversion takes eleven decisions, which gives reference codes for trim and test.
 
@@ -35,11 +35,52 @@ The references come from an on-chip divider with its own decoupling. After the s
 
 The trim codes are pins. The procedure in `trim/` finds them once a process at 1.2 V and 27 C, acting as a tester on FIRST_SIGN and FIRST_TDC, and the codes are then held over supply and temperature. The comparator code is a binary search on FIRST_SIGN at 0 V. The TDC code is the smallest code at which T4 clears at a top-plate residue of VREF/16 × 2^(0.25-3), searched with both input signs, which places the reading +0.25 code above the skip table's thresholds. On a tester each probe is a majority of 101 decisions.
 
-TRIM_FIGURES
+The codes shipped for the nominal die of each process are in `trim/codes.toml`. They were found by the procedure on the comparator and TDC core loaded by the capacitor arrays (`benches/core_probe.cir`), in one transient decision a probe:
+
+| process | TRIM_CMP | TRIM_TDC | run |
+|---|---|---|---|
+| tt | 1 | 15 | `adc_dc` at tt on the extracted core |
+| ss | 1 | 12 | `adc_dc` at ss_cold on the extracted core |
+| ff | 1 | 15 | `adc_dc` at ff_hot on the extracted core |
+
+The same procedure run on 20 dies of the real-number model, with the model's noise on and a 101-decision majority a probe, leaves a residual offset of at most 0.21, 0.18 and 0.18 mV (sigma 0.14, 0.12 and 0.06 mV) and finds TRIM_TDC 9, 0 and 15 with the tt, ss and ff processes (model_decisions). Note that TRIM_TDC lands at an end of its range with the ss and ff processes, so the TDC cannot be moved further there, and that the model's core sweep and the core probe disagree on the TDC code. Both are open items of the drawn core.
 
 ## Figures
 
-FIGURE_TABLE
+Min, Typ and Max are over the three corners. Typ is the tt figure, or the median of its samples where the row has mismatch samples, and Min or Max is then the worst sample. "This build" means a `signoff sim` or `signoff run` of the committed sources.
+
+| figure | Min | Typ | Max | unit | from | run |
+|---|---|---|---|---|---|---|
+| resolution | | 10 | | bit | design | |
+| sample rate | | 100 | | kS/s | design | 2 MHz, 20 cycles |
+| full-scale input at the pins, differential | 1.068 | 1.084 | 1.095 | V | extracted core | adc_dc's best-fit line, input_range |
+| code size at the pins | 2.087 | 2.117 | 2.139 | mV | extracted core | the same runs |
+| code error at five DC inputs after best-fit gain and offset | 0.292 | 0.495 | 0.499 | LSB | extracted core | adc_dc |
+| model against transistor codes at the same inputs | | 1 | 1 | LSB | model and extracted core | adc_dc |
+| SNDR, 10 kHz at -1 dBFS, 10 samples a corner | 54.14 | 57.35 | 58.28 | dB | model | model_sndr (under 56 dB at ff_hot, open) |
+| DNL, 20 samples | | | 0.598 | LSB | model | model_linearity, tt |
+| INL, 20 samples | | | 0.710 | LSB | model | model_linearity, tt |
+| missing codes | | 0 | 0 | | model | model_linearity, tt |
+| mean comparator decisions, trim held | 7.58 | 7.86 | 7.96 | | model | model_decisions |
+| comparator residual offset after trim, 20 samples a corner | | | 0.828 | mV | extracted comparator | core_offset |
+| comparator input noise (.noise estimate) | 0.365 | 0.492 | 0.665 | mV rms | extracted comparator | comparator_noise (over 0.6 mV at ff_hot, open) |
+| comparator regeneration time constant, octave over ln 2 | 1.17 | 1.22 | 1.51 | ns | extracted core | model_decisions' core sweep |
+| TDC step | 0.754 | 0.858 | 1.119 | ns | extracted core | model_decisions' core sweep |
+| TDC reading error with the trim held, T2 to T8, both signs | -0.84 | -0.75 | | code | extracted core | model_decisions' core sweep (beyond ±0.5 code, open) |
+| DAC unit step at the top plates | 1.7578 | 1.7761 | 1.7914 | mV | schematic array, extracted comparator | dac_gain |
+| top-plate parasitic against the array | 9.03 | 9.97 | 11.11 | % | the same | dac_gain |
+| tracking gain, top plates over input | 0.8378 | 0.8393 | 0.8411 | | the same | dac_gain |
+| power at tt | | 17.56 | | uW | extracted core, routed controller | power |
+| analog supply | | 5.92 | | uW | extracted core | power |
+| reference | | 0.46 | | uW | schematic divider | power |
+| controller | | 11.18 | | uW | OpenSTA on the routed netlist | power |
+| VCM settling to 0.1 mV after power-up | 21.6 | 26.3 | 31.5 | us | schematic divider | vcm_settle |
+| comparator area, each of two | | 7,421 | | um2 | drawn | `build/layout/comparator.gds` |
+| TDC area | | 7,398 | | um2 | drawn | `build/layout/tdc.gds` |
+| controller area (cells) | | 8,729 | | um2 | routed | `make flow` |
+| controller setup and hold slack, slow and fast libraries, 5 % derate | 0.198 | | 193.86 | ns | routed | the flow bench |
+
+The controller's power is most of the total. The routed controller spends 7.45 uW in its flops, 2.10 uW in its clock tree and 1.75 uW in logic (`flow/power.sh`). The analog supply covers the comparators, the TDC, the clock gate, the sample switches and the DAC switches' drivers.
 
 ## Curves
 
@@ -61,4 +102,9 @@ The curves are drawn by `benches/plot_datasheet.py` from the runs of `make plots
 
 ## Limitations
 
-LIMITATIONS
+The items that are not met stand in `signoff/pending` with their reasons. The ones that bear on a user are these:
+
+- The SNDR is under 56 dB in 5 of 10 samples at ff_hot (54.1 dB worst), where the comparator's noise estimate is 0.665 mV against its 0.6 mV design value.
+- The TDC trim lands at an end of its range with the ss and ff processes, and the TDC reads up to 0.84 code from its target with the trim held. The redundancy absorbs it at the five DC inputs and in the model, but it leaves no margin.
+- VCM moves about 9 mV at the first evaluation against 1 mV, and the sample switch's largest gate stress is 1.382 V at ff_hot against 1.32 V.
+- The rest of the analog part (arrays, switches, divider, clock gate) is simulated from its schematics with estimated wiring; only the comparator and the TDC are drawn.
