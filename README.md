@@ -51,7 +51,7 @@ The comparator and TDC blocks have figures of their own, listed with their bench
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the machine, which the project needs but does not contain. `signoff run signoff/adc.toml` runs every bench at the locked corners and holds each figure to the locked limits in `signoff/adc.limits.toml`, `signoff run signoff/comparator.toml` checks the drawn comparator (DRC, LVS, extraction, its input-noise row and a planted layout fault), and `signoff run signoff/tdc.toml` checks the drawn TDC (DRC, LVS, extraction, its threshold-spacing row and a planted circuit fault). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
+The project is judged by `signoff`, a sign-off command installed on the machine, which the project needs but does not contain. `signoff run signoff/adc.toml` runs every bench at the locked corners and holds each figure to the locked limits in `signoff/adc.limits.toml`, with two planted faults (the skip table's bound one code short, caught by the controller's bench, and the replica comparator wired to the trim levels, caught by the model's decisions), `signoff run signoff/comparator.toml` checks the drawn comparator (DRC, LVS, extraction, its input-noise row and a planted layout fault), and `signoff run signoff/tdc.toml` checks the drawn TDC (DRC, LVS, extraction, its threshold-spacing row and a planted circuit fault). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -113,7 +113,15 @@ The codes found for the nominal die of each process, at 1.2 V and 27 C, held at 
 
 TRIM_TDC at the end of its range with the tt and ff processes is listed in `signoff/pending` (tdc_reading_error).
 
+The model benches run the same procedure on the real-number model as a tester would, with the model's noise on and a majority of 101 decisions a probe (`model/run.py`). model_decisions does it for 20 model dies and the nominal die at 1.2 V and 27 C; model_sndr and model_linearity trim each mismatch sample at its corner, since their rows do not hold the trim. The model's TDC codes differ from the table above (9, 0 and 15 with the tt, ss and ff processes in model_decisions), which is listed with the TDC's reading error.
+
 The same codes are in `trim/codes.toml`, from which `power`, `review_r1`, `assist_compare`, `converter_trace` and `tolerance_check` take the trim pins as fixed test conditions rather than repeating the search.
+
+## Model
+
+`model/sar_adc_model.sv` is the converter in real numbers around the controller's own `rtl/sar_ctrl.sv`, so the model runs the RTL's decode and skip table, its rule that code 8 takes +1 included. At the sampling edge the top plates hold the tracking gain times the input plus the pedestal at that input, in DAC LSB, plus the kT/C of the top plates and of the 90 tracking units' bottom plates, whose noise is frozen into the top-plate charge. The residue is that less each applied weight, each weight drawn unit by unit from the kit's cap_cmim matching. At each evaluation the comparator sees the residue less its offset at the trim code, plus its noise, and decides after the time its delay table gives for that overdrive and sign. The TDC sets T1 to T8 from the main comparator's time less the replica's, less the trim's delay, against thresholds one Vernier step apart.
+
+Every parameter comes from simulations in the same run at the same corner (`model/characterise.py`): the array's unit step, weights, tracking gain and pedestal from `dac_gain`, the noise from `comparator_noise`, the unit capacitance from the kit's device, and the comparator and TDC from one swept transient of the extracted core with both input signs and a second code of each trim (`model/core_sweep.py`, fitted by `model/fit.py`). In a mismatch sample the array and noise blocks run on the kit's nominal devices and the model draws the capacitors with the sample's seed (design notes). `make model` compiles it with Verilator; the controller's benches run the same source in Icarus.
 
 ## Benches
 
@@ -121,11 +129,16 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 
 | bench | purpose | rows | measured time |
 |---|---|---|---|
-| adc_dc | trim search at 1.2 V and 27 C (15 probes on the search's path, three at a time), then five DC inputs on the whole transistor converter, one ngspice process each | converts_tt, code_error, input_range, model_agreement | about 1 min for the trim, then 17 CPU-min for the five conversions at tt (`make sim`, this build); the other corners were not rerun on this build |
+| adc_dc | trim search at 1.2 V and 27 C (15 probes on the search's path, three at a time), then five DC inputs on the whole transistor converter, one ngspice process each, then the model at the same inputs and trim from its own block runs, noise off | converts_tt, code_error, input_range, model_agreement | about 1 min for the trim, then 17 CPU-min for the five conversions at tt (`make sim`, this build); the other corners were not rerun on this build |
 | core_offset | trim search at 1.2 V and 27 C and residual offset at the corner on the two comparators and the arrays, one ngspice process per sample | offset_trimmed | 15 probes a sample, 20 samples at each corner; about 1 min of CPU a sample, 19 min wall for the 60 samples in CI beside the other benches |
-| power | two whole conversions with the shipped trim for supply and reference power, and OpenSTA on the synthesised controller with their activity | power | two conversions of 6 to 7 CPU-min each, run side by side, then OpenSTA in seconds |
-| logic | the controller's RTL bench and reset test on Icarus | logic_bench, logic_reset | seconds |
-| comparator_noise (in `signoff/comparator.toml`) | .noise estimate of the first stage, timed by the extracted comparator's integration | input_noise | seconds at each corner |
+| power | two whole conversions with the shipped trim for supply and reference power, and OpenSTA on the routed controller with its parasitics at their activity | power | two conversions of 6 to 7 CPU-min each, run side by side, then OpenSTA in seconds |
+| model_sndr | the blocks the model takes its parameters from (dac_gain, comparator_noise, the unit capacitor, a 12-decision core sweep), the trim procedure on the model die with noise on, then a coherent 10 kHz tone at -1 dBFS of 4,096 samples | sndr | 81 s of CPU a run at tt (`/usr/bin/time signoff sim ... --samples 0`), 30 runs in all |
+| model_linearity | the same blocks and trim, then a code-density ramp of 131,072 conversions to 1.12 V | dnl, missing_codes | 84 s of CPU a run at tt, 20 runs |
+| model_decisions | the blocks, a 42-decision core sweep at 1.2 V and 27 C, the trim procedure on 20 model dies and the nominal die, the core sweep at the corner with those codes held, then 4,096 uniform inputs with full-scale and over-range inputs | decisions | 9 minutes of wall time for the three corners side by side with other runs; CPU not measured alone |
+| flow | reads the routed controller from `make flow` and times it at the slow and fast libraries with the 5 % derate, counting violations and unconstrained endpoints | flow_violations, flow_setup_slack, flow_hold_slack | seconds (the flow itself takes about 2 minutes in `make all`) |
+| logic | the controller's bench around the model with ideal blocks and its reset test, on Icarus | logic_bench, logic_reset | seconds |
+| dac_gain (block, run by the model benches and adc_dc) | the array's unit step, weights and parasitic from one .ac in hold, and the tracking gain and pedestal from one transient of the sampling path | | 14 to 18 s of CPU |
+| comparator_noise (in `signoff/comparator.toml`) | .noise estimate of both stages, the latch referred through the first stage's gain, timed by the extracted comparator | input_noise | about 9 s of CPU at each corner |
 
 A whole CI run on a clean clone of this build (2026-12-23, SIGNOFF PASS for the comparator and the TDC, SIGNOFF OPEN for the converter) took about 33 minutes on this 8-core machine, of which `signoff/adc.toml` took 20.4 minutes; its CPU time was not summed. An earlier build's CI took 159 CPU-minutes against the 180 core-minute budget, most of it the three adc_dc runs and core_offset. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
 
