@@ -247,7 +247,7 @@ on the schematic or the extracted core, as each result says, and each result nam
      - high
      - one scale from a bench that measures one unit's top-plate step
      - ``dac_gain`` at every corner; the TDC's thresholds in DAC LSB
-     - fixed: ``dac_gain`` gives 1.7761, 1.7914 and 1.7578 mV a unit at tt, ss_cold and ff_hot, so the replica's VREF/16 is 35.19, 34.89 and 35.56 DAC LSB, and the skip table is regenerated for 35.2. On this scale the model's thresholds T2 to T8 for both signs with the trim held read within -0.75, -0.80 and -0.84 code of the +0.25 code target at tt, ss_cold and ff_hot against ±0.5 code (listed as tdc_reading_error), while the mean decisions are 7.86, 7.96 and 7.58 (model_decisions, this build); ``converter_trace`` prints its residues in DAC LSB but was not rerun
+     - fixed: ``dac_gain`` gives 1.7761, 1.7914 and 1.7578 mV a unit at tt, ss_cold and ff_hot, so the replica's VREF/16 is 35.19, 34.89 and 35.56 DAC LSB, and the skip table is regenerated for 35.2. On this scale the model's thresholds T2 to T8 for both signs with the trim held read within -0.75, -0.80 and -0.84 code of the +0.25 code target at tt, ss_cold and ff_hot against ±0.5 code (listed as tdc_reading_error), while the mean decisions are 7.86, 7.96 and 7.58 (model_decisions, this build). ``converter_trace`` (``make trace``, this build, residues in DAC LSB from ``dac_gain``) reads no residue larger than the table assumes by more than the guard, but its worst small readings are +2.00 code at ss_cold, at the first decision of a 2.4 LSB input, where the top plates are still moving with VCM after the tracking units return (D3), and +1.18 code at ff_hot at a sixth decision; every other decision reads within +0.77 code, and the four codes agree with adc_dc's gain
    * - D7
      - the noise estimate leaves the latch out
      - high

@@ -268,3 +268,7 @@ The replica's overdrive is VREF/16, 62.5 mV at the top plates, while the skip ta
 ## Controller power after routing
 
 The synthesised controller was estimated at 6.13 uW at tt. Routed, with its clock tree, the result flops that replace the latches and the flow's parasitics, it takes 11.30 uW (flops 7.45, clock tree 2.10, logic 1.75 uW; OpenSTA on the routed netlist with the gate-level replay's activity). The kit's default clock tree of 30 sg13g2_buf_16 had taken 11.6 uW alone; small buffers with a 60 um buffer distance give 21 sg13g2_buf_2. The 19 result flops cost about 2.2 uW against latches, which a clock gate could recover, but the platform marks sg13g2_lgcp_1 as not to be used. The converter's power row still holds with about 17.3 uW at tt.
+
+## Model trim from the short core sweep
+
+model_sndr and model_linearity fit the TDC's trim delay from two decisions at a second TDC code, to keep each mismatch sample to about 80 s of CPU. Their trim of the nominal tt die found TRIM_TDC 0 (`signoff sim ... --samples 0`), where model_decisions, whose 42-decision sweep has six decisions at the second code, found 9. The SNDR and DNL do not depend on the TDC's trim within the redundancy, but the short sweep's TDC is the less exact, and it trims many ss_cold samples to an end of the range. The two sweeps share the fit and differ only in their plan (`model/core_sweep.py`).
