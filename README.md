@@ -22,11 +22,11 @@ The comparator's decision time grows by a nearly constant step each time the res
 
 ## Results
 
-Every converter bench simulates the drawn comparator and TDC from their extractions (`make layout pex`), with the other leaves from their schematics. The drawn blocks are also judged alone in `signoff/comparator.toml` and `signoff/tdc.toml`. Each figure names the run that made it, and "this build" means a single-corner run of the committed sources, outside CI. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
+Every converter bench simulates the drawn comparator and TDC from their extractions (`make layout pex`), with the other leaves from their schematics. The drawn blocks are also judged alone in `signoff/comparator.toml` and `signoff/tdc.toml`. Each figure names the run that made it, and "this build" means a `signoff sim` or `signoff run` of the committed sources, whose figures the clean-clone CI of 2026-12-24 reproduced. The model rows come from the real-number model, whose parameters each run simulates at its own corner. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
 
 | figure | limit | measured | corner | from | run |
 |---|---|---|---|---|---|
-| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.495 LSB | tt | extracted core | `signoff run signoff/adc.toml` and CI on a clean clone, this build |
+| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.495 LSB | tt | extracted core | CI on a clean clone of this build (`signoff run signoff/adc.toml`), 2026-12-24 |
 | code error at five DC inputs (code_error) | at most 2 LSB | 0.292 / 0.499 LSB | ss_cold / ff_hot | extracted core | the same runs |
 | input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0835 / 1.0953 / 1.0684 V | tt / ss_cold / ff_hot | extracted core | the same runs |
 | model against transistor codes at the five inputs (model_agreement) | at most 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
@@ -140,7 +140,7 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 | dac_gain (block, run by the model benches and adc_dc) | the array's unit step, weights and parasitic from one .ac in hold, and the tracking gain and pedestal from one transient of the sampling path | | 14 to 18 s of CPU |
 | comparator_noise (in `signoff/comparator.toml`) | .noise estimate of both stages, the latch referred through the first stage's gain, timed by the extracted comparator | input_noise | about 9 s of CPU at each corner |
 
-A whole CI run on a clean clone of this build (2026-12-23, SIGNOFF PASS for the comparator and the TDC, SIGNOFF OPEN for the converter) took about 33 minutes on this 8-core machine, of which `signoff/adc.toml` took 20.4 minutes; its CPU time was not summed. An earlier build's CI took 159 CPU-minutes against the 180 core-minute budget, most of it the three adc_dc runs and core_offset. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
+A whole CI run on a clean clone of this build (`HOME` empty, `CI=true`, 2026-12-24, SIGNOFF PASS for the TDC, SIGNOFF OPEN for the comparator and the converter with only listed rows failing) took 47.5 minutes on this 8-core machine and 254 core-minutes of CPU (user and system time of `.ci/run` and all its children, from `/usr/bin/time -v`), against the 180 core-minutes that a 2-core machine needs to finish within its 120 minutes. The transistor conversions of adc_dc and power, core_offset's 60 samples and the model benches' 53 runs, each with its own block simulations, take most of it; the overrun is listed in `signoff/pending` (ci_cpu). Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
 
 ## Crossings
 
