@@ -129,7 +129,7 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 
 | bench | purpose | rows | measured time |
 |---|---|---|---|
-| adc_dc | trim search at 1.2 V and 27 C (15 probes on the search's path, three at a time), then five DC inputs on the whole transistor converter, one ngspice process each, then the model at the same inputs and trim from its own block runs, noise off | converts_tt, code_error, input_range, model_agreement | about 1 min for the trim, then 17 CPU-min for the five conversions at tt (`make sim`, this build); the other corners were not rerun on this build |
+| adc_dc | trim search at 1.2 V and 27 C (15 probes on the search's path, three at a time), then five DC inputs on the whole transistor converter, one ngspice process each, then the model at the same inputs and trim from its own block runs, noise off | converts_tt, code_error, input_range, model_agreement | the trim, then five conversions of up to 289, 324 and 291 s of CPU at tt, ss_cold and ff_hot, then about 80 s for the model's block runs (CI of this build) |
 | core_offset | trim search at 1.2 V and 27 C and residual offset at the corner on the two comparators and the arrays, one ngspice process per sample | offset_trimmed | 15 probes a sample, 20 samples at each corner; about 1 min of CPU a sample, 19 min wall for the 60 samples in CI beside the other benches |
 | power | two whole conversions with the shipped trim for supply and reference power, and OpenSTA on the routed controller with its parasitics at their activity | power | two conversions of 6 to 7 CPU-min each, run side by side, then OpenSTA in seconds |
 | model_sndr | the blocks the model takes its parameters from (dac_gain, comparator_noise, the unit capacitor, a 12-decision core sweep), the trim procedure on the model die with noise on, then a coherent 10 kHz tone at -1 dBFS of 4,096 samples | sndr | 81 s of CPU a run at tt (`/usr/bin/time signoff sim ... --samples 0`), 30 runs in all |
@@ -144,7 +144,7 @@ A whole CI run on a clean clone of this build (`HOME` empty, `CI=true`, 2026-12-
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench once on this build (extracted comparator and TDC, the clear pulse gated) at four corners that the sign-off corners do not reach. Every block worked at each of them. The TDC's reading error misses ±0.5 code at three of them: at ff with 1.08 V and 85 C the trim found at 1.2 V and 27 C sits at the end of its range, and with ss transistors and bcs passives the comparator's octave grows to 1.33 ns (its tail charge is set by a MIM); the TDC step at that corner was not measured. Both are listed in `signoff/pending`.
+`make crossings` ran each block's shortest bench once on the previous build, whose blocks this build keeps unchanged (extracted comparator and TDC, the clear pulse gated), at four corners that the sign-off corners do not reach. Every block worked at each of them. The TDC's reading error misses ±0.5 code at three of them: at ff with 1.08 V and 85 C the trim found at 1.2 V and 27 C sits at the end of its range, and with ss transistors and bcs passives the comparator's octave grows to 1.33 ns (its tail charge is set by a MIM); the TDC step at that corner was not measured. Both are listed in `signoff/pending`.
 
 | bench | ss, 1.08 V, -40 C | ff, 1.08 V, 85 C | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|
@@ -155,7 +155,7 @@ A whole CI run on a clean clone of this build (`HOME` empty, `CI=true`, 2026-12-
 | tdc_codes, worst threshold error with the trim held (limit ±0.5 code) | +0.56 (T1, trim 3) | -0.94 (T8, trim 15) | +0.94 (T6 to T8, trim 15) | +0.44 (T1, trim 3) |
 | clock_gate_timing, T hold margin after TDC_CLR starts | 7.37 ns | 7.04 ns | 7.30 ns | 5.33 ns |
 
-The run: `make crossings` (`signoff sim benches/crossings.toml ... -j 4`), this build, 2026-12-23.
+The run: `make crossings` (`signoff sim benches/crossings.toml ... -j 4`), previous build, 2026-12-23.
 
 ## Layout of the tree
 
