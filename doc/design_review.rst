@@ -50,8 +50,8 @@ on the schematic or the extracted core, as each result says, and each result nam
      - the model left out the array gain
      - high
      - the model takes its weights, gain and pedestal from simulations
-     - model_agreement at every corner and a planted top-plate fault
-     - not built yet: the model is listed in ``signoff/pending``
+     - model_agreement at every corner and a planted circuit fault that moves a model figure
+     - met: the model takes its weights, tracking gain and pedestal from ``dac_gain`` in the same run, and its codes are within 1 LSB of the transistors' at adc_dc's five inputs at every corner; the planted fault wires the replica to the trim levels and is caught by the model's decisions (9.60 at ss_cold; CI on a clean clone, this build)
    * - R6
      - TDC thresholds above the comparator's logarithmic range give wrong skips
      - high
@@ -97,7 +97,7 @@ on the schematic or the extracted core, as each result says, and each result nam
        and uses one
      - ``tests/test_trim.py`` with a noisy fake comparator (0.6 mV noise, offsets of +3.1 and
        -5.3 mV)
-     - fixed in the procedure; the run on the model with noise waits for the model
+     - fixed: on 20 model dies with the model's noise on and 101 decisions a probe, the residual offset after trim is at most 0.21, 0.18 and 0.18 mV at tt, ss_cold and ff_hot (model_decisions, CI on a clean clone, this build)
    * - S3
      - the replica comparator ran at 0.5 V common mode and the main one at 0.6 V
      - high
@@ -210,7 +210,7 @@ on the schematic or the extracted core, as each result says, and each result nam
      - high
      - T and DEC hold until TDC_CLR starts, at least 3 ns plus the clock insertion delay
      - ``clock_gate_timing`` at every corner; the controller flow's minimum input delay
-     - fixed at tt and ff_hot (S1); the controller's flow, which takes the minimum input delay, is not built
+     - fixed at every corner (S1); the routed controller's flow takes 5.75 ns, the earliest start of TDC_CLR, as the minimum input delay of DEC and T, and meets hold by 0.198 ns at the fast library (the flow bench, this build)
 
    * - D1
      - the TDC trim ends at the end of its range, and the core reads negative residues later than positive ones
