@@ -4,7 +4,7 @@ import random
 import sys
 
 from benches import core
-from model import bench, characterise, run, fit
+from model import bench, characterise, run
 from trim import procedure
 
 UNIFORM = 4096

@@ -3,7 +3,7 @@
 import sys
 
 from benches import core, measure
-from model import bench, characterise, run
+from model import bench, run
 
 # about 128 conversions a code over a ramp a little beyond full scale at the pins
 CONVERSIONS = 131072
@@ -14,12 +14,7 @@ def main():
     settings = core.corner()
     bench.log(f"model_linearity: corner {settings['name']}")
     try:
-        trim_cmp, trim_tdc = core.shipped_codes(settings["process"])
-        parameters, blocks, core_fit = bench.characterised(settings, trim_cmp, trim_tdc, full=False)
-        bench.print_blocks(blocks)
-        seed = characterise.die_seed(settings)
-        trimmed = bench.trim_die(settings, parameters, blocks[0]["tracking_gain"], seed=seed, quiet=True)
-        bench.log(f"model_linearity: die trimmed to {trimmed.trim_cmp}/{trimmed.trim_tdc}")
+        parameters, seed, trimmed = bench.trimmed_die(settings, "model_linearity")
 
         step = 2 * RAMP_VOLTS / (CONVERSIONS - 1)
         inputs = [-RAMP_VOLTS + step * n for n in range(CONVERSIONS)]

@@ -4,7 +4,7 @@ import math
 import sys
 
 from benches import core, measure
-from model import bench, characterise, run
+from model import bench, run
 
 SAMPLES = 4096
 # a prime number of periods in the record, near 10 kHz at 100 kS/s
@@ -16,14 +16,7 @@ def main():
     settings = core.corner()
     bench.log(f"model_sndr: corner {settings['name']}")
     try:
-        trim_cmp, trim_tdc = core.shipped_codes(settings["process"])
-        parameters, blocks, core_fit = bench.characterised(settings, trim_cmp, trim_tdc, full=False)
-        bench.print_blocks(blocks)
-
-        # trim this die on the model, with its noise on
-        seed = characterise.die_seed(settings)
-        trimmed = bench.trim_die(settings, parameters, blocks[0]["tracking_gain"], seed=seed, quiet=True)
-        bench.log(f"model_sndr: die trimmed to {trimmed.trim_cmp}/{trimmed.trim_tdc}")
+        parameters, seed, trimmed = bench.trimmed_die(settings, "model_sndr")
 
         amplitude = settings["vref"] * 10 ** (LEVEL_DBFS / 20)
         inputs = [amplitude * math.sin(2 * math.pi * PERIODS * n / SAMPLES + 0.3) for n in range(SAMPLES)]

@@ -1,6 +1,5 @@
 """Steps shared by the model benches"""
 
-import math
 import sys
 
 from benches import core
@@ -54,6 +53,18 @@ def trim_die(settings, parameters, tracking_gain, seed, quiet=False):
     tester = run.ModelTester(settings["dir"], parameters, tracking_gain, seed, VOTES)
     result = procedure.trim_all(tester, VOTES, log=(lambda text: None) if quiet else log)
     return result
+
+
+def trimmed_die(settings, name):
+    """The blocks and a short core sweep at the shipped codes, then this die trimmed on the model
+    at its own corner with the sample's seed, since these rows do not hold the trim."""
+    shipped = core.shipped_codes(settings["process"])
+    parameters, blocks, _ = characterised(settings, *shipped, full=False)
+    print_blocks(blocks)
+    seed = characterise.die_seed(settings)
+    trimmed = trim_die(settings, parameters, blocks[0]["tracking_gain"], seed=seed, quiet=True)
+    log(f"{name}: die trimmed to {trimmed.trim_cmp}/{trimmed.trim_tdc}")
+    return parameters, seed, trimmed
 
 
 def fail(name, error):
