@@ -259,7 +259,7 @@ on the schematic or the extracted core, as each result says, and each result nam
      - medium
      - a cheaper conversion; sum the CPU of every CI run
      - the summed CPU of a clean-clone CI run with the model benches
-     - open (listed as ci_cpu and conversion_cpu): a clean-clone CI of this build took 47.5 minutes and 254 core-minutes with the model benches; one conversion costs 289 to 324 s of CPU in adc_dc with other runs beside it
+     - open (listed as ci_cpu and conversion_cpu): two clean-clone CI runs of this build took 47.5 and 48.4 minutes and 254 and 288 core-minutes with the model benches; one conversion costs 289 to 324 s of CPU in adc_dc with other runs beside it
    * - D9
      - the TDC misreads at two crossings
      - medium

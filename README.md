@@ -140,7 +140,7 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 | dac_gain (block, run by the model benches and adc_dc) | the array's unit step, weights and parasitic from one .ac in hold, and the tracking gain and pedestal from one transient of the sampling path | | 14 to 18 s of CPU |
 | comparator_noise (in `signoff/comparator.toml`) | .noise estimate of both stages, the latch referred through the first stage's gain, timed by the extracted comparator | input_noise | about 9 s of CPU at each corner |
 
-A whole CI run on a clean clone of this build (`HOME` empty, `CI=true`, 2026-12-24, SIGNOFF PASS for the TDC, SIGNOFF OPEN for the comparator and the converter with only listed rows failing) took 47.5 minutes on this 8-core machine and 254 core-minutes of CPU (user and system time of `.ci/run` and all its children, from `/usr/bin/time -v`), against the 180 core-minutes that a 2-core machine needs to finish within its 120 minutes. The transistor conversions of adc_dc and power, core_offset's 60 samples and the model benches' 53 runs, each with its own block simulations, take most of it; the overrun is listed in `signoff/pending` (ci_cpu). Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
+A whole CI run on a clean clone of this build (`HOME` empty, `CI=true`, 2026-12-24, SIGNOFF PASS for the TDC, SIGNOFF OPEN for the comparator and the converter with only listed rows failing) took 47.5 and 48.4 minutes on this 8-core machine in two runs, and 254 and 288 core-minutes of CPU (user and system time of `.ci/run` and all its children, from `/usr/bin/time -v`; the second run is of the last code change), against the 180 core-minutes that a 2-core machine needs to finish within its 120 minutes. The transistor conversions of adc_dc and power, core_offset's 60 samples and the model benches' 53 runs, each with its own block simulations, take most of it; the overrun is listed in `signoff/pending` (ci_cpu). Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
 
 ## Crossings
 
