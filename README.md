@@ -26,8 +26,8 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 
 | figure | limit | measured | corner | from | run |
 |---|---|---|---|---|---|
-| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.495 LSB | tt | extracted core | CI on a clean clone of this build (`signoff run signoff/adc.toml`), 2026-12-24 |
-| code error at five DC inputs (code_error) | at most 2 LSB | 0.292 / 0.499 LSB | ss_cold / ff_hot | extracted core | the same runs |
+| code error at adc_dc's five DC inputs, tt alone (converts_tt); failing at tt at other inputs in continuous conversion (listed) | at most 2 LSB | 0.495 LSB | tt | extracted core | CI on a clean clone of this build (`signoff run signoff/adc.toml`), 2026-12-24 |
+| code error at adc_dc's five DC inputs (code_error); failing at tt at other inputs in continuous conversion (listed) | at most 2 LSB | 0.292 / 0.499 LSB | ss_cold / ff_hot | extracted core | the same runs |
 | input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0835 / 1.0953 / 1.0684 V | tt / ss_cold / ff_hot | extracted core | the same runs |
 | model against transistor codes at the five inputs (model_agreement) | at most 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
 | residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.828 mV worst of 60 samples (ff_hot) | tt, ss_cold, ff_hot | extracted comparator, schematic arrays and divider | the same runs |
@@ -42,7 +42,7 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 | comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.492 / 0.365 / 0.665 mV | tt / ss_cold / ff_hot | .noise estimate of both stages, timed by the extracted comparator | `signoff sim signoff/comparator.toml comparator_noise`, this build (listed at ff_hot) |
 | TDC threshold spacing (tdc_spacing, threshold_spacing row) | at most 0.25 code | 0.066 / 0.061 / 0.038 code | tt / ss_cold / ff_hot | extracted TDC | `signoff run signoff/tdc.toml`, previous build (the TDC is unchanged) |
 | array scale (dac_gain): unit step, top-plate parasitic, tracking gain | | 1.7761 / 1.7914 / 1.7578 mV, 9.97 / 9.03 / 11.11 %, 0.8393 / 0.8378 / 0.8411 | tt / ss_cold / ff_hot | schematic arrays and switches, extracted comparator | `signoff sim signoff/adc.toml dac_gain`, this build |
-| TDC reading error with the trim held, T2 to T8 both signs, in DAC LSB | the plan's ±0.5 code | -0.75 / -0.80 / -0.84 code worst | tt / ss_cold / ff_hot | model's core sweep on the extracted core | model_decisions, this build (listed) |
+| TDC reading error with the trim held, T2 to T8 both signs, in DAC LSB, in the model's core sweep, top plates at 0.6 V | the plan's ±0.5 code | -0.75 / -0.80 / -0.84 code worst | tt / ss_cold / ff_hot | model's core sweep on the extracted core | model_decisions, this build (listed) |
 | untrimmed comparator offset sigma | the plan's 2 mV | 1.26 / 1.17 / 1.42 mV over 20 samples | tt / ss_cold / ff_hot | extracted comparator | `comparator_offset`, previous build (the comparator is unchanged) |
 | comparator kick on the top plates, rising / falling edge | the plan's 2 mV | +0.28/-1.26, -0.36/-0.84, +1.31/-1.90 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_kick`, previous build |
 | CPU time of one transistor conversion | the plan's 90 s | 289 to 324 s in the adc_dc runs of this build, with other runs beside them | tt, ss_cold, ff_hot | extracted core | `signoff run signoff/adc.toml`, this build |
@@ -83,7 +83,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | CLK | in | 2 MHz conversion clock |
 | RST_N | in | asynchronous reset, active low; the controller restarts at cycle 0 |
 | ASSIST_EN | in | 1 for the time assist, 0 for all eleven decisions |
-| TRIM_CMP[5:0] | in | comparator offset trim, two's complement, about 0.34 mV a code at tt (0.27 mV at ss_cold, 0.37 mV at ff_hot) on the extracted cell; a larger code makes FIRST_SIGN = 1 more likely |
+| TRIM_CMP[5:0] | in | comparator offset trim, two's complement, about 0.34 mV a code at tt (0.27 mV at ss_cold, 0.37 mV at ff_hot) on the extracted cell with the trim levels fed stiffly; on the divider's taps in the macro the step is smaller; a larger code makes FIRST_SIGN = 1 more likely |
 | TRIM_TDC[3:0] | in | TDC offset delay on START; a larger code reads the residue as larger |
 | CODE[9:0] | out | offset-binary result, updated at cycle 14 |
 | EOC | out | high for the cycle in which CODE changes |
@@ -99,7 +99,7 @@ Cycles 0 to 2 track, with the bottom plates at VCM and the bottom plates of the 
 The trim procedure (`trim/`) acts as a tester. It drives the input and the trim pins and reads FIRST_SIGN and FIRST_TDC. It runs once per process at 1.2 V and 27 C, and the codes are then held over supply and temperature.
 
 1. The comparator code is a binary search on FIRST_SIGN at 0 V. The code above the flip balances between -1 and 0 steps and the code below one step higher, so one probe at half a step below 0 V picks the nearer of the two.
-2. The TDC code is the smallest delay code at which T4 clears at a top-plate residue of VREF/16 × 2^(0.25-3), which places the reading at +0.25 code. Both input signs are searched and the median is taken. The procedure can then compare the found code with the one below and keep the nearer; the benches skip that step to save probes.
+2. The TDC code is the smallest delay code at which T4 clears at a top-plate residue of VREF/16 × 2^(0.25-3), which places the reading at +0.25 code. Both input signs are searched and the larger of the two codes is kept. The procedure can then compare the found code with the one below and keep the nearer; the benches skip that step to save probes.
 
 On a tester every probe is a majority of 101 decisions, because a single noisy decision near balance misleads the binary search. A transient simulation is noise-free and declares itself so, which makes one decision a probe. In the benches the procedure runs on the comparator and TDC core loaded by the two capacitor arrays (`benches/core_probe.cir`). In `adc_dc` three ngspice processes probe side by side: each round runs the probe that the search needs next together with those that either of its outcomes would need, and the search is replayed on the readings, so it finds the same codes as one process would. `core_offset`, which needs FIRST_SIGN alone, runs on the two comparators with the arrays and the TDC's input load on DONE (`benches/comparator_probe.cir`), at less than half the CPU, in one ngspice process a sample that is then moved to the corner for the measurement.
 

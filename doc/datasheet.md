@@ -55,7 +55,7 @@ Min, Typ and Max are over the three corners. Typ is the tt figure, or the median
 | sample rate | | 100 | | kS/s | design | 2 MHz, 20 cycles |
 | full-scale input at the pins, differential | 1.068 | 1.084 | 1.095 | V | extracted core | adc_dc's best-fit line, input_range |
 | code size at the pins | 2.087 | 2.117 | 2.139 | mV | extracted core | the same runs |
-| code error at five DC inputs after best-fit gain and offset | 0.292 | 0.495 | 0.499 | LSB | extracted core | adc_dc |
+| code error after best-fit gain and offset, at adc_dc's five DC inputs; failing at tt at other inputs in continuous conversion (listed) | 0.292 | 0.495 | 0.499 | LSB | extracted core | adc_dc |
 | model against transistor codes at the same inputs | | 1 | 1 | LSB | model and extracted core | adc_dc |
 | SNDR, 10 kHz at -1 dBFS, 10 samples a corner | 54.14 | 57.35 | 58.28 | dB | model | model_sndr (under 56 dB at ff_hot, open) |
 | DNL, 20 samples | | | 0.598 | LSB | model | model_linearity, tt |
@@ -66,7 +66,7 @@ Min, Typ and Max are over the three corners. Typ is the tt figure, or the median
 | comparator input noise (.noise estimate) | 0.365 | 0.492 | 0.665 | mV rms | extracted comparator | comparator_noise (over 0.6 mV at ff_hot, open) |
 | comparator regeneration time constant, octave over ln 2 | 1.17 | 1.22 | 1.51 | ns | extracted core | model_decisions' core sweep |
 | TDC step | 0.754 | 0.858 | 1.119 | ns | extracted core | model_decisions' core sweep |
-| TDC reading error with the trim held, T2 to T8, both signs | -0.84 | -0.75 | | code | extracted core | model_decisions' core sweep (beyond ±0.5 code, open) |
+| TDC reading error with the trim held, T2 to T8, both signs, in the model's core sweep, top plates at 0.6 V | -0.84 | -0.75 | | code | extracted core | model_decisions' core sweep (beyond ±0.5 code, open) |
 | DAC unit step at the top plates | 1.7578 | 1.7761 | 1.7914 | mV | schematic array, extracted comparator | dac_gain |
 | top-plate parasitic against the array | 9.03 | 9.97 | 11.11 | % | the same | dac_gain |
 | tracking gain, top plates over input | 0.8378 | 0.8393 | 0.8411 | | the same | dac_gain |
@@ -105,6 +105,6 @@ The curves are drawn by `benches/plot_datasheet.py` from the runs of `make plots
 The items that are not met stand in `signoff/pending` with their reasons. The ones that bear on a user are these:
 
 - The SNDR is under 56 dB in 5 of 10 samples at ff_hot (54.1 dB worst), where the comparator's noise estimate is 0.665 mV against its 0.6 mV design value.
-- The TDC trim lands at an end of its range with the ss and ff processes, and the TDC reads up to 0.84 code from its target with the trim held. The redundancy absorbs it at the five DC inputs and in the model, but it leaves no margin.
+- In a whole conversion the TDC reads small residues past the one-code guard, and the code error exceeds 2 LSB at some inputs at tt (failing).
 - VCM moves about 9 mV at the first evaluation against 1 mV, and the sample switch's largest gate stress is 1.382 V at ff_hot against 1.32 V.
 - The rest of the analog part (arrays, switches, divider, clock gate) is simulated from its schematics with estimated wiring; only the comparator and the TDC are drawn.
