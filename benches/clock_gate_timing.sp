@@ -50,16 +50,18 @@ rinn inn_src inn 2k
 cinp inp 0 1.1p
 cinn inn 0 1.1p
 
-xcg clk sample_en cmp_en ck_cmp track track_bot tdc_clr vdd vss clock_gate
+xcg clk sample_en cmp_en ck_cmp track track_bot track_bot_b tdc_clr vdd vss clock_gate
 * the core on its own supply, to take its energy per decision
 vddcore vddc 0 pwl(0 0 1n {vdd})
 xcore inp inn ck_cmp tdc_clr vss vss vss vss vss vss vss vss vss vddc vrp vrn vtp vtn dec
 + t1 t2 t3 t4 t5 t6 t7 t8 vddc vss adc_core
 .include $ROOT/spice/adc_core.spice
 
-* loads: two top-plate and six bottom-plate sample switches (50 fF each), six dac_switch TRACK pins
+* loads: two top-plate and six bottom-plate sample switches (50 fF each), six dac_switch TRACK pins,
+* and the two common-mode units' dac_switch inputs on TRACK_BOT and TRACK_BOT_B
 ctrack track 0 100f
-ctrack_bot track_bot 0 420f
+ctrack_bot track_bot 0 430f
+ctrack_bot_b track_bot_b 0 10f
 cdec dec 0 10f
 ct1 t1 0 10f
 ct2 t2 0 10f

@@ -300,16 +300,16 @@ def decode(columns, vdd, count):
 
 def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         assist=True, internal=False, log=print, separate=False, whole_frames=False,
-        reltol=RELTOL, trtol=TRTOL, max_step=MAX_STEP, jobs=None):
+        reltol=RELTOL, trtol=TRTOL, max_step=MAX_STEP, jobs=None, repeat=1):
     """Simulate the converter on a list of DC inputs and decode each conversion.
 
-    With separate, each input is converted from reset in an ngspice process of its own, and the
-    processes run side by side, at most jobs at a time if it is given; otherwise one transient
-    converts the inputs one after another.
+    With separate, each input is converted from reset in an ngspice process of its own, repeat
+    times in a row, and the processes run side by side, at most jobs at a time if it is given;
+    otherwise one transient converts the inputs one after another.
     Returns the decoded conversions, the saved vectors and the CPU seconds of each process.
     """
     workdir = pathlib.Path(workdir)
-    groups = [[value] for value in inputs] if separate else [list(inputs)]
+    groups = [[value] * repeat for value in inputs] if separate else [list(inputs)]
     folders = [workdir / (f"conversion_{index}" if separate else "conversion")
                for index in range(len(groups))]
     if not CONTROLLER.exists():
@@ -377,8 +377,9 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
     for folder, group in zip(folders, groups):
         columns = read_table(folder / "outputs.txt")
         decoded = decode(columns, vdd, len(group))
-        for value, result in zip(group, decoded):
+        for frame, (value, result) in enumerate(zip(group, decoded)):
             result["input"] = value
+            result["frame"] = frame
             result["columns"] = len(tables)
         tables.append(columns)
         results += decoded

@@ -143,3 +143,24 @@ def code_density(codes, size=1024):
     inl -= np.linspace(inl[0], inl[-1], len(inl))
     missing = int(np.sum(hits == 0))
     return dnl, inl, missing
+
+
+def reading_excess(residue_volts, code, vtop_volts, target_codes=0.25):
+    """TDC code less the code due to a residue, in codes; None where the code bounds no skip.
+
+    A residue r is due 1 + target + log2(Vtop/|r|). The skip table keeps one code of guard, so a
+    reading more than 1 - target above its due code reads the residue smaller than the table
+    allows. Codes 0 and 1 skip nothing and are not judged; code 8, an undecided comparator, is.
+    """
+    for value in (residue_volts, vtop_volts, target_codes):
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"not a number: {value!r}")
+    if code not in range(9):
+        raise ValueError(f"TDC code {code!r} outside 0 to 8")
+    if vtop_volts <= 0:
+        raise ValueError(f"Vtop {vtop_volts} V is not positive")
+    if code < 2:
+        return None
+    if residue_volts == 0:
+        return -math.inf
+    return code - 1 - target_codes - math.log2(vtop_volts / abs(residue_volts))

@@ -79,7 +79,7 @@ ctt2 tt2 0 20f
 ctt3 tt3 0 20f
 cse sample_en 0 20f
 
-xcg clk sample_en cmp_en ck_cmp track track_bot tdc_clr vdd vss clock_gate
+xcg clk sample_en cmp_en ck_cmp track track_bot track_bot_b tdc_clr vdd vss clock_gate
 xcore inp inn ck_cmp tdc_clr trimc trimc trimc trimc trimc trimc tt0 tt1 tt2 tt3 vrp vrn vtp vtn dec
 + t1 t2 t3 t4 t5 t6 t7 t8 vdd vss adc_core
 .include $ROOT/spice/adc_core.spice

@@ -14,7 +14,7 @@ vt1 trim1 0 0
 vt2 trim2 0 {vdd}
 vt3 trim3 0 0
 
-xcg clk sample_en cmp_en ck_cmp track track_bot tdc_clr vdd vss clock_gate
+xcg clk sample_en cmp_en ck_cmp track track_bot track_bot_b tdc_clr vdd vss clock_gate
 xtdc start stop tdc_clr trim0 trim1 trim2 trim3 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss tdc
 
 .control

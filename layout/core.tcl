@@ -1071,18 +1071,21 @@ set entry_width 14.0
 
 # trim loads: one unit per finger, interleaved so that every bit shares the row's centroid
 set trim_order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
-set trim_pitch 2.18
+set trim_length 2
+set trim_unit [expr {$trim_length + 0.68}]
+set trim_pitch [expr {$trim_unit + 0.5}]
+set trim_first [expr {0.6 + $trim_unit / 2}]
 proc trim_devices {dummy} {
   set devices {}
   set i 0
   foreach bit $::trim_order {
     set net [expr {$dummy ? "VSS" : "TRIM$bit"}]
-    lappend devices [list U$i p 1 1 $net SG $net [expr {1.44 + $i * $::trim_pitch}]]
+    lappend devices [list U$i p 1 $::trim_length $net SG $net [expr {$::trim_first + $i * $::trim_pitch}]]
     incr i
   }
   return $devices
 }
-set trim_width [expr {1.2 + 15 * 1.68 + 14 * 0.5}]
+set trim_width [expr {1.2 + 15 * $trim_unit + 14 * 0.5}]
 
 # Place one single-finger device as place_device does, but with each gate contact kept to
 # its own gate: on a narrow long device the generator's gate strap comes within 0.175 um of
@@ -1319,7 +1322,7 @@ proc tdc_label {net layer x y index} {
 }
 
 # draw the cells
-foreach {name imbalance} {tdc_stage_wide 0.36 tdc_stage_narrow 0.15 tdc_stage_lead 0.28} {
+foreach {name imbalance} {tdc_stage_wide 0.36 tdc_stage_narrow 0.15 tdc_stage_lead 0.2} {
   tdc_cell $name line $stage_width [tdc_stage_devices $imbalance] $stage_tracks $stage_spines \
     {SG m left SGN m right} $stage_extras
 }
@@ -1414,7 +1417,7 @@ set trim_x [dict get $columns trim]
 foreach bit {0 1 2 3} {
   set y $tdc_frame(line,b$bit)
   set first [lsearch $trim_order $bit]
-  set strip [expr {$trim_x + 1.44 + $first * $trim_pitch - 0.69}]
+  set strip [expr {$trim_x + $trim_first + $first * $trim_pitch - $trim_unit / 2 + 0.15}]
   tdc_label TRIM$bit metal3 $strip [expr {$detector_height + $y}] [incr index]
 }
 foreach {net px} $outputs { tdc_label $net metal4 $px [expr {$near + 0.6}] [incr index] }

@@ -1,5 +1,7 @@
 """Tests of the converter measurements"""
 
+import math
+
 import pytest
 
 from benches import measure
@@ -183,3 +185,31 @@ def test_code_density_refuses_out_of_range():
         measure.code_density([0, 1024])
     with pytest.raises(ValueError):
         measure.code_density([])
+
+
+def test_reading_excess_on_and_off_target():
+    vtop = 62.5e-3
+    # a residue at Vtop/8 is due code 4.25; code 4 reads a quarter code low, 6 reads 1.75 high
+    assert measure.reading_excess(vtop / 8, 4, vtop) == pytest.approx(-0.25)
+    assert measure.reading_excess(-vtop / 8, 6, vtop) == pytest.approx(1.75)
+    # half the residue is due one code more, for either sign
+    assert measure.reading_excess(vtop / 16, 6, vtop) == pytest.approx(0.75)
+    assert measure.reading_excess(-vtop / 16, 6, vtop) == pytest.approx(0.75)
+
+
+def test_reading_excess_judges_code_8_and_skips_codes_0_and_1():
+    vtop = 62.5e-3
+    assert measure.reading_excess(3.54e-3, 8, vtop) == pytest.approx(8 - 1.25 - math.log2(vtop / 3.54e-3))
+    assert measure.reading_excess(1e-3, 1, vtop) is None
+    assert measure.reading_excess(1e-3, 0, vtop) is None
+
+
+def test_reading_excess_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        measure.reading_excess(1e-3, 9, 62.5e-3)
+    with pytest.raises(ValueError):
+        measure.reading_excess(float("nan"), 4, 62.5e-3)
+    with pytest.raises(ValueError):
+        measure.reading_excess(1e-3, 4, 0.0)
+    with pytest.raises(ValueError):
+        measure.reading_excess(1e-3, None, 62.5e-3)

@@ -11,6 +11,7 @@ C {ipin.sym} -400 -420 0 0 {name=p3 lab=CMP_EN}
 C {opin.sym} -400 -390 0 0 {name=p4 lab=CK_CMP}
 C {opin.sym} -400 -360 0 0 {name=p5 lab=TRACK}
 C {opin.sym} -400 -330 0 0 {name=p6 lab=TRACK_BOT}
+C {opin.sym} -400 -315 0 0 {name=p10 lab=TRACK_BOT_B}
 C {opin.sym} -400 -300 0 0 {name=p7 lab=TDC_CLR}
 C {iopin.sym} -400 -270 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=VSS}
@@ -187,23 +188,23 @@ C {lab_pin.sym} 180 240 0 0 {name=l_M32_G sig_type=std_logic lab=TBN}
 C {lab_pin.sym} 220 210 0 1 {name=l_M32_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 240 0 1 {name=l_M32_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=M33 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 210 0 1 {name=l_M33_D sig_type=std_logic lab=TBJ}
+C {lab_pin.sym} 420 210 0 1 {name=l_M33_D sig_type=std_logic lab=TRACK_BOT_B}
 C {lab_pin.sym} 380 240 0 0 {name=l_M33_G sig_type=std_logic lab=TBI}
 C {lab_pin.sym} 420 270 0 1 {name=l_M33_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 240 0 1 {name=l_M33_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 240 0 0 {name=M34 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l_M34_D sig_type=std_logic lab=TBJ}
+C {lab_pin.sym} 620 270 0 1 {name=l_M34_D sig_type=std_logic lab=TRACK_BOT_B}
 C {lab_pin.sym} 580 240 0 0 {name=l_M34_G sig_type=std_logic lab=TBI}
 C {lab_pin.sym} 620 210 0 1 {name=l_M34_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 240 0 1 {name=l_M34_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 240 0 0 {name=M35 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 210 0 1 {name=l_M35_D sig_type=std_logic lab=TRACK_BOT}
-C {lab_pin.sym} 780 240 0 0 {name=l_M35_G sig_type=std_logic lab=TBJ}
+C {lab_pin.sym} 780 240 0 0 {name=l_M35_G sig_type=std_logic lab=TRACK_BOT_B}
 C {lab_pin.sym} 820 270 0 1 {name=l_M35_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 240 0 1 {name=l_M35_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 240 0 0 {name=M36 l=0.13u w=12.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l_M36_D sig_type=std_logic lab=TRACK_BOT}
-C {lab_pin.sym} 980 240 0 0 {name=l_M36_G sig_type=std_logic lab=TBJ}
+C {lab_pin.sym} 980 240 0 0 {name=l_M36_G sig_type=std_logic lab=TRACK_BOT_B}
 C {lab_pin.sym} 1020 210 0 1 {name=l_M36_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 240 0 1 {name=l_M36_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=M37 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

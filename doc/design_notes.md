@@ -272,3 +272,15 @@ The synthesised controller was estimated at 6.13 uW at tt. Routed, with its cloc
 ## Model trim from the short core sweep
 
 model_sndr and model_linearity fit the TDC's trim delay from two decisions at a second TDC code, to keep each mismatch sample to about 80 s of CPU. Their trim of the nominal tt die found TRIM_TDC 0 (`signoff sim ... --samples 0`), where model_decisions, whose 42-decision sweep has six decisions at the second code, found 9. The SNDR and DNL do not depend on the TDC's trim within the redundancy, but the short sweep's TDC is the less exact, and it trims many ss_cold samples to an end of the range. The two sweeps share the fit and differ only in their plan (`model/core_sweep.py`).
+
+## TDC read small residues past its guard in whole conversions
+
+In continuous conversion at tt the TDC read small residues up to 0.94 code above the code due to them (`adc_continuous`, which converts each input twice and judges every decision of the second conversion against the residue on the top plates), where the skip table allows 0.75. The trim procedure had stopped at TRIM_TDC 15, the end of its range ("T4 stays set at -9.291 mV up to code 15"), so it could not take that up either.
+
+Two causes, both shown by runs at tt with trim 1/15.
+- The top plates sat at 0.573 to 0.579 V in the decisions, while the replica's taps sat at 0.598 to 0.608 V. The 90 tracking units return from the input's 0.6 V to VCM at the sampling edge, which pulls the top plates down by about 16 mV, VCM dipped 6.4 mV at the same edge and the sample switches add a few millivolts. The comparator's tail charge, and so its decision time, falls with the input common mode: on `core_probe`, T4 read +0.02 code at 0.6 V and +0.77 code at 0.58 V. Lowering the replica's taps to the same 0.575 V does not cure it, because both comparators then slow and the octave grows against the TDC step: T4 still read +0.54 code.
+- The replica kicks its own taps at every decision. Behind 0.4 pF of decoupling, VRP - VRN grew from 62.5 to 65.6 mV and the taps' common mode rose by 8 mV over a conversion, both of which make the replica faster.
+
+Fixes. Nine units a side, stepped from VSS to VREF by a dac_switch on TRACK_BOT and its new complement TRACK_BOT_B (`clock_gate`), push the top plates back by as much as the tracking units pull them down (9 x 1.0 V against 90 x 0.1 V), independently of the parasitic. VREF drives them because a first try from VSS to VCM made VCM dip 12 mV. The top plates now sit at 0.594 to 0.597 V and VCM dips 3 mV. VRP and VRN have 1.6 pF each, which holds the taps' common mode within 4 mV and VRP - VRN within 2.4 % in a conversion. The nine units add about 1.8 % to the top-plate capacitance, which the dac_gain bench sees as parasitic.
+
+With the top plates at the replica's 0.6 V the trim procedure on `core_probe` reads what the converter reads, but it then found TRIM_TDC 14 at tt and still stopped at 15 with the ff process. The 16 codes spanned about 0.75 code, less than the spread of the three processes at 1.2 V and 27 C. The trim loads are now 1/2 um instead of 1/1 um, so the 16 codes span about 1.5 code, and the START line's lead cell has a 0.2 um imbalance device instead of 0.28 um, which moved T4 by -0.37 code at trim 15. The procedure now finds TRIM_TDC 9, 5 and 13 with the tt, ss and ff processes (`adc_continuous`, this build). The drawn TDC passes DRC and LVS at 7,973 um2 (7,398 before).
