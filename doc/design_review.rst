@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed (findings R1 to R10), the converter plan again
 for its timing and trim (S1 to S4), the first whole-converter build from its netlists, logs and
 waveforms (B1 to B11), the plan revised after that build (V1 to V5), and the build with the comparator
-and TDC drawn and extracted (D1 to D9, with the notes M1 to M5 for the model and the flow). Each finding is listed with
+and TDC drawn and extracted (D1 to D9, with the notes M1 to M5 for the model and the flow), and the
+converter in continuous conversion (C1). Each finding is listed with
 its failing case, its severity, the fix, the test or run that covers it and its result now. Runs are
 on the schematic or the extracted core, as each result says, and each result names the run that made it.
 
@@ -217,7 +218,7 @@ on the schematic or the extracted core, as each result says, and each result nam
      - high
      - find the asymmetry and the extraction's extra delay at their cause; the procedure reports a search that ends at a range end; the trim lands with 2 codes of room
      - the procedure's picks for both signs and its room at the three corners; ``tdc_codes`` for both signs
-     - open (listed as tdc_reading_error): the model takes its thresholds for each sign from the core sweep, and its trim on 20 model dies at 1.2 V and 27 C finds TRIM_TDC 9 at tt and 0 and 15 at ss_cold and ff_hot, the last two at the ends of its range; the production procedure on ``core_probe`` still finds 15, 12 and 15 (``adc_dc``, this build). The cause and the room are the drawn core's repairs
+     - open (listed as tdc_reading_error): the procedure on ``core_probe`` finds TRIM_TDC 9, 5 and 13, with 2 codes of room at ff, after the common-mode units and the wider trim (C1); the model's own trim finds 3, 0 and 5, the ss code at the range end (CI of this build)
    * - D2
      - the datasheet's core curves showed the first build's comparator
      - medium
@@ -229,7 +230,7 @@ on the schematic or the extracted core, as each result says, and each result nam
      - high
      - return the tracking units without charging VCM, or hold VCM stiff at that edge
      - a converter run printing VCM's movement at every edge at every corner
-     - open (listed as vcm_movement): 8.74 mV at tt (``adc_dc`` vcm_edge_mv, this build)
+     - open (listed as vcm_movement): 9.15 mV at tt (``adc_dc`` vcm_edge_mv, CI of this build)
    * - D4
      - the sample switch is overstressed at ff_hot
      - medium
@@ -266,6 +267,12 @@ on the schematic or the extracted core, as each result says, and each result nam
      - a tail charge and TDC step that track the same devices; the trim with room
      - ``make crossings``
      - open (listed as crossings); not rerun on this build
+   * - C1
+     - whole conversions read small residues past the TDC's guard, 0.94 code at tt
+     - high
+     - common-mode units, 1.6 pF replica taps, wider TDC trim
+     - ``adc_continuous`` (tdc_guard, code_error_continuous)
+     - fixed: worst +0.68 code (ff_hot), code error 0.48 LSB (tt, this build)
    * - M1
      - no bench gave the model the array's gain, so the agreement would have been circular
      - high

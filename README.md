@@ -22,30 +22,33 @@ The comparator's decision time grows by a nearly constant step each time the res
 
 ## Results
 
-Every converter bench simulates the drawn comparator and TDC from their extractions (`make layout pex`), with the other leaves from their schematics. The drawn blocks are also judged alone in `signoff/comparator.toml` and `signoff/tdc.toml`. Each figure names the run that made it, and "this build" means a `signoff sim` or `signoff run` of the committed sources, whose figures the clean-clone CI of 2026-12-24 reproduced. The model rows come from the real-number model, whose parameters each run simulates at its own corner. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
+Every converter bench simulates the drawn comparator and TDC from their extractions (`make layout pex`), with the other leaves from their schematics. The drawn blocks are also judged alone in `signoff/comparator.toml` and `signoff/tdc.toml`. Each figure names the run that made it, and "this build" means a `signoff sim` or `signoff run` of the committed sources, whose figures the clean-clone CI of 2026-12-24 (commit 903351c) reproduced; that CI failed on one core_offset sample that does not simulate, which is listed. The model rows come from the real-number model, whose parameters each run simulates at its own corner. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
 
 | figure | limit | measured | corner | from | run |
 |---|---|---|---|---|---|
-| code error at adc_dc's five DC inputs, tt alone (converts_tt); failing at tt at other inputs in continuous conversion (listed) | at most 2 LSB | 0.495 LSB | tt | extracted core | CI on a clean clone of this build (`signoff run signoff/adc.toml`), 2026-12-24 |
-| code error at adc_dc's five DC inputs (code_error); failing at tt at other inputs in continuous conversion (listed) | at most 2 LSB | 0.292 / 0.499 LSB | ss_cold / ff_hot | extracted core | the same runs |
-| input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0835 / 1.0953 / 1.0684 V | tt / ss_cold / ff_hot | extracted core | the same runs |
-| model against transistor codes at the five inputs (model_agreement) | at most 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
-| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.828 mV worst of 60 samples (ff_hot) | tt, ss_cold, ff_hot | extracted comparator, schematic arrays and divider | the same runs |
-| SNDR, 10 kHz at -1 dBFS (sndr) | at least 56 dB over 10 samples | 56.95 / 57.36 / 54.14 dB worst | tt / ss_cold / ff_hot | model | `signoff sim signoff/adc.toml model_sndr --corner tt,ss_cold,ff_hot`, this build (listed at ff_hot) |
-| DNL, code density (dnl) | at most 0.9 LSB over 20 samples | 0.598 LSB worst | tt | model | `signoff sim signoff/adc.toml model_linearity --corner tt`, this build |
+| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.309 LSB | tt | extracted core | CI on a clean clone of this build (`signoff run signoff/adc.toml`), 2026-12-24 |
+| code error at five DC inputs (code_error) | at most 2 LSB | 0.107 / 0.304 LSB | ss_cold / ff_hot | extracted core | the same runs |
+| code error in continuous conversion, eleven inputs each converted twice, the second judged (code_error_continuous) | at most 2 LSB | 0.484 LSB (0.200 / 0.449 LSB at the first five inputs) | tt (ss_cold / ff_hot) | extracted core | CI on a clean clone of this build, and `signoff sim signoff/adc.toml adc_continuous --corner tt,ss_cold,ff_hot` |
+| largest TDC reading above the code due to the top-plate residue, every decision of those conversions (tdc_guard) | at most 0.75 code | -0.02 / -0.68 / +0.68 code | tt / ss_cold / ff_hot | extracted core | the same runs |
+| model against transistor codes at those inputs (model_agreement_continuous) | at most 1 LSB | 1 / 0 / 0 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
+| input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0629 / 1.0742 / 1.0503 V | tt / ss_cold / ff_hot | extracted core | the same runs |
+| model against transistor codes at the five inputs (model_agreement) | at most 1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
+| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.828 mV worst of 59 samples (ff_hot); ss_cold sample 9 stops on a timestep too small (listed) | tt, ss_cold, ff_hot | extracted comparator, schematic arrays and divider | the same runs |
+| SNDR, 10 kHz at -1 dBFS (sndr) | at least 56 dB over 10 samples | 56.75 / 57.43 / 55.97 dB worst | tt / ss_cold / ff_hot | model | CI on a clean clone of this build (listed at ff_hot) |
+| DNL, code density (dnl) | at most 0.9 LSB over 20 samples | 0.498 LSB worst | tt | model | CI on a clean clone of this build |
 | missing codes (missing_codes) | 0 | 0 in every sample | tt | model | the same run |
-| mean decisions over 4,096 uniform inputs, trim held (decisions) | below 9.5 (stretch 8.5) | 7.86 / 7.96 / 7.58 | tt / ss_cold / ff_hot | model | `signoff sim signoff/adc.toml model_decisions --corner tt,ss_cold,ff_hot`, this build |
-| power at tt (power) | at most 20 uW | 17.56 uW (analog supply 5.92, reference 0.46, controller 11.18) | tt | extracted core, schematic leaves, OpenSTA on the routed controller | `signoff sim signoff/adc.toml power --corner tt`, this build |
+| mean decisions over 4,096 uniform inputs, trim held (decisions) | below 9.5 (stretch 8.5) | 8.04 / 8.57 / 7.31 (stretch missed at ss_cold) | tt / ss_cold / ff_hot | model | CI on a clean clone of this build |
+| power at tt (power) | at most 20 uW | 19.19 uW (analog supply 7.26, reference 0.46, controller 11.47) | tt | extracted core, schematic leaves, OpenSTA on the routed controller | CI on a clean clone of this build |
 | controller bench failures (logic_bench) | 0 | 0 of 50 checks | none | RTL around the real-number model with ideal blocks (`tests/cases/model_ideal.txt`) | `python3 tests/logic/run_logic.py` |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | none | RTL, Icarus | `python3 tests/logic/run_logic.py` |
 | controller flow violations, setup and hold slack (flow_violations, flow_setup_slack, flow_hold_slack) | 0, at least 0 ns, at least 0 ns | 0, 193.86 ns, 0.198 ns | slow and fast libraries, 5 % derate | routed controller | `make flow` and `signoff sim signoff/adc.toml flow`, this build |
 | comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.492 / 0.365 / 0.665 mV | tt / ss_cold / ff_hot | .noise estimate of both stages, timed by the extracted comparator | `signoff sim signoff/comparator.toml comparator_noise`, this build (listed at ff_hot) |
-| TDC threshold spacing (tdc_spacing, threshold_spacing row) | at most 0.25 code | 0.066 / 0.061 / 0.038 code | tt / ss_cold / ff_hot | extracted TDC | `signoff run signoff/tdc.toml`, previous build (the TDC is unchanged) |
-| array scale (dac_gain): unit step, top-plate parasitic, tracking gain | | 1.7761 / 1.7914 / 1.7578 mV, 9.97 / 9.03 / 11.11 %, 0.8393 / 0.8378 / 0.8411 | tt / ss_cold / ff_hot | schematic arrays and switches, extracted comparator | `signoff sim signoff/adc.toml dac_gain`, this build |
-| TDC reading error with the trim held, T2 to T8 both signs, in DAC LSB, in the model's core sweep, top plates at 0.6 V | the plan's ±0.5 code | -0.75 / -0.80 / -0.84 code worst | tt / ss_cold / ff_hot | model's core sweep on the extracted core | model_decisions, this build (listed) |
+| TDC threshold spacing (tdc_spacing, threshold_spacing row) | at most 0.25 code | 0.065 / 0.054 / 0.042 code | tt / ss_cold / ff_hot | extracted TDC | CI on a clean clone of this build (`signoff run signoff/tdc.toml`) |
+| array scale (dac_gain): unit step, top-plate parasitic, tracking gain | | 1.7481 / 1.7630 / 1.7305 mV, 11.73 / 10.79 / 12.87 % (the common-mode units included), 0.8418 / 0.8405 / 0.8436 | tt / ss_cold / ff_hot | schematic arrays and switches, extracted comparator | `signoff sim signoff/adc.toml dac_gain`, this build |
+| TDC reading error with the model's own trim held, T2 to T8 both signs, in DAC LSB, in the model's core sweep, top plates at 0.6 V through 2 kohm | the plan's ±0.5 code | -0.63 / -1.09 / +0.90 code worst | tt / ss_cold / ff_hot | model's core sweep on the extracted core | model_decisions, CI of this build (listed) |
 | untrimmed comparator offset sigma | the plan's 2 mV | 1.26 / 1.17 / 1.42 mV over 20 samples | tt / ss_cold / ff_hot | extracted comparator | `comparator_offset`, previous build (the comparator is unchanged) |
 | comparator kick on the top plates, rising / falling edge | the plan's 2 mV | +0.28/-1.26, -0.36/-0.84, +1.31/-1.90 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_kick`, previous build |
-| CPU time of one transistor conversion | the plan's 90 s | 289 to 324 s in the adc_dc runs of this build, with other runs beside them | tt, ss_cold, ff_hot | extracted core | `signoff run signoff/adc.toml`, this build |
+| CPU time of one transistor conversion | the plan's 90 s | 452 to 500 s in the adc_dc runs of this build, with other runs beside them | tt, ss_cold, ff_hot | extracted core | `signoff run signoff/adc.toml`, this build |
 
 The comparator and TDC blocks have figures of their own, listed with their benches in `doc/design_review.rst` and `doc/design_notes.md`. The first converter runs, before the fixes in `doc/design_notes.md`, gave 5.9 LSB at tt.
 
@@ -92,7 +95,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 
 ## Conversion
 
-Cycles 0 to 2 track, with the bottom plates at VCM and the bottom plates of the 64-, 20- and 6-unit weights (90 units) following the input. The rising edge of cycle 3 is the sampling instant. The comparator evaluates in the low phase of each cycle and the controller captures DEC and the TDC thermometer at the next rising edge. After a decision s with TDC code c the controller applies the weight with sign s, and the following weights with sign -s while the weight less the ones after it is at least Vtop/2^(c-2) LSB. Vtop is the replica's overdrive, VREF/16, which is 35.2 DAC LSB at the top plates, where one unit's step is VREF/512/(1 + p) with p the top-plate parasitic (`dac_gain`). CODE = 511 + Σ s_k W_k + d11, with d11 the eleventh decision as 0 or 1. A comparator that has not decided by the rising edge shows TDC code 8 and reads as +1. The skip table is generated by `rtl/gen_skip_table.py` (`make skip_table`).
+Cycles 0 to 2 track, with the bottom plates at VCM and the bottom plates of the 64-, 20- and 6-unit weights (90 units) following the input. The rising edge of cycle 3 is the sampling instant. The tracking units then return to VCM, which would pull the top plates about 16 mV below the input's 0.6 V common mode, and nine common-mode units a side step from VSS to VREF at the same edge to cancel it, so both comparators and the replica's taps sit near 0.6 V in the decisions. This holds for an input common mode of 0.6 V, and the TDC reads about 0.3 code high for every 10 mV below it. The comparator evaluates in the low phase of each cycle and the controller captures DEC and the TDC thermometer at the next rising edge. After a decision s with TDC code c the controller applies the weight with sign s, and the following weights with sign -s while the weight less the ones after it is at least Vtop/2^(c-2) LSB. Vtop is the replica's overdrive, VREF/16, which the skip table takes as 35.2 DAC LSB at the top plates, where one unit's step is VREF/512/(1 + p) with p the top-plate parasitic (`dac_gain`). With the common-mode units counted in p it is 35.75, 35.45 and 36.12 DAC LSB at tt, ss_cold and ff_hot (model_decisions, CI of this build), within 0.04 code of the table. CODE = 511 + Σ s_k W_k + d11, with d11 the eleventh decision as 0 or 1. A comparator that has not decided by the rising edge shows TDC code 8 and reads as +1. The skip table is generated by `rtl/gen_skip_table.py` (`make skip_table`).
 
 ## Trim
 
@@ -107,13 +110,13 @@ The codes found for the nominal die of each process, at 1.2 V and 27 C, held at 
 
 | process | TRIM_CMP | TRIM_TDC | run |
 |---|---|---|---|
-| tt | 1 | 15 | `adc_dc` at tt on the extracted core, this build |
-| ss | 1 | 12 | `adc_dc` at ss_cold on the extracted core, this build |
-| ff | 1 | 15 | `adc_dc` at ff_hot on the extracted core, this build |
+| tt | 1 | 9 | `adc_continuous` at tt on the extracted core, this build |
+| ss | 1 | 5 | `adc_continuous` at ss_cold on the extracted core, this build |
+| ff | 1 | 13 | `adc_continuous` at ff_hot on the extracted core, this build |
 
-TRIM_TDC at the end of its range with the tt and ff processes is listed in `signoff/pending` (tdc_reading_error).
+The 16 TDC codes span about 1.5 TDC steps, so the ff code leaves two codes of room.
 
-The model benches run the same procedure on the real-number model as a tester would, with the model's noise on and a majority of 101 decisions a probe (`model/run.py`). model_decisions does it for 20 model dies and the nominal die at 1.2 V and 27 C; model_sndr and model_linearity trim each mismatch sample at its corner, since their rows do not hold the trim. The model's TDC codes differ from the table above (9, 0 and 15 with the tt, ss and ff processes in model_decisions), which is listed with the TDC's reading error.
+The model benches run the same procedure on the real-number model as a tester would, with the model's noise on and a majority of 101 decisions a probe (`model/run.py`). model_decisions does it for 20 model dies and the nominal die at 1.2 V and 27 C; model_sndr and model_linearity trim each mismatch sample at its corner, since their rows do not hold the trim. The model's TDC codes differ from the table above (3, 0 and 5 with the tt, ss and ff processes in model_decisions, CI of this build), which is listed with the TDC's reading error.
 
 The same codes are in `trim/codes.toml`, from which `power`, `review_r1`, `assist_compare`, `converter_trace` and `tolerance_check` take the trim pins as fixed test conditions rather than repeating the search.
 

@@ -39,11 +39,11 @@ The codes shipped for the nominal die of each process are in `trim/codes.toml`. 
 
 | process | TRIM_CMP | TRIM_TDC | run |
 |---|---|---|---|
-| tt | 1 | 15 | `adc_dc` at tt on the extracted core |
-| ss | 1 | 12 | `adc_dc` at ss_cold on the extracted core |
-| ff | 1 | 15 | `adc_dc` at ff_hot on the extracted core |
+| tt | 1 | 9 | `adc_continuous` at tt on the extracted core |
+| ss | 1 | 5 | `adc_continuous` at ss_cold on the extracted core |
+| ff | 1 | 13 | `adc_continuous` at ff_hot on the extracted core |
 
-The same procedure run on 20 dies of the real-number model, with the model's noise on and a 101-decision majority a probe, leaves a residual offset of at most 0.21, 0.18 and 0.18 mV (sigma 0.14, 0.12 and 0.06 mV) and finds TRIM_TDC 9, 0 and 15 with the tt, ss and ff processes (model_decisions). Note that TRIM_TDC lands at an end of its range with the ss and ff processes, so the TDC cannot be moved further there, and that the model's core sweep and the core probe disagree on the TDC code. Both are open items of the drawn core.
+The same procedure run on 20 dies of the real-number model, with the model's noise on and a 101-decision majority a probe, leaves a residual offset of at most 0.33, 0.21 and 0.10 mV (sigma 0.15, 0.16 and 0.05 mV) and finds TRIM_TDC 3, 0 and 5 with the tt, ss and ff processes (model_decisions). Note that the model's core sweep, whose top plates are driven rather than floating, and the core probe disagree on the TDC code, and that the model's ss code lies at the end of the range. Both are open.
 
 ## Figures
 
@@ -53,30 +53,33 @@ Min, Typ and Max are over the three corners. Typ is the tt figure, or the median
 |---|---|---|---|---|---|---|
 | resolution | | 10 | | bit | design | |
 | sample rate | | 100 | | kS/s | design | 2 MHz, 20 cycles |
-| full-scale input at the pins, differential | 1.068 | 1.084 | 1.095 | V | extracted core | adc_dc's best-fit line, input_range |
-| code size at the pins | 2.087 | 2.117 | 2.139 | mV | extracted core | the same runs |
-| code error after best-fit gain and offset, at adc_dc's five DC inputs; failing at tt at other inputs in continuous conversion (listed) | 0.292 | 0.495 | 0.499 | LSB | extracted core | adc_dc |
-| model against transistor codes at the same inputs | | 1 | 1 | LSB | model and extracted core | adc_dc |
-| SNDR, 10 kHz at -1 dBFS, 10 samples a corner | 54.14 | 57.35 | 58.28 | dB | model | model_sndr (under 56 dB at ff_hot, open) |
-| DNL, 20 samples | | | 0.598 | LSB | model | model_linearity, tt |
-| INL, 20 samples | | | 0.710 | LSB | model | model_linearity, tt |
+| full-scale input at the pins, differential | 1.050 | 1.063 | 1.074 | V | extracted core | adc_dc's best-fit line, input_range |
+| code size at the pins | 2.053 | 2.077 | 2.098 | mV | extracted core | the same runs |
+| code error after best-fit gain and offset, five DC inputs | 0.107 | 0.309 | 0.304 | LSB | extracted core | adc_dc |
+| code error after best-fit gain and offset, eleven inputs at tt and five at ss_cold and ff_hot, each converted twice, the second judged | 0.200 | 0.484 | 0.449 | LSB | extracted core | adc_continuous |
+| largest TDC reading above the code due to the residue, whole conversions | -0.68 | -0.02 | +0.68 | code | extracted core | adc_continuous (guard 0.75 code) |
+| model against transistor codes at the same inputs | | 0 | 0 | LSB | model and extracted core | adc_dc |
+| model against transistor codes, continuous conversion | | 1 | 1 | LSB | model and extracted core | adc_continuous |
+| SNDR, 10 kHz at -1 dBFS, 10 samples a corner | 55.97 | 57.42 | 58.46 | dB | model | model_sndr (under 56 dB at ff_hot, open) |
+| DNL, 20 samples | | | 0.498 | LSB | model | model_linearity, tt |
+| INL, 20 samples | | | 0.687 | LSB | model | model_linearity, tt |
 | missing codes | | 0 | 0 | | model | model_linearity, tt |
-| mean comparator decisions, trim held | 7.58 | 7.86 | 7.96 | | model | model_decisions |
+| mean comparator decisions, trim held | 7.31 | 8.04 | 8.57 | | model | model_decisions |
 | comparator residual offset after trim, 20 samples a corner | | | 0.828 | mV | extracted comparator | core_offset |
 | comparator input noise (.noise estimate) | 0.365 | 0.492 | 0.665 | mV rms | extracted comparator | comparator_noise (over 0.6 mV at ff_hot, open) |
-| comparator regeneration time constant, octave over ln 2 | 1.17 | 1.22 | 1.51 | ns | extracted core | model_decisions' core sweep |
-| TDC step | 0.754 | 0.858 | 1.119 | ns | extracted core | model_decisions' core sweep |
-| TDC reading error with the trim held, T2 to T8, both signs, in the model's core sweep, top plates at 0.6 V | -0.84 | -0.75 | | code | extracted core | model_decisions' core sweep (beyond ±0.5 code, open) |
-| DAC unit step at the top plates | 1.7578 | 1.7761 | 1.7914 | mV | schematic array, extracted comparator | dac_gain |
-| top-plate parasitic against the array | 9.03 | 9.97 | 11.11 | % | the same | dac_gain |
-| tracking gain, top plates over input | 0.8378 | 0.8393 | 0.8411 | | the same | dac_gain |
-| power at tt | | 17.56 | | uW | extracted core, routed controller | power |
-| analog supply | | 5.92 | | uW | extracted core | power |
+| comparator regeneration time constant, octave over ln 2 | 1.18 | 1.22 | 1.50 | ns | extracted core | model_decisions' core sweep |
+| TDC step | 0.693 | 0.802 | 1.106 | ns | extracted core | model_decisions' core sweep |
+| TDC reading error with the model's own trim held, T2 to T8, both signs, in the model's core sweep, top plates at 0.6 V | -1.09 | -0.63 | +0.90 | code | extracted core | model_decisions' core sweep (beyond ±0.5 code, open) |
+| DAC unit step at the top plates | 1.7305 | 1.7481 | 1.7630 | mV | schematic array, extracted comparator | dac_gain |
+| top-plate parasitic against the array, common-mode units included | 10.79 | 11.73 | 12.87 | % | the same | dac_gain |
+| tracking gain, top plates over input | 0.8405 | 0.8418 | 0.8436 | | the same | dac_gain |
+| power at tt | | 19.19 | | uW | extracted core, routed controller | power |
+| analog supply | | 7.26 | | uW | extracted core | power |
 | reference | | 0.46 | | uW | schematic divider | power |
-| controller | | 11.18 | | uW | OpenSTA on the routed netlist | power |
+| controller | | 11.47 | | uW | OpenSTA on the routed netlist | power |
 | VCM settling to 0.1 mV after power-up | 21.6 | 26.3 | 31.5 | us | schematic divider | vcm_settle |
 | comparator area, each of two | | 7,421 | | um2 | drawn | `build/layout/comparator.gds` |
-| TDC area | | 7,398 | | um2 | drawn | `build/layout/tdc.gds` |
+| TDC area | | 7,973 | | um2 | drawn | `build/layout/tdc.gds` (signoff run signoff/tdc.toml) |
 | controller area (cells) | | 8,729 | | um2 | routed | `make flow` |
 | controller setup and hold slack, slow and fast libraries, 5 % derate | 0.198 | | 193.86 | ns | routed | the flow bench |
 
@@ -104,7 +107,8 @@ The curves are drawn by `benches/plot_datasheet.py` from the runs of `make plots
 
 The items that are not met stand in `signoff/pending` with their reasons. The ones that bear on a user are these:
 
-- The SNDR is under 56 dB in 5 of 10 samples at ff_hot (54.1 dB worst), where the comparator's noise estimate is 0.665 mV against its 0.6 mV design value.
-- In a whole conversion the TDC reads small residues past the one-code guard, and the code error exceeds 2 LSB at some inputs at tt (failing).
+- The SNDR is under 56 dB in 1 of 10 samples at ff_hot (55.97 dB), where the comparator's noise estimate is 0.665 mV against its 0.6 mV design value.
+- The input common mode must be 0.6 V. The common-mode units cancel the tracking units' pull on the top plates only there, and the TDC reads about 0.3 code high for every 10 mV below it, against a guard of 0.75 code, of which a whole conversion at ff_hot already uses 0.68 code.
+- At ss_cold the TDC reads small residues up to 2.4 code lower than due with the trim found at 1.2 V and 27 C, which costs decisions but no codes.
 - VCM moves about 9 mV at the first evaluation against 1 mV, and the sample switch's largest gate stress is 1.382 V at ff_hot against 1.32 V.
 - The rest of the analog part (arrays, switches, divider, clock gate) is simulated from its schematics with estimated wiring; only the comparator and the TDC are drawn.

@@ -284,3 +284,9 @@ Two causes, both shown by runs at tt with trim 1/15.
 Fixes. Nine units a side, stepped from VSS to VREF by a dac_switch on TRACK_BOT and its new complement TRACK_BOT_B (`clock_gate`), push the top plates back by as much as the tracking units pull them down (9 x 1.0 V against 90 x 0.1 V), independently of the parasitic. VREF drives them because a first try from VSS to VCM made VCM dip 12 mV. The top plates now sit at 0.594 to 0.597 V and VCM dips 3 mV. VRP and VRN have 1.6 pF each, which holds the taps' common mode within 4 mV and VRP - VRN within 2.4 % in a conversion. The nine units add about 1.8 % to the top-plate capacitance, which the dac_gain bench sees as parasitic.
 
 With the top plates at the replica's 0.6 V the trim procedure on `core_probe` reads what the converter reads, but it then found TRIM_TDC 14 at tt and still stopped at 15 with the ff process. The 16 codes spanned about 0.75 code, less than the spread of the three processes at 1.2 V and 27 C. The trim loads are now 1/2 um instead of 1/1 um, so the 16 codes span about 1.5 code, and the START line's lead cell has a 0.2 um imbalance device instead of 0.28 um, which moved T4 by -0.37 code at trim 15. The procedure now finds TRIM_TDC 9, 5 and 13 with the tt, ss and ff processes (`adc_continuous`, this build). The drawn TDC passes DRC and LVS at 7,973 um2 (7,398 before).
+
+The repaired build converts with a code error of 0.309, 0.107 and 0.304 LSB at adc_dc's five inputs, and the model agrees with those codes exactly (CI on a clean clone of this build). In continuous conversion the code error is 0.484 LSB over eleven inputs at tt and 0.200 and 0.449 LSB over five at ss_cold and ff_hot, and the largest reading above the due code is -0.02, -0.68 and +0.68 code (`signoff sim signoff/adc.toml adc_continuous --corner tt,ss_cold,ff_hot`, this build). The margin at ff_hot is small: the +0.68 is a code 8 at 0.93 mV. Most readings now fall below their due code, by up to 2.4 code at ss_cold, where the trim found at 1.2 V and 27 C is held at 1.08 V and -40 C, so the model's mean decisions rose to 8.04, 8.57 and 7.31. The power at tt rose from 17.56 to 19.19 uW: the analog supply from 5.92 to 7.26 uW, most of it the doubled trim loads on both Vernier lines, which switch at every decision, and the controller from 11.18 to 11.47 uW with the extra decisions.
+
+Two other ways were tried and left. Lowering the replica's taps to the top plates' 0.575 V slowed both comparators, and T4 still read +0.54 code at trim 15 on `core_probe`, because the octave grows against the TDC step. Feeding the model's core sweep from the divider, to give it the converter's taps, made the replica kick its taps harder than in the converter at the sweep's 100 ns cycle: the model read 9 LSB away from the transistors at tt and its fit failed at ss_cold. The sweep keeps its stiff taps and its top plates at 0.6 V, which the common-mode units and the stiffer taps have made the converter's conditions within about 5 mV. It still drives the top plates through 2 kohm where the converter lets them float, and its own trim finds TRIM_TDC 3, 0 and 5 against the procedure's 9, 5 and 13 on `core_probe`, which is listed.
+
+The clean-clone CI of this build failed on one run: core_offset at ss_cold, mismatch sample 9, stopped at its first probe with a timestep too small at 40.1 ns (trouble with node xref.n11, after pivot warnings). The same sample completes with the replica taps' former 0.4 pF decoupling, so the 1.6 pF caps trigger it. Its cause was not found before this stop, and the row is listed as failing. The same CI took 676 core-minutes, of which adc_continuous's 42 conversions are the largest new share.
