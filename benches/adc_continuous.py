@@ -81,11 +81,7 @@ def main():
     for index, item in enumerate(judged):
         print(f"input_{index}_v = {item['input']:.4f}")
         print(f"code_{index} = {item['code']}")
-    error, gain, offset = measure.best_fit_code_error(
-        [item["input"] for item in judged], [item["code"] for item in judged])
-    print(f"gain_codes_per_v = {gain:.2f}")
-    print(f"offset_codes = {offset:.2f}")
-    print(f"code_error_lsb = {error:.3f}")
+    converter.print_fit([item["input"] for item in judged], [item["code"] for item in judged])
     if worst[1] is None:
         print("adc_continuous failed: no decision read a TDC code from 2 to 8", file=sys.stderr)
         return 1
@@ -93,10 +89,7 @@ def main():
           f"input {worst[1]:+.4f} V")
     print(f"tdc_reading_excess_codes = {worst[0]:.3f}")
     print(f"conversion_cpu_s = {max(cpu) / REPEAT:.1f}")
-    for index, row in enumerate(model_rows):
-        print(f"model_code_{index} = {row[0]}")
-    print(f"model_code_diff_lsb = "
-          f"{measure.max_code_difference([row[0] for row in model_rows], [item['code'] for item in judged])}")
+    converter.print_model_agreement(model_rows, [item["code"] for item in judged])
     return 0
 
 

@@ -58,11 +58,8 @@ def main(jobs=None):
         print(f"code_{index} = {item['code']}")
         print(f"decisions_{index} = {item['decisions']}")
         print(f"first_tdc_{index} = {item['first_tdc']}")
-    error, gain, offset = measure.best_fit_code_error(
-        [item["input"] for item in conversions], [item["code"] for item in conversions])
-    print(f"gain_codes_per_v = {gain:.2f}")
-    print(f"offset_codes = {offset:.2f}")
-    print(f"code_error_lsb = {error:.3f}")
+    _, gain, offset = converter.print_fit([item["input"] for item in conversions],
+                                          [item["code"] for item in conversions])
     # inputs beyond this read an end code (review case S4); full scale is 1.0 V
     print(f"input_range_v = {measure.input_range(gain, offset):.4f}")
     # the gain is 512/VREF codes a volt times (1 + p - N/512) for a top-plate parasitic p
@@ -71,10 +68,7 @@ def main(jobs=None):
     print(f"tracking_units_needed = {512 * (parasitic + 0.0216):.1f}")
     print(f"vcm_edge_mv = {max(item['vcm_move'] for item in conversions) * 1e3:.3f}")
     print(f"conversion_cpu_s = {max(cpu):.1f}")
-    for index, row in enumerate(model_rows):
-        print(f"model_code_{index} = {row[0]}")
-    print(f"model_code_diff_lsb = "
-          f"{measure.max_code_difference([row[0] for row in model_rows], [item['code'] for item in conversions])}")
+    converter.print_model_agreement(model_rows, [item["code"] for item in conversions])
     return 0
 
 

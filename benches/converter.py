@@ -384,3 +384,20 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         tables.append(columns)
         results += decoded
     return results, (tables if separate else tables[0]), cpu
+
+
+def print_fit(inputs, codes):
+    """Print the best-fit line through the codes and the worst code error; return all three."""
+    error, gain, offset = measure.best_fit_code_error(inputs, codes)
+    print(f"gain_codes_per_v = {gain:.2f}")
+    print(f"offset_codes = {offset:.2f}")
+    print(f"code_error_lsb = {error:.3f}")
+    return error, gain, offset
+
+
+def print_model_agreement(model_rows, codes):
+    """Print the model's codes and their worst difference from the transistors' codes."""
+    for index, row in enumerate(model_rows):
+        print(f"model_code_{index} = {row[0]}")
+    difference = measure.max_code_difference([row[0] for row in model_rows], codes)
+    print(f"model_code_diff_lsb = {difference}")

@@ -6,7 +6,8 @@
 
 * supplies and reference
 vdd vdd 0 {vdd}
-vref vref 0 {vref}
+vref vref_source 0 {vref}
+rref vref_source vref 2
 xref vref vcm vrp vrn vtp vtn 0 vcm_divider
 
 * input held on the DAC arrays through 1 Mohm, so the top plates float during a decision

@@ -289,4 +289,4 @@ The repaired build converts with a code error of 0.309, 0.107 and 0.304 LSB at a
 
 Two other ways were tried and left. Lowering the replica's taps to the top plates' 0.575 V slowed both comparators, and T4 still read +0.54 code at trim 15 on `core_probe`, because the octave grows against the TDC step. Feeding the model's core sweep from the divider, to give it the converter's taps, made the replica kick its taps harder than in the converter at the sweep's 100 ns cycle: the model read 9 LSB away from the transistors at tt and its fit failed at ss_cold. The sweep keeps its stiff taps and its top plates at 0.6 V, which the common-mode units and the stiffer taps have made the converter's conditions within about 5 mV. It still drives the top plates through 2 kohm where the converter lets them float, and its own trim finds TRIM_TDC 3, 0 and 5 against the procedure's 9, 5 and 13 on `core_probe`, which is listed.
 
-The clean-clone CI of this build failed on one run: core_offset at ss_cold, mismatch sample 9, stopped at its first probe with a timestep too small at 40.1 ns (trouble with node xref.n11, after pivot warnings). The same sample completes with the replica taps' former 0.4 pF decoupling, so the 1.6 pF caps trigger it. Its cause was not found before this stop, and the row is listed as failing. The same CI took 676 core-minutes, of which adc_continuous's 42 conversions are the largest new share.
+The clean-clone CI of this build failed on one run: core_offset at ss_cold, mismatch sample 9, stopped at its first probe with a timestep too small at 40.1 ns (trouble with node xref.n11, after pivot warnings). The same sample completes with the replica taps' former 0.4 pF decoupling, so the 1.6 pF caps trigger it. The probe decks (`core_probe`, `comparator_probe`) were the only benches that drove the divider's VREF from an ideal source, where every converter bench has 2 ohm. With VREF behind 2 ohm the sample completes, with a residual offset of 0.047 mV, as it did with 0.4 pF. Why the ideal source with the larger caps stops the timestep at that one sample was not traced. The same CI took 676 core-minutes, of which adc_continuous's 42 conversions are the largest new share.
