@@ -46,8 +46,8 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 | TDC threshold spacing (tdc_spacing, threshold_spacing row) | at most 0.25 code | 0.065 / 0.054 / 0.042 code | tt / ss_cold / ff_hot | extracted TDC | CI on a clean clone of this build (`signoff run signoff/tdc.toml`) |
 | array scale (dac_gain): unit step, top-plate parasitic, tracking gain | | 1.7481 / 1.7630 / 1.7305 mV, 11.73 / 10.79 / 12.87 % (the common-mode units included), 0.8418 / 0.8405 / 0.8436 | tt / ss_cold / ff_hot | schematic arrays and switches, extracted comparator | `signoff sim signoff/adc.toml dac_gain`, this build |
 | TDC reading error with the model's own trim held, T2 to T8 both signs, in DAC LSB, in the model's core sweep, top plates at 0.6 V through 2 kohm | the plan's ±0.5 code | -0.63 / -1.09 / +0.90 code worst | tt / ss_cold / ff_hot | model's core sweep on the extracted core | model_decisions, CI of this build (listed) |
-| untrimmed comparator offset sigma | the plan's 2 mV | 1.26 / 1.17 / 1.42 mV over 20 samples | tt / ss_cold / ff_hot | extracted comparator | `comparator_offset`, previous build (the comparator is unchanged) |
-| comparator kick on the top plates, rising / falling edge | the plan's 2 mV | +0.28/-1.26, -0.36/-0.84, +1.31/-1.90 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_kick`, previous build |
+| untrimmed comparator offset sigma | the plan's 2 mV | 1.26 / 1.17 / 1.42 mV over 20 samples | tt / ss_cold / ff_hot | extracted comparator | `comparator_offset`, an earlier build (the comparator is unchanged) |
+| comparator kick on the top plates, rising / falling edge | the plan's 2 mV | +0.28/-1.26, -0.36/-0.84, +1.31/-1.90 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_kick`, an earlier build (the comparator is unchanged) |
 | CPU time of one transistor conversion | the plan's 90 s | 452 to 500 s in the adc_dc runs of this build, with other runs beside them | tt, ss_cold, ff_hot | extracted core | `signoff run signoff/adc.toml`, this build |
 
 The comparator and TDC blocks have figures of their own, listed with their benches in `doc/design_review.rst` and `doc/design_notes.md`. The first converter runs, before the fixes in `doc/design_notes.md`, gave 5.9 LSB at tt.
@@ -147,7 +147,7 @@ A whole CI run on a clean clone of this build (`HOME` empty, `CI=true`, 2026-12-
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench once on the previous build, whose blocks this build keeps unchanged (extracted comparator and TDC, the clear pulse gated), at four corners that the sign-off corners do not reach. Every block worked at each of them. The TDC's reading error misses ±0.5 code at three of them: at ff with 1.08 V and 85 C the trim found at 1.2 V and 27 C sits at the end of its range, and with ss transistors and bcs passives the comparator's octave grows to 1.33 ns (its tail charge is set by a MIM); the TDC step at that corner was not measured. Both are listed in `signoff/pending`.
+`make crossings` ran each block's shortest bench once on an earlier build, before the common-mode units, the stiffer replica taps and the TDC's wider trim, and was not rerun since, at four corners that the sign-off corners do not reach. Every block worked at each of them. The TDC's reading error misses ±0.5 code at three of them: at ff with 1.08 V and 85 C the trim found at 1.2 V and 27 C sits at the end of its range, and with ss transistors and bcs passives the comparator's octave grows to 1.33 ns (its tail charge is set by a MIM); the TDC step at that corner was not measured. Both are listed in `signoff/pending`.
 
 | bench | ss, 1.08 V, -40 C | ff, 1.08 V, 85 C | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|
@@ -158,7 +158,7 @@ A whole CI run on a clean clone of this build (`HOME` empty, `CI=true`, 2026-12-
 | tdc_codes, worst threshold error with the trim held (limit ±0.5 code) | +0.56 (T1, trim 3) | -0.94 (T8, trim 15) | +0.94 (T6 to T8, trim 15) | +0.44 (T1, trim 3) |
 | clock_gate_timing, T hold margin after TDC_CLR starts | 7.37 ns | 7.04 ns | 7.30 ns | 5.33 ns |
 
-The run: `make crossings` (`signoff sim benches/crossings.toml ... -j 4`), previous build, 2026-12-23.
+The run: `make crossings` (`signoff sim benches/crossings.toml ... -j 4`), an earlier build, 2026-12-23.
 
 ## Layout of the tree
 
