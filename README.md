@@ -22,7 +22,7 @@ The comparator's decision time grows by a nearly constant step each time the res
 
 ## Results
 
-Every converter bench simulates the drawn comparator and TDC from their extractions (`make layout pex`), with the other leaves from their schematics. The drawn blocks are also judged alone in `signoff/comparator.toml` and `signoff/tdc.toml`. Each figure names the run that made it, and "this build" means a `signoff sim` or `signoff run` of the committed sources, whose figures the clean-clone CI of 2026-12-24 (commit 903351c) reproduced; that CI failed on one core_offset sample that did not simulate, which the probe decks' 2 ohm reference source now lets run. The model rows come from the real-number model, whose parameters each run simulates at its own corner. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
+Every converter bench simulates the drawn comparator and TDC from their extractions (`make layout pex`), with the other leaves from their schematics. The drawn blocks are also judged alone in `signoff/comparator.toml` and `signoff/tdc.toml`. Each figure names the run that made it, and "this build" means a `signoff sim` or `signoff run` of the committed sources, whose figures the clean-clone CI of 2026-12-24 (commit 01b9815, exit 0) reproduced. The model rows come from the real-number model, whose parameters each run simulates at its own corner. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
 
 | figure | limit | measured | corner | from | run |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 | model against transistor codes at those inputs (model_agreement_continuous) | at most 1 LSB | 1 / 0 / 0 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
 | input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0629 / 1.0742 / 1.0503 V | tt / ss_cold / ff_hot | extracted core | the same runs |
 | model against transistor codes at the five inputs (model_agreement) | at most 1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
-| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.828 mV worst of 59 samples (ff_hot) in the CI of 903351c, where ss_cold sample 9 stopped on a timestep too small; with the probe decks' VREF behind 2 ohm that sample gives 0.047 mV (a run of benches.core_offset on that sample) | tt, ss_cold, ff_hot | extracted comparator, schematic arrays and divider | the same runs |
+| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.828 mV worst of 60 samples (ff_hot) | tt, ss_cold, ff_hot | extracted comparator, schematic arrays and divider | the same runs |
 | SNDR, 10 kHz at -1 dBFS (sndr) | at least 56 dB over 10 samples | 56.75 / 57.43 / 55.97 dB worst | tt / ss_cold / ff_hot | model | CI on a clean clone of this build (listed at ff_hot) |
 | DNL, code density (dnl) | at most 0.9 LSB over 20 samples | 0.498 LSB worst | tt | model | CI on a clean clone of this build |
 | missing codes (missing_codes) | 0 | 0 in every sample | tt | model | the same run |
