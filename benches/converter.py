@@ -25,7 +25,7 @@ INTERNAL = ["clk", "xdut.xanalog.ck_cmp", "xdut.xanalog.tdc_clr", "xdut.xanalog.
 def levels_above():
     """The hand-written SPICE levels, with the project root put in for $ROOT as signoff does."""
     lines = []
-    for name in ("adc_core", "adc_analog", "sar_ctrl_cosim", "sirtdc_adc"):
+    for name in ("adc_core", "cm_units", "adc_analog", "sar_ctrl_cosim", "sirtdc_adc"):
         text = (ROOT / "spice" / f"{name}.spice").read_text()
         # ngspice lower-cases the netlist, quoted strings too, so the controller image is
         # reached through a link in the run folder rather than by a path that may hold capitals

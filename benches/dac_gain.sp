@@ -1,4 +1,5 @@
 dac top-plate scale, weights and tracking gain
+.include $ROOT/spice/cm_units.spice
 
 * supplies, reference and divider
 vdd vdd 0 {vdd}
@@ -63,26 +64,7 @@ xbp6 vinp bp6 track_bot vdd vss sample_switch
 xbn6 vinn bn6 track_bot vdd vss sample_switch
 
 * common-mode units, as in adc_analog
-xcmp0 topp bcp cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp1 topp bcp cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp2 topp bcp cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp3 topp bcp cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp4 topp bcp cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp5 topp bcp cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp6 topp bcp cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp7 topp bcp cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp8 topp bcp cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn0 topn bcn cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn1 topn bcn cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn2 topn bcn cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn3 topn bcn cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn4 topn bcn cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn5 topn bcn cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn6 topn bcn cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn7 topn bcn cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn8 topn bcn cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xswpc bcp track_bot_b track_bot vss vref vcm vdd vss dac_switch
-xswnc bcn track_bot_b track_bot vss vref vcm vdd vss dac_switch
+xcm topp topn track_bot track_bot_b vref vcm vdd vss cm_units
 
 * capacitor arrays
 xarp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bpd dac_array

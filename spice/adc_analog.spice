@@ -25,30 +25,8 @@ xbn4 VINN BN4 TRACK_BOT VDD VSS sample_switch
 xbp6 VINP BP6 TRACK_BOT VDD VSS sample_switch
 xbn6 VINN BN6 TRACK_BOT VDD VSS sample_switch
 
-* common-mode units: when the 90 tracking units return from the input's 0.6 V to VCM, they pull
-* the top plates down by 90 x 0.1 V over the array; 9 units a side stepping from VSS to VREF
-* at the same edge push them back by 9 x 1.0 V, so both comparators see about the replica's
-* 0.6 V. VREF rather than VCM drives them, since VCM would dip by their charge.
-xcmp0 TOPP BCP cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp1 TOPP BCP cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp2 TOPP BCP cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp3 TOPP BCP cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp4 TOPP BCP cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp5 TOPP BCP cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp6 TOPP BCP cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp7 TOPP BCP cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmp8 TOPP BCP cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn0 TOPN BCN cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn1 TOPN BCN cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn2 TOPN BCN cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn3 TOPN BCN cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn4 TOPN BCN cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn5 TOPN BCN cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn6 TOPN BCN cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn7 TOPN BCN cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xcmn8 TOPN BCN cap_cmim w=1.14e-6 l=1.14e-6 m=1
-xswpc BCP TRACK_BOT_B TRACK_BOT VSS VREF VCM VDD VSS dac_switch
-xswnc BCN TRACK_BOT_B TRACK_BOT VSS VREF VCM VDD VSS dac_switch
+* common-mode units, 9 a side from VSS to VREF at the end of tracking
+xcm TOPP TOPN TRACK_BOT TRACK_BOT_B VREF VCM VDD VSS cm_units
 
 * capacitor arrays, dummy unit held at VCM
 xarp TOPP BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9 VCM dac_array
@@ -103,8 +81,6 @@ cwbn6 BN6 VSS 1.5f
 cwbn7 BN7 VSS 1f
 cwbn8 BN8 VSS 1f
 cwbn9 BN9 VSS 1f
-cwbcp BCP VSS 1f
-cwbcn BCN VSS 1f
 
 * estimated wiring: references and clocks across the macro
 cwvcm VCM VSS 30f
