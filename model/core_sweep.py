@@ -10,21 +10,13 @@ from benches import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# The sweep runs as the converter does: a 2 MHz clock, frames of 20 cycles whose first 3 cycles
-# sample (comparators in reset) and whose next cycles each make one decision, the top plates
-# floating on the two arrays through each decision, and VRP, VRN, VTP, VTN and VCM from the
-# divider, so the replica's kick and the taps' recovery between decisions are the converter's.
-CYCLE = 500e-9
-HALF = 250e-9
-FRAME_CYCLES = 20
-SAMPLE_CYCLES = 3
-# decisions a frame, about a conversion's mean; within a frame they run from the largest
-# residue to the smallest, as a conversion's do
-FRAME_DECISIONS = 7
-# the taps and VCM are held at their levels until the reference has come up, then released
-FIRST = 200e-9
-# the input is put on the top plates through a switch that opens before CK_CMP rises
-SET_OPEN = 230e-9
+# decisions one after another, each its own 100 ns cycle: input set in the first 25 ns, then
+# 75 ns of evaluation, because at ss_cold the START line takes about 50 ns to reach its last
+# stage and a 35 ns window read no code above 4
+CYCLE = 100e-9
+EVALUATE = 25e-9
+CLEAR = 15e-9
+FIRST = 10e-9
 
 # Magnitudes in LSB of VREF/512 at the top plates, on a grid off the octaves so that the
 # decisions fall at different phases of the TDC's steps
@@ -56,128 +48,67 @@ def _pwl(points):
     return " ".join(f"{time:.6g} {value:.8g}" for time, value in points)
 
 
-def schedule(plan):
-    """Order of the decisions and the start of each one's clock cycle.
-
-    Returns (order, starts): order[k] is the plan index of the k-th decision in time and
-    starts[k] the start of its cycle, whose second half is the evaluation. Each frame takes
-    FRAME_DECISIONS decisions spread over the plan's magnitudes, largest first.
-    """
-    by_size = sorted(range(len(plan)), key=lambda index: -abs(plan[index][0]))
-    frames = max(1, -(-len(plan) // FRAME_DECISIONS))
-    groups = [by_size[frame::frames] for frame in range(frames)]
-    order, starts = [], []
-    for frame, group in enumerate(groups):
-        for slot, index in enumerate(group):
-            order.append(index)
-            starts.append(FIRST + (frame * FRAME_CYCLES + SAMPLE_CYCLES + slot) * CYCLE)
-    return order, starts
-
-
-def _stepped(values, starts, start_value):
-    """PWL points that change to each value 10 ns into its decision's cycle."""
+def _stepped(values, start_value):
+    """PWL points that change to each value 1 ns after the start of its cycle."""
     points = [(0.0, start_value)]
-    for value, start in zip(values, starts):
-        change = start + 10e-9
+    for index, value in enumerate(values):
+        change = FIRST + index * CYCLE
         points += [(change, points[-1][1]), (change + 1e-9, value)]
-    return points
-
-
-def _windows(starts, opening, closing, level):
-    """PWL points at level from opening to closing within each listed cycle, 0 elsewhere."""
-    points = [(0.0, 0.0)]
-    for start in starts:
-        points += [(start + opening, 0.0), (start + opening + 1e-9, level),
-                   (start + closing, level), (start + closing + 1e-9, 0.0)]
     return points
 
 
 def deck_text(header, netlist, plan, vdd, temp, vref, vcm_in):
     """The sweep deck at one supply and temperature."""
     lsb = vref / 512
-    order, starts = schedule(plan)
-    stop = starts[-1] + CYCLE + 10e-9
-    timed = [plan[index] for index in order]
-    inputs = [value * lsb for value, _, _ in timed]
-    # CMP_EN is high through each frame's decision cycles; it changes 2 ns after CLK rises, as
-    # the controller's output does
-    frames = {}
-    for start in starts:
-        frame = int(round((start - FIRST) / CYCLE)) // FRAME_CYCLES
-        frames.setdefault(frame, []).append(start)
-    enable = [(0.0, 0.0)]
-    for cycle_starts in frames.values():
-        enable += [(cycle_starts[0] + 2e-9, 0.0), (cycle_starts[0] + 3e-9, vdd),
-                   (cycle_starts[-1] + CYCLE + 2e-9, vdd), (cycle_starts[-1] + CYCLE + 3e-9, 0.0)]
-    # the input switch opens before each decision's CK_CMP edge and closes 5 ns into the next
-    # cycle, after the comparators' reset, so the top plates float through each decision
-    closed = [(0.0, 1.0)]
-    for start in starts:
-        closed += [(start + SET_OPEN, 1.0), (start + SET_OPEN + 1e-9, 0.0),
-                   (start + CYCLE + 5e-9, 0.0), (start + CYCLE + 6e-9, 1.0)]
-    taps = {"vcm": vref / 2, "vrp": 0.6 * vref + vref / 32, "vrn": 0.6 * vref - vref / 32,
-            "vtp": 0.6 * vref + vref / 80, "vtn": 0.6 * vref - vref / 80}
+    count = len(plan)
+    stop = FIRST + count * CYCLE
+    inputs = [value * lsb for value, _, _ in plan]
     lines = [
-        "* comparator and TDC core sweep in the converter's surroundings",
+        "* comparator and TDC core sweep",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'adc_core.spice'}",
-        f".include {ROOT / 'spice' / 'cm_units.spice'}",
         "",
-        "* supply and reference ramped from 0 V: the core has no DC solution at -40 C",
+        "* supply ramped from 0 V: the core has no DC solution at -40 C",
         f"vdd vdd 0 pwl(0 0 1n {vdd})",
         "vss vss 0 0",
-        f"vref vref_source 0 pwl(0 0 1n {vref})",
-        "rref vref_source vref 2",
-        "xref vref vcm vrp vrn vtp vtn vss vcm_divider",
         "",
-        "* the divider's outputs held at their levels while the reference comes up, since the",
-        "* ladder and its capacitors take microseconds from 0 V",
-        ".model bench_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12",
-        f"vhold hold 0 pwl(0 1 {FIRST - 10e-9:.6g} 1 {FIRST - 9e-9:.6g} 0)",
+        "* replica and trim levels at the divider's ratios, through the divider's impedance",
     ]
+    taps = {"vrp": 0.6 * vref + vref / 32, "vrn": 0.6 * vref - vref / 32,
+            "vtp": 0.6 * vref + vref / 80, "vtn": 0.6 * vref - vref / 80}
     for name, level in taps.items():
-        lines += [f"v{name}_level {name}_level 0 pwl(0 0 1n {level:.6f})",
-                  f"s{name} {name}_level {name} hold 0 bench_switch"]
+        lines += [f"v{name}_source {name}_source 0 {level:.6f}", f"r{name} {name}_source {name} 20k",
+                  f"c{name} {name} 0 10p"]
     lines += [
         "",
-        "* CLK at 2 MHz through a bench buffer and the clock gate, which makes CK_CMP and TDC_CLR",
+        "* comparator clock and TDC clear through buffers of the clock gate's output size",
         ".subckt bench_inverter a y vdd vss",
         "xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=2.38u pd=2.38u",
         "xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=4.38u pd=4.38u",
         ".ends",
-        f"vclk clk_n 0 pulse({vdd} 0 {FIRST:.6g} 100p 100p {HALF - 0.1e-9:.6g} {CYCLE:.6g})",
-        "xbclk clk_n clk vdd vss bench_inverter",
-        f"ven en_n 0 pwl({_pwl([(time, vdd - value) for time, value in enable])})",
-        "xben en_n cmp_en vdd vss bench_inverter",
-        "vse se_source 0 0",
-        "rse se_source sample_en 1k",
-        "cse sample_en 0 20f",
-        "xcg clk sample_en cmp_en ck_cmp track track_bot track_bot_b tdc_clr vdd vss clock_gate",
-        "ctrack track 0 100f",
-        "ctrack_bot track_bot 0 140f",
+        f"vck ck_n 0 pulse({vdd} 0 {FIRST + EVALUATE:.6g} 100p 100p {CYCLE - EVALUATE - 0.2e-9:.6g} {CYCLE:.6g})",
+        "xbck ck_n ck_cmp vdd vss bench_inverter",
+        f"vclr clr_n 0 pulse({vdd} 0 {FIRST + CLEAR:.6g} 100p 100p 5n {CYCLE:.6g})",
+        "xbclr clr_n tdc_clr vdd vss bench_inverter",
         "",
-        "* top plates: the two arrays with their bottom plates on VCM and the common-mode units",
-        "xarp inp vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm dac_array",
-        "xarn inn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm dac_array",
-        "xcm inp inn track_bot track_bot_b vref vcm vdd vss cm_units",
-        "",
-        "* residue put on the top plates through a switch that opens before the decision",
-        f"vinp inp_source 0 pwl({_pwl(_stepped([vcm_in + v / 2 for v in inputs], starts, vcm_in))})",
-        f"vinn inn_source 0 pwl({_pwl(_stepped([vcm_in - v / 2 for v in inputs], starts, vcm_in))})",
-        f"vset set 0 pwl({_pwl(closed)})",
-        "sinp inp_source inp set 0 bench_switch",
-        "sinn inn_source inn set 0 bench_switch",
+        "* residue on the top plates through 2 kohm, the arrays as 1.1 pF",
+        f"vinp inp_source 0 pwl({_pwl(_stepped([vcm_in + v / 2 for v in inputs], vcm_in))})",
+        f"vinn inn_source 0 pwl({_pwl(_stepped([vcm_in - v / 2 for v in inputs], vcm_in))})",
+        "rinp inp_source inp 2k",
+        "rinn inn_source inn 2k",
+        "cinp inp 0 1.1p",
+        "cinn inn 0 1.1p",
         "",
         "* trim pins, each bit stepped with the plan",
     ]
     for bit in range(6):
-        levels = [vdd if (trim_cmp & 0x3F) >> bit & 1 else 0.0 for _, trim_cmp, _ in timed]
-        lines += [f"vtc{bit} tc{bit}_source 0 pwl({_pwl(_stepped(levels, starts, levels[0]))})",
+        levels = [vdd if (trim_cmp & 0x3F) >> bit & 1 else 0.0 for _, trim_cmp, _ in plan]
+        lines += [f"vtc{bit} tc{bit}_source 0 pwl({_pwl(_stepped(levels, levels[0]))})",
                   f"rtc{bit} tc{bit}_source tc{bit} 1k", f"ctc{bit} tc{bit} 0 20f"]
     for bit in range(4):
-        levels = [vdd if trim_tdc >> bit & 1 else 0.0 for _, _, trim_tdc in timed]
-        lines += [f"vtt{bit} tt{bit}_source 0 pwl({_pwl(_stepped(levels, starts, levels[0]))})",
+        levels = [vdd if trim_tdc >> bit & 1 else 0.0 for _, _, trim_tdc in plan]
+        lines += [f"vtt{bit} tt{bit}_source 0 pwl({_pwl(_stepped(levels, levels[0]))})",
                   f"rtt{bit} tt{bit}_source tt{bit} 1k", f"ctt{bit} tt{bit} 0 20f"]
     lines += [
         "",
@@ -187,7 +118,8 @@ def deck_text(header, netlist, plan, vdd, temp, vref, vcm_in):
         "* controller inputs on DEC and T",
         "cdec dec 0 10f",
         *[f"ct{k} t{k} 0 10f" for k in range(1, 9)],
-        f".ic v(inp)={vcm_in} v(inn)={vcm_in}",
+        f".ic v(inp)={vcm_in} v(inn)={vcm_in} "
+        + " ".join(f"v({name})={level:.6f}" for name, level in taps.items()),
         "",
         ".control",
         "set num_threads=1",
@@ -195,16 +127,15 @@ def deck_text(header, netlist, plan, vdd, temp, vref, vcm_in):
         "set wr_vecnames",
         "option numdgt=7",
         f"option temp={temp}",
-        # gear at reltol 1e-3 and a 50 ns largest step, as the converter decks run; trapezoidal
-        # integration stopped on a timestep too small in a TDC latch at tt, and with it the TDC
-        # code of a decision near a threshold changed with the largest step
-        "option reltol=1e-3 method=gear",
-        "save v(ck_cmp) v(xcore.stop) v(xcore.start) v(dec) v(vrp) v(vrn) v(vcm) "
-        + " ".join(f"v(t{k})" for k in range(1, 9)),
-        f"tran 0.5n {stop:.6g} 0 50n uic",
+        # trapezoidal at reltol 1e-3 took 30% of the iterations of gear at 1e-4 and moved the
+        # first six decisions by at most 45 ps (main) and 70 ps (replica) at ff, 1.2 V and 27 C;
+        # gear at 1e-3 stopped there on a timestep too small at the replica's input
+        "option reltol=1e-3 method=trap",
+        "save v(ck_cmp) v(xcore.stop) v(xcore.start) v(dec) " + " ".join(f"v(t{k})" for k in range(1, 9)),
+        f"tran 0.5n {stop:.6g} uic",
         "rusage totiter",
         "wrdata sweep.txt v(ck_cmp) v(xcore.stop) v(xcore.start) v(dec) "
-        + " ".join(f"v(t{k})" for k in range(1, 9)) + " v(vrp) v(vrn) v(vcm)",
+        + " ".join(f"v(t{k})" for k in range(1, 9)),
         "quit",
         ".endc",
         ".end",
@@ -254,15 +185,13 @@ def read(table, plan, vdd, vref):
     column = {name: data[:, index] for index, name in enumerate(names)}
     times = column["time"]
     half = vdd / 2
-    order, starts = schedule(plan)
-    position = {index: slot for slot, index in enumerate(order)}
     readings = []
     for index, (value, trim_cmp, trim_tdc) in enumerate(plan):
-        start = starts[position[index]] + HALF
+        start = FIRST + EVALUATE + index * CYCLE
         clock = _crossing(times, column["v(ck_cmp)"], half, start - 1e-9, start + 3e-9)
         if clock is None:
             raise RuntimeError(f"no CK_CMP edge for decision {index}")
-        end = start + CYCLE - HALF - 1e-9
+        end = start + CYCLE - EVALUATE - 1e-9
         main = _crossing(times, column["v(xcore.stop)"], half, clock, end)
         replica = _crossing(times, column["v(xcore.start)"], half, clock, end)
         if replica is None:
@@ -273,16 +202,10 @@ def read(table, plan, vdd, vref):
             if column[f"v(t{stage})"][sample] < half:
                 break
             code += 1
-        reading = {
+        readings.append({
             "input_lsb": value, "trim_cmp": trim_cmp, "trim_tdc": trim_tdc,
             "main_ns": None if main is None else float((main - clock) * 1e9),
             "replica_ns": float((replica - clock) * 1e9),
             "dec": int(column["v(dec)"][sample] > half), "code": code,
-        }
-        if "v(vrp)" in column:
-            # the replica's taps just before the decision, for the record
-            before = max(np.searchsorted(times, clock - 2e-9) - 1, 0)
-            reading["vrp_vrn_mv"] = float((column["v(vrp)"][before] - column["v(vrn)"][before]) * 1e3)
-            reading["taps_cm_v"] = float((column["v(vrp)"][before] + column["v(vrn)"][before]) / 2)
-        readings.append(reading)
+        })
     return readings
