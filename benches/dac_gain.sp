@@ -180,6 +180,18 @@ meas tran sampled_2 find diff at=6.246u
 meas tran sampled_3 find diff at=8.246u
 meas tran sampled_4 find diff at=10.246u
 
+* top-plate common mode at the same readings, where the first decision starts: the tracking
+* units' return to VCM, the common-mode units and the sampling edge set it, and the comparator
+* sees it against the replica's taps at 0.6 VREF
+let common = (v(topp) + v(topn)) / 2
+meas tran top_cm_0 find common at=2.246u
+meas tran top_cm_1 find common at=4.246u
+meas tran top_cm_2 find common at=6.246u
+meas tran top_cm_3 find common at=8.246u
+meas tran top_cm_4 find common at=10.246u
+let top_cm_v = (top_cm_0 + top_cm_1 + top_cm_2 + top_cm_3 + top_cm_4) / 5
+print top_cm_v
+
 * check that TRACK and TRACK_BOT are low at each reading
 meas tran track_0 find v(track) at=2.246u
 meas tran track_bot_0 find v(track_bot) at=2.246u

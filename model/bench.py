@@ -32,7 +32,8 @@ def characterised(settings, trim_cmp, trim_tdc, full, noise_on=True, blocks=None
     vdd, temp = condition or (settings["vdd"], settings["temp"])
     volts_per_lsb = dac["unit_step_mv"] * 1e-3
     core_fit = characterise.core(settings["dir"], settings["header"], settings["netlist"], settings,
-                                 trim_cmp, trim_tdc, full, vdd, temp, volts_per_lsb, log)
+                                 trim_cmp, trim_tdc, full, vdd, temp, volts_per_lsb, dac["top_cm_v"],
+                                 log)
     path = characterise.write_parameters(settings["dir"] / name, dac, noise["noise_mv"], unit_cap_ff,
                                          unit_sigma, core_fit, temp, noise_on)
     return path, (dac, noise, unit_cap_ff, unit_sigma), core_fit
@@ -43,6 +44,7 @@ def print_blocks(blocks):
     print(f"unit_step_mv = {dac['unit_step_mv']:.5f}")
     print(f"tracking_gain = {dac['tracking_gain']:.5f}")
     print(f"top_plate_parasitic_pct = {dac['top_plate_parasitic_pct']:.3f}")
+    print(f"top_cm_v = {dac['top_cm_v']:.5f}")
     print(f"comparator_noise_mv = {noise['noise_mv']:.4f}")
     print(f"unit_cap_ff = {unit_cap_ff:.4f}")
     print(f"unit_sigma_pct = {unit_sigma * 100:.4f}")

@@ -95,7 +95,7 @@ def block_deck(name):
 
 
 def dac_scale(folder, header, netlist, log=print):
-    needed = ["unit_step_mv", "tracking_gain", "top_plate_parasitic_pct"]
+    needed = ["unit_step_mv", "tracking_gain", "top_plate_parasitic_pct", "top_cm_v"]
     needed += [f"weight_{k}_units" for k in range(10)]
     found = run_deck(folder, "dac_gain", header, netlist, block_deck("dac_gain"), needed, log)
     points = sorted(int(name.rsplit("_", 1)[1]) for name in found if name.startswith("pedestal_input_v_"))
@@ -111,11 +111,15 @@ def comparator_noise(folder, header, netlist, log=print):
 
 
 def core(folder, header, netlist, settings, trim_cmp, trim_tdc, full, vdd, temp, volts_per_lsb,
-         log=print):
-    """The core sweep at a supply and temperature, fitted in DAC LSB."""
+         top_cm, log=print):
+    """The core sweep at a supply and temperature, fitted in DAC LSB.
+
+    The top plates sit at top_cm, the common mode that dac_gain finds after the sampling edge
+    at the run's corner, as the converter's comparator sees it against the replica's taps.
+    """
     plan = core_sweep.decision_plan(trim_cmp, trim_tdc, full)
     readings = core_sweep.run(pathlib.Path(folder) / f"core_sweep_{vdd:g}v_{temp:g}c", header, netlist,
-                              plan, vdd, temp, settings["vref"], settings["vcm_in"], log)
+                              plan, vdd, temp, settings["vref"], top_cm, log)
     parameters = fit.core_parameters(readings, volts_per_lsb, settings["vref"] / 512, trim_cmp, trim_tdc)
     parameters["readings"] = readings
     parameters["trim_cmp"] = trim_cmp

@@ -57,8 +57,8 @@ def _stepped(values, start_value):
     return points
 
 
-def deck_text(header, netlist, plan, vdd, temp, vref, vcm_in):
-    """The sweep deck at one supply and temperature."""
+def deck_text(header, netlist, plan, vdd, temp, vref, top_cm):
+    """The sweep deck at one supply and temperature, the residue about the top plates' top_cm."""
     lsb = vref / 512
     count = len(plan)
     stop = FIRST + count * CYCLE
@@ -92,9 +92,10 @@ def deck_text(header, netlist, plan, vdd, temp, vref, vcm_in):
         f"vclr clr_n 0 pulse({vdd} 0 {FIRST + CLEAR:.6g} 100p 100p 5n {CYCLE:.6g})",
         "xbclr clr_n tdc_clr vdd vss bench_inverter",
         "",
-        "* residue on the top plates through 2 kohm, the arrays as 1.1 pF",
-        f"vinp inp_source 0 pwl({_pwl(_stepped([vcm_in + v / 2 for v in inputs], vcm_in))})",
-        f"vinn inn_source 0 pwl({_pwl(_stepped([vcm_in - v / 2 for v in inputs], vcm_in))})",
+        "* residue on the top plates through 2 kohm, the arrays as 1.1 pF, about the top plates'",
+        "* common mode after the sampling edge (dac_gain), which the replica's taps do not follow",
+        f"vinp inp_source 0 pwl({_pwl(_stepped([top_cm + v / 2 for v in inputs], top_cm))})",
+        f"vinn inn_source 0 pwl({_pwl(_stepped([top_cm - v / 2 for v in inputs], top_cm))})",
         "rinp inp_source inp 2k",
         "rinn inn_source inn 2k",
         "cinp inp 0 1.1p",
@@ -118,7 +119,7 @@ def deck_text(header, netlist, plan, vdd, temp, vref, vcm_in):
         "* controller inputs on DEC and T",
         "cdec dec 0 10f",
         *[f"ct{k} t{k} 0 10f" for k in range(1, 9)],
-        f".ic v(inp)={vcm_in} v(inn)={vcm_in} "
+        f".ic v(inp)={top_cm} v(inn)={top_cm} "
         + " ".join(f"v({name})={level:.6f}" for name, level in taps.items()),
         "",
         ".control",
@@ -143,11 +144,11 @@ def deck_text(header, netlist, plan, vdd, temp, vref, vcm_in):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, header, netlist, plan, vdd, temp, vref, vcm_in, log=print):
+def run(folder, header, netlist, plan, vdd, temp, vref, top_cm, log=print):
     """Simulate the sweep and read each decision: delays from CK_CMP, DEC and TDC code."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sweep.sp").write_text(deck_text(header, netlist, plan, vdd, temp, vref, vcm_in))
+    (folder / "sweep.sp").write_text(deck_text(header, netlist, plan, vdd, temp, vref, top_cm))
     table = folder / "sweep.txt"
     if table.exists():
         table.unlink()
