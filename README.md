@@ -37,7 +37,7 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 | SNDR, 10 kHz at -1 dBFS (sndr) | at least 56 dB over 10 samples | 56.75 / 57.43 / 55.97 dB worst | tt / ss_cold / ff_hot | model | CI on a clean clone of this build (listed at ff_hot) |
 | DNL, code density (dnl) | at most 0.9 LSB over 20 samples | 0.498 LSB worst | tt | model | CI on a clean clone of this build |
 | missing codes (missing_codes) | 0 | 0 in every sample | tt | model | the same run |
-| mean decisions over 4,096 uniform inputs, trim held (decisions) | below 9.5 (stretch 8.5) | 8.04 / 8.57 / 7.31 (stretch missed at ss_cold) | tt / ss_cold / ff_hot | model | CI on a clean clone of this build |
+| mean decisions over 4,096 uniform inputs, trim held (decisions) | below 9.5 (stretch 8.5) | 7.58 / 8.53 / 7.62 (stretch missed at ss_cold) | tt / ss_cold / ff_hot | model | `signoff sim signoff/adc.toml model_decisions`, this build |
 | power at tt (power) | at most 20 uW | 19.19 uW (analog supply 7.26, reference 0.46, controller 11.47) | tt | extracted core, schematic leaves, OpenSTA on the routed controller | CI on a clean clone of this build |
 | controller bench failures (logic_bench) | 0 | 0 of 50 checks | none | RTL around the real-number model with ideal blocks (`tests/cases/model_ideal.txt`) | `python3 tests/logic/run_logic.py` |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | none | RTL, Icarus | `python3 tests/logic/run_logic.py` |
@@ -45,7 +45,7 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 | comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.492 / 0.365 / 0.665 mV | tt / ss_cold / ff_hot | .noise estimate of both stages, timed by the extracted comparator | `signoff sim signoff/comparator.toml comparator_noise`, this build (listed at ff_hot) |
 | TDC threshold spacing (tdc_spacing, threshold_spacing row) | at most 0.25 code | 0.065 / 0.054 / 0.042 code | tt / ss_cold / ff_hot | extracted TDC | CI on a clean clone of this build (`signoff run signoff/tdc.toml`) |
 | array scale (dac_gain): unit step, top-plate parasitic, tracking gain | | 1.7481 / 1.7630 / 1.7305 mV, 11.73 / 10.79 / 12.87 % (the common-mode units included), 0.8418 / 0.8405 / 0.8436 | tt / ss_cold / ff_hot | schematic arrays and switches, extracted comparator | `signoff sim signoff/adc.toml dac_gain`, this build |
-| TDC reading error with the model's own trim held, T2 to T8 both signs, in DAC LSB, in the model's core sweep, top plates at 0.6 V through 2 kohm | the plan's ±0.5 code | -0.63 / -1.09 / +0.90 code worst | tt / ss_cold / ff_hot | model's core sweep on the extracted core | model_decisions, CI of this build (listed) |
+| TDC reading error with the model's own trim held, T2 to T8 both signs, in DAC LSB, in the model's core sweep, top plates driven through 2 kohm at their common mode after sampling | the plan's ±0.5 code | -0.51 / -1.02 / -0.77 code worst | tt / ss_cold / ff_hot | model's core sweep on the extracted core | `signoff sim signoff/adc.toml model_decisions`, this build (listed) |
 | untrimmed comparator offset sigma | the plan's 2 mV | 1.26 / 1.17 / 1.42 mV over 20 samples | tt / ss_cold / ff_hot | extracted comparator | `comparator_offset`, an earlier build (the comparator is unchanged) |
 | comparator kick on the top plates, rising / falling edge | the plan's 2 mV | +0.28/-1.26, -0.36/-0.84, +1.31/-1.90 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_kick`, an earlier build (the comparator is unchanged) |
 | CPU time of one transistor conversion | the plan's 90 s | 452 to 500 s in the adc_dc runs of this build, with other runs beside them | tt, ss_cold, ff_hot | extracted core | `signoff run signoff/adc.toml`, this build |

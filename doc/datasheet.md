@@ -43,7 +43,7 @@ The codes shipped for the nominal die of each process are in `trim/codes.toml`. 
 | ss | 1 | 5 | `adc_continuous` at ss_cold on the extracted core |
 | ff | 1 | 13 | `adc_continuous` at ff_hot on the extracted core |
 
-The same procedure run on 20 dies of the real-number model, with the model's noise on and a 101-decision majority a probe, leaves a residual offset of at most 0.33, 0.21 and 0.10 mV (sigma 0.15, 0.16 and 0.05 mV) and finds TRIM_TDC 3, 0 and 5 with the tt, ss and ff processes (model_decisions). Note that the model's core sweep, whose top plates are driven rather than floating, and the core probe disagree on the TDC code, and that the model's ss code lies at the end of the range. Both are open.
+The same procedure run on 20 dies of the real-number model, with the model's noise on and a 101-decision majority a probe, leaves a residual offset of at most 0.18, 0.25 and 0.33 mV (sigma 0.11, 0.18 and 0.11 mV) and finds TRIM_TDC 2, 0 and 9 with the tt, ss and ff processes (model_decisions, `signoff sim` of this build). The model's core sweep reads small residues lower than the converter does, so its codes differ from the core probe's, and its ss code lies at the end of the range. Both are open.
 
 ## Figures
 
@@ -64,12 +64,12 @@ Min, Typ and Max are over the three corners. Typ is the tt figure, or the median
 | DNL, 20 samples | | | 0.498 | LSB | model | model_linearity, tt |
 | INL, 20 samples | | | 0.687 | LSB | model | model_linearity, tt |
 | missing codes | | 0 | 0 | | model | model_linearity, tt |
-| mean comparator decisions, trim held | 7.31 | 8.04 | 8.57 | | model | model_decisions |
+| mean comparator decisions, trim held | 7.62 | 7.58 | 8.53 | | model | model_decisions |
 | comparator residual offset after trim, 20 samples a corner | | | 0.828 | mV | extracted comparator | core_offset |
 | comparator input noise (.noise estimate) | 0.365 | 0.492 | 0.665 | mV rms | extracted comparator | comparator_noise (over 0.6 mV at ff_hot, open) |
-| comparator regeneration time constant, octave over ln 2 | 1.18 | 1.22 | 1.50 | ns | extracted core | model_decisions' core sweep |
-| TDC step | 0.693 | 0.802 | 1.106 | ns | extracted core | model_decisions' core sweep |
-| TDC reading error with the model's own trim held, T2 to T8, both signs, in the model's core sweep, top plates at 0.6 V | -1.09 | -0.63 | +0.90 | code | extracted core | model_decisions' core sweep (beyond ±0.5 code, open) |
+| comparator regeneration time constant, octave over ln 2 | 1.19 | 1.24 | 1.53 | ns | extracted core | model_decisions' core sweep |
+| TDC step | 0.748 | 0.842 | 1.086 | ns | extracted core | model_decisions' core sweep |
+| TDC reading error with the model's own trim held, T2 to T8, both signs, in the model's core sweep, top plates at their common mode after sampling | -0.77 | -0.51 | -1.02 | code | extracted core | model_decisions' core sweep (beyond ±0.5 code, open) |
 | DAC unit step at the top plates | 1.7305 | 1.7481 | 1.7630 | mV | schematic array, extracted comparator | dac_gain |
 | top-plate parasitic against the array, common-mode units included | 10.79 | 11.73 | 12.87 | % | the same | dac_gain |
 | tracking gain, top plates over input | 0.8405 | 0.8418 | 0.8436 | | the same | dac_gain |

@@ -285,8 +285,15 @@ Fixes. Nine units a side, stepped from VSS to VREF by a dac_switch on TRACK_BOT 
 
 With the top plates at the replica's 0.6 V the trim procedure on `core_probe` reads what the converter reads, but it then found TRIM_TDC 14 at tt and still stopped at 15 with the ff process. The 16 codes spanned about 0.75 code, less than the spread of the three processes at 1.2 V and 27 C. The trim loads are now 1/2 um instead of 1/1 um, so the 16 codes span about 1.5 code, and the START line's lead cell has a 0.2 um imbalance device instead of 0.28 um, which moved T4 by -0.37 code at trim 15. The procedure now finds TRIM_TDC 9, 5 and 13 with the tt, ss and ff processes (`adc_continuous`, this build). The drawn TDC passes DRC and LVS at 7,973 um2 (7,398 before).
 
-The repaired build converts with a code error of 0.309, 0.107 and 0.304 LSB at adc_dc's five inputs, and the model agrees with those codes exactly (CI on a clean clone of this build). In continuous conversion the code error is 0.484 LSB over eleven inputs at tt and 0.200 and 0.449 LSB over five at ss_cold and ff_hot, and the largest reading above the due code is -0.02, -0.68 and +0.68 code (`signoff sim signoff/adc.toml adc_continuous --corner tt,ss_cold,ff_hot`, this build). The margin at ff_hot is small: the +0.68 is a code 8 at 0.93 mV. Most readings now fall below their due code, by up to 2.4 code at ss_cold, where the trim found at 1.2 V and 27 C is held at 1.08 V and -40 C, so the model's mean decisions rose to 8.04, 8.57 and 7.31. The power at tt rose from 17.56 to 19.19 uW: the analog supply from 5.92 to 7.26 uW, most of it the doubled trim loads on both Vernier lines, which switch at every decision, and the controller from 11.18 to 11.47 uW with the extra decisions.
+The repaired build converts with a code error of 0.309, 0.107 and 0.304 LSB at adc_dc's five inputs, and the model agrees with those codes exactly (CI on a clean clone of this build). In continuous conversion the code error is 0.484 LSB over eleven inputs at tt and 0.200 and 0.449 LSB over five at ss_cold and ff_hot, and the largest reading above the due code is -0.02, -0.68 and +0.68 code (`signoff sim signoff/adc.toml adc_continuous --corner tt,ss_cold,ff_hot`, this build). The margin at ff_hot is small: the +0.68 is a code 8 at 0.93 mV. Most readings now fall below their due code, by up to 2.4 code at ss_cold, where the trim found at 1.2 V and 27 C is held at 1.08 V and -40 C, so the model's mean decisions rose to 8.04, 8.57 and 7.31 (with the core sweep before the change below). The power at tt rose from 17.56 to 19.19 uW: the analog supply from 5.92 to 7.26 uW, most of it the doubled trim loads on both Vernier lines, which switch at every decision, and the controller from 11.18 to 11.47 uW with the extra decisions.
 
-Two other ways were tried and left. Lowering the replica's taps to the top plates' 0.575 V slowed both comparators, and T4 still read +0.54 code at trim 15 on `core_probe`, because the octave grows against the TDC step. Feeding the model's core sweep from the divider, to give it the converter's taps, made the replica kick its taps harder than in the converter at the sweep's 100 ns cycle: the model read 9 LSB away from the transistors at tt and its fit failed at ss_cold. The sweep keeps its stiff taps and its top plates at 0.6 V, which the common-mode units and the stiffer taps have made the converter's conditions within about 5 mV. It still drives the top plates through 2 kohm where the converter lets them float, and its own trim finds TRIM_TDC 3, 0 and 5 against the procedure's 9, 5 and 13 on `core_probe`, which is listed.
+Lowering the replica's taps to the top plates' 0.575 V was tried and left: both comparators slowed, and T4 still read +0.54 code at trim 15 on `core_probe`, because the octave grows against the TDC step.
+
+The model's core sweep still reads small residues lower than the converter does. Over the decisions at the held trim that read codes 2 to 8, the mean excess over the due code is -0.76 code in the converter's continuous conversions at tt (57 readings, largest -0.02) and -0.59 code at ff_hot (24 readings, largest +0.68), against -1.20, -1.71 and -0.88 code at tt, ss_cold and ff_hot in the sweep that drove the top plates at 0.600 V through 2 kohm from stiff taps (scratch runs of the sweep deck on this build's extraction, trim 1/9, 1/5 and 1/13). Three ways were tried to put the sweep in the converter's conditions.
+- Feeding it from the divider at its 100 ns cycle made the replica kick its taps harder than in the converter: the model read 9 LSB away from the transistors at tt and its fit failed at ss_cold.
+- A deck in the converter's surroundings (commit 288b1ae): the divider's taps with VREF behind 2 ohm, both arrays and the common-mode units on top plates that float through each decision, CK_CMP and TDC_CLR from the clock gate at 2 MHz, and the decisions in frames of 20 cycles, 3 sampling and 7 deciding. The taps then behave as in a conversion (VRP - VRN 62.3 to 64.1 mV, their common mode 0.600 to 0.605 V through a frame), but the mean excess was -1.12, -2.07 and -0.69 code, no closer to the converter, and the sweep took 462 to 518 s of wall time against 134 to 153 s. With trapezoidal integration it stopped on a timestep too small in a TDC latch at tt, and a decision near a threshold changed its code with the largest step; gear ran through. It was reverted (commit 2457373).
+- The sweep's top plates sat at 0.600 V, where the converter's sit at 0.592 to 0.596 V at its decisions at tt, below the replica's taps at 0.599 to 0.606 V (adc_continuous's conversions at tt). On a repeated probe at tt, 5 mV lower on the top plates lengthened the START to STOP interval by about 0.18 ns, about 0.2 code. `dac_gain` now prints the top plates' common mode after the sampling edge, 0.5950, 0.5983 and 0.5915 V at tt, ss_cold and ff_hot, and the sweep puts its residues about it, the taps staying at 0.6 VREF. The fitted T3 to T5 levels rose by 10 to 18 % at tt and ss_cold and fell by about 15 % at ff_hot, and the mean excess became -1.06, -1.50 and -0.94 code. This is kept, since the level is the converter's.
+
+With the last of these, `model_decisions` finds the model's own TDC trim at 2, 0 and 9 with the tt, ss and ff processes (3, 0 and 5 before), against 9, 5 and 13 on `core_probe`; the ss code is still at the end of the range. Its mean decisions are 7.58, 8.53 and 7.62 at tt, ss_cold and ff_hot, so the stretch of 8.5 is still missed at ss_cold, and the model's codes equal the transistors' at adc_dc's inputs at tt (`signoff sim signoff/adc.toml model_decisions` and `adc_dc`, this build). What else makes the converter read about 0.3 code higher than any core deck at tt was not found; the first decision of a repeated probe read the same interval as `core_probe` (2.76 against 2.79 ns at 9.29 mV), and later ones 0.4 ns less as the taps took up the replica's kick.
 
 The clean-clone CI of this build failed on one run: core_offset at ss_cold, mismatch sample 9, stopped at its first probe with a timestep too small at 40.1 ns (trouble with node xref.n11, after pivot warnings). The same sample completes with the replica taps' former 0.4 pF decoupling, so the 1.6 pF caps trigger it. The probe decks (`core_probe`, `comparator_probe`) were the only benches that drove the divider's VREF from an ideal source, where every converter bench has 2 ohm. With VREF behind 2 ohm the sample completes, with a residual offset of 0.047 mV, as it did with 0.4 pF. Why the ideal source with the larger caps stops the timestep at that one sample was not traced. The same CI took 676 core-minutes, of which adc_continuous's 42 conversions are the largest new share.
