@@ -254,7 +254,7 @@ on the schematic or the extracted core, as each result says, and each result nam
      - high
      - add the latch's noise referred through the first stage's gain and feed the whole to the model
      - ``comparator_noise`` with both stages at every corner; ``model_sndr``
-     - open (listed as comparator:spec:input_noise): 0.492, 0.365 and 0.665 mV at tt, ss_cold and ff_hot; model_sndr with that noise gives 57.0 to 57.5 dB at tt, 57.4 to 58.3 dB at ss_cold and 54.1 to 56.4 dB at ff_hot over 10 samples each (model_sndr, this build), so the SNDR row misses at ff_hot (listed)
+     - open (listed as comparator:spec:input_noise): 0.492, 0.365 and 0.665 mV at tt, ss_cold and ff_hot; model_sndr with that noise gives 56.8 to 57.6 dB at tt, 57.4 to 58.4 dB at ss_cold and 56.0 to 56.6 dB at ff_hot over 10 samples each (CI on a clean clone of this build), so the SNDR row holds with 0.03 dB to spare at ff_hot
    * - D8
      - the CPU budget does not hold
      - medium
@@ -272,7 +272,7 @@ on the schematic or the extracted core, as each result says, and each result nam
      - high
      - common-mode units, 1.6 pF replica taps, wider TDC trim
      - ``adc_continuous`` (tdc_guard, code_error_continuous)
-     - fixed: worst +0.68 code (ff_hot), code error 0.48 LSB (tt, this build)
+     - fixed: worst +0.69 code (ff_hot), code error 0.48 LSB (tt, this build)
    * - M1
      - no bench gave the model the array's gain, so the agreement would have been circular
      - high

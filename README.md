@@ -22,22 +22,22 @@ The comparator's decision time grows by a nearly constant step each time the res
 
 ## Results
 
-Every converter bench simulates the drawn comparator and TDC from their extractions (`make layout pex`), with the other leaves from their schematics. The drawn blocks are also judged alone in `signoff/comparator.toml` and `signoff/tdc.toml`. Each figure names the run that made it, and "this build" means a `signoff sim` or `signoff run` of the committed sources, whose figures the clean-clone CI of 2026-12-24 (commit 01b9815, exit 0) reproduced. The model rows come from the real-number model, whose parameters each run simulates at its own corner. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
+Every converter bench simulates the drawn comparator and TDC from their extractions (`make layout pex`), with the other leaves from their schematics. The drawn blocks are also judged alone in `signoff/comparator.toml` and `signoff/tdc.toml`. Each figure names the run that made it, and "this build" means a `signoff sim` or `signoff run` of the committed sources, whose figures the clean-clone CI of 2026-12-25 (commit 9f92dd5) reproduced; that run failed only on the pending row for the SNDR, which it met and which was then removed. The model rows come from the real-number model, whose parameters each run simulates at its own corner. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
 
 | figure | limit | measured | corner | from | run |
 |---|---|---|---|---|---|
 | code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.309 LSB | tt | extracted core | CI on a clean clone of this build (`signoff run signoff/adc.toml`), 2026-12-24 |
 | code error at five DC inputs (code_error) | at most 2 LSB | 0.107 / 0.304 LSB | ss_cold / ff_hot | extracted core | the same runs |
 | code error in continuous conversion, eleven inputs each converted twice, the second judged (code_error_continuous) | at most 2 LSB | 0.484 LSB (0.200 / 0.449 LSB at the first five inputs) | tt (ss_cold / ff_hot) | extracted core | CI on a clean clone of this build, and `signoff sim signoff/adc.toml adc_continuous --corner tt,ss_cold,ff_hot` |
-| largest TDC reading above the code due to the top-plate residue, every decision of those conversions (tdc_guard) | at most 0.75 code | -0.02 / -0.68 / +0.68 code | tt / ss_cold / ff_hot | extracted core | the same runs |
-| model against transistor codes at those inputs (model_agreement_continuous) | at most 1 LSB | 1 / 0 / 0 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
+| largest TDC reading above the code due to the top-plate residue, every decision of those conversions (tdc_guard) | at most 0.75 code | -0.02 / -0.68 / +0.69 code | tt / ss_cold / ff_hot | extracted core | the same runs |
+| model against transistor codes at those inputs (model_agreement_continuous) | at most 1 LSB | 1 / 1 / 0 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
 | input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0629 / 1.0742 / 1.0503 V | tt / ss_cold / ff_hot | extracted core | the same runs |
-| model against transistor codes at the five inputs (model_agreement) | at most 1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
+| model against transistor codes at the five inputs (model_agreement) | at most 1 LSB | 0 / 1 / 0 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
 | residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.828 mV worst of 60 samples (ff_hot) | tt, ss_cold, ff_hot | extracted comparator, schematic arrays and divider | the same runs |
-| SNDR, 10 kHz at -1 dBFS (sndr) | at least 56 dB over 10 samples | 56.75 / 57.43 / 55.97 dB worst | tt / ss_cold / ff_hot | model | CI on a clean clone of this build (listed at ff_hot) |
-| DNL, code density (dnl) | at most 0.9 LSB over 20 samples | 0.498 LSB worst | tt | model | CI on a clean clone of this build |
+| SNDR, 10 kHz at -1 dBFS (sndr) | at least 56 dB over 10 samples | 56.84 / 57.45 / 56.03 dB worst | tt / ss_cold / ff_hot | model | CI on a clean clone of this build |
+| DNL, code density (dnl) | at most 0.9 LSB over 20 samples | 0.457 LSB worst | tt | model | CI on a clean clone of this build |
 | missing codes (missing_codes) | 0 | 0 in every sample | tt | model | the same run |
-| mean decisions over 4,096 uniform inputs, trim held (decisions) | below 9.5 (stretch 8.5) | 7.58 / 8.53 / 7.62 (stretch missed at ss_cold) | tt / ss_cold / ff_hot | model | `signoff sim signoff/adc.toml model_decisions`, this build |
+| mean decisions over 4,096 uniform inputs, trim held (decisions) | below 9.5 (stretch 8.5) | 7.58 / 8.53 / 7.62 (stretch missed at ss_cold) | tt / ss_cold / ff_hot | model | CI on a clean clone of this build |
 | power at tt (power) | at most 20 uW | 19.19 uW (analog supply 7.26, reference 0.46, controller 11.47) | tt | extracted core, schematic leaves, OpenSTA on the routed controller | CI on a clean clone of this build |
 | controller bench failures (logic_bench) | 0 | 0 of 50 checks | none | RTL around the real-number model with ideal blocks (`tests/cases/model_ideal.txt`) | `python3 tests/logic/run_logic.py` |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | none | RTL, Icarus | `python3 tests/logic/run_logic.py` |
@@ -48,7 +48,7 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 | TDC reading error with the model's own trim held, T2 to T8 both signs, in DAC LSB, in the model's core sweep, top plates driven through 2 kohm at their common mode after sampling | the plan's ±0.5 code | -0.51 / -1.02 / -0.77 code worst | tt / ss_cold / ff_hot | model's core sweep on the extracted core | `signoff sim signoff/adc.toml model_decisions`, this build (listed) |
 | untrimmed comparator offset sigma | the plan's 2 mV | 1.26 / 1.17 / 1.42 mV over 20 samples | tt / ss_cold / ff_hot | extracted comparator | `comparator_offset`, an earlier build (the comparator is unchanged) |
 | comparator kick on the top plates, rising / falling edge | the plan's 2 mV | +0.28/-1.26, -0.36/-0.84, +1.31/-1.90 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_kick`, an earlier build (the comparator is unchanged) |
-| CPU time of one transistor conversion | the plan's 90 s | 452 to 500 s in the adc_dc runs of this build, with other runs beside them | tt, ss_cold, ff_hot | extracted core | `signoff run signoff/adc.toml`, this build |
+| CPU time of one transistor conversion | the plan's 90 s | 420 to 463 s in the adc_dc runs of this build, with other runs beside them | tt, ss_cold, ff_hot | extracted core | `signoff run signoff/adc.toml`, this build |
 
 The comparator and TDC blocks have figures of their own, listed with their benches in `doc/design_review.rst` and `doc/design_notes.md`. The first converter runs, before the fixes in `doc/design_notes.md`, gave 5.9 LSB at tt.
 

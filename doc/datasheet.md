@@ -57,12 +57,12 @@ Min, Typ and Max are over the three corners. Typ is the tt figure, or the median
 | code size at the pins | 2.053 | 2.077 | 2.098 | mV | extracted core | the same runs |
 | code error after best-fit gain and offset, five DC inputs | 0.107 | 0.309 | 0.304 | LSB | extracted core | adc_dc |
 | code error after best-fit gain and offset, eleven inputs at tt and five at ss_cold and ff_hot, each converted twice, the second judged | 0.200 | 0.484 | 0.449 | LSB | extracted core | adc_continuous |
-| largest TDC reading above the code due to the residue, whole conversions | -0.68 | -0.02 | +0.68 | code | extracted core | adc_continuous (guard 0.75 code) |
-| model against transistor codes at the same inputs | | 0 | 0 | LSB | model and extracted core | adc_dc |
+| largest TDC reading above the code due to the residue, whole conversions | -0.68 | -0.02 | +0.69 | code | extracted core | adc_continuous (guard 0.75 code) |
+| model against transistor codes at the same inputs | | 0 | 1 | LSB | model and extracted core | adc_dc |
 | model against transistor codes, continuous conversion | | 1 | 1 | LSB | model and extracted core | adc_continuous |
-| SNDR, 10 kHz at -1 dBFS, 10 samples a corner | 55.97 | 57.42 | 58.46 | dB | model | model_sndr (under 56 dB at ff_hot, open) |
-| DNL, 20 samples | | | 0.498 | LSB | model | model_linearity, tt |
-| INL, 20 samples | | | 0.687 | LSB | model | model_linearity, tt |
+| SNDR, 10 kHz at -1 dBFS, 10 samples a corner | 56.03 | 57.41 | 58.37 | dB | model | model_sndr |
+| DNL, 20 samples | | | 0.457 | LSB | model | model_linearity, tt |
+| INL, 20 samples | | | 0.727 | LSB | model | model_linearity, tt |
 | missing codes | | 0 | 0 | | model | model_linearity, tt |
 | mean comparator decisions, trim held | 7.62 | 7.58 | 8.53 | | model | model_decisions |
 | comparator residual offset after trim, 20 samples a corner | | | 0.828 | mV | extracted comparator | core_offset |
@@ -107,8 +107,8 @@ The curves are drawn by `benches/plot_datasheet.py` from the runs of `make plots
 
 The items that are not met stand in `signoff/pending` with their reasons. The ones that bear on a user are these:
 
-- The SNDR is under 56 dB in 1 of 10 samples at ff_hot (55.97 dB), where the comparator's noise estimate is 0.665 mV against its 0.6 mV design value.
-- The input common mode must be 0.6 V. The common-mode units cancel the tracking units' pull on the top plates only there, and the TDC reads about 0.3 code high for every 10 mV below it, against a guard of 0.75 code, of which a whole conversion at ff_hot already uses 0.68 code.
+- The SNDR's worst sample at ff_hot is 56.03 dB, 0.03 dB above the limit, where the comparator's noise estimate is 0.665 mV against its 0.6 mV design value.
+- The input common mode must be 0.6 V. The common-mode units cancel the tracking units' pull on the top plates only there, and the TDC reads about 0.3 code high for every 10 mV below it, against a guard of 0.75 code, of which a whole conversion at ff_hot already uses 0.69 code.
 - At ss_cold the TDC reads small residues up to 2.4 code lower than due with the trim found at 1.2 V and 27 C, which costs decisions but no codes.
 - VCM moves about 9 mV at the first evaluation against 1 mV, and the sample switch's largest gate stress is 1.382 V at ff_hot against 1.32 V.
 - The rest of the analog part (arrays, switches, divider, clock gate) is simulated from its schematics with estimated wiring; only the comparator and the TDC are drawn.
