@@ -294,6 +294,6 @@ The model's core sweep still reads small residues lower than the converter does.
 - A deck in the converter's surroundings (commit 288b1ae): the divider's taps with VREF behind 2 ohm, both arrays and the common-mode units on top plates that float through each decision, CK_CMP and TDC_CLR from the clock gate at 2 MHz, and the decisions in frames of 20 cycles, 3 sampling and 7 deciding. The taps then behave as in a conversion (VRP - VRN 62.3 to 64.1 mV, their common mode 0.600 to 0.605 V through a frame), but the mean excess was -1.12, -2.07 and -0.69 code, no closer to the converter, and the sweep took 462 to 518 s of wall time against 134 to 153 s. With trapezoidal integration it stopped on a timestep too small in a TDC latch at tt, and a decision near a threshold changed its code with the largest step; gear ran through. It was reverted (commit 2457373).
 - The sweep's top plates sat at 0.600 V, where the converter's sit at 0.592 to 0.596 V at its decisions at tt, below the replica's taps at 0.599 to 0.606 V (adc_continuous's conversions at tt). In the frame deck above at tt, top plates 5 mV lower lengthened the START to STOP interval at 4 DAC LSB by about 0.18 ns, about 0.2 code. `dac_gain` now prints the top plates' common mode after the sampling edge, 0.5950, 0.5983 and 0.5915 V at tt, ss_cold and ff_hot, and the sweep puts its residues about it, the taps staying at 0.6 VREF. The fitted T3 to T5 levels rose by 5 to 18 % at tt and 12 to 23 % at ss_cold, and fell by 12 to 19 % at ff_hot, and the mean excess became -1.06, -1.50 and -0.94 code, 0.30, 0.07 and 0.35 code below the converter. This is kept, since the level is the converter's.
 
-With the last of these, `model_decisions` finds the model's own TDC trim at 2, 0 and 9 with the tt, ss and ff processes (3, 0 and 5 before), against 9, 5 and 13 on `core_probe`; the ss code is still at the end of the range. Its mean decisions are 7.58, 8.53 and 7.62 at tt, ss_cold and ff_hot, so the stretch of 8.5 is still missed at ss_cold; the model's codes lie within 1 LSB of the transistors' at adc_dc's and adc_continuous's inputs at every corner, and its SNDR rose to 56.03 dB worst at ff_hot, at least 56 dB in every sample (CI on a clean clone of commit 9f92dd5). What else makes the converter read about 0.3 code higher than any core deck at tt and ff_hot was not found; the first decision of a repeated probe read the same interval as `core_probe` (2.76 against 2.79 ns at 9.29 mV), and later ones 0.4 ns less as the taps took up the replica's kick.
+With the last of these, `model_decisions` finds the model's own TDC trim at 2, 0 and 9 with the tt, ss and ff processes (3, 0 and 5 before), against 9, 5 and 13 on `core_probe`; the ss code is still at the end of the range. Its mean decisions are 7.58, 8.53 and 7.62 at tt, ss_cold and ff_hot, so the stretch of 8.5 is still missed at ss_cold; the model's codes lie within 1 LSB of the transistors' at adc_dc's and adc_continuous's inputs at every corner, and its SNDR rose to 56.03 dB worst at ff_hot, at least 56 dB in every sample (CI on a clean clone of commit 9f92dd5). What else makes the converter read about 0.3 code higher than any core deck at tt and ff_hot was not found; in an early version of the frame deck that repeated one input at tt, the first decision read the same interval as `core_probe` (2.76 against 2.79 ns at 9.29 mV), and later ones 0.4 ns less as the taps took up the replica's kick.
 
-The clean-clone CI of this build failed on one run: core_offset at ss_cold, mismatch sample 9, stopped at its first probe with a timestep too small at 40.1 ns (trouble with node xref.n11, after pivot warnings). The same sample completes with the replica taps' former 0.4 pF decoupling, so the 1.6 pF caps trigger it. The probe decks (`core_probe`, `comparator_probe`) were the only benches that drove the divider's VREF from an ideal source, where every converter bench has 2 ohm. With VREF behind 2 ohm the sample completes, with a residual offset of 0.047 mV, as it did with 0.4 pF. Why the ideal source with the larger caps stops the timestep at that one sample was not traced. The same CI took 676 core-minutes, of which adc_continuous's 42 conversions are the largest new share.
+The clean-clone CI of commit 903351c failed on one run: core_offset at ss_cold, mismatch sample 9, stopped at its first probe with a timestep too small at 40.1 ns (trouble with node xref.n11, after pivot warnings). The same sample completes with the replica taps' former 0.4 pF decoupling, so the 1.6 pF caps trigger it. The probe decks (`core_probe`, `comparator_probe`) were the only benches that drove the divider's VREF from an ideal source, where every converter bench has 2 ohm. With VREF behind 2 ohm the sample completes, with a residual offset of 0.047 mV, as it did with 0.4 pF. Why the ideal source with the larger caps stops the timestep at that one sample was not traced. The same CI took 676 core-minutes, of which adc_continuous's 42 conversions are the largest new share.
