@@ -24,7 +24,8 @@ xcmn5 TOPN BCN cap_cmim w=1.14e-6 l=1.14e-6 m=1
 xcmn6 TOPN BCN cap_cmim w=1.14e-6 l=1.14e-6 m=1
 xcmn7 TOPN BCN cap_cmim w=1.14e-6 l=1.14e-6 m=1
 xcmn8 TOPN BCN cap_cmim w=1.14e-6 l=1.14e-6 m=1
-* one bottom-plate switch a side: VSS while tracking (UP = TRACK_BOT_B low), VREF after it
+* one bottom-plate switch a side: N = TRACK_BOT holds it on VSS while tracking, P = TRACK_BOT_B
+* puts it on VREF after the sampling edge
 xswpc BCP TRACK_BOT_B TRACK_BOT VSS VREF VCM VDD VSS dac_switch
 xswnc BCN TRACK_BOT_B TRACK_BOT VSS VREF VCM VDD VSS dac_switch
 * estimated wiring of the bottom plates
