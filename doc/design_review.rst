@@ -218,7 +218,7 @@ on the schematic or the extracted core, as each result says, and each result nam
      - high
      - find the asymmetry and the extraction's extra delay at their cause; the procedure reports a search that ends at a range end; the trim lands with 2 codes of room
      - the procedure's picks for both signs and its room at the three corners; ``tdc_codes`` for both signs
-     - open (listed as tdc_reading_error): the procedure on ``core_probe`` finds TRIM_TDC 9, 5 and 13, with 2 codes of room at ff, after the common-mode units and the wider trim (C1); the model's own trim finds 2, 0 and 9, the ss code at the range end, since its core sweep reads small residues about 0.3 code lower than the converter (``model_decisions``, this build)
+     - open (listed as tdc_reading_error): the procedure on ``core_probe`` finds TRIM_TDC 9, 5 and 13 after the common-mode units and the wider trim (C1), 2 codes from the range end at ff there, but on the whole macro with the ff process the negative sign clears T4 only at 15, the last code; the model's own trim finds 2, 0 and 9, the ss code at the range end, since its core sweep reads small residues about 0.3 code lower than the converter (``model_decisions``, this build)
    * - D2
      - the datasheet's core curves showed the first build's comparator
      - medium

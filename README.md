@@ -114,9 +114,9 @@ The codes found for the nominal die of each process, at 1.2 V and 27 C, held at 
 | ss | 1 | 5 | `adc_continuous` at ss_cold on the extracted core, this build |
 | ff | 1 | 13 | `adc_continuous` at ff_hot on the extracted core, this build |
 
-The 16 TDC codes span about 1.5 TDC steps, so the ff code leaves two codes of room.
+These codes are found on `core_probe`, which holds the top plates at 0.6 V through 1 Mohm and clocks the core from a bench buffer; there the 16 TDC codes span about 1.5 TDC steps and the ff code lies two codes below the end of the range. A tester has only the macro's pins. On the whole macro with the ff process at 1.2 V and 27 C (extracted comparator and TDC, `rtl/sar_ctrl.sv` by d_cosim, TRIM_CMP 1, CLK at 2 MHz through sg13g2_buf_2, ±11.0 mV at the pins for 9.28 mV on the top plates, FIRST_TDC of the second of two conversions; a run outside the project's benches) the positive sign clears T4 at code 13, but the negative sign only at code 15, the last code. A tester therefore finds the end of the range with the ff process, and a slower ff die has no code left. With the shipped 13 the negative sign reads those residues one code small, which costs decisions, not codes.
 
-The model benches run the same procedure on the real-number model as a tester would, with the model's noise on and a majority of 101 decisions a probe (`model/run.py`). model_decisions does it for 20 model dies and the nominal die at 1.2 V and 27 C; model_sndr and model_linearity trim each mismatch sample at its corner, since their rows do not hold the trim. The model's TDC codes differ from the table above (3, 0 and 5 with the tt, ss and ff processes in model_decisions, CI of this build), which is listed with the TDC's reading error.
+The model benches run the same procedure on the real-number model as a tester would, with the model's noise on and a majority of 101 decisions a probe (`model/run.py`). model_decisions does it for 20 model dies and the nominal die at 1.2 V and 27 C; model_sndr and model_linearity trim each mismatch sample at its corner, since their rows do not hold the trim. The model's TDC codes differ from the table above (2, 0 and 9 with the tt, ss and ff processes in model_decisions, CI of this build), which is listed with the TDC's reading error.
 
 The same codes are in `trim/codes.toml`, from which `power`, `review_r1`, `assist_compare`, `converter_trace` and `tolerance_check` take the trim pins as fixed test conditions rather than repeating the search.
 
