@@ -23,7 +23,10 @@ xp1 m a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xn2 y m vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xp2 y m vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 .ends bench_buffer
-vck ck_source 0 pwl(0 0 40n 0 40.1n 1.2)
+
+* The edge can come 1 ns in, because the top plates and taps start at their operating point and
+* the DEC latches start resolved (below)
+vck ck_source 0 pwl(0 0 1n 0 1.1n 1.2)
 xbck ck_source ck_cmp vdd 0 bench_buffer
 
 * comparator trim pins
@@ -46,5 +49,14 @@ cstop stop 0 8f
 
 * DEC loaded as by the controller's input bridge and wiring
 cdec dec 0 10f
+
+* Hold both DEC latches high in the operating point, because gmin stepping can leave a latch
+* metastable and a latch that resolves after the clock edge moves the decision. The replica
+* decides high, so its latch never toggles.
+.ic v(xmain.decb)=0 v(xreplica.decb)=0
+
+* Go straight to gmin stepping. The first Newton attempt never converges on this deck, and the
+* stepping that follows a failed attempt takes up to 3000 iterations instead of about 90.
+.option noopiter
 
 .end

@@ -250,6 +250,25 @@ def decision_readings(columns, vdd, start=0.0, stop=None):
     return readings
 
 
+def conversion_readings(conversion, columns, vdd):
+    """DEC, TDC code, top-plate residue and capture edge of each decision of one conversion.
+
+    The conversion is one that run decoded with internal nodes saved; its decisions lie between
+    the start of its frame and its EOC edge. The residue is read 1 ns before the comparators
+    start, half a clock period before the capture edge.
+    """
+    start = FIRST_FRAME + FRAME * conversion["frame"]
+    rows = []
+    for edge, dec, code in decision_readings(columns, vdd, start=start, stop=conversion["time"]):
+        evaluate = edge - CLOCK_PERIOD / 2 - 1e-9
+        residue = (value_at(columns, "xdut.xanalog.topp", evaluate)
+                   - value_at(columns, "xdut.xanalog.topn", evaluate))
+        rows.append((edge, dec, code, residue))
+    if not rows:
+        raise ValueError(f"no decisions in the conversion at {conversion['time'] * 1e6:.3f} us")
+    return rows
+
+
 def vcm_movement(columns, readings, settle=100e-9):
     """Largest VCM excursion after a comparator edge or a DAC step of one conversion.
 
@@ -300,16 +319,23 @@ def decode(columns, vdd, count):
 
 def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         assist=True, internal=False, log=print, separate=False, whole_frames=False,
-        reltol=RELTOL, trtol=TRTOL, max_step=MAX_STEP, jobs=None, repeat=1):
+        reltol=RELTOL, trtol=TRTOL, max_step=MAX_STEP, jobs=None, chains=None):
     """Simulate the converter on a list of DC inputs and decode each conversion.
 
-    With separate, each input is converted from reset in an ngspice process of its own, repeat
-    times in a row, and the processes run side by side, at most jobs at a time if it is given;
-    otherwise one transient converts the inputs one after another.
+    With separate, each input is converted from reset in an ngspice process of its own; with
+    chains, a list of lists of inputs, each list is converted one input after another from
+    reset in a process of its own, and inputs is ignored. The processes run
+    side by side, at most jobs at a time if it is given. Otherwise one transient converts the
+    inputs one after another.
     Returns the decoded conversions, the saved vectors and the CPU seconds of each process.
     """
     workdir = pathlib.Path(workdir)
-    groups = [[value] * repeat for value in inputs] if separate else [list(inputs)]
+    if chains:
+        separate = True
+        groups = [list(chain) for chain in chains]
+        inputs = [value for chain in groups for value in chain]
+    else:
+        groups = [[value] for value in inputs] if separate else [list(inputs)]
     folders = [workdir / (f"conversion_{index}" if separate else "conversion")
                for index in range(len(groups))]
     if not CONTROLLER.exists():

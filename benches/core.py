@@ -61,6 +61,10 @@ def core_tester(settings, log_name="core_probe.log", with_tdc=True):
         setup=spiceinit_commands(),
     )
     if not with_tdc:
+        # The comparator deck clocks at 1 ns instead of 40 ns, so DEC is still read 34.5 ns
+        # after the edge
+        config.tran = "tran 0.5n 36n"
+        config.sample_time = 35.5e-9
         config.tdc_trim_sources = []
         config.tdc_nodes = []
     log = open(settings["dir"] / log_name, "w")

@@ -77,12 +77,12 @@ def main():
         "SIGNOFF_PROCESS": corner["process"],
         "SPICE_USERINIT_DIR": str(init),
     })
-    from benches import adc_dc
+    from benches import adc_dc, core
 
     # SIM_JOBS caps the ngspice processes that run at a time on a shared machine
     jobs = int(os.environ.get("SIM_JOBS", "0")) or None
     started = time.time()
-    status = adc_dc.main(jobs)
+    status = adc_dc.main(jobs, trim_workers=core.TRIM_WORKERS, separate=True)
     print(f"sim: {'done' if status == 0 else 'failed'} in {time.time() - started:.0f} s; "
           f"decks and logs in {folder}")
     return status

@@ -1,5 +1,6 @@
 """Block simulations that give the model its parameters"""
 
+import json
 import math
 import os
 import pathlib
@@ -7,7 +8,7 @@ import re
 import subprocess
 
 from benches import measure
-from model import core_sweep, fit
+from model import block_cache, core_sweep, fit
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
@@ -30,25 +31,64 @@ def figures(text):
     return found
 
 
+def checked(name, returncode, output, needed):
+    """The figures of a run's output, or an error when the run failed or a needed figure is missing."""
+    problems = measure.run_log_problems(output)
+    found = figures(output)
+    missing = [item for item in needed if item not in found or not math.isfinite(found[item])]
+    if returncode != 0 or problems or missing:
+        raise RuntimeError(f"{name} failed: exit {returncode}; "
+                           + "; ".join(problems[:3] + [f"missing {', '.join(missing)}"] * bool(missing)))
+    return found
+
+
+def reused(entry, name, needed):
+    """The stored log, its figures and record, or None when any of them does not read back whole."""
+    stored = entry.stored()
+    if not stored:
+        return None
+    output, record = stored
+    try:
+        found = checked(name, 0, output, needed)
+    except RuntimeError:
+        return None
+    if json.dumps(found, sort_keys=True) != json.dumps(record.get("figures"), sort_keys=True):
+        return None
+    return output, found, record
+
+
 def run_deck(folder, name, header, netlist, body, needed, log=print):
-    """One plain deck of the project at the run's corner, with the figures it must print."""
+    """One plain deck of the project at the run's corner, with the figures it must print.
+
+    A deck whose key matches an earlier run's is not simulated again. Its stored log is copied
+    into the run's folder and its figures are read from that log as from a fresh run.
+    """
     folder = pathlib.Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     lines = body.splitlines()
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]])
-    (folder / f"{name}.sp").write_text(text.replace("$ROOT", str(ROOT)) + "\n")
-    log(f"characterise: {name}")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=1800)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    problems = measure.run_log_problems(output)
-    found = figures(output)
-    missing = [item for item in needed if item not in found or not math.isfinite(found[item])]
-    if result.returncode != 0 or problems or missing:
-        raise RuntimeError(f"{name} failed: exit {result.returncode}; "
-                           + "; ".join(problems[:3] + [f"missing {', '.join(missing)}"] * bool(missing)))
-    return found
+    text = text.replace("$ROOT", str(ROOT)) + "\n"
+    (folder / f"{name}.sp").write_text(text)
+    with block_cache.held(name, text, folder, log) as entry:
+        # take a stored run of the same deck
+        previous = reused(entry, name, needed)
+        if previous:
+            output, found, record = previous
+            (folder / f"{name}.log").write_text(output)
+            log(f"characterise: {name} reused {block_cache.shown(entry.folder)} "
+                f"(simulated in {record['source']})")
+            return found
+
+        # simulate, then store the run for the others
+        entry.forget()
+        log(f"characterise: {name}")
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=1800)
+        output = result.stdout + result.stderr
+        (folder / f"{name}.log").write_text(output)
+        found = checked(name, result.returncode, output, needed)
+        entry.store(text, output, found, folder)
+        return found
 
 
 def unit_geometry():
@@ -186,6 +226,10 @@ def blocks(settings, log=print):
     sample's offset. The model then draws each unit capacitor itself from the kit's cap_cmim
     matching, with the sample's seed, and the comparator's and TDC's mismatch comes from the
     core sweep, which keeps the sample's devices.
+
+    Because the nominal devices draw nothing, these runs are the same in every sample at a
+    corner. The first run to reach a deck simulates it and the others take its log from
+    build/model/blocks (model/block_cache.py).
     """
     folder, netlist = settings["dir"], settings["netlist"]
     header = nominal_header(settings) if sampled(settings) else settings["header"]

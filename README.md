@@ -22,18 +22,18 @@ The comparator's decision time grows by a nearly constant step each time the res
 
 ## Results
 
-Every converter bench simulates the drawn comparator and TDC from their extractions (`make layout pex`), with the other leaves from their schematics. The drawn blocks are also judged alone in `signoff/comparator.toml` and `signoff/tdc.toml`. Each figure names the run that made it, and "this build" means a `signoff sim` or `signoff run` of the committed sources, whose figures the clean-clone CIs of 2026-12-25 reproduced: commit 9f92dd5 failed only on the pending row for the SNDR, which it met, and commit 3359b67, with that row removed, exited 0. The model rows come from the real-number model, whose parameters each run simulates at its own corner. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
+Every converter bench simulates the drawn comparator and TDC from their extractions (`make layout pex`), with the other leaves from their schematics. The drawn blocks are also judged alone in `signoff/comparator.toml` and `signoff/tdc.toml`. Each figure names the run that made it, and "this build" means a `signoff sim` or `signoff run` of the committed sources. The clean-clone CI of this build is described at the end of Benches. The model rows come from the real-number model, whose parameters come from block runs and a core sweep at the run's own corner. The sign-off tool's verdict is the one that counts, and rows that are not met stand in `signoff/pending`.
 
 | figure | limit | measured | corner | from | run |
 |---|---|---|---|---|---|
-| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.309 LSB | tt | extracted core | CI on a clean clone of this build (`signoff run signoff/adc.toml`), 2026-12-24 |
+| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.309 LSB | tt | extracted core | `signoff sim signoff/adc.toml adc_dc --corner tt,ss_cold,ff_hot`, this build |
 | code error at five DC inputs (code_error) | at most 2 LSB | 0.107 / 0.304 LSB | ss_cold / ff_hot | extracted core | the same runs |
-| code error in continuous conversion, eleven inputs each converted twice, the second judged (code_error_continuous) | at most 2 LSB | 0.484 LSB (0.200 / 0.449 LSB at the first five inputs) | tt (ss_cold / ff_hot) | extracted core | CI on a clean clone of this build, and `signoff sim signoff/adc.toml adc_continuous --corner tt,ss_cold,ff_hot` |
-| largest TDC reading above the code due to the top-plate residue, every decision of those conversions (tdc_guard) | at most 0.75 code | -0.02 / -0.68 / +0.69 code | tt / ss_cold / ff_hot | extracted core | the same runs |
-| model against transistor codes at those inputs (model_agreement_continuous) | at most 1 LSB | 1 / 1 / 0 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
+| code error in continuous conversion, eleven inputs in chains of two, the second of each chain converted after the first (code_error_continuous) | at most 2 LSB | 0.472 LSB (0.107 / 0.304 LSB at the five inputs) | tt (ss_cold / ff_hot) | extracted core | `signoff sim signoff/adc.toml adc_dc --corner tt,ss_cold,ff_hot`, this build |
+| largest TDC reading above the code due to the top-plate residue, every decision of those conversions (tdc_guard) | at most 0.75 code | -0.03 / -0.69 / +0.27 code | tt / ss_cold / ff_hot | extracted core | the same runs |
+| model against transistor codes at those inputs (model_agreement_continuous) | at most 1 LSB | 0 / 1 / 0 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
 | input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0629 / 1.0742 / 1.0503 V | tt / ss_cold / ff_hot | extracted core | the same runs |
 | model against transistor codes at the five inputs (model_agreement) | at most 1 LSB | 0 / 1 / 0 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
-| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.828 mV worst of 60 samples (ff_hot) | tt, ss_cold, ff_hot | extracted comparator, schematic arrays and divider | the same runs |
+| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.828 mV worst of 60 samples (ff_hot) | tt, ss_cold, ff_hot | extracted comparator, schematic arrays and divider | CI on a clean clone of this build |
 | SNDR, 10 kHz at -1 dBFS (sndr) | at least 56 dB over 10 samples | 56.84 / 57.45 / 56.03 dB worst | tt / ss_cold / ff_hot | model | CI on a clean clone of this build |
 | DNL, code density (dnl) | at most 0.9 LSB over 20 samples | 0.457 LSB worst | tt | model | CI on a clean clone of this build |
 | missing codes (missing_codes) | 0 | 0 in every sample | tt | model | the same run |
@@ -48,7 +48,7 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 | TDC reading error with the model's own trim held, T2 to T8 both signs, in DAC LSB, in the model's core sweep, top plates driven through 2 kohm at their common mode after sampling | the plan's ±0.5 code | -0.51 / -1.02 / -0.77 code worst | tt / ss_cold / ff_hot | model's core sweep on the extracted core | `signoff sim signoff/adc.toml model_decisions`, this build (listed) |
 | untrimmed comparator offset sigma | the plan's 2 mV | 1.26 / 1.17 / 1.42 mV over 20 samples | tt / ss_cold / ff_hot | extracted comparator | `comparator_offset`, an earlier build (the comparator is unchanged) |
 | comparator kick on the top plates, rising / falling edge | the plan's 2 mV | +0.28/-1.26, -0.36/-0.84, +1.31/-1.90 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_kick`, an earlier build (the comparator is unchanged) |
-| CPU time of one transistor conversion | the plan's 90 s | 404 to 463 s in the adc_dc runs of this build, with other runs beside them | tt, ss_cold, ff_hot | extracted core | `signoff run signoff/adc.toml`, this build |
+| CPU time of one transistor conversion | the plan's 90 s | 355 to 484 s in the adc_dc runs of this build, the three corners run together | tt, ss_cold, ff_hot | extracted core | `signoff sim signoff/adc.toml adc_dc --corner tt,ss_cold,ff_hot`, this build |
 
 The comparator and TDC blocks have figures of their own, listed with their benches in `doc/design_review.rst` and `doc/design_notes.md`. The first converter runs, before the fixes in `doc/design_notes.md`, gave 5.9 LSB at tt.
 
@@ -104,15 +104,15 @@ The trim procedure (`trim/`) acts as a tester. It drives the input and the trim 
 1. The comparator code is a binary search on FIRST_SIGN at 0 V. The code above the flip balances between -1 and 0 steps and the code below one step higher, so one probe at half a step below 0 V picks the nearer of the two.
 2. The TDC code is the smallest delay code at which T4 clears at a top-plate residue of VREF/16 × 2^(0.25-3), which places the reading at +0.25 code. Both input signs are searched and the larger of the two codes is kept. The procedure can then compare the found code with the one below and keep the nearer; the benches skip that step to save probes.
 
-On a tester every probe is a majority of 101 decisions, because a single noisy decision near balance misleads the binary search. A transient simulation is noise-free and declares itself so, which makes one decision a probe. In the benches the procedure runs on the comparator and TDC core loaded by the two capacitor arrays (`benches/core_probe.cir`). In `adc_dc` three ngspice processes probe side by side: each round runs the probe that the search needs next together with those that either of its outcomes would need, and the search is replayed on the readings, so it finds the same codes as one process would. `core_offset`, which needs FIRST_SIGN alone, runs on the two comparators with the arrays and the TDC's input load on DONE (`benches/comparator_probe.cir`), at less than half the CPU, in one ngspice process a sample that is then moved to the corner for the measurement.
+On a tester every probe is a majority of 101 decisions, because a single noisy decision near balance misleads the binary search. A transient simulation is noise-free and declares itself so, which makes one decision a probe. In the benches the procedure runs on the comparator and TDC core loaded by the two capacitor arrays (`benches/core_probe.cir`). `adc_dc` probes one at a time. `make sim` runs three ngspice processes side by side: each round runs the probe that the search needs next together with those that either of its outcomes would need, and the search is replayed on the readings, so it finds the same codes as one process would. `core_offset`, which needs FIRST_SIGN alone, runs on the two comparators with the arrays and the TDC's input load on DONE (`benches/comparator_probe.cir`), at less than half the CPU, in one ngspice process a sample that is then moved to the corner for the measurement. It skips a probe whose sign follows from an earlier one at the same code and condition, because FIRST_SIGN rises with the input.
 
 The codes found for the nominal die of each process, at 1.2 V and 27 C, held at the corner's supply and temperature:
 
 | process | TRIM_CMP | TRIM_TDC | run |
 |---|---|---|---|
-| tt | 1 | 9 | `adc_continuous` at tt on the extracted core, this build |
-| ss | 1 | 5 | `adc_continuous` at ss_cold on the extracted core, this build |
-| ff | 1 | 13 | `adc_continuous` at ff_hot on the extracted core, this build |
+| tt | 1 | 9 | `adc_dc` at tt on the extracted core, this build |
+| ss | 1 | 5 | `adc_dc` at ss_cold on the extracted core, this build |
+| ff | 1 | 13 | `adc_dc` at ff_hot on the extracted core, this build |
 
 These codes are found on `core_probe`, which holds the top plates at 0.6 V through 1 Mohm and clocks the core from a bench buffer; there the 16 TDC codes span about 1.5 TDC steps and the ff code lies two codes below the end of the range. A tester has only the macro's pins. On the whole macro with the ff process at 1.2 V and 27 C (extracted comparator and TDC, `rtl/sar_ctrl.sv` by d_cosim, TRIM_CMP 1, CLK at 2 MHz through sg13g2_buf_2, ±11.0 mV at the pins for 9.28 mV on the top plates, FIRST_TDC of the second of two conversions; a run outside the project's benches) the positive sign clears T4 at code 13, but the negative sign only at code 15, the last code. A tester therefore finds the end of the range with the ff process, and a slower ff die has no code left. With the shipped 13 the negative sign reads those residues one code small, which costs decisions, not codes.
 
@@ -124,7 +124,7 @@ The same codes are in `trim/codes.toml`, from which `power`, `review_r1`, `assis
 
 `model/sar_adc_model.sv` is the converter in real numbers around the controller's own `rtl/sar_ctrl.sv`, so the model runs the RTL's decode and skip table, its rule that code 8 takes +1 included. At the sampling edge the top plates hold the tracking gain times the input plus the pedestal at that input, in DAC LSB, plus the kT/C of the top plates and of the 90 tracking units' bottom plates, whose noise is frozen into the top-plate charge. The residue is that less each applied weight, each weight drawn unit by unit from the kit's cap_cmim matching. At each evaluation the comparator sees the residue less its offset at the trim code, plus its noise, and decides after the time its delay table gives for that overdrive and sign. The TDC sets T1 to T8 from the main comparator's time less the replica's, less the trim's delay, against thresholds one Vernier step apart.
 
-Every parameter comes from simulations in the same run at the same corner (`model/characterise.py`): the array's unit step, weights, tracking gain and pedestal from `dac_gain`, the noise from `comparator_noise`, the unit capacitance from the kit's device, and the comparator and TDC from one swept transient of the extracted core with both input signs and a second code of each trim (`model/core_sweep.py`, fitted by `model/fit.py`). In a mismatch sample the array and noise blocks run on the kit's nominal devices and the model draws the capacitors with the sample's seed (design notes). `make model` compiles it with Verilator; the controller's benches run the same source in Icarus.
+Every parameter comes from simulations at the run's corner (`model/characterise.py`): the array's unit step, weights, tracking gain and pedestal from `dac_gain`, the noise from `comparator_noise`, the unit capacitance from the kit's device, and the comparator and TDC from one swept transient of the extracted core with both input signs and a second code of each trim (`model/core_sweep.py`, fitted by `model/fit.py`). In a mismatch sample the array and noise blocks run on the kit's nominal devices and the model draws the capacitors with the sample's seed (design notes). Those block runs are the same for every run at a corner, so the first run simulates them and stores its logs and figures in `build/model/blocks`, under a hash of the expanded deck, and the others read them there. `make model` compiles it with Verilator; the controller's benches run the same source in Icarus.
 
 ## Benches
 
@@ -132,15 +132,15 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 
 | bench | purpose | rows | measured time |
 |---|---|---|---|
-| adc_dc | trim search at 1.2 V and 27 C (15 probes on the search's path, three at a time), then five DC inputs on the whole transistor converter, one ngspice process each, then the model at the same inputs and trim from its own block runs, noise off | converts_tt, code_error, input_range, model_agreement | the trim, then five conversions of up to 289, 324 and 291 s of CPU at tt, ss_cold and ff_hot, then about 80 s for the model's block runs (CI of this build) |
-| core_offset | trim search at 1.2 V and 27 C and residual offset at the corner on the two comparators and the arrays, one ngspice process per sample | offset_trimmed | 15 probes a sample, 20 samples at each corner; about 1 min of CPU a sample, 19 min wall for the 60 samples in CI beside the other benches |
+| adc_dc | trim search at 1.2 V and 27 C (15 probes, one at a time), then the five DC inputs (eleven at tt) on the whole transistor converter in chains of two, each chain one ngspice process whose second conversion follows its first as in continuous operation, with the TDC reading of every decision held against the residue on the top plates, then the model at the same inputs and trim, noise off | converts_tt, code_error, input_range, model_agreement, code_error_continuous, tdc_guard, model_agreement_continuous | 355 to 484 s of CPU a conversion, six chains at tt and three at ss_cold and ff_hot side by side, 22 to 24 minutes of wall time a corner with the three corners run together (this build) |
+| core_offset | trim search at 1.2 V and 27 C and residual offset at the corner on the two comparators and the arrays, one ngspice process per sample, skipping probes whose sign an earlier one implies | offset_trimmed | 8 to 13 simulated probes a sample, 20 samples at each corner; 14 to 31 s of CPU a sample (`signoff sim signoff/adc.toml core_offset --samples 3` at tt and the nominal dies at ss_cold and ff_hot, this build) |
 | power | two whole conversions with the shipped trim for supply and reference power, and OpenSTA on the routed controller with its parasitics at their activity | power | two conversions of 6 to 7 CPU-min each, run side by side, then OpenSTA in seconds |
-| model_sndr | the blocks the model takes its parameters from (dac_gain, comparator_noise, the unit capacitor, a 12-decision core sweep), the trim procedure on the model die with noise on, then a coherent 10 kHz tone at -1 dBFS of 4,096 samples | sndr | 81 s of CPU a run at tt (`/usr/bin/time signoff sim ... --samples 0`), 30 runs in all |
-| model_linearity | the same blocks and trim, then a code-density ramp of 131,072 conversions to 1.12 V | dnl, missing_codes | 84 s of CPU a run at tt, 20 runs |
-| model_decisions | the blocks, a 42-decision core sweep at 1.2 V and 27 C, the trim procedure on 20 model dies and the nominal die, the core sweep at the corner with those codes held, then 4,096 uniform inputs with full-scale and over-range inputs | decisions | 9 minutes of wall time for the three corners side by side with other runs; CPU not measured alone |
+| model_sndr | the blocks the model takes its parameters from (dac_gain, comparator_noise and the unit capacitor, shared by the runs at a corner, and a 12-decision core sweep on the sample's devices), the trim procedure on the model die with noise on, then a coherent 10 kHz tone at -1 dBFS of 4,096 samples | sndr | 49 s of CPU a run at tt that reads the shared blocks, 101 s for the run that simulates them (this build), 30 runs in all |
+| model_linearity | the same blocks and trim, then a code-density ramp of 131,072 conversions to 1.12 V | dnl, missing_codes | about 58 s of CPU a run at tt with the blocks shared (`signoff sim ... --samples 2`, this build), 20 runs |
+| model_decisions | the blocks, a 42-decision core sweep at 1.2 V and 27 C, the trim procedure on 20 model dies and the nominal die, the core sweep at the corner with those codes held, then 4,096 uniform inputs with full-scale and over-range inputs | decisions | 305 s of CPU at tt with the blocks shared, of which 292 s are the two core sweeps (this build) |
 | flow | reads the routed controller from `make flow` and times it at the slow and fast libraries with the 5 % derate, counting violations and unconstrained endpoints | flow_violations, flow_setup_slack, flow_hold_slack | seconds (the flow itself takes about 2 minutes in `make all`) |
 | logic | the controller's bench around the model with ideal blocks and its reset test, on Icarus | logic_bench, logic_reset | seconds |
-| dac_gain (block, run by the model benches and adc_dc) | the array's unit step, weights and parasitic from one .ac in hold, and the tracking gain and pedestal from one transient of the sampling path | | 14 to 18 s of CPU |
+| dac_gain (block, run by the model benches and adc_dc) | the array's unit step, weights and parasitic from one .ac in hold, and the tracking gain and pedestal from one transient of the sampling path | | 24 to 29 s of CPU, once a corner in a sign-off run |
 | comparator_noise (in `signoff/comparator.toml`) | .noise estimate of both stages, the latch referred through the first stage's gain, timed by the extracted comparator | input_noise | about 9 s of CPU at each corner |
 
 A whole CI run on a clean clone of this build (`HOME` empty, `CI=true`, 2026-12-24, SIGNOFF PASS for the TDC, SIGNOFF OPEN for the comparator and the converter with only listed rows failing) took 47.5 and 48.4 minutes on this 8-core machine in two runs, and 254 and 288 core-minutes of CPU (user and system time of `.ci/run` and all its children, from `/usr/bin/time -v`; the second run is of the last code change), against the 180 core-minutes that a 2-core machine needs to finish within its 120 minutes. The transistor conversions of adc_dc and power, core_offset's 60 samples and the model benches' 53 runs, each with its own block simulations, take most of it; the overrun is listed in `signoff/pending` (ci_cpu). Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.

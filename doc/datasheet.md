@@ -39,9 +39,9 @@ The codes shipped for the nominal die of each process are in `trim/codes.toml`. 
 
 | process | TRIM_CMP | TRIM_TDC | run |
 |---|---|---|---|
-| tt | 1 | 9 | `adc_continuous` at tt on the extracted core |
-| ss | 1 | 5 | `adc_continuous` at ss_cold on the extracted core |
-| ff | 1 | 13 | `adc_continuous` at ff_hot on the extracted core |
+| tt | 1 | 9 | `adc_dc` at tt on the extracted core, this build |
+| ss | 1 | 5 | `adc_dc` at ss_cold on the extracted core, this build |
+| ff | 1 | 13 | `adc_dc` at ff_hot on the extracted core, this build |
 
 The same procedure run on 20 dies of the real-number model, with the model's noise on and a 101-decision majority a probe, leaves a residual offset of at most 0.18, 0.25 and 0.33 mV (sigma 0.11, 0.18 and 0.11 mV) and finds TRIM_TDC 2, 0 and 9 with the tt, ss and ff processes (model_decisions, `signoff sim` of this build). The model's core sweep reads small residues lower than the converter does, so its codes differ from the core probe's, and its ss code lies at the end of the range. Both are open.
 
@@ -56,10 +56,10 @@ Min, Typ and Max are over the three corners. Typ is the tt figure, or the median
 | full-scale input at the pins, differential | 1.050 | 1.063 | 1.074 | V | extracted core | adc_dc's best-fit line, input_range |
 | code size at the pins | 2.053 | 2.077 | 2.098 | mV | extracted core | the same runs |
 | code error after best-fit gain and offset, five DC inputs | 0.107 | 0.309 | 0.304 | LSB | extracted core | adc_dc |
-| code error after best-fit gain and offset, eleven inputs at tt and five at ss_cold and ff_hot, each converted twice, the second judged | 0.200 | 0.484 | 0.449 | LSB | extracted core | adc_continuous |
-| largest TDC reading above the code due to the residue, whole conversions | -0.68 | -0.02 | +0.69 | code | extracted core | adc_continuous (guard 0.75 code) |
+| code error after best-fit gain and offset, eleven inputs at tt and five at ss_cold and ff_hot, in chains of two, the second of each chain converted after the first | 0.107 | 0.472 | 0.304 | LSB | extracted core | adc_dc, code_error_continuous |
+| largest TDC reading above the code due to the residue, every decision of those conversions | -0.69 | -0.03 | +0.27 | code | extracted core | adc_dc (guard 0.75 code) |
 | model against transistor codes at the same inputs | | 0 | 1 | LSB | model and extracted core | adc_dc |
-| model against transistor codes, continuous conversion | | 1 | 1 | LSB | model and extracted core | adc_continuous |
+| model against transistor codes at every input of those conversions | | 0 | 1 | LSB | model and extracted core | adc_dc |
 | SNDR, 10 kHz at -1 dBFS, 10 samples a corner | 56.03 | 57.41 | 58.37 | dB | model | model_sndr |
 | DNL, 20 samples | | | 0.457 | LSB | model | model_linearity, tt |
 | INL, 20 samples | | | 0.727 | LSB | model | model_linearity, tt |

@@ -251,7 +251,7 @@ The trim procedure in adc_dc, which probes the core on the two arrays with the d
 
 ## Block runs of the model under mismatch
 
-With the floating top plates held at the input common mode through 1 Gohm for the operating point, `dac_gain` found no operating point in 3 of 10 mismatch samples at tt (gmin and source stepping failed and ngspice fell back to a transient start, which voids the run). 1 Mohm for the operating point, opened 0.1 us into the run and raised to 1 Gohm with `altermod` for the .ac, served at tt, but at ss_cold 7 of 10 samples still found no operating point, with the kit's poly resistors beyond their vmax during gmin stepping. `comparator_noise` at 1 LSB failed its measures in 1 of 10 samples at tt and ff_hot, because the sample's offset turned one of its two decisions. In a mismatch sample the model benches therefore run `dac_gain`, `comparator_noise` and the unit capacitor on the kit's nominal sections, and the model draws each unit capacitor from the kit's cap_cmim matching with the sample's seed, which is the draw those devices would have made. The comparator's and the TDC's mismatch still come from the core sweep on the sample's devices. The converter's own operating point under mismatch at ss_cold is therefore not shown by any bench.
+With the floating top plates held at the input common mode through 1 Gohm for the operating point, `dac_gain` found no operating point in 3 of 10 mismatch samples at tt (gmin and source stepping failed and ngspice fell back to a transient start, which voids the run). 1 Mohm for the operating point, opened 0.1 us into the run and raised to 1 Gohm with `altermod` for the .ac, served at tt, but at ss_cold 7 of 10 samples still found no operating point, with the kit's poly resistors beyond their vmax during gmin stepping. `comparator_noise` at 1 LSB failed its measures in 1 of 10 samples at tt and ff_hot, because the sample's offset turned one of its two decisions. In a mismatch sample the model benches therefore run `dac_gain`, `comparator_noise` and the unit capacitor on the kit's nominal sections, and the model draws each unit capacitor from the kit's cap_cmim matching with the sample's seed, which is the draw those devices would have made. The comparator's and the TDC's mismatch still come from the core sweep on the sample's devices. The converter's own operating point under mismatch at ss_cold is therefore not shown by any bench. Because these block runs are the same in every sample of a corner, the first run at the corner now simulates them and the others read its stored figures (CI stopped at its time limit).
 
 ## Model simulator
 
@@ -297,3 +297,18 @@ The model's core sweep still reads small residues lower than the converter does.
 With the last of these, `model_decisions` finds the model's own TDC trim at 2, 0 and 9 with the tt, ss and ff processes (3, 0 and 5 before), against 9, 5 and 13 on `core_probe`; the ss code is still at the end of the range. Its mean decisions are 7.58, 8.53 and 7.62 at tt, ss_cold and ff_hot, so the stretch of 8.5 is still missed at ss_cold; the model's codes lie within 1 LSB of the transistors' at adc_dc's and adc_continuous's inputs at every corner, and its SNDR rose to 56.03 dB worst at ff_hot, at least 56 dB in every sample (CI on a clean clone of commit 9f92dd5). What else makes the converter read about 0.3 code higher than any core deck at tt and ff_hot was not found; in an early version of the frame deck that repeated one input at tt, the first decision read the same interval as `core_probe` (2.76 against 2.79 ns at 9.29 mV), and later ones 0.4 ns less as the taps took up the replica's kick.
 
 The clean-clone CI of commit 903351c failed on one run: core_offset at ss_cold, mismatch sample 9, stopped at its first probe with a timestep too small at 40.1 ns (trouble with node xref.n11, after pivot warnings). The same sample completes with the replica taps' former 0.4 pF decoupling, so the 1.6 pF caps trigger it. The probe decks (`core_probe`, `comparator_probe`) were the only benches that drove the divider's VREF from an ideal source, where every converter bench has 2 ohm. With VREF behind 2 ohm the sample completes, with a residual offset of 0.047 mV, as it did with 0.4 pF. Why the ideal source with the larger caps stops the timestep at that one sample was not traced. The same CI took 676 core-minutes, of which adc_continuous's 42 conversions are the largest new share.
+
+## CI stopped at its time limit
+
+The CI that judged commit 06b9f89 was stopped at its 120-minute limit during the planted-fault runs of `signoff run signoff/adc.toml`, after 6,136 s of rows. A clean-clone CI of the same commit on this 8-core machine finished in 1 h 59 min and took 795 core-minutes. The cause was the number of transistor conversions and of repeated block runs, not one slow run:
+- `adc_continuous` converted each of its inputs twice in a process of its own, 42 conversions at the three corners, and repeated `adc_dc`'s trim search and model block runs at each corner. Beside `adc_dc`'s 15 conversions that is 57 conversions, which took 280 to 590 s of CPU each in that CI.
+- Every one of the 53 model runs simulated `dac_gain`, `comparator_noise` and the unit capacitor again, although in a mismatch sample they run on the nominal devices and give the same figures at every sample of a corner (about 38 s of CPU a run on an idle machine).
+- A `core_offset` sample took 56 to 94 s of CPU on a lightly loaded machine, and 40 % of its Newton iterations were spent in operating points (10,668 of 26,485 for the nominal die at tt). The first Newton attempt never converges on `comparator_probe`, and the gmin stepping that follows the failed attempt took up to 3,100 iterations a probe.
+- Each converter bench started up to 11 ngspice processes while signoff ran eight benches at a time, so a conversion took 2 to 3 times the CPU that it takes on an idle machine.
+
+The fixes keep every row and every figure's meaning.
+- `adc_dc` now converts its inputs in chains of two, each chain one ngspice process in which the second conversion follows the first as in continuous operation, and holds the TDC reading of every decision against the residue on the top plates. At tt it adds the six inputs of `code_error_continuous`. The rows `code_error_continuous`, `tdc_guard` and `model_agreement_continuous` read its figures, and `adc_continuous` is removed. This is 21 conversions in place of 57, with one trim search and one model characterisation at each corner. Its trim search runs one probe at a time, since the two guessed probes of each round took a third more CPU for about a minute less wall time.
+- The model's block runs are shared. The first run at a corner simulates each block deck and stores its log and figures in `build/model/blocks`, keyed by a hash of the expanded deck with every included file's content, the `.spiceinit` and the OSDI models. The seed is left out of the key only where nothing in the deck draws a random number. Later runs that find the same key under a file lock read the stored figures from the stored log. The figures of every model run compared (model_sndr at tt, ss_cold and ff_hot, model_linearity and model_decisions at tt) are identical to those of fresh runs.
+- `comparator_probe` goes straight to gmin stepping (`.option noopiter`), holds both DEC latches high in the operating point and clocks at 1 ns instead of 40 ns. The wait had only let a latch left metastable by the operating point settle, and with the latch held the flip moves by about 0.5 uV at sample 1 at tt. `core_offset` no longer simulates a probe whose sign follows from an earlier one at the same code and condition, and starts the residual search at ±0.25 mV, which ends on the same grid as the ±1 mV start. At tt the trim and residual codes and offsets of the nominal die and of samples 1 to 3 are identical to the previous bench's, as are those of the nominal dies at ss_cold and ff_hot and of sample 9 at ss_cold, and a sample takes 14 to 31 s of CPU instead of 56 to 94 s.
+
+A chain of three conversions stopped at ff_hot in its third conversion, with a timestep too small (6e-20 s) at the first capture edge at 22.5 us. The input was +0.4 LSB after -460.3 and -230.4 LSB. The same deck run again outside signoff stopped at the same point, while a chain of -230.4 and +0.4 LSB converted both. The cause was not traced, so the chains hold two conversions, which avoids the stop without explaining it.
