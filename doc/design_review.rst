@@ -174,7 +174,7 @@ on the schematic or the extracted core, as each result says, and each result nam
      - high
      - a DAC switch with few devices, a lighter core, benches that take the shipped trim pins
      - adc_dc prints ``conversion_cpu_s``; the README's bench table; one CI time
-     - partly: the DAC switch has 18 MOS and one resistor (was 44 MOS) and the clear pulse runs only at decision edges; a conversion at 0.4 LSB and tt costs 145 s of CPU (``converter_profile``, 21,944 iterations) and 129 to 338 s in make sim and adc_dc beside other runs, against 90 s (listed)
+     - partly: the DAC switch has 18 MOS and one resistor (was 44 MOS) and the clear pulse runs only at decision edges; a conversion at 0.4 LSB and tt costs 145 s of CPU (``converter_profile``, 21,944 iterations) on an earlier build, and 296 to 484 s in make sim and adc_dc on this build, against 90 s (listed)
    * - B11
      - the core spends 3.65 pJ a decision against 2 pJ
      - low
@@ -260,7 +260,7 @@ on the schematic or the extracted core, as each result says, and each result nam
      - medium
      - a cheaper conversion; sum the CPU of every CI run
      - the summed CPU of a clean-clone CI run with the model benches
-     - open (listed as ci_cpu and conversion_cpu): two clean-clone CI runs of this build took 47.5 and 48.4 minutes and 254 and 288 core-minutes with the model benches; one conversion costs 289 to 324 s of CPU in adc_dc with other runs beside it
+     - open (listed as ci_cpu and conversion_cpu): the clean-clone CI of commit da8d076 (this build's circuits and benches) took 52.5 minutes and 300 core-minutes, of which adc_dc's 21 conversions took 133; one conversion costs 338 to 468 s of CPU in that CI (C2)
    * - D9
      - the TDC misreads at two crossings
      - medium
@@ -278,7 +278,7 @@ on the schematic or the extracted core, as each result says, and each result nam
      - high
      - ``adc_continuous`` folded into ``adc_dc`` (21 conversions in place of 57, one trim search and one model characterisation a corner), the model's block runs shared between the runs at a corner, ``comparator_probe`` without the failing first Newton attempt and the 40 ns wait, ``core_offset`` without probes implied by earlier ones
      - a clean-clone CI with ``/usr/bin/time -v``; the figures of the changed benches against the previous benches' on the same samples
-     - partly: the model and core_offset figures compared are identical to the previous benches' (design notes, CI stopped at its time limit); the CI time is under Benches in the README (listed as ci_cpu)
+     - partly: the clean-clone CI of commit da8d076 exited 0 in 52.5 minutes with 300 core-minutes (``/usr/bin/time -v``), every row met except the comparator's listed noise row; the model and core_offset figures compared are identical to the previous benches' (design notes, CI stopped at its time limit); 300 core-minutes is still over 180 (listed as ci_cpu)
    * - M1
      - no bench gave the model the array's gain, so the agreement would have been circular
      - high

@@ -63,7 +63,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | command | what it does |
 |---|---|
 | `make all` | netlists the xschem leaves, draws the comparator and the TDC and extracts them (`make layout pex`), compiles the controller for co-simulation, synthesises it, compiles the real-number model with Verilator (`make model`) and places and routes the controller (`make flow`) |
-| `make sim` | one typical conversion set outside the sign-off run: trim search, then five DC inputs, printing each probe, each conversion as it starts and ends, and a table of codes, decisions and TDC codes. `SIM_JOBS=N` runs at most N ngspice processes at a time. It simulates the drawn comparator and TDC from their extractions, as the sign-off benches do. On this 8-core machine with nothing else running it took 341 s (about 85 s for the trim, then the five conversions side by side, the slowest 253 s of CPU), against the 5 minutes aimed at, which is listed in `signoff/pending` |
+| `make sim` | one typical conversion set outside the sign-off run: trim search, then five DC inputs, printing each probe, each conversion as it starts and ends, and a table of codes, decisions and TDC codes. `SIM_JOBS=N` runs at most N ngspice processes at a time. It simulates the drawn comparator and TDC from their extractions, as the sign-off benches do. Each input is converted from reset in a process of its own, where `adc_dc` chains them. On this 8-core machine it took 641 s beside a CI run (this build; the five conversions side by side, the slowest 430 s of CPU), against the 5 minutes aimed at, which is listed in `signoff/pending` |
 | `make test` | the test command: pytest, then `signoff run` on `signoff/comparator.toml`, `signoff/tdc.toml` and `signoff/adc.toml` |
 | `make layout` | draws the comparator and the TDC from the kit's device generators in one Magic run (`build/layout/comparator.gds`, `build/layout/tdc.gds`); `make layout-plot` redraws `doc/comparator_layout.png` and `doc/tdc_layout.png` |
 | `make review-r1` | one conversion with the TDC clear traced (`doc/r1_tdc_clear.png`) |
@@ -143,7 +143,7 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 | dac_gain (block, run by the model benches and adc_dc) | the array's unit step, weights and parasitic from one .ac in hold, and the tracking gain and pedestal from one transient of the sampling path | | 24 to 29 s of CPU, once a corner in a sign-off run |
 | comparator_noise (in `signoff/comparator.toml`) | .noise estimate of both stages, the latch referred through the first stage's gain, timed by the extracted comparator | input_noise | about 9 s of CPU at each corner |
 
-A whole CI run on a clean clone of this build (`HOME` empty, `CI=true`, 2026-12-24, SIGNOFF PASS for the TDC, SIGNOFF OPEN for the comparator and the converter with only listed rows failing) took 47.5 and 48.4 minutes on this 8-core machine in two runs, and 254 and 288 core-minutes of CPU (user and system time of `.ci/run` and all its children, from `/usr/bin/time -v`; the second run is of the last code change), against the 180 core-minutes that a 2-core machine needs to finish within its 120 minutes. The transistor conversions of adc_dc and power, core_offset's 60 samples and the model benches' 53 runs, each with its own block simulations, take most of it; the overrun is listed in `signoff/pending` (ci_cpu). Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
+A whole CI run on a clean clone of commit da8d076, which holds this build's circuits and benches (`HOME` empty, `CI=true`, 2026-12-25; SIGNOFF OPEN for the comparator with only its listed noise row failing, SIGNOFF PASS for the TDC and the converter), took 52.5 minutes on this 8-core machine and 300 core-minutes of CPU (user and system time of `.ci/run` and all its children, from `/usr/bin/time -v`), against the 180 core-minutes that a 2-core machine needs to finish within its 120 minutes. adc_dc's 21 transistor conversions took 133 core-minutes of it and power's two conversions 14; the overrun is listed in `signoff/pending` (ci_cpu). The build before took 1 h 59 min and 795 core-minutes, and the CI that judged it was stopped at 120 minutes (design notes, CI stopped at its time limit). Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
 
 ## Crossings
 

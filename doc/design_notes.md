@@ -302,13 +302,14 @@ The clean-clone CI of commit 903351c failed on one run: core_offset at ss_cold, 
 
 The CI that judged commit 06b9f89 was stopped at its 120-minute limit during the planted-fault runs of `signoff run signoff/adc.toml`, after 6,136 s of rows. A clean-clone CI of the same commit on this 8-core machine finished in 1 h 59 min and took 795 core-minutes. The cause was the number of transistor conversions and of repeated block runs, not one slow run:
 - `adc_continuous` converted each of its inputs twice in a process of its own, 42 conversions at the three corners, and repeated `adc_dc`'s trim search and model block runs at each corner. Beside `adc_dc`'s 15 conversions that is 57 conversions, which took 280 to 590 s of CPU each in that CI.
-- Every one of the 53 model runs simulated `dac_gain`, `comparator_noise` and the unit capacitor again, although in a mismatch sample they run on the nominal devices and give the same figures at every sample of a corner (about 38 s of CPU a run on an idle machine).
+- Every one of the 53 model runs simulated `dac_gain`, `comparator_noise` and the unit capacitor again, although in a mismatch sample they run on the nominal devices and give the same figures at every sample of a corner (about 37 s of CPU a run at tt).
 - A `core_offset` sample took 56 to 94 s of CPU on a lightly loaded machine, and 40 % of its Newton iterations were spent in operating points (10,668 of 26,485 for the nominal die at tt). The first Newton attempt never converges on `comparator_probe`, and the gmin stepping that follows the failed attempt took up to 3,100 iterations a probe.
-- Each converter bench started up to 11 ngspice processes while signoff ran eight benches at a time, so a conversion took 2 to 3 times the CPU that it takes on an idle machine.
 
-The fixes keep every row and every figure's meaning.
+The fixes keep every row. The continuous rows now judge a conversion that follows a conversion of another input, where `adc_continuous` repeated the same input.
 - `adc_dc` now converts its inputs in chains of two, each chain one ngspice process in which the second conversion follows the first as in continuous operation, and holds the TDC reading of every decision against the residue on the top plates. At tt it adds the six inputs of `code_error_continuous`. The rows `code_error_continuous`, `tdc_guard` and `model_agreement_continuous` read its figures, and `adc_continuous` is removed. This is 21 conversions in place of 57, with one trim search and one model characterisation at each corner. Its trim search runs one probe at a time, since the two guessed probes of each round took a third more CPU for about a minute less wall time.
 - The model's block runs are shared. The first run at a corner simulates each block deck and stores its log and figures in `build/model/blocks`, keyed by a hash of the expanded deck with every included file's content, the `.spiceinit` and the OSDI models. The seed is left out of the key only where nothing in the deck draws a random number. Later runs that find the same key under a file lock read the stored figures from the stored log. The figures of every model run compared (model_sndr at tt, ss_cold and ff_hot, model_linearity and model_decisions at tt) are identical to those of fresh runs.
 - `comparator_probe` goes straight to gmin stepping (`.option noopiter`), holds both DEC latches high in the operating point and clocks at 1 ns instead of 40 ns. The wait had only let a latch left metastable by the operating point settle, and with the latch held the flip moves by about 0.5 uV at sample 1 at tt. `core_offset` no longer simulates a probe whose sign follows from an earlier one at the same code and condition, and starts the residual search at ±0.25 mV, which ends on the same grid as the ±1 mV start. At tt the trim and residual codes and offsets of the nominal die and of samples 1 to 3 are identical to the previous bench's, as are those of the nominal dies at ss_cold and ff_hot and of sample 9 at ss_cold, and a sample takes 14 to 31 s of CPU instead of 56 to 94 s.
 
 A chain of three conversions stopped at ff_hot in its third conversion, with a timestep too small (6e-20 s) at the first capture edge at 22.5 us. The input was +0.4 LSB after -460.3 and -230.4 LSB. The same deck run again outside signoff stopped at the same point, while a chain of -230.4 and +0.4 LSB converted both. The cause was not traced, so the chains hold two conversions, which avoids the stop without explaining it.
+
+The clean-clone CI of commit da8d076, with these changes, exited 0 in 52.5 minutes and 300 core-minutes on this 8-core machine (`/usr/bin/time -v`), with every figure of the rows equal to the earlier runs' apart from the rows that now read `adc_dc`'s chained conversions. adc_dc's 21 conversions took 133 core-minutes, so the 180 core-minutes that a 2-core machine needs are still missed (listed as ci_cpu). A cheaper conversion (conversion_cpu) is what is left to gain.
