@@ -28,7 +28,7 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 |---|---|---|---|---|---|
 | code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.309 LSB | tt | extracted core | `signoff sim signoff/adc.toml adc_dc --corner tt,ss_cold,ff_hot`, this build |
 | code error at five DC inputs (code_error) | at most 2 LSB | 0.107 / 0.304 LSB | ss_cold / ff_hot | extracted core | the same runs |
-| code error in continuous conversion, eleven inputs in chains of two, the second of each chain converted after the first (code_error_continuous) | at most 2 LSB | 0.472 LSB (0.107 / 0.304 LSB at the five inputs) | tt (ss_cold / ff_hot) | extracted core | `signoff sim signoff/adc.toml adc_dc --corner tt,ss_cold,ff_hot`, this build |
+| code error in continuous conversion, eleven inputs, ten of them in chains of two in which the second conversion follows the first (code_error_continuous) | at most 2 LSB | 0.472 LSB (0.107 / 0.304 LSB at the five inputs) | tt (ss_cold / ff_hot) | extracted core | `signoff sim signoff/adc.toml adc_dc --corner tt,ss_cold,ff_hot`, this build |
 | largest TDC reading above the code due to the top-plate residue, every decision of those conversions (tdc_guard) | at most 0.75 code | -0.03 / -0.69 / +0.27 code | tt / ss_cold / ff_hot | extracted core | the same runs |
 | model against transistor codes at those inputs (model_agreement_continuous) | at most 1 LSB | 0 / 1 / 0 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
 | input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0629 / 1.0742 / 1.0503 V | tt / ss_cold / ff_hot | extracted core | the same runs |
@@ -132,7 +132,7 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 
 | bench | purpose | rows | measured time |
 |---|---|---|---|
-| adc_dc | trim search at 1.2 V and 27 C (15 probes, one at a time), then the five DC inputs (eleven at tt) on the whole transistor converter in chains of two, each chain one ngspice process whose second conversion follows its first as in continuous operation, with the TDC reading of every decision held against the residue on the top plates, then the model at the same inputs and trim, noise off | converts_tt, code_error, input_range, model_agreement, code_error_continuous, tdc_guard, model_agreement_continuous | 355 to 484 s of CPU a conversion, six chains at tt and three at ss_cold and ff_hot side by side, 22 to 24 minutes of wall time a corner with the three corners run together (this build) |
+| adc_dc | trim search at 1.2 V and 27 C (15 probes, one at a time), then the five DC inputs (eleven at tt) on the whole transistor converter, all but one in chains of two, each chain one ngspice process whose second conversion follows its first as in continuous operation, with the TDC reading of every decision held against the residue on the top plates, then the model at the same inputs and trim, noise off | converts_tt, code_error, input_range, model_agreement, code_error_continuous, tdc_guard, model_agreement_continuous | 355 to 484 s of CPU a conversion, six chains at tt and three at ss_cold and ff_hot side by side, 22 to 24 minutes of wall time a corner with the three corners run together (this build) |
 | core_offset | trim search at 1.2 V and 27 C and residual offset at the corner on the two comparators and the arrays, one ngspice process per sample, skipping probes whose sign an earlier one implies | offset_trimmed | 8 to 13 simulated probes a sample, 20 samples at each corner; 14 to 31 s of CPU a sample (`signoff sim signoff/adc.toml core_offset --samples 3` at tt and the nominal dies at ss_cold and ff_hot, this build) |
 | power | two whole conversions with the shipped trim for supply and reference power, and OpenSTA on the routed controller with its parasitics at their activity | power | two conversions of 6 to 7 CPU-min each, run side by side, then OpenSTA in seconds |
 | model_sndr | the blocks the model takes its parameters from (dac_gain, comparator_noise and the unit capacitor, shared by the runs at a corner, and a 12-decision core sweep on the sample's devices), the trim procedure on the model die with noise on, then a coherent 10 kHz tone at -1 dBFS of 4,096 samples | sndr | 49 s of CPU a run at tt that reads the shared blocks, 101 s for the run that simulates them (this build), 30 runs in all |

@@ -56,7 +56,7 @@ Min, Typ and Max are over the three corners. Typ is the tt figure, or the median
 | full-scale input at the pins, differential | 1.050 | 1.063 | 1.074 | V | extracted core | adc_dc's best-fit line, input_range |
 | code size at the pins | 2.053 | 2.077 | 2.098 | mV | extracted core | the same runs |
 | code error after best-fit gain and offset, five DC inputs | 0.107 | 0.309 | 0.304 | LSB | extracted core | adc_dc |
-| code error after best-fit gain and offset, eleven inputs at tt and five at ss_cold and ff_hot, in chains of two, the second of each chain converted after the first | 0.107 | 0.472 | 0.304 | LSB | extracted core | adc_dc, code_error_continuous |
+| code error after best-fit gain and offset, eleven inputs at tt and five at ss_cold and ff_hot, all but one in chains of two in which the second conversion follows the first | 0.107 | 0.472 | 0.304 | LSB | extracted core | adc_dc, code_error_continuous |
 | largest TDC reading above the code due to the residue, every decision of those conversions | -0.69 | -0.03 | +0.27 | code | extracted core | adc_dc (guard 0.75 code) |
 | model against transistor codes at the same inputs | | 0 | 1 | LSB | model and extracted core | adc_dc |
 | model against transistor codes at every input of those conversions | | 0 | 1 | LSB | model and extracted core | adc_dc |

@@ -306,7 +306,7 @@ The CI that judged commit 06b9f89 was stopped at its 120-minute limit during the
 - A `core_offset` sample took 56 to 94 s of CPU on a lightly loaded machine, and 40 % of its Newton iterations were spent in operating points (10,668 of 26,485 for the nominal die at tt). The first Newton attempt never converges on `comparator_probe`, and the gmin stepping that follows the failed attempt took up to 3,100 iterations a probe.
 
 The fixes keep every row. The continuous rows now judge a conversion that follows a conversion of another input, where `adc_continuous` repeated the same input.
-- `adc_dc` now converts its inputs in chains of two, each chain one ngspice process in which the second conversion follows the first as in continuous operation, and holds the TDC reading of every decision against the residue on the top plates. At tt it adds the six inputs of `code_error_continuous`. The rows `code_error_continuous`, `tdc_guard` and `model_agreement_continuous` read its figures, and `adc_continuous` is removed. This is 21 conversions in place of 57, with one trim search and one model characterisation at each corner. Its trim search runs one probe at a time, since the two guessed probes of each round took a third more CPU for about a minute less wall time.
+- `adc_dc` now converts its inputs in chains of two, each chain one ngspice process in which the second conversion follows the first as in continuous operation (-460.3 LSB is converted alone), and holds the TDC reading of every decision against the residue on the top plates. At tt it adds the six inputs of `code_error_continuous`. The rows `code_error_continuous`, `tdc_guard` and `model_agreement_continuous` read its figures, and `adc_continuous` is removed. This is 21 conversions in place of 57, with one trim search and one model characterisation at each corner. Its trim search runs one probe at a time, since the two guessed probes of each round took a third more CPU for about a minute less wall time.
 - The model's block runs are shared. The first run at a corner simulates each block deck and stores its log and figures in `build/model/blocks`, keyed by a hash of the expanded deck with every included file's content, the `.spiceinit` and the OSDI models. The seed is left out of the key only where nothing in the deck draws a random number. Later runs that find the same key under a file lock read the stored figures from the stored log. The figures of every model run compared (model_sndr at tt, ss_cold and ff_hot, model_linearity and model_decisions at tt) are identical to those of fresh runs.
 - `comparator_probe` goes straight to gmin stepping (`.option noopiter`), holds both DEC latches high in the operating point and clocks at 1 ns instead of 40 ns. The wait had only let a latch left metastable by the operating point settle, and with the latch held the flip moves by about 0.5 uV at sample 1 at tt. `core_offset` no longer simulates a probe whose sign follows from an earlier one at the same code and condition, and starts the residual search at ±0.25 mV, which ends on the same grid as the ±1 mV start. At tt the trim and residual codes and offsets of the nominal die and of samples 1 to 3 are identical to the previous bench's, as are those of the nominal dies at ss_cold and ff_hot and of sample 9 at ss_cold, and a sample takes 14 to 31 s of CPU instead of 56 to 94 s.
 
