@@ -283,9 +283,9 @@ Two causes, both shown by runs at tt with trim 1/15.
 
 Fixes. Nine units a side, stepped from VSS to VREF by a dac_switch on TRACK_BOT and its new complement TRACK_BOT_B (`clock_gate`), push the top plates back by as much as the tracking units pull them down (9 x 1.0 V against 90 x 0.1 V), independently of the parasitic. VREF drives them because a first try from VSS to VCM made VCM dip 12 mV. The top plates now sit at 0.594 to 0.597 V and VCM dips 3 mV. VRP and VRN have 1.6 pF each, which holds the taps' common mode within 4 mV and VRP - VRN within 2.4 % in a conversion. The nine units add about 1.8 % to the top-plate capacitance, which the dac_gain bench sees as parasitic.
 
-With the top plates at the replica's 0.6 V the trim procedure on `core_probe` reads what the converter reads, but it then found TRIM_TDC 14 at tt and still stopped at 15 with the ff process. The 16 codes spanned about 0.75 code, less than the spread of the three processes at 1.2 V and 27 C. The trim loads are now 1/2 um instead of 1/1 um, so the 16 codes span about 1.5 code, and the START line's lead cell has a 0.2 um imbalance device instead of 0.28 um, which moved T4 by -0.37 code at trim 15. The procedure now finds TRIM_TDC 9, 5 and 13 with the tt, ss and ff processes (`adc_continuous`, this build). The drawn TDC passes DRC and LVS at 7,973 um2 (7,398 before).
+With the top plates at the replica's 0.6 V the trim procedure on `core_probe` reads what the converter reads, but it then found TRIM_TDC 14 at tt and still stopped at 15 with the ff process. The 16 codes spanned about 0.75 code, less than the spread of the three processes at 1.2 V and 27 C. The trim loads are now 1/2 um instead of 1/1 um, so the 16 codes span about 1.5 code, and the START line's lead cell has a 0.2 um imbalance device instead of 0.28 um, which moved T4 by -0.37 code at trim 15. The procedure now finds TRIM_TDC 9, 5 and 13 with the tt, ss and ff processes (`adc_continuous`, the repaired build). The drawn TDC passes DRC and LVS at 7,973 um2 (7,398 before).
 
-The repaired build converts with a code error of 0.309, 0.107 and 0.304 LSB at adc_dc's five inputs, and the model agrees with those codes exactly (CI on a clean clone of this build). In continuous conversion the code error is 0.484 LSB over eleven inputs at tt and 0.200 and 0.449 LSB over five at ss_cold and ff_hot, and the largest reading above the due code is -0.02, -0.68 and +0.68 code (`signoff sim signoff/adc.toml adc_continuous --corner tt,ss_cold,ff_hot`, this build). The margin at ff_hot is small: the +0.68 is a code 8 at 0.93 mV. Most readings now fall below their due code, by up to 2.4 code at ss_cold, where the trim found at 1.2 V and 27 C is held at 1.08 V and -40 C, so the model's mean decisions rose to 8.04, 8.57 and 7.31 (with the core sweep before the change below). The power at tt rose from 17.56 to 19.19 uW: the analog supply from 5.92 to 7.26 uW, most of it the doubled trim loads on both Vernier lines, which switch at every decision, and the controller from 11.18 to 11.47 uW with the extra decisions.
+The repaired build converts with a code error of 0.309, 0.107 and 0.304 LSB at adc_dc's five inputs, and the model agrees with those codes exactly (CI on a clean clone of this build). In continuous conversion the code error is 0.484 LSB over eleven inputs at tt and 0.200 and 0.449 LSB over five at ss_cold and ff_hot, and the largest reading above the due code is -0.02, -0.68 and +0.68 code (`signoff sim signoff/adc.toml adc_continuous --corner tt,ss_cold,ff_hot`, the repaired build; the bench was later folded into `adc_dc`). The margin at ff_hot is small: the +0.68 is a code 8 at 0.93 mV. Most readings now fall below their due code, by up to 2.4 code at ss_cold, where the trim found at 1.2 V and 27 C is held at 1.08 V and -40 C, so the model's mean decisions rose to 8.04, 8.57 and 7.31 (with the core sweep before the change below). The power at tt rose from 17.56 to 19.19 uW: the analog supply from 5.92 to 7.26 uW, most of it the doubled trim loads on both Vernier lines, which switch at every decision, and the controller from 11.18 to 11.47 uW with the extra decisions.
 
 Lowering the replica's taps to the top plates' 0.575 V was tried and left: both comparators slowed, and T4 still read +0.54 code at trim 15 on `core_probe`, because the octave grows against the TDC step.
 
