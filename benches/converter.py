@@ -324,9 +324,9 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
 
     With separate, each input is converted from reset in an ngspice process of its own; with
     chains, a list of lists of inputs, each list is converted one input after another from
-    reset in a process of its own, and inputs is ignored. The processes run
-    side by side, at most jobs at a time if it is given. Otherwise one transient converts the
-    inputs one after another.
+    reset in a process of its own, and inputs is ignored. The processes run side by side, at
+    most jobs at a time if it is given. Otherwise one transient converts the inputs one after
+    another.
     Returns the decoded conversions, the saved vectors and the CPU seconds of each process.
     """
     workdir = pathlib.Path(workdir)
@@ -419,11 +419,3 @@ def print_fit(inputs, codes):
     print(f"offset_codes = {offset:.2f}")
     print(f"code_error_lsb = {error:.3f}")
     return error, gain, offset
-
-
-def print_model_agreement(model_rows, codes):
-    """Print the model's codes and their worst difference from the transistors' codes."""
-    for index, row in enumerate(model_rows):
-        print(f"model_code_{index} = {row[0]}")
-    difference = measure.max_code_difference([row[0] for row in model_rows], codes)
-    print(f"model_code_diff_lsb = {difference}")
