@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist layout pex layout-plot rtl synth model flow skip_table sim test review-r1 assist trace tolerance crossings plots clean
+.PHONY: all netlist layout pex layout-plot rtl synth model flow skip_table sim test review-r1 assist trace tolerance crossings converter-crossings plots clean
 
 all: netlist layout pex rtl synth model flow
 
@@ -63,6 +63,11 @@ tolerance: all
 CROSSING_BENCHES := sample_switch_stress dac_settle vcm_divider_dc comparator_delay tdc_codes clock_gate_timing
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_low,ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/signoff/crossings
+
+# the whole converter at each crossing of the supply and temperature ranges, each process with
+# its sign-off passives and the trim found at 1.2 V and 27 C held, outside CI
+converter-crossings: all
+	signoff sim signoff/adc.toml adc_dc --corner tt,ss_cold,ff_hot --at vdd=1.08,1.32 --at temp=-40,85 -j 3 --out build/signoff/converter_crossings
 
 # datasheet curves from the model benches: the core's decision time and TDC code at the three
 # corners, the model's spectrum, code density and decisions

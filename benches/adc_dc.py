@@ -13,8 +13,9 @@ LSB = 1.0 / 512
 # about -90%, -45%, 0, +45% and +90% of full scale, each between code edges
 INPUTS_LSB = [-460.3, -230.4, 0.4, 230.3, 460.4]
 
-# six more inputs at tt, in volts, where the converter strayed furthest from its line when the
-# TDC misread small residues (design notes, TDC read small residues past its guard)
+# six more inputs with tt at 1.2 V and 27 C, in volts, where the converter strayed furthest from
+# its line when the TDC misread small residues (design notes, TDC read small residues past its
+# guard)
 INPUTS_TT_V = [-0.75, -0.6, -0.3, -0.2, 0.3, 0.6]
 
 # Each chain is one ngspice process that converts its inputs one after another, the first from
@@ -36,7 +37,8 @@ def main(jobs=None, trim_workers=1, separate=False):
     chains = CHAINS
     if separate:
         chains = [[index] for index in range(len(inputs))]
-    elif settings["process"] == "tt":
+    elif (settings["process"] == "tt" and settings["vdd"] == core.TRIM_VDD
+          and settings["temp"] == core.TRIM_TEMP):
         inputs += INPUTS_TT_V
         chains = CHAINS + CHAINS_TT
     vtop = settings["vref"] / 16

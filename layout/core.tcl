@@ -119,13 +119,13 @@ array set dev {
   XM89 {p 1 0.13 1 DONEB DONEI VDD}
   XM90 {n 0.5 0.13 1 DONE DONEB VSS}
   XM91 {p 1 0.13 1 DONE DONEB VDD}
-  XM92 {n 12.3 0.13 2 CK INP CK}
-  XM93 {n 12.3 0.13 2 CK INN CK}
+  XM92 {n 20.1 0.13 3 CK INP CK}
+  XM93 {n 20.1 0.13 3 CK INN CK}
 }
 
 # MIM capacitors: W, L (um), top plate, bottom plate
 array set mim {
-  XC1 {20 20 TC VSS}
+  XC1 {26 26 TC VSS}
 }
 
 # rows from top to bottom, each listed left to right, a number being a gap in um; a flipped
@@ -1322,7 +1322,7 @@ proc tdc_label {net layer x y index} {
 }
 
 # draw the cells
-foreach {name imbalance} {tdc_stage_wide 0.36 tdc_stage_narrow 0.15 tdc_stage_lead 0.2} {
+foreach {name imbalance} {tdc_stage_wide 0.36 tdc_stage_narrow 0.15 tdc_stage_lead 0.46} {
   tdc_cell $name line $stage_width [tdc_stage_devices $imbalance] $stage_tracks $stage_spines \
     {SG m left SGN m right} $stage_extras
 }
