@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist layout pex layout-plot rtl synth model flow skip_table sim test review-r1 assist trace tolerance crossings converter-crossings plots clean
+.PHONY: all netlist layout pex layout-plot rtl synth model flow skip_table sim test review-r1 assist trace tolerance crossings converter-crossings converter-crossings-low-hot converter-crossings-low-cold converter-crossings-high-hot plots clean
 
 all: netlist layout pex rtl synth model flow
 
@@ -64,10 +64,21 @@ CROSSING_BENCHES := sample_switch_stress dac_settle vcm_divider_dc comparator_de
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_low,ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/signoff/crossings
 
-# the whole converter at each crossing of the supply and temperature ranges, each process with
-# its sign-off passives and the trim found at 1.2 V and 27 C held, outside CI
-converter-crossings: all
-	signoff sim signoff/adc.toml adc_dc --corner tt,ss_cold,ff_hot --at vdd=1.08,1.32 --at temp=-40,85 -j 3 --out build/signoff/converter_crossings
+# the whole converter at the crossings of the supply and temperature ranges that no row runs,
+# each process with its sign-off passives and the trim found at 1.2 V and 27 C held (the rows run
+# ss at 1.08 V -40 C, ff at 1.32 V 85 C and every process at 1.32 V -40 C); outside CI, and
+# make -j 3 runs the three groups side by side
+CROSSINGS_OUT := build/signoff/converter_crossings
+converter-crossings: converter-crossings-low-hot converter-crossings-low-cold converter-crossings-high-hot
+
+converter-crossings-low-hot: all
+	signoff sim signoff/adc.toml adc_dc --corner tt,ss_cold,ff_hot --at vdd=1.08 --at temp=85 -j 3 --out $(CROSSINGS_OUT)/low_hot
+
+converter-crossings-low-cold: all
+	signoff sim signoff/adc.toml adc_dc --corner tt,ff_hot --at vdd=1.08 --at temp=-40 -j 2 --out $(CROSSINGS_OUT)/low_cold
+
+converter-crossings-high-hot: all
+	signoff sim signoff/adc.toml adc_dc --corner tt,ss_cold --at vdd=1.32 --at temp=85 -j 2 --out $(CROSSINGS_OUT)/high_hot
 
 # datasheet curves from the model benches: the core's decision time and TDC code at the three
 # corners, the model's spectrum, code density and decisions

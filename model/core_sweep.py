@@ -133,7 +133,9 @@ def deck_text(header, netlist, plan, vdd, temp, vref, top_cm):
         # gear at 1e-3 stopped there on a timestep too small at the replica's input
         "option reltol=1e-3 method=trap",
         "save v(ck_cmp) v(xcore.stop) v(xcore.start) v(dec) " + " ".join(f"v(t{k})" for k in range(1, 9)),
-        f"tran 0.5n {stop:.6g} uic",
+        # a 0.2 ns largest step: with none, trapezoidal integration stopped on a timestep too
+        # small in a TDC latch (sa4) at ff_hot, 5 ns into the fifth decision of the short sweep
+        f"tran 0.5n {stop:.6g} 0 0.2n uic",
         "rusage totiter",
         "wrdata sweep.txt v(ck_cmp) v(xcore.stop) v(xcore.start) v(dec) "
         + " ".join(f"v(t{k})" for k in range(1, 9)),
