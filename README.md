@@ -26,35 +26,36 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 
 | figure | limit | measured | corner | from | run |
 |---|---|---|---|---|---|
-| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.309 LSB | tt | extracted core | `signoff sim signoff/adc.toml adc_dc --corner tt,ss_cold,ff_hot`, this build |
-| code error at five DC inputs (code_error) | at most 2 LSB | 0.107 / 0.304 LSB | ss_cold / ff_hot | extracted core | the same runs |
-| code error in continuous conversion, eleven inputs, ten of them in chains of two in which the second conversion follows the first (code_error_continuous) | at most 2 LSB | 0.472 LSB (0.107 / 0.304 LSB at the five inputs) | tt (ss_cold / ff_hot) | extracted core | `signoff sim signoff/adc.toml adc_dc --corner tt,ss_cold,ff_hot`, this build |
-| largest TDC reading above the code due to the top-plate residue, every decision of those conversions (tdc_guard) | at most 0.75 code | -0.03 / -0.69 / +0.27 code | tt / ss_cold / ff_hot | extracted core | the same runs |
-| model against transistor codes at those inputs (model_agreement_continuous) | at most 1 LSB | 0 / 1 / 0 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
-| input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0629 / 1.0742 / 1.0503 V | tt / ss_cold / ff_hot | extracted core | the same runs |
-| model against transistor codes at the five inputs (model_agreement) | at most 1 LSB | 0 / 1 / 0 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
-| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 0.828 mV worst of 60 samples (ff_hot) | tt, ss_cold, ff_hot | extracted comparator, schematic arrays and divider | CI on a clean clone of this build |
-| SNDR, 10 kHz at -1 dBFS (sndr) | at least 56 dB over 10 samples | 56.84 / 57.45 / 56.03 dB worst | tt / ss_cold / ff_hot | model | CI on a clean clone of this build |
-| DNL, code density (dnl) | at most 0.9 LSB over 20 samples | 0.457 LSB worst | tt | model | CI on a clean clone of this build |
-| missing codes (missing_codes) | 0 | 0 in every sample | tt | model | the same run |
-| mean decisions over 4,096 uniform inputs, trim held (decisions) | below 9.5 (stretch 8.5) | 7.58 / 8.53 / 7.62 (stretch missed at ss_cold) | tt / ss_cold / ff_hot | model | CI on a clean clone of this build |
-| power at tt (power) | at most 20 uW | 19.19 uW (analog supply 7.26, reference 0.46, controller 11.47) | tt | extracted core, schematic leaves, OpenSTA on the routed controller | CI on a clean clone of this build |
+| code error at five DC inputs, tt alone (converts_tt) | at most 2 LSB | 0.444 LSB | tt | extracted core | CI on a clean clone of this build |
+| code error at five DC inputs (code_error) | at most 2 LSB | 0.309 / 0.341 LSB | ss_cold / ff_hot | extracted core | the same runs |
+| code error at five DC inputs at 1.32 V and -40 C, each process with its sign-off passives, trim found at 1.2 V and 27 C held (code_error_cold_high_supply) | at most 2 LSB | 0.490 / 0.309 / 0.490 LSB, largest reading +0.34 / +0.20 / +1.17 code above the due code | tt / ss / ff at 1.32 V, -40 C | extracted core | the same CI |
+| code error in continuous conversion, eleven inputs, ten of them in chains of two in which the second conversion follows the first (code_error_continuous) | at most 2 LSB | 0.501 LSB (0.309 / 0.341 LSB at the five inputs) | tt (ss_cold / ff_hot) | extracted core | the same CI |
+| largest TDC reading above the code due to the top-plate residue, every decision of those conversions (tdc_guard) | at most 0.75 code | +0.51 / +0.19 / +0.85 code | tt / ss_cold / ff_hot | extracted core | the same runs |
+| model against transistor codes at those inputs (model_agreement_continuous) | at most 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
+| input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0551 / 1.0678 / 1.0409 V | tt / ss_cold / ff_hot | extracted core | the same runs |
+| model against transistor codes at the five inputs (model_agreement) | at most 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
+| residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 1.578 mV worst of 60 samples (ff_hot) | tt, ss_cold, ff_hot | extracted comparator, schematic arrays and divider | CI on a clean clone of this build |
+| SNDR, 10 kHz at -1 dBFS (sndr) | at least 56 dB over 10 samples | 57.16 / 58.27 / 56.12 dB worst | tt / ss_cold / ff_hot | model | CI on a clean clone of this build |
+| DNL, code density (dnl) | at most 0.9 LSB over 20 samples | 3.44 LSB worst, in one die (sample 1); at most 0.49 LSB in the other 19 (listed) | tt | model | CI on a clean clone of this build |
+| missing codes (missing_codes) | 0 | 2 in sample 1, none in the other 19 (listed) | tt | model | the same run |
+| mean decisions over 4,096 uniform inputs, trim held (decisions) | below 9.5 (stretch 8.5) | 7.82 / 7.84 / 7.51 | tt / ss_cold / ff_hot | model | CI on a clean clone of this build |
+| power at tt (power) | at most 20 uW | 16.43 uW (analog supply 4.73, reference 0.46, controller 11.24) | tt | extracted core, schematic leaves, OpenSTA on the routed controller | CI on a clean clone of this build |
 | controller bench failures (logic_bench) | 0 | 0 of 50 checks | none | RTL around the real-number model with ideal blocks (`tests/cases/model_ideal.txt`) | `python3 tests/logic/run_logic.py` |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | none | RTL, Icarus | `python3 tests/logic/run_logic.py` |
-| controller flow violations, setup and hold slack (flow_violations, flow_setup_slack, flow_hold_slack) | 0, at least 0 ns, at least 0 ns | 0, 193.86 ns, 0.198 ns | slow and fast libraries, 5 % derate | routed controller | `make flow` and `signoff sim signoff/adc.toml flow`, this build |
-| comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.492 / 0.365 / 0.665 mV | tt / ss_cold / ff_hot | .noise estimate of both stages, timed by the extracted comparator | `signoff sim signoff/comparator.toml comparator_noise`, this build (listed at ff_hot) |
-| TDC threshold spacing (tdc_spacing, threshold_spacing row) | at most 0.25 code | 0.065 / 0.054 / 0.042 code | tt / ss_cold / ff_hot | extracted TDC | CI on a clean clone of this build (`signoff run signoff/tdc.toml`) |
-| array scale (dac_gain): unit step, top-plate parasitic, tracking gain | | 1.7481 / 1.7630 / 1.7305 mV, 11.73 / 10.79 / 12.87 % (the common-mode units included), 0.8418 / 0.8405 / 0.8436 | tt / ss_cold / ff_hot | schematic arrays and switches, extracted comparator | `signoff sim signoff/adc.toml dac_gain`, this build |
-| TDC reading error with the model's own trim held, T2 to T8 both signs, in DAC LSB, in the model's core sweep, top plates driven through 2 kohm at their common mode after sampling | the plan's ±0.5 code | -0.51 / -1.02 / -0.77 code worst | tt / ss_cold / ff_hot | model's core sweep on the extracted core | `signoff sim signoff/adc.toml model_decisions`, this build (listed) |
-| untrimmed comparator offset sigma | the plan's 2 mV | 1.26 / 1.17 / 1.42 mV over 20 samples | tt / ss_cold / ff_hot | extracted comparator | `comparator_offset`, an earlier build (the comparator is unchanged) |
-| comparator kick on the top plates, rising / falling edge | the plan's 2 mV | +0.28/-1.26, -0.36/-0.84, +1.31/-1.90 mV | tt / ss_cold / ff_hot | extracted comparator | `comparator_kick`, an earlier build (the comparator is unchanged) |
-| CPU time of one transistor conversion | the plan's 90 s | 355 to 484 s in the adc_dc runs of this build, the three corners run together | tt, ss_cold, ff_hot | extracted core | `signoff sim signoff/adc.toml adc_dc --corner tt,ss_cold,ff_hot`, this build |
+| controller flow violations, setup and hold slack (flow_violations, flow_setup_slack, flow_hold_slack) | 0, at least 0 ns, at least 0 ns | 0, 193.86 ns, 0.198 ns | slow and fast libraries, 5 % derate | routed controller | CI on a clean clone of this build |
+| comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.397 / 0.206 / 0.622 mV | tt / ss_cold / ff_hot | .noise estimate of both stages, timed by the extracted comparator | CI on a clean clone of this build (`signoff run signoff/comparator.toml`; listed at ff_hot) |
+| TDC threshold spacing (tdc_spacing, threshold_spacing row) | at most 0.25 code | 0.060 / 0.056 / 0.049 code | tt / ss_cold / ff_hot | extracted TDC | CI on a clean clone of this build (`signoff run signoff/tdc.toml`) |
+| array scale (dac_gain): unit step, top-plate parasitic, tracking gain | | 1.7366 / 1.7526 / 1.7175 mV, 12.47 / 11.44 / 13.72 % (the common-mode units included), 0.8428 / 0.8413 / 0.8446 | tt / ss_cold / ff_hot | schematic arrays and switches, extracted comparator | dac_gain in the model runs of the same CI |
+| TDC reading error with the model's own trim held, T2 to T8 both signs, in DAC LSB, in the model's core sweep, top plates driven through 2 kohm at their common mode after sampling | the plan's ±0.5 code | -0.65 / -2.48 / -1.61 code worst | tt / ss_cold / ff_hot | model's core sweep on the extracted core | `signoff sim signoff/adc.toml model_decisions` (`make plots`), this build (listed) |
+| untrimmed comparator offset sigma | the plan's 2 mV | 1.69 mV over 20 samples at tt; the runs at ss_cold and ff_hot were stopped unfinished | tt / ss_cold / ff_hot | extracted comparator | `signoff sim signoff/adc.toml comparator_offset --samples 20`, this build |
+| comparator kick on the top plates, rising / falling edge | the plan's 2 mV | -1.82/+0.08, -1.06/-0.98, -1.80/+0.59 mV; on the schematic -3.46/+1.21, -2.94/-0.09, -2.97/+1.52 mV | tt / ss_cold / ff_hot | extracted comparator; schematic | `signoff sim signoff/adc.toml comparator_kick` with and without `--schematic`, this build |
+| CPU time of one transistor conversion | the plan's 90 s | 353 to 1077 s in the adc_dc runs of the CI of this build | tt, ss_cold, ff_hot, and 1.32 V -40 C | extracted core | the same CI |
 
 The comparator and TDC blocks have figures of their own, listed with their benches in `doc/design_review.rst` and `doc/design_notes.md`. The first converter runs, before the fixes in `doc/design_notes.md`, gave 5.9 LSB at tt.
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the machine, which the project needs but does not contain. `signoff run signoff/adc.toml` runs every bench at the locked corners and holds each figure to the locked limits in `signoff/adc.limits.toml`, with two planted faults (the skip table's bound one code short, caught by the controller's bench, and the replica comparator wired to the trim levels, caught by the model's decisions), `signoff run signoff/comparator.toml` checks the drawn comparator (DRC, LVS, extraction, its input-noise row and a planted layout fault), and `signoff run signoff/tdc.toml` checks the drawn TDC (DRC, LVS, extraction, its threshold-spacing row and a planted circuit fault). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
+The project is judged by `signoff`, a sign-off command installed on the machine, which the project needs but does not contain. `signoff run signoff/adc.toml` runs every bench at the locked corners and holds each figure to the locked limits in `signoff/adc.limits.toml`, with two planted faults (the skip table's bound one code short, caught by the controller's bench, and the replica comparator wired to the trim levels, which the model's decisions row no longer catches on this build, listed in `signoff/pending`), `signoff run signoff/comparator.toml` checks the drawn comparator (DRC, LVS, extraction, its input-noise row and a planted layout fault), and `signoff run signoff/tdc.toml` checks the drawn TDC (DRC, LVS, extraction, its threshold-spacing row and a planted circuit fault). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -71,6 +72,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | `make trace` | the residue before every decision of four inputs against its TDC code, at ss_cold and ff_hot |
 | `make tolerance` | one conversion at the committed reltol and at 1e-4, at each corner |
 | `make crossings` | each block's shortest bench at ss 1.08 V -40 C, ff 1.08 V 85 C, ss with fast passives and ff with slow passives (`benches/crossings.toml`) |
+| `make converter-crossings` | `adc_dc` at the seven crossings of the supply and temperature ranges that no row runs (tt at 1.08 V and -40 C, 1.08 V and 85 C and 1.32 V and 85 C; ss at 1.08 V and 85 C and 1.32 V and 85 C; ff at 1.08 V and -40 C and 1.08 V and 85 C), each process with its sign-off passives and the trim found at 1.2 V and 27 C held; `make -j 3` runs its three groups side by side |
 | `make flow` | the kit's stock OpenROAD flow for `sar_ctrl` at the slow and fast corners (`flow/route.sh`), results in `build/flow/` |
 | `make plots` | the datasheet's curves in `doc/`: model_decisions at the three corners (decision time, TDC code, decisions histogram), model_sndr and model_linearity at tt without mismatch (spectrum, DNL and INL), drawn by `benches/plot_datasheet.py` |
 
@@ -110,13 +112,13 @@ The codes found for the nominal die of each process, at 1.2 V and 27 C, held at 
 
 | process | TRIM_CMP | TRIM_TDC | run |
 |---|---|---|---|
-| tt | 1 | 9 | `adc_dc` at tt on the extracted core, this build |
-| ss | 1 | 5 | `adc_dc` at ss_cold on the extracted core, this build |
-| ff | 1 | 13 | `adc_dc` at ff_hot on the extracted core, this build |
+| tt | -4 | 9 | `adc_dc` at tt on the extracted core, CI on a clean clone of this build |
+| ss | -3 | 5 | `adc_dc` at ss_cold on the extracted core, the same CI |
+| ff | -5 | 11 | `adc_dc` at ff_hot on the extracted core, the same CI |
 
-These codes are found on `core_probe`, which holds the top plates at 0.6 V through 1 Mohm and clocks the core from a bench buffer; there the 16 TDC codes span about 1.5 TDC steps and the ff code lies two codes below the end of the range. A tester has only the macro's pins. On the whole macro with the ff process at 1.2 V and 27 C (extracted comparator and TDC, `rtl/sar_ctrl.sv` by d_cosim, TRIM_CMP 1, CLK at 2 MHz through sg13g2_buf_2, ±11.0 mV at the pins for 9.28 mV on the top plates, FIRST_TDC of the second of two conversions; a run outside the project's benches) the positive sign clears T4 at code 13, but the negative sign only at code 15, the last code. A tester therefore finds the end of the range with the ff process, and a slower ff die has no code left. With the shipped 13 the negative sign reads those residues one code small, which costs decisions, not codes.
+These codes are found on `core_probe`, which holds the top plates at 0.6 V through 1 Mohm and clocks the core from a bench buffer; there the 16 TDC codes span about 1.5 TDC steps, and the three processes' codes lie four codes or more from either end of the range. A tester has only the macro's pins. On the build before this one, a run on the whole macro outside the project's benches found the ff process's negative sign clearing T4 two codes later than on `core_probe`; that run was not repeated on this build.
 
-The model benches run the same procedure on the real-number model as a tester would, with the model's noise on and a majority of 101 decisions a probe (`model/run.py`). model_decisions does it for 20 model dies and the nominal die at 1.2 V and 27 C; model_sndr and model_linearity trim each mismatch sample at its corner, since their rows do not hold the trim. The model's TDC codes differ from the table above (2, 0 and 9 with the tt, ss and ff processes in model_decisions, CI of this build), which is listed with the TDC's reading error.
+The model benches run the same procedure on the real-number model as a tester would, with the model's noise on and a majority of 101 decisions a probe (`model/run.py`). model_decisions does it for 20 model dies and the nominal die at 1.2 V and 27 C; model_sndr and model_linearity trim each mismatch sample at its corner, since their rows do not hold the trim. For the nominal die the model finds TRIM_CMP -2 and TRIM_TDC 10, 6 and 11 with the tt, ss and ff processes (model_decisions, `make plots` on this build), within a code or two of the table above.
 
 The same codes are in `trim/codes.toml`, from which `power`, `review_r1`, `assist_compare`, `converter_trace` and `tolerance_check` take the trim pins as fixed test conditions rather than repeating the search.
 
@@ -132,7 +134,7 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 
 | bench | purpose | rows | measured time |
 |---|---|---|---|
-| adc_dc | trim search at 1.2 V and 27 C (15 probes, one at a time), then the five DC inputs (eleven at tt) on the whole transistor converter, all but one in chains of two, each chain one ngspice process whose second conversion follows its first as in continuous operation, with the TDC reading of every decision held against the residue on the top plates, then the model at the same inputs and trim, noise off | converts_tt, code_error, input_range, model_agreement, code_error_continuous, tdc_guard, model_agreement_continuous | 355 to 484 s of CPU a conversion, six chains at tt and three at ss_cold and ff_hot side by side, 22 to 24 minutes of wall time a corner with the three corners run together (this build) |
+| adc_dc | trim search at 1.2 V and 27 C (15 probes, one at a time), then the five DC inputs (eleven with tt at 1.2 V and 27 C) on the whole transistor converter, at each corner and with each process at 1.32 V and -40 C, all but one in chains of two, each chain one ngspice process whose second conversion follows its first as in continuous operation, with the TDC reading of every decision held against the residue on the top plates, then the model at the same inputs and trim, noise off | converts_tt, code_error, code_error_cold_high_supply, input_range, model_agreement, code_error_continuous, tdc_guard, model_agreement_continuous | 353 to 1077 s of CPU a conversion in the CI of this build, six chains at tt and three elsewhere, side by side |
 | core_offset | trim search at 1.2 V and 27 C and residual offset at the corner on the two comparators and the arrays, one ngspice process per sample, skipping probes whose sign an earlier one implies | offset_trimmed | 8 to 13 simulated probes a sample, 20 samples at each corner; 14 to 31 s of CPU a sample (`signoff sim signoff/adc.toml core_offset --samples 3` at tt and the nominal dies at ss_cold and ff_hot, this build) |
 | power | two whole conversions with the shipped trim for supply and reference power, and OpenSTA on the routed controller with its parasitics at their activity | power | two conversions of 6 to 7 CPU-min each, run side by side, then OpenSTA in seconds |
 | model_sndr | the blocks the model takes its parameters from (dac_gain, comparator_noise and the unit capacitor, shared by the runs at a corner, and a 12-decision core sweep on the sample's devices), the trim procedure on the model die with noise on, then a coherent 10 kHz tone at -1 dBFS of 4,096 samples | sndr | 49 s of CPU a run at tt that reads the shared blocks, 101 s for the run that simulates them (this build), 30 runs in all |
@@ -143,11 +145,13 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 | dac_gain (block, run by the model benches and adc_dc) | the array's unit step, weights and parasitic from one .ac in hold, and the tracking gain and pedestal from one transient of the sampling path | | 24 to 29 s of CPU, once a corner in a sign-off run |
 | comparator_noise (in `signoff/comparator.toml`) | .noise estimate of both stages, the latch referred through the first stage's gain, timed by the extracted comparator | input_noise | about 9 s of CPU at each corner |
 
-A whole CI run on a clean clone of commit da8d076, which holds this build's circuits and benches (`HOME` empty, `CI=true`, 2026-12-25; SIGNOFF OPEN for the comparator with only its listed noise row failing, SIGNOFF PASS for the TDC and the converter), took 52.5 minutes on this 8-core machine and 300 core-minutes of CPU (user and system time of `.ci/run` and all its children, from `/usr/bin/time -v`), against the 180 core-minutes that a 2-core machine needs to finish within its 120 minutes. adc_dc's 21 transistor conversions took 133 core-minutes of it and power's two conversions 14; the overrun is listed in `signoff/pending` (ci_cpu). The build before took 1 h 59 min and 795 core-minutes, and the CI that judged it was stopped at 120 minutes (design notes, CI stopped at its time limit). Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
+A whole CI run on a clean clone of commit 66155bd, which holds this build's circuits and benches (`HOME` empty, `CI=true`, 2026-12-26, with other runs beside it; SIGNOFF OPEN for the comparator with its listed noise row, SIGNOFF PASS for the TDC, and SIGNOFF FAIL for the converter on the rows tdc_guard, dnl and missing_codes and on the planted replica fault, all four now listed, so `.ci/run` exited 2), took 89.7 minutes on this 8-core machine and 513 core-minutes of CPU (user and system time of `.ci/run` and all its children, from `/usr/bin/time -v`), against the 180 core-minutes that a 2-core machine needs to finish within its 120 minutes; the overrun is listed in `signoff/pending` (ci_cpu). adc_dc's 36 transistor conversions are most of it; the row at 1.32 V and -40 C added 15 of them. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench once on an earlier build, before the common-mode units, the stiffer replica taps and the TDC's wider trim, and was not rerun since, at four corners that the sign-off corners do not reach. Every block worked at each of them. The TDC's reading error misses ±0.5 code at three of them: at ff with 1.08 V and 85 C the trim found at 1.2 V and 27 C sits at the end of its range, and with ss transistors and bcs passives the comparator's octave grows to 1.33 ns (its tail charge is set by a MIM); the TDC step at that corner was not measured. Both are listed in `signoff/pending`.
+The rows run the converter at the three sign-off corners and, for code_error_cold_high_supply, with each process at 1.32 V and -40 C. `make converter-crossings` runs it at the seven other crossings of the supply and temperature ranges. On this build it was started beside the CI and stopped for time before any of its conversions ended, so none of the seven has a figure yet (`make -j3 converter-crossings`, 2026-12-26); they are listed in `signoff/pending` (crossings).
+
+`make crossings` ran each block's shortest bench once on an earlier build, before the common-mode units, the stiffer replica taps, the TDC's wider trim and the comparator's larger tail capacitor, and was not rerun since, at four corners that the sign-off corners do not reach. Every block worked at each of them. The TDC's reading error missed ±0.5 code at three of them: at ff with 1.08 V and 85 C the trim found at 1.2 V and 27 C sat at the end of its range, and with ss transistors and bcs passives the comparator's octave grew to 1.33 ns; the TDC step at that corner was not measured. Both are listed in `signoff/pending`.
 
 | bench | ss, 1.08 V, -40 C | ff, 1.08 V, 85 C | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|

@@ -39,11 +39,11 @@ The codes shipped for the nominal die of each process are in `trim/codes.toml`. 
 
 | process | TRIM_CMP | TRIM_TDC | run |
 |---|---|---|---|
-| tt | 1 | 9 | `adc_dc` at tt on the extracted core, this build |
-| ss | 1 | 5 | `adc_dc` at ss_cold on the extracted core, this build |
-| ff | 1 | 13 | `adc_dc` at ff_hot on the extracted core, this build |
+| tt | -4 | 9 | `adc_dc` at tt on the extracted core, CI on a clean clone of this build |
+| ss | -3 | 5 | `adc_dc` at ss_cold on the extracted core, the same CI |
+| ff | -5 | 11 | `adc_dc` at ff_hot on the extracted core, the same CI |
 
-The same procedure run on 20 dies of the real-number model, with the model's noise on and a 101-decision majority a probe, leaves a residual offset of at most 0.18, 0.25 and 0.33 mV (sigma 0.11, 0.18 and 0.11 mV) and finds TRIM_TDC 2, 0 and 9 with the tt, ss and ff processes (model_decisions, `signoff sim` of this build). The model's core sweep reads small residues lower than the converter does, so its codes differ from the core probe's, and its ss code lies at the end of the range. Both are open.
+The same procedure run on 20 dies of the real-number model, with the model's noise on and a 101-decision majority a probe, leaves a residual offset of at most 0.10, 0.18 and 0.18 mV (sigma 0.05, 0.12 and 0.06 mV) at tt, ss_cold and ff_hot and finds TRIM_CMP -2 and TRIM_TDC 10, 6 and 11 for the nominal die with the tt, ss and ff processes (model_decisions, `make plots` on this build), within a code or two of the core probe's codes. The model's core sweep reads small residues lower than due, by up to 2.5 codes at ss_cold, which is open with the TDC's reading error.
 
 ## Figures
 
@@ -53,32 +53,33 @@ Min, Typ and Max are over the three corners. Typ is the tt figure, or the median
 |---|---|---|---|---|---|---|
 | resolution | | 10 | | bit | design | |
 | sample rate | | 100 | | kS/s | design | 2 MHz, 20 cycles |
-| full-scale input at the pins, differential | 1.050 | 1.063 | 1.074 | V | extracted core | adc_dc's best-fit line, input_range |
-| code size at the pins | 2.053 | 2.077 | 2.098 | mV | extracted core | the same runs |
-| code error after best-fit gain and offset, five DC inputs | 0.107 | 0.309 | 0.304 | LSB | extracted core | adc_dc |
-| code error after best-fit gain and offset, eleven inputs at tt and five at ss_cold and ff_hot, all but one in chains of two in which the second conversion follows the first | 0.107 | 0.472 | 0.304 | LSB | extracted core | adc_dc, code_error_continuous |
-| largest TDC reading above the code due to the residue, every decision of those conversions | -0.69 | -0.03 | +0.27 | code | extracted core | adc_dc (guard 0.75 code) |
-| model against transistor codes at the same inputs | | 0 | 1 | LSB | model and extracted core | adc_dc |
-| model against transistor codes at every input of those conversions | | 0 | 1 | LSB | model and extracted core | adc_dc |
-| SNDR, 10 kHz at -1 dBFS, 10 samples a corner | 56.03 | 57.41 | 58.37 | dB | model | model_sndr |
-| DNL, 20 samples | | | 0.457 | LSB | model | model_linearity, tt |
-| INL, 20 samples | | | 0.727 | LSB | model | model_linearity, tt |
-| missing codes | | 0 | 0 | | model | model_linearity, tt |
-| mean comparator decisions, trim held | 7.62 | 7.58 | 8.53 | | model | model_decisions |
+| full-scale input at the pins, differential | 1.041 | 1.0551 | 1.068 | V | extracted core | adc_dc's best-fit line, input_range |
+| code size at the pins | 2.036 | 2.062 | 2.087 | mV | extracted core | the same runs |
+| code error after best-fit gain and offset, five DC inputs | 0.309 | 0.444 | 0.444 | LSB | extracted core | adc_dc |
+| code error after best-fit gain and offset, five DC inputs at 1.32 V and -40 C, trim held | 0.309 | 0.490 | 0.490 | LSB | extracted core | adc_dc, code_error_cold_high_supply (tt, ss and ff processes) |
+| code error after best-fit gain and offset, eleven inputs at tt and five at ss_cold and ff_hot, all but one in chains of two in which the second conversion follows the first | 0.309 | 0.501 | 0.501 | LSB | extracted core | adc_dc, code_error_continuous |
+| largest TDC reading above the code due to the residue, every decision of those conversions | +0.19 | +0.51 | +0.85 | code | extracted core | adc_dc (guard 0.75 code) |
+| model against transistor codes at the same inputs | | 1 | 1 | LSB | model and extracted core | adc_dc |
+| model against transistor codes at every input of those conversions | | 1 | 1 | LSB | model and extracted core | adc_dc |
+| SNDR, 10 kHz at -1 dBFS, 10 samples a corner | 56.12 | 58.07 | 59.42 | dB | model | model_sndr |
+| DNL, 20 samples | | | 3.44 | LSB | model | model_linearity, tt (one die; 0.49 LSB in the other 19, open) |
+| INL, 20 samples | | | 3.52 | LSB | model | model_linearity, tt (one die; 0.67 LSB in the other 19) |
+| missing codes | | 0 | 2 | | model | model_linearity, tt (2 in one die of 20, open) |
+| mean comparator decisions, trim held | 7.51 | 7.82 | 7.84 | | model | model_decisions |
 | comparator residual offset after trim, 20 samples a corner | | | 0.828 | mV | extracted comparator | core_offset |
-| comparator input noise (.noise estimate) | 0.365 | 0.492 | 0.665 | mV rms | extracted comparator | comparator_noise (over 0.6 mV at ff_hot, open) |
-| comparator regeneration time constant, octave over ln 2 | 1.19 | 1.24 | 1.53 | ns | extracted core | model_decisions' core sweep |
-| TDC step | 0.748 | 0.842 | 1.086 | ns | extracted core | model_decisions' core sweep |
-| TDC reading error with the model's own trim held, T2 to T8, both signs, in the model's core sweep, top plates at their common mode after sampling | -0.77 | -0.51 | -1.02 | code | extracted core | model_decisions' core sweep (beyond ±0.5 code, open) |
+| comparator input noise (.noise estimate) | 0.206 | 0.397 | 0.622 | mV rms | extracted comparator | comparator_noise (over 0.6 mV at ff_hot, open) |
+| comparator regeneration time constant, octave over ln 2 | 1.06 | 1.10 | 1.37 | ns | extracted core | model_decisions' core sweep |
+| TDC step | 0.761 | 0.857 | 1.148 | ns | extracted core | model_decisions' core sweep |
+| TDC reading error with the model's own trim held, T2 to T8, both signs, in the model's core sweep, top plates at their common mode after sampling | -1.61 | -0.65 | -2.48 | code | extracted core | model_decisions' core sweep (beyond ±0.5 code, open) |
 | DAC unit step at the top plates | 1.7305 | 1.7481 | 1.7630 | mV | schematic array, extracted comparator | dac_gain |
 | top-plate parasitic against the array, common-mode units included | 10.79 | 11.73 | 12.87 | % | the same | dac_gain |
 | tracking gain, top plates over input | 0.8405 | 0.8418 | 0.8436 | | the same | dac_gain |
-| power at tt | | 19.19 | | uW | extracted core, routed controller | power |
-| analog supply | | 7.26 | | uW | extracted core | power |
+| power at tt | | 16.43 | | uW | extracted core, routed controller | power |
+| analog supply | | 4.73 | | uW | extracted core | power |
 | reference | | 0.46 | | uW | schematic divider | power |
-| controller | | 11.47 | | uW | OpenSTA on the routed netlist | power |
+| controller | | 11.24 | | uW | OpenSTA on the routed netlist | power |
 | VCM settling to 0.1 mV after power-up | 21.6 | 26.3 | 31.5 | us | schematic divider | vcm_settle |
-| comparator area, each of two | | 7,421 | | um2 | drawn | `build/layout/comparator.gds` |
+| comparator area, each of two | | 7,461 | | um2 | drawn | `build/layout/comparator.gds` |
 | TDC area | | 7,973 | | um2 | drawn | `build/layout/tdc.gds` (signoff run signoff/tdc.toml) |
 | controller area (cells) | | 8,729 | | um2 | routed | `make flow` |
 | controller setup and hold slack, slow and fast libraries, 5 % derate | 0.198 | | 193.86 | ns | routed | the flow bench |
@@ -107,8 +108,11 @@ The curves are drawn by `benches/plot_datasheet.py` from the runs of `make plots
 
 The items that are not met stand in `signoff/pending` with their reasons. The ones that bear on a user are these:
 
-- The SNDR's worst sample at ff_hot is 56.03 dB, 0.03 dB above the limit, where the comparator's noise estimate is 0.665 mV against its 0.6 mV design value.
-- The input common mode must be 0.6 V. The common-mode units cancel the tracking units' pull on the top plates only there, and the TDC reads about 0.3 code high for every 10 mV below it, against a guard of 0.75 code, of which a whole conversion at ff_hot already uses 0.69 code.
-- At ss_cold the TDC reads small residues up to 2.4 code lower than due with the trim found at 1.2 V and 27 C, which costs decisions but no codes.
-- VCM moves about 9 mV at the first evaluation against 1 mV, and the sample switch's largest gate stress is 1.382 V at ff_hot against 1.32 V.
+- The SNDR's worst sample at ff_hot is 56.12 dB, where the comparator's noise estimate is 0.622 mV against its 0.6 mV design value.
+- The input common mode must be 0.6 V. The common-mode units cancel the tracking units' pull on the top plates only there, and the TDC reads about 0.3 code high for every 10 mV below it, against a guard of 0.75 code, of which a whole conversion already uses 0.85 code.
+- The TDC reads small residues up to 3.4 code lower than due with the trim found at 1.2 V and 27 C, which costs decisions but no codes.
+- VCM moves 11 to 13 mV at the first evaluation against 1 mV, and the sample switch's largest gate stress is 1.382 V at ff_hot against 1.32 V.
+- One of the 20 model dies at tt (mismatch sample 1) has a DNL of 3.44 LSB with two missing codes, and at ff_hot one TDC reading ran 0.85 code above its due code against the skip table's 0.75-code guard; both are open, with their rows listed in `signoff/pending`.
+- The comparator trim's range is less than six sigma of the untrimmed offset, so a die whose offset lies beyond about 7 mV at tt keeps some offset after trim (listed as trim_range).
+- The whole converter has been simulated at five of the twelve combinations of a process with the supply's and temperature's extremes: ss at 1.08 V and -40 C and ff at 1.32 V and 85 C (the corners ss_cold and ff_hot), and 1.32 V and -40 C with each process; the seven others have no run yet (README, Crossings).
 - The rest of the analog part (arrays, switches, divider, clock gate) is simulated from its schematics with estimated wiring; only the comparator and the TDC are drawn.
