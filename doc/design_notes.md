@@ -318,8 +318,8 @@ The clean-clone CI of commit da8d076, with these changes, exited 0 in 52.5 minut
 
 At 1.32 V and -40 C the whole converter's code error was 6 to 15 LSB with each process, with TDC readings up to five codes above the due code; no bench had put a supply above 1.08 V with -40 C. The first stage's tail capacitor ran out of charge before FN and FP reached the pair's source: at the top of the supply they start higher, and at -40 C the pair stops at a lower TS. With tt at 1.32 V and -40 C, FN and FP stopped at 0.5 to 0.7 V, where at 1.2 V and 27 C they reach TS near 0.4 V, so the second-stage input devices went on holding the latch while it resolved. The decision time then grew by 1.2 to 1.7 ns an octave, against 0.87 ns at 1.2 V and 27 C, while the Vernier step, a copy of the latch without those devices, fell to 0.50 ns (`comparator_delay` and `tdc_spacing` at tt, 1.32 V and -40 C, on the build before).
 
-The tail capacitor is 26 x 26 um (20 x 20 um before), enough charge for FN and FP to reach TS at every crossing of the ranges; at 25 x 25 um the octave at 1.32 V and -40 C was still 3 % long. The larger capacitor pulls TS lower at the clock edge, which kicked the top plates by -5.7/+4.1 mV at tt, so the kick cancellers are 20.1 um in three fingers (12.3 um in two before). With those changes the worst SNDR sample at ff_hot fell from 56.03 to 55.76 dB, because the comparator's noise there rose to 0.677 mV and the cancellers added to the top-plate parasitic. The second-stage input devices' channel noise is most of the latch's share of the input noise, so they are 1.5/2.25 um (1.8/2.25 um before), which gives 0.397, 0.206 and 0.622 mV at tt, ss_cold and ff_hot (`comparator_noise`, this build). The shorter octave at 1.2 V and 27 C put T4 below the TDC trim's range, so the START line's lead cell is 0.46 um (0.2 um before). The Vernier ratio is unchanged: at 1.2 V and 27 C the octave is now shorter than the step, so small residues read low there, which costs decisions, not codes, while a shorter step would read them high with ff at 1.32 V and -40 C. At 1.32 V and -40 C the octave is now 0.50, 0.56 and 0.46 ns with tt, ss and ff against a Vernier step of 0.51, 0.62 and 0.45 ns (`comparator_delay` and `tdc_spacing`, this build), and the converter's code error there is 0.490, 0.309 and 0.490 LSB with the largest reading +0.34, +0.20 and +1.17 code above the due code (code_error_cold_high_supply, CI on a clean clone of this build); the +1.17 with ff lies past the skip table's 0.75-code guard, and the redundancy took it up there. The smaller second-stage devices and the larger capacitor cost offset: the latch's share and the untrimmed sigma rose, and the trim's range no longer covers 6 sigma (listed as comparator_latch_share and trim_range).
+The tail capacitor is 26 x 26 um (20 x 20 um before), enough charge for FN and FP to reach TS at 1.32 V and -40 C, where the charge runs shortest; at 25 x 25 um the octave there was 3 % longer than at 26 x 26 um, and the other crossings were not simulated at the block level. The larger capacitor pulls TS lower at the clock edge, which kicked the top plates by -5.7/+4.1 mV at tt, so the kick cancellers are 20.1 um in three fingers (12.3 um in two before). With those changes the worst SNDR sample at ff_hot fell from 56.03 to 55.76 dB, with the comparator's noise there at 0.677 mV (0.665 before) and the top-plate parasitic at 13.7 % (12.9 % before); how much of the fall each gave was not separated. The second-stage input devices' channel noise is most of the latch's share of the input noise, so they are 1.5/2.25 um (1.8/2.25 um before), which gives 0.397, 0.206 and 0.622 mV at tt, ss_cold and ff_hot (`comparator_noise`, this build). The shorter octave at 1.2 V and 27 C put T4 below the TDC trim's range, so the START line's lead cell is 0.46 um (0.2 um before). The Vernier ratio is unchanged: at 1.2 V and 27 C the octave is now shorter than the step, so small residues read low there, which costs decisions, not codes, while a shorter step would read them high with ff at 1.32 V and -40 C. At 1.32 V and -40 C the octave is now 0.50, 0.56 and 0.46 ns with tt, ss and ff against a Vernier step of 0.51, 0.62 and 0.45 ns (`comparator_delay` and `tdc_spacing`, this build), and the converter's code error there is 0.490, 0.309 and 0.490 LSB with the largest reading +0.34, +0.20 and +1.17 code above the due code (code_error_cold_high_supply, CI on a clean clone of this build); the +1.17 with ff lies past the skip table's 0.75-code guard, and the redundancy took it up there. The smaller second-stage devices and the larger capacitor cost offset: the latch's share and the untrimmed sigma rose, and the trim's range no longer covers 6 sigma (listed as comparator_latch_share and trim_range).
 
-The model's short core sweep then stopped at ff_hot on a timestep too small in a TDC latch, with trapezoidal integration, 5 ns into its fifth decision. It now limits the step to 0.2 ns, with which the same deck runs through.
+The model's short core sweep then stopped at ff_hot on a timestep too small in a TDC latch, with trapezoidal integration, 5 ns into its fifth decision. It now limits the step to 0.2 ns, with which the same deck runs through; what in the latch stopped the step was not traced, so this is a limit on the integration, not a cure.
 
-The CI of this build (commit 66155bd) found three rows that the build before met, none of them traced yet. At ff_hot one TDC reading ran 0.85 code above its due code, a code 8 at about 1 mV on the top plates in the last decision of the +0.78 mV input, against the skip table's 0.75-code guard (tdc_guard); the comparator's offset there, with the trim held from 1.2 V and 27 C, is the first thing to measure. At tt one model die of 20 (mismatch sample 1) reads a DNL of 3.44 LSB with two missing codes; its own trim procedure put its TDC code at 13, and across that CI's model runs the dies' TDC codes spread over the whole range, 0 to 15. All three are listed in `signoff/pending`.
+The CI of this build (commit 66155bd) failed three rows that the build before met, and the decisions row no longer catches the planted replica fault (mean decisions 8.34, 8.81 and 8.07 at tt, ss_cold and ff_hot); none of these is traced yet. At ff_hot one TDC reading ran 0.85 code above its due code, a code 8 at about 1 mV on the top plates in the last decision of the +0.78 mV input, against the skip table's 0.75-code guard (tdc_guard); the comparator's offset there, with the trim held from 1.2 V and 27 C, is the first thing to measure. At tt one model die of 20 (mismatch sample 1) reads a DNL of 3.44 LSB with two missing codes; its own trim procedure put its TDC code at 13, and across that CI's model runs the dies' TDC codes spread over the whole range, 0 to 15. All four are listed in `signoff/pending`.
