@@ -6,7 +6,8 @@ for its timing and trim (S1 to S4), the first whole-converter build from its net
 waveforms (B1 to B11), the plan revised after that build (V1 to V5), and the build with the comparator
 and TDC drawn and extracted (D1 to D9, with the notes M1 to M5 for the model and the flow), and the
 converter in continuous conversion (C1), the CI's run time (C2), the converter at the top of the
-supply and cold (C3) and the model's TDC thresholds between its sweep's points (C4). Each finding is listed with its failing case, its severity, the fix, the test or
+supply and cold (C3), the model's TDC thresholds between its sweep's points (C4) and two
+stale figures in the documents (C5). Each finding is listed with its failing case, its severity, the fix, the test or
 run that covers it and its result now. Runs are on the schematic or the extracted core, as each result
 says, and each result names the run that made it.
 
@@ -292,6 +293,12 @@ says, and each result names the run that made it.
      - refit at the die's codes, three more residues
      - model_tdc_steps
      - fixed: 0.212 code, DNL 0.461 LSB worst (20 dies, tt)
+   * - C5
+     - datasheet offset after trim and README trim step left from before the tail change
+     - low
+     - figures of this build
+     - core_offset; comparator_drift
+     - fixed: 1.578 mV (ff_hot); 0.22, 0.17, 0.28 mV a code
    * - M1
      - no bench gave the model the array's gain, so the agreement would have been circular
      - high

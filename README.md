@@ -89,7 +89,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | CLK | in | 2 MHz conversion clock |
 | RST_N | in | asynchronous reset, active low; the controller restarts at cycle 0 |
 | ASSIST_EN | in | 1 for the time assist, 0 for all eleven decisions |
-| TRIM_CMP[5:0] | in | comparator offset trim, two's complement, about 0.34 mV a code at tt (0.27 mV at ss_cold, 0.37 mV at ff_hot) on the extracted cell with the trim levels fed stiffly; on the divider's taps in the macro the step is smaller; a larger code makes FIRST_SIGN = 1 more likely |
+| TRIM_CMP[5:0] | in | comparator offset trim, two's complement, about 0.22 mV a code at tt (0.17 mV at ss_cold, 0.28 mV at ff_hot) on the extracted cell with the trim levels fed stiffly; on the divider's taps in the macro the step is smaller; a larger code makes FIRST_SIGN = 1 more likely |
 | TRIM_TDC[3:0] | in | TDC offset delay on START; a larger code reads the residue as larger |
 | CODE[9:0] | out | offset-binary result, updated at cycle 14 |
 | EOC | out | high for the cycle in which CODE changes |

@@ -66,7 +66,7 @@ Min, Typ and Max are over the three corners. Typ is the tt figure, or the median
 | INL, 20 samples | | 0.395 | 0.633 | LSB | model | model_linearity, tt |
 | missing codes, 20 samples | | 0 | 0 | | model | model_linearity, tt |
 | mean comparator decisions, trim held | 7.51 | 7.82 | 7.84 | | model | model_decisions |
-| comparator residual offset after trim, 20 samples a corner | | | 0.828 | mV | extracted comparator | core_offset |
+| comparator residual offset after trim, 20 samples a corner | | | 1.578 | mV | extracted comparator | core_offset (ff_hot) |
 | comparator input noise (.noise estimate) | 0.206 | 0.397 | 0.622 | mV rms | extracted comparator | comparator_noise (over 0.6 mV at ff_hot, open) |
 | comparator regeneration time constant, octave over ln 2 | 1.06 | 1.10 | 1.37 | ns | extracted core | model_decisions' core sweep |
 | TDC step | 0.761 | 0.857 | 1.148 | ns | extracted core | model_decisions' core sweep |
