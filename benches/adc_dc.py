@@ -69,7 +69,7 @@ def main(jobs=None, trim_workers=1, separate=False):
 
         # the model at the same inputs, trim and corner, from the corner's block runs and its
         # own core sweep; the transistor runs are noise-free, so the model's noise is off
-        parameters, _, _ = model_bench.characterised(settings, trim_cmp, trim_tdc, plan="short",
+        parameters, _, _ = model_bench.characterised(settings, trim_cmp, trim_tdc, full=False,
                                                      noise_on=False, draw=False)
         model_rows = model_run.convert(settings["dir"], parameters, inputs, trim_cmp, trim_tdc)
     except (SimulationError, RuntimeError, ValueError) as error:

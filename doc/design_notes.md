@@ -269,13 +269,11 @@ The replica's overdrive is VREF/16, 62.5 mV at the top plates, while the skip ta
 
 The synthesised controller was estimated at 6.13 uW at tt. Routed, with its clock tree, the result flops that replace the latches and the flow's parasitics, it takes 11.30 uW (flops 7.45, clock tree 2.10, logic 1.75 uW; OpenSTA on the routed netlist with the gate-level replay's activity). The kit's default clock tree of 30 sg13g2_buf_16 had taken 11.6 uW alone; small buffers with a 60 um buffer distance give 21 sg13g2_buf_2. The 19 result flops cost about 2.2 uW against latches, which a clock gate could recover, but the platform marks sg13g2_lgcp_1 as not to be used. The converter's power row still holds with about 17.3 uW at tt.
 
-## Model dies: the trim from a short sweep, the conversions from a sweep at the die's codes
+## Model dies: the trim and the conversions from one short sweep
 
-model_sndr and model_linearity trim each mismatch die on the model, as a tester would, and then convert on it. Both steps took their model from one 12-decision core sweep at the shipped codes: 0.35, 2.0, 11.3 and 64 LSB of VREF/512 a sign, and one decision a sign at a second code of each trim. At tt, mismatch sample 1 then read a DNL of 3.44 LSB with two missing codes (CI on a clean clone of commit 66155bd). The model's decision time between 11.3 and 64 LSB was a straight line in log2 of the overdrive, and its TDC trim delay and thresholds were bounded by a few integer codes, so at the die's codes, 1/13, it put T2 at 32.7 and 38.8 LSB for the two signs, where the core on the same devices and codes steps between 20.7 and 24.7 and between 24.7 and 29.3 LSB. That is at least 0.40 code beyond the core, and for both signs past the skip table's bound for code 2 (35.2 DAC LSB, 31.3 LSB of VREF/512), which the core's steps lie below (`signoff sim signoff/adc.toml model_linearity --corner tt --samples 2` with the check below, on commit 7f7206c).
+model_sndr and model_linearity trim each mismatch die on the model, as a tester would, and then convert on it, both from one 12-decision core sweep at the shipped codes: 0.35, 2.0, 11.3 and 64 LSB of VREF/512 a sign, and one decision a sign at a second code of each trim. At tt, mismatch sample 1 reads a DNL of 3.44 LSB with two missing codes (CI on a clean clone of commit 66155bd). The model's decision time between 11.3 and 64 LSB is a straight line in log2 of the overdrive, and its TDC trim delay and thresholds are bounded by a few integer codes. At the die's codes, 1/13, the model puts T2 at 32.7 and 38.8 LSB for the two signs, where the core on the same devices and codes steps between 20.7 and 24.7 and between 24.7 and 29.3 LSB: at least 0.40 code beyond the core, and for both signs past the skip table's bound for code 2 (35.2 DAC LSB, 31.3 LSB of VREF/512), which the core's steps lie below (a check that runs the core at the die's codes at 16 residues from 17.4 to 58.7 LSB against the model's first decision on a fine grid, `signoff sim signoff/adc.toml model_linearity --corner tt --samples 2` on commit 7f7206c with the check added).
 
-The short sweep now only trims the die. The model that converts is fitted again from a 14-decision sweep at the die's own codes, with 22.6, 32 and 45.3 LSB added, and keeps the first fit's trim step and trim delay, which no longer act at those codes. Two other ways were run on the first six dies at tt (scratch runs of the same bench): the three residues added to the sweep at the shipped codes (18 decisions, no second sweep) left the model's code-2 step 0.12 to 0.30 code beyond the core's in four dies, and the 42-decision sweep of model_decisions at the shipped codes up to 0.20 code; sample 1 met the DNL row with either (0.262 and 0.237 LSB).
-
-model_linearity checks the result on each die: it runs the core at the die's codes at 16 residues a quarter octave apart from 17.4 to 58.7 LSB, off the fit's points, and the model's first decision on a fine grid over the same range, and prints how far each of the model's code steps from code 2 up lies outside the pair of residues between which the core's code steps (row model_tdc_steps; the step to code 1 moves no decision, since the skip table skips nothing on codes 0 and 1). Over the 20 dies at tt this is at most 0.212 code (sample 4, whose 14 readings at its own codes no uniform Vernier step fits without one misread code), the DNL is 0.178 to 0.461 LSB, the INL at most 0.633 LSB and no code is missing (`signoff sim signoff/adc.toml model_linearity --corner tt --samples 20`, this build). The sweeps of a die are the same in model_sndr and model_linearity at tt, so the first run to reach one simulates it and stores its readings in `build/model/blocks` as the block runs are, and the other reads them. A model_linearity run costs about 6.5 CPU-minutes a die with its three sweeps (42 decisions) simulated, against about 2.6 before (two dies of the same bench on commit 7f7206c).
+Three remedies were run on the first six dies at tt (the same bench with each): the three residues 22.6, 32 and 45.3 LSB added to the one sweep (18 decisions) met the DNL in sample 1 (0.262 LSB) but left the model's code-2 step 0.12 to 0.30 code beyond the core's in four dies; the 42-decision sweep of model_decisions left up to 0.20 code (sample 1 0.237 LSB); and a second fit of the model that converts, from a 14-decision sweep at the die's own codes with those residues added, left up to 0.21 code. With the last, all 20 dies at tt read a DNL of 0.178 to 0.461 LSB with no missing code, the code steps lay within 0.212 code of the core's, and the SNDR was 57.29, 58.26 and 56.10 dB worst at tt, ss_cold and ff_hot (`signoff sim`, commit 522fbb4). Its clean-clone CI exited 0 but took 146.7 minutes and 851 core-minutes on 8 cores (89.7 minutes and 513 core-minutes before), past the 120-minute stop: the longer model runs hold five of the eight job slots while the converter runs at the three corners hold the other three, so the runs at 1.32 V and -40 C, queued after them, started 88 minutes in. The change was reverted, and the rows stay listed. Work that would make room for it: the runs at 1.32 V and -40 C characterise the model and search the trim again (about 7 minutes each, and nothing reads the model there), and the core sweep's 0.2 ns largest step sets most of each sweep's cost.
 
 ## TDC read small residues past its guard in whole conversions
 
@@ -326,4 +324,4 @@ The tail capacitor is 26 x 26 um (20 x 20 um before), enough charge for FN and F
 
 The model's short core sweep then stopped at ff_hot on a timestep too small in a TDC latch, with trapezoidal integration, 5 ns into its fifth decision. It now limits the step to 0.2 ns, with which the same deck runs through; what in the latch stopped the step was not traced, so this is a limit on the integration, not a cure.
 
-The CI of commit 66155bd failed three rows that the build before met, and the decisions row no longer catches the planted replica fault (mean decisions 8.34, 8.81 and 8.07 at tt, ss_cold and ff_hot), which is not traced yet. At ff_hot one TDC reading ran 0.85 code above its due code, a code 8 at about 1 mV on the top plates in the last decision of the +0.78 mV input, against the skip table's 0.75-code guard (tdc_guard); the comparator's offset there, with the trim held from 1.2 V and 27 C, is the first thing to measure. Both are listed in `signoff/pending`. The other two rows, DNL and missing codes at tt in mismatch sample 1, came from the model's fit and not from the circuit (Model dies, above).
+The CI of this build (commit 66155bd) failed three rows that the build before met, and the decisions row no longer catches the planted replica fault (mean decisions 8.34, 8.81 and 8.07 at tt, ss_cold and ff_hot); of these only the DNL's cause is traced (Model dies, above). At ff_hot one TDC reading ran 0.85 code above its due code, a code 8 at about 1 mV on the top plates in the last decision of the +0.78 mV input, against the skip table's 0.75-code guard (tdc_guard); the comparator's offset there, with the trim held from 1.2 V and 27 C, is the first thing to measure. At tt one model die of 20 (mismatch sample 1) reads a DNL of 3.44 LSB with two missing codes; its own trim procedure put its TDC code at 13, and across that CI's model runs the dies' TDC codes spread over the whole range, 0 to 15. All four are listed in `signoff/pending`.
