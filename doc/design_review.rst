@@ -7,8 +7,7 @@ waveforms (B1 to B11), the plan revised after that build (V1 to V5), and the bui
 and TDC drawn and extracted (D1 to D9, with the notes M1 to M5 for the model and the flow), and the
 converter in continuous conversion (C1), the CI's run time (C2), the converter at the top of the
 supply and cold (C3) and two stale figures in the documents (C4). Each finding is listed with its
-failing case, its severity, the fix, the test or
-run that covers it and its result now. Runs are on the schematic or the extracted core, as each result
+failing case, its severity, the fix, the test or run that covers it and its result now. Runs are on the schematic or the extracted core, as each result
 says, and each result names the run that made it.
 
 .. list-table::

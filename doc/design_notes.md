@@ -273,7 +273,7 @@ The synthesised controller was estimated at 6.13 uW at tt. Routed, with its cloc
 
 model_sndr and model_linearity trim each mismatch die on the model, as a tester would, and then convert on it, both from one 12-decision core sweep at the shipped codes: 0.35, 2.0, 11.3 and 64 LSB of VREF/512 a sign, and one decision a sign at a second code of each trim. At tt, mismatch sample 1 reads a DNL of 3.44 LSB with two missing codes (CI on a clean clone of commit 66155bd). The model's decision time between 11.3 and 64 LSB is a straight line in log2 of the overdrive, and its TDC trim delay and thresholds are bounded by a few integer codes. At the die's codes, 1/13, the model puts T2 at 32.7 and 38.8 LSB for the two signs, where the core on the same devices and codes steps between 20.7 and 24.7 and between 24.7 and 29.3 LSB: at least 0.40 code beyond the core, and for both signs past the skip table's bound for code 2 (35.2 DAC LSB, 31.3 LSB of VREF/512), which the core's steps lie below (a check that runs the core at the die's codes at 16 residues from 17.4 to 58.7 LSB against the model's first decision on a fine grid, `signoff sim signoff/adc.toml model_linearity --corner tt --samples 2` on commit 7f7206c with the check added).
 
-Three remedies were run on the first six dies at tt (the same bench with each): the three residues 22.6, 32 and 45.3 LSB added to the one sweep (18 decisions) met the DNL in sample 1 (0.262 LSB) but left the model's code-2 step 0.12 to 0.30 code beyond the core's in four dies; the 42-decision sweep of model_decisions left up to 0.20 code (sample 1 0.237 LSB); and a second fit of the model that converts, from a 14-decision sweep at the die's own codes with those residues added, left up to 0.21 code. With the last, all 20 dies at tt read a DNL of 0.178 to 0.461 LSB with no missing code, the code steps lay within 0.212 code of the core's, and the SNDR was 57.29, 58.26 and 56.10 dB worst at tt, ss_cold and ff_hot (`signoff sim`, commit 522fbb4). Its clean-clone CI exited 0 but took 146.7 minutes and 851 core-minutes on 8 cores (89.7 minutes and 513 core-minutes before), past the 120-minute stop: the longer model runs hold five of the eight job slots while the converter runs at the three corners hold the other three, so the runs at 1.32 V and -40 C, queued after them, started 88 minutes in. The change was reverted, and the rows stay listed. Work that would make room for it: the runs at 1.32 V and -40 C characterise the model and search the trim again (about 7 minutes each, and nothing reads the model there), and the core sweep's 0.2 ns largest step sets most of each sweep's cost.
+Three remedies were run on the first six dies at tt (the same bench with each): the three residues 22.6, 32 and 45.3 LSB added to the one sweep (18 decisions) met the DNL in sample 1 (0.262 LSB) but left the model's code-2 step 0.12 to 0.30 code beyond the core's in four dies; the 42-decision sweep of model_decisions left up to 0.20 code (sample 1 0.237 LSB); and a second fit of the model that converts, from a 14-decision sweep at the die's own codes with those residues added, left up to 0.21 code. With the last, all 20 dies at tt read a DNL of 0.178 to 0.461 LSB with no missing code, the code steps lay within 0.212 code of the core's, and the SNDR was 57.29, 58.26 and 56.10 dB worst at tt, ss_cold and ff_hot (`signoff sim`, commit 522fbb4). Its clean-clone CI exited 0 but took 146.7 minutes and 851 core-minutes on 8 cores (89.7 minutes and 513 core-minutes before), past the 120-minute stop. signoff runs eight jobs at a time in the order of the rows, the specification's first (read from its scheduler), so the adc_dc runs at 1.32 V and -40 C queue behind the longer model runs; they started 88 minutes in (their run folders' times). The change was reverted, and the rows stay listed. Work that would make room for it: the runs at 1.32 V and -40 C characterise the model and search the trim again (about 7 minutes each, and nothing reads the model there), and the core sweep's 0.2 ns largest step sets most of each sweep's cost.
 
 ## TDC read small residues past its guard in whole conversions
 
