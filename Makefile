@@ -88,12 +88,29 @@ plots: all
 	signoff sim signoff/adc.toml model_linearity --corner tt --samples 0
 	python3 benches/plot_datasheet.py
 
-# the test command: every configuration in signoff/
+# the test command: every configuration in signoff/. The three runs go side by side, since the
+# converter's is the longest by far and the drawn blocks' would otherwise wait before it; the
+# converter's run prints as it goes, the blocks' logs are printed when all three have ended, and
+# the target fails if any of them does
+TEST_LOGS := build/test
 test: all
 	python3 -m pytest -q tests
-	signoff run signoff/comparator.toml
-	signoff run signoff/tdc.toml
-	signoff run signoff/adc.toml
+	@mkdir -p $(TEST_LOGS)
+	@rm -f $(TEST_LOGS)/*.log $(TEST_LOGS)/*.status
+	@for name in comparator tdc; do \
+	  ( signoff run signoff/$$name.toml > $(TEST_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(TEST_LOGS)/$$name.status ) & \
+	done; \
+	signoff run signoff/adc.toml; adc=$$?; \
+	wait; \
+	failed=0; [ $$adc = 0 ] || failed=1; \
+	for name in comparator tdc; do \
+	  echo "== signoff run signoff/$$name.toml"; cat $(TEST_LOGS)/$$name.log; \
+	  status=$$(cat $(TEST_LOGS)/$$name.status 2>/dev/null || echo missing); \
+	  [ "$$status" = 0 ] || { echo "make test: signoff run signoff/$$name.toml ended with $$status"; failed=1; }; \
+	done; \
+	[ $$adc = 0 ] || echo "make test: signoff run signoff/adc.toml ended with $$adc"; \
+	exit $$failed
 
 netlist: $(NETLISTS)
 

@@ -1,11 +1,13 @@
 """Whole-converter transient runs"""
 
+import contextlib
 import os
 import pathlib
 import subprocess
 import time
 
 from benches import measure
+from model import block_cache
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONTROLLER = ROOT / "build" / "rtl" / "sar_ctrl.vvp"
@@ -319,7 +321,7 @@ def decode(columns, vdd, count):
 
 def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         assist=True, internal=False, log=print, separate=False, whole_frames=False,
-        reltol=RELTOL, trtol=TRTOL, max_step=MAX_STEP, jobs=None, chains=None):
+        reltol=RELTOL, trtol=TRTOL, max_step=MAX_STEP, jobs=None, chains=None, shared=False):
     """Simulate the converter on a list of DC inputs and decode each conversion.
 
     With separate, each input is converted from reset in an ngspice process of its own; with
@@ -327,6 +329,10 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
     reset in a process of its own, and inputs is ignored. The processes run side by side, at
     most jobs at a time if it is given. Otherwise one transient converts the inputs one after
     another.
+    With shared, each process's deck is looked up in build/model/blocks first (model/block_cache.py,
+    keyed by the expanded deck and the controller image): a deck that another run has simulated is
+    read back from there, one that another run is simulating is waited for, and one simulated here
+    is stored.
     Returns the decoded conversions, the saved vectors and the CPU seconds of each process.
     """
     workdir = pathlib.Path(workdir)
@@ -346,57 +352,27 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         f"trtol {f'{trtol} outside the decisions' if trtol else 1}, "
         f"largest step {max_step * 1e9:g} ns")
 
-    # start one ngspice process a group, at most jobs of them at a time
-    def start(index):
-        folder, group = folders[index], groups[index]
-        folder.mkdir(parents=True, exist_ok=True)
-        link = folder / CONTROLLER_LINK
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(CONTROLLER)
-        deck = folder / "convert.sp"
-        deck.write_text(deck_text(header, netlist, group, trim_cmp, trim_tdc, vdd, vref,
-                                  vcm_in, assist, internal, whole_frames, reltol, trtol,
-                                  max_step))
-        table = folder / "outputs.txt"
-        if table.exists():
-            table.unlink()
-        output = open(folder / "convert.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
-                                   stdout=output, stderr=subprocess.STDOUT)
-        running[process.pid] = (index, process, output)
-        log(f"converter: {folder.name} started, "
-            + ", ".join(f"{value * 1e3:+.3f} mV" for value in group))
-
-    running = {}
-    waiting = list(range(len(groups)))
-    limit = jobs or len(groups)
-    while waiting and len(running) < limit:
-        start(waiting.pop(0))
-
-    # wait for each, with its own CPU time
+    texts = [deck_text(header, netlist, group, trim_cmp, trim_tdc, vdd, vref, vcm_in, assist,
+                       internal, whole_frames, reltol, trtol, max_step) for group in groups]
     cpu = [0.0] * len(groups)
-    failed = []
-    while running:
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in running:
-            continue
-        index, process, output = running.pop(pid)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        output.close()
-        cpu[index] = usage.ru_utime + usage.ru_stime
-        folder = folders[index]
-        problems = measure.run_log_problems((folder / "convert.log").read_text(errors="replace"))
-        if process.returncode != 0 or not (folder / "outputs.txt").exists():
-            problems.insert(0, f"exit {process.returncode}")
-        if problems:
-            failed.append(f"{folder.name} ({'; '.join(problems[:3])})")
-        log(f"converter: {folder.name} ended after {time.time() - started:.0f} s, "
-            f"{cpu[index]:.0f} s CPU{', failed' if problems else ''}")
-        if waiting:
-            start(waiting.pop(0))
-    if failed:
-        raise RuntimeError("ngspice failed on " + ", ".join(failed))
+    with contextlib.ExitStack() as held:
+        entries = [None] * len(groups)
+        if shared:
+            image = block_cache.digest(CONTROLLER.read_bytes())
+            for index, text in enumerate(texts):
+                folders[index].mkdir(parents=True, exist_ok=True)
+                entries[index] = held.enter_context(block_cache.held(
+                    "conversion", text + f"* controller image\ncontroller {image}\n", folders[index], log))
+        pending = []
+        for index, entry in enumerate(entries):
+            reused = _reuse(entry, folders[index]) if entry else None
+            if reused is None:
+                pending.append(index)
+            else:
+                cpu[index] = reused
+                log(f"converter: {folders[index].name} reused {block_cache.shown(entry.folder)}, "
+                    + ", ".join(f"{value * 1e3:+.3f} mV" for value in groups[index]))
+        _simulate(folders, groups, texts, pending, entries, cpu, jobs, started, log)
 
     results = []
     tables = []
@@ -410,6 +386,95 @@ def run(workdir, header, netlist, inputs, trim_cmp, trim_tdc, vdd, vref, vcm_in,
         tables.append(columns)
         results += decoded
     return results, (tables if separate else tables[0]), cpu
+
+
+def _reuse(entry, folder):
+    """Fill a run folder from a stored deck's entry; its CPU seconds, or None if none is stored."""
+    stored = entry.stored()
+    figures = stored[1].get("figures") if stored else None
+    table = entry.folder / "outputs.txt"
+    if not isinstance(figures, dict) or not table.is_file():
+        entry.forget()
+        return None
+    data = table.read_bytes()
+    if block_cache.digest(data) != figures.get("outputs_sha256"):
+        entry.forget()
+        return None
+    (folder / "outputs.txt").write_bytes(data)
+    (folder / "convert.log").write_text(stored[0])
+    (folder / "convert.sp").write_text((entry.folder / "conversion.sp").read_text())
+    return float(figures.get("cpu_s", 0.0))
+
+
+def _simulate(folders, groups, texts, pending, entries, cpu, jobs, started, log):
+    """Run the pending groups' decks, at most jobs at a time, and store those that have entries."""
+
+    # start one ngspice process a group, at most jobs of them at a time
+    def start(index):
+        folder, group = folders[index], groups[index]
+        folder.mkdir(parents=True, exist_ok=True)
+        link = folder / CONTROLLER_LINK
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(CONTROLLER)
+        deck = folder / "convert.sp"
+        deck.write_text(texts[index])
+        table = folder / "outputs.txt"
+        if table.exists():
+            table.unlink()
+        output = open(folder / "convert.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                   stdout=output, stderr=subprocess.STDOUT)
+        running[process.pid] = (index, process, output)
+        log(f"converter: {folder.name} started, "
+            + ", ".join(f"{value * 1e3:+.3f} mV" for value in group))
+
+    running = {}
+    waiting = list(pending)
+    limit = jobs or max(1, len(pending))
+    while waiting and len(running) < limit:
+        start(waiting.pop(0))
+
+    # wait for each of its own processes, with its own CPU time; other children of this process
+    # (a run started beside these) are left to whoever started them
+    failed = []
+    while running:
+        ended = []
+        for pid in list(running):
+            got, status, usage = os.wait4(pid, os.WNOHANG)
+            if got:
+                ended.append((pid, status, usage))
+        if not ended:
+            time.sleep(0.5)
+            continue
+        for pid, status, usage in ended:
+            index, process, output = running.pop(pid)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            output.close()
+            cpu[index] = usage.ru_utime + usage.ru_stime
+            folder = folders[index]
+            problems = measure.run_log_problems((folder / "convert.log").read_text(errors="replace"))
+            if process.returncode != 0 or not (folder / "outputs.txt").exists():
+                problems.insert(0, f"exit {process.returncode}")
+            if problems:
+                failed.append(f"{folder.name} ({'; '.join(problems[:3])})")
+            elif entries[index]:
+                _store(entries[index], folder, cpu[index])
+            log(f"converter: {folder.name} ended after {time.time() - started:.0f} s, "
+                f"{cpu[index]:.0f} s CPU{', failed' if problems else ''}")
+            if waiting:
+                start(waiting.pop(0))
+    if failed:
+        raise RuntimeError("ngspice failed on " + ", ".join(failed))
+
+
+def _store(entry, folder, cpu):
+    data = (folder / "outputs.txt").read_bytes()
+    temporary = entry.folder / "outputs.txt.part"
+    temporary.write_bytes(data)
+    os.replace(temporary, entry.folder / "outputs.txt")
+    entry.store((folder / "convert.sp").read_text(), (folder / "convert.log").read_text(errors="replace"),
+                {"outputs_sha256": block_cache.digest(data), "cpu_s": cpu}, folder)
 
 
 def print_fit(inputs, codes):

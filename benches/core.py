@@ -6,6 +6,7 @@ import pathlib
 import time
 import tomllib
 
+from model import block_cache
 from trim import procedure
 from trim.ngspice_session import SimulationError
 from trim.simulation import SimulationConfig, SimulationTester
@@ -185,11 +186,63 @@ def find_trim(settings, log=print, workers=TRIM_WORKERS):
     return trim_cmp, trim_tdc, probes
 
 
+# what the trim search's result depends on besides the decks and models
+TRIM_SOURCES = ("benches/core.py", "trim/procedure.py", "trim/simulation.py", "trim/ngspice_session.py")
+
+
+def trim_key_text(settings):
+    """The probe decks and models of the trim search, without the run's own supply and temperature.
+
+    The search moves the die to 1.2 V and 27 C, so a run at another supply or temperature with the
+    same models, passives and netlist finds the same codes (the corner runs and the runs at 1.32 V
+    and -40 C gave the same probes, sign for sign and code for code). The header's .temp and supply
+    parameter are left out of the key for that reason; everything else it includes counts.
+    """
+    header = pathlib.Path(settings["header"]).read_text().splitlines()
+    kept = [line for line in header
+            if not line.lstrip().lower().startswith((".temp", ".param vdd="))]
+    folder = pathlib.Path(settings["dir"])
+    (folder / "trim_header.spice").write_text("\n".join(kept) + "\n")
+    lines = ["* trim search", ".include trim_header.spice", f".include {settings['netlist']}"]
+    for name in ("core_probe.cir", "comparator_probe.cir"):
+        for line in (ROOT / "benches" / name).read_text().splitlines():
+            if "$SIGNOFF_HEADER" in line or "$SIGNOFF_NETLIST" in line:
+                continue
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    for name in TRIM_SOURCES:
+        lines.append(f"source {name} {block_cache.digest((ROOT / name).read_bytes())}")
+    lines.append(f"condition {TRIM_VDD} {TRIM_TEMP} vcm_in {settings['vcm_in']} vref {settings['vref']}")
+    return "\n".join(lines) + "\n"
+
+
 def trim_codes(settings, log=print, workers=TRIM_WORKERS):
-    """Run the trim search in ngspice processes of its own and return both codes."""
-    log(f"trim: search at {TRIM_VDD} V and {TRIM_TEMP:g} C on the core, "
-        f"{workers} probe(s) at a time")
-    trim_cmp, trim_tdc, _ = find_trim(settings, log, workers)
+    """Run the trim search in ngspice processes of its own and return both codes.
+
+    The result is kept in build/model/blocks, keyed by trim_key_text, so the runs at a row's
+    other supply and temperature take the codes that the corner's run of the same models found
+    (or wait for its search) instead of searching again.
+    """
+    text = trim_key_text(settings)
+    with block_cache.held("trim_search", text, settings["dir"], log) as entry:
+        stored = entry.stored()
+        figures = stored[1].get("figures") if stored else None
+        if isinstance(figures, dict) and {"trim_cmp", "trim_tdc"} <= figures.keys():
+            trim_cmp, trim_tdc = int(figures["trim_cmp"]), int(figures["trim_tdc"])
+            log(f"trim: codes {trim_cmp}/{trim_tdc} of the search at {TRIM_VDD} V and {TRIM_TEMP:g} C "
+                f"reused from {block_cache.shown(entry.folder)} (searched in {stored[1]['source']})")
+        else:
+            entry.forget()
+            log(f"trim: search at {TRIM_VDD} V and {TRIM_TEMP:g} C on the core, "
+                f"{workers} probe(s) at a time")
+            lines = []
+
+            def keep(line):
+                lines.append(line)
+                log(line)
+
+            trim_cmp, trim_tdc, _ = find_trim(settings, keep, workers)
+            entry.store(text, "\n".join(lines) + "\n", {"trim_cmp": trim_cmp, "trim_tdc": trim_tdc},
+                        settings["dir"])
     print(f"trim_cmp = {trim_cmp}")
     print(f"trim_tdc = {trim_tdc}")
     return trim_cmp, trim_tdc

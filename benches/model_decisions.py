@@ -29,7 +29,7 @@ def main():
 
         # the model at 1.2 V and 27 C; the array scale and noise are the corner's
         trim_parameters, _, trim_fit = bench.characterised(
-            settings, *shipped, full=True, blocks=blocks, condition=at_trim,
+            settings, *shipped, plan="full", blocks=blocks, condition=at_trim,
             name="model_parameters_trim.txt")
         characterise.print_core(trim_fit, dac["unit_step_mv"], vtop, "trim_condition")
 
@@ -52,10 +52,10 @@ def main():
             parameters = trim_parameters
             corner_fit = trim_fit
             if (trim_cmp, trim_tdc) != shipped:
-                parameters, _, corner_fit = bench.characterised(settings, trim_cmp, trim_tdc, full=True,
+                parameters, _, corner_fit = bench.characterised(settings, trim_cmp, trim_tdc, plan="full",
                                                                 blocks=blocks)
         else:
-            parameters, _, corner_fit = bench.characterised(settings, trim_cmp, trim_tdc, full=True,
+            parameters, _, corner_fit = bench.characterised(settings, trim_cmp, trim_tdc, plan="full",
                                                             blocks=blocks)
         characterise.print_core(corner_fit, dac["unit_step_mv"], vtop)
 

@@ -14,7 +14,7 @@ def main():
     settings = core.corner()
     bench.log(f"model_linearity: corner {settings['name']}")
     try:
-        parameters, seed, trimmed = bench.trimmed_die(settings, "model_linearity")
+        parameters, _, seed, trimmed = bench.trimmed_die(settings, "model_linearity")
 
         step = 2 * RAMP_VOLTS / (CONVERSIONS - 1)
         inputs = [-RAMP_VOLTS + step * n for n in range(CONVERSIONS)]

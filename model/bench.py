@@ -21,8 +21,8 @@ def vtop_lsb(unit_step_mv, vref):
     return VREF_VTOP * vref * 1e3 / unit_step_mv
 
 
-def characterised(settings, trim_cmp, trim_tdc, full, noise_on=True, blocks=None, condition=None,
-                  name="model_parameters.txt", draw=True):
+def characterised(settings, trim_cmp, trim_tdc, plan, noise_on=True, blocks=None, condition=None,
+                  name="model_parameters.txt", draw=True, label="", trims=None):
     """Block simulations at the run's corner, or the core's at another supply and temperature,
     and the parameter file made from them. Without draw the model keeps the simulated weights
     and draws no capacitor mismatch of its own."""
@@ -32,8 +32,8 @@ def characterised(settings, trim_cmp, trim_tdc, full, noise_on=True, blocks=None
     vdd, temp = condition or (settings["vdd"], settings["temp"])
     volts_per_lsb = dac["unit_step_mv"] * 1e-3
     core_fit = characterise.core(settings["dir"], settings["header"], settings["netlist"], settings,
-                                 trim_cmp, trim_tdc, full, vdd, temp, volts_per_lsb, dac["top_cm_v"],
-                                 log)
+                                 trim_cmp, trim_tdc, plan, vdd, temp, volts_per_lsb, dac["top_cm_v"],
+                                 log, label, trims)
     path = characterise.write_parameters(settings["dir"] / name, dac, noise["noise_mv"], unit_cap_ff,
                                          unit_sigma, core_fit, temp, noise_on)
     return path, (dac, noise, unit_cap_ff, unit_sigma), core_fit
@@ -59,14 +59,20 @@ def trim_die(settings, parameters, tracking_gain, seed, quiet=False):
 
 def trimmed_die(settings, name):
     """The blocks and a short core sweep at the shipped codes, then this die trimmed on the model
-    at its own corner with the sample's seed, since these rows do not hold the trim."""
+    at its own corner with the sample's seed, since these rows do not hold the trim. The model
+    that converts is then fitted again from a sweep at the die's own codes, so that its TDC
+    thresholds are read there and not carried over from the shipped codes by a trim delay and a
+    Vernier step that a few integer codes bound only loosely."""
     shipped = core.shipped_codes(settings["process"])
-    parameters, blocks, _ = characterised(settings, *shipped, full=False)
+    trim_parameters, blocks, trim_fit = characterised(settings, *shipped, plan="short",
+                                                      name="model_parameters_shipped.txt")
     print_blocks(blocks)
     seed = characterise.die_seed(settings)
-    trimmed = trim_die(settings, parameters, blocks[0]["tracking_gain"], seed=seed, quiet=True)
+    trimmed = trim_die(settings, trim_parameters, blocks[0]["tracking_gain"], seed=seed, quiet=True)
     log(f"{name}: die trimmed to {trimmed.trim_cmp}/{trimmed.trim_tdc}")
-    return parameters, seed, trimmed
+    parameters, _, _ = characterised(settings, trimmed.trim_cmp, trimmed.trim_tdc, plan="die", blocks=blocks,
+                                     label="die", trims=(trim_fit["trim_step_lsb"], trim_fit["tdc_trim_ns"]))
+    return parameters, blocks, seed, trimmed
 
 
 def fail(name, error):

@@ -150,17 +150,19 @@ def comparator_noise(folder, header, netlist, log=print):
                     ["noise_mv"], log)
 
 
-def core(folder, header, netlist, settings, trim_cmp, trim_tdc, full, vdd, temp, volts_per_lsb,
-         top_cm, log=print):
+def core(folder, header, netlist, settings, trim_cmp, trim_tdc, plan, vdd, temp, volts_per_lsb,
+         top_cm, log=print, label="", trims=None):
     """The core sweep at a supply and temperature, fitted in DAC LSB.
 
     The top plates sit at top_cm, the common mode that dac_gain finds after the sampling edge
     at the run's corner, as the converter's comparator sees it against the replica's taps.
     """
-    plan = core_sweep.decision_plan(trim_cmp, trim_tdc, full)
-    readings = core_sweep.run(pathlib.Path(folder) / f"core_sweep_{vdd:g}v_{temp:g}c", header, netlist,
-                              plan, vdd, temp, settings["vref"], top_cm, log)
-    parameters = fit.core_parameters(readings, volts_per_lsb, settings["vref"] / 512, trim_cmp, trim_tdc)
+    decisions = core_sweep.decision_plan(trim_cmp, trim_tdc, plan)
+    sweep = f"core_sweep_{vdd:g}v_{temp:g}c" + (f"_{label}" if label else "")
+    readings = core_sweep.run(pathlib.Path(folder) / sweep, header, netlist,
+                              decisions, vdd, temp, settings["vref"], top_cm, log)
+    parameters = fit.core_parameters(readings, volts_per_lsb, settings["vref"] / 512, trim_cmp, trim_tdc,
+                                     trims)
     parameters["readings"] = readings
     parameters["trim_cmp"] = trim_cmp
     parameters["trim_tdc"] = trim_tdc

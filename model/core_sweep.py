@@ -7,6 +7,7 @@ import subprocess
 import numpy as np
 
 from benches import measure
+from model import block_cache
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -22,26 +23,36 @@ FIRST = 10e-9
 # decisions fall at different phases of the TDC's steps
 FULL_MAGNITUDES = [0.25 * 2 ** (k * 0.75) for k in range(16)]
 SHORT_MAGNITUDES = [0.35, 2.0, 11.3, 64.0]
+# The trimmed dies of model_sndr and model_linearity are swept again at their own codes, with
+# three more residues between 11.3 and 64 LSB, where T2 lies near the skip table's bound for
+# code 2 and the comparator's delay is no straight line in log2 of the overdrive. That sweep
+# holds the codes, so it has no decisions at second codes.
+DIE_MAGNITUDES = [0.35, 2.0, 11.3, 22.6, 32.0, 45.3, 64.0]
+MAGNITUDES = {"full": FULL_MAGNITUDES, "short": SHORT_MAGNITUDES, "die": DIE_MAGNITUDES}
 
 
-def decision_plan(trim_cmp, trim_tdc, full=True):
+def decision_plan(trim_cmp, trim_tdc, plan="full"):
     """(input in LSB, comparator trim, TDC trim) for each decision of the sweep.
 
     Both signs at the held codes give the delay table and the TDC thresholds, a few decisions
     at a TDC code eight away give its trim delay, and a few at a comparator code sixteen away
-    give the comparator's trim step.
+    give the comparator's trim step. The die plan has only the held codes.
     """
-    magnitudes = FULL_MAGNITUDES if full else SHORT_MAGNITUDES
+    magnitudes = MAGNITUDES[plan]
+    full = plan == "full"
+    held_only = plan == "die"
     other_tdc = trim_tdc - 8 if trim_tdc >= 8 else trim_tdc + 8
     other_cmp = trim_cmp - 16 if trim_cmp >= 0 else trim_cmp + 16
-    plan = []
+    decisions = []
     for magnitude in magnitudes:
-        plan += [(magnitude, trim_cmp, trim_tdc), (-magnitude, trim_cmp, trim_tdc)]
+        decisions += [(magnitude, trim_cmp, trim_tdc), (-magnitude, trim_cmp, trim_tdc)]
+    if held_only:
+        return decisions
     for magnitude in ([1.4, 5.7, 22.6] if full else [4.0]):
-        plan += [(magnitude, trim_cmp, other_tdc), (-magnitude, trim_cmp, other_tdc)]
+        decisions += [(magnitude, trim_cmp, other_tdc), (-magnitude, trim_cmp, other_tdc)]
     for magnitude in ([2.0, 8.0] if full else [4.0]):
-        plan += [(magnitude, other_cmp, trim_tdc), (-magnitude, other_cmp, trim_tdc)]
-    return plan
+        decisions += [(magnitude, other_cmp, trim_tdc), (-magnitude, other_cmp, trim_tdc)]
+    return decisions
 
 
 def _pwl(points):
@@ -147,10 +158,35 @@ def deck_text(header, netlist, plan, vdd, temp, vref, top_cm):
 
 
 def run(folder, header, netlist, plan, vdd, temp, vref, top_cm, log=print):
-    """Simulate the sweep and read each decision: delays from CK_CMP, DEC and TDC code."""
+    """Simulate the sweep and read each decision: delays from CK_CMP, DEC and TDC code.
+
+    model_sndr and model_linearity sweep the same die with the same plan at tt; the first run to
+    reach a deck simulates it and stores its readings in build/model/blocks, keyed by the
+    expanded deck with the sample's seed (model/block_cache.py), and the other reads them.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sweep.sp").write_text(deck_text(header, netlist, plan, vdd, temp, vref, top_cm))
+    deck = deck_text(header, netlist, plan, vdd, temp, vref, top_cm)
+    (folder / "sweep.sp").write_text(deck)
+    with block_cache.held("core_sweep", deck, folder, log) as entry:
+        stored = entry.stored()
+        if stored and isinstance(stored[1].get("figures"), dict) and len(
+                stored[1]["figures"].get("readings", [])) == len(plan):
+            (folder / "sweep.log").write_text(stored[0])
+            readings = stored[1]["figures"]["readings"]
+            log(f"core sweep: {len(plan)} decisions at {vdd} V and {temp} C reused "
+                f"{block_cache.shown(entry.folder)} (simulated in {stored[1]['source']})")
+        else:
+            entry.forget()
+            readings = simulate(folder, plan, vdd, temp, vref, log)
+            entry.store(deck, (folder / "sweep.log").read_text(errors="replace"), {"readings": readings},
+                        folder)
+    with open(folder / "readings.json", "w") as handle:
+        json.dump({"vdd": vdd, "temp": temp, "readings": readings}, handle, indent=1)
+    return readings
+
+
+def simulate(folder, plan, vdd, temp, vref, log=print):
     table = folder / "sweep.txt"
     if table.exists():
         table.unlink()
@@ -162,10 +198,7 @@ def run(folder, header, netlist, plan, vdd, temp, vref, top_cm, log=print):
     if process.returncode != 0 or not table.exists() or problems:
         raise RuntimeError(f"core sweep failed in {folder}: exit {process.returncode}; "
                            + "; ".join(problems[:3]))
-    readings = read(table, plan, vdd, vref)
-    with open(folder / "readings.json", "w") as handle:
-        json.dump({"vdd": vdd, "temp": temp, "readings": readings}, handle, indent=1)
-    return readings
+    return read(table, plan, vdd, vref)
 
 
 def _crossing(times, values, level, start, stop):

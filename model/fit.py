@@ -122,8 +122,9 @@ def _centre(mask, *axes):
     return [float(np.mean(axis[index])) for axis, index in zip(axes, chosen)]
 
 
-def tdc_thresholds(readings, replica_ns, held_tdc):
-    """First threshold and Vernier step in ns of interval (STOP less START), then the trim delay.
+def tdc_thresholds(readings, replica_ns, held_tdc, trim_ns=None):
+    """First threshold and Vernier step in ns of interval (STOP less START), then the trim delay,
+    unless it is given.
 
     The TDC reads an integer, so each decision only bounds the thresholds. The fit keeps the
     thresholds and step that misread the fewest codes, and takes the centre of that region.
@@ -140,6 +141,8 @@ def tdc_thresholds(readings, replica_ns, held_tdc):
     threshold_index, step_index = np.nonzero(best)
     threshold = float(np.mean(thresholds[threshold_index]))
     step = float(np.mean(steps[step_index]))
+    if trim_ns is not None:
+        return threshold, step, trim_ns, int(misread.min()), 0
 
     others = [item for item in readings if item["trim_tdc"] != held_tdc and item["main_ns"] is not None]
     if not others:
@@ -154,17 +157,25 @@ def tdc_thresholds(readings, replica_ns, held_tdc):
     return threshold, step, trim_ns, int(misread.min()), int(wrong.min())
 
 
-def core_parameters(readings, volts_per_lsb, lsb_volts, held_cmp, held_tdc):
-    """Comparator and TDC parameters of the model, in DAC LSB and ns."""
+def core_parameters(readings, volts_per_lsb, lsb_volts, held_cmp, held_tdc, trims=None):
+    """Comparator and TDC parameters of the model, in DAC LSB and ns.
+
+    trims, the comparator's trim step in DAC LSB and the TDC's trim delay in ns from another fit,
+    stands in for decisions at second codes in a sweep that holds the codes.
+    """
     for item in readings:
         item["input"] = item["input_lsb"] * lsb_volts / volts_per_lsb
     held = [item for item in readings if item["trim_cmp"] == held_cmp and item["trim_tdc"] == held_tdc]
     offset, intercept, octave = comparator_offset(held)
     tables = delay_table(held, offset, intercept, octave)
-    step = trim_step([item for item in readings if item["trim_tdc"] == held_tdc], tables, offset, held_cmp)
+    if trims is None:
+        step = trim_step([item for item in readings if item["trim_tdc"] == held_tdc], tables, offset, held_cmp)
+    else:
+        step = trims[0]
     replica = float(np.mean([item["replica_ns"] for item in readings]))
     threshold, tdc_step, trim_ns, misread, wrong = tdc_thresholds(
-        [item for item in readings if item["trim_cmp"] == held_cmp], replica, held_tdc)
+        [item for item in readings if item["trim_cmp"] == held_cmp], replica, held_tdc,
+        None if trims is None else trims[1])
     return {
         "offset_lsb": offset, "octave_ns": octave, "trim_step_lsb": step, "replica_ns": replica,
         "threshold_ns": threshold, "tdc_step_ns": tdc_step, "tdc_trim_ns": trim_ns,

@@ -4,13 +4,13 @@ import math
 
 import pytest
 
-from model import characterise, core_sweep, fit
+from model import characterise, core_sweep, fit, threshold_check
 
 
 def synthetic(offset=0.3, octave=0.85, base=12.0, replica=7.2, threshold=0.1, step=0.85,
               trim_ns=0.05, held=(1, 10), magnitudes=None, slower_negative=0.0):
     """Readings of an ideal logarithmic comparator and a linear Vernier TDC, in DAC LSB."""
-    plan = core_sweep.decision_plan(*held, full=True)
+    plan = core_sweep.decision_plan(*held, plan="full")
     readings = []
     for value, trim_cmp, trim_tdc in plan:
         # a comparator code 16 away moves the offset by 16 steps of 0.2 LSB
@@ -94,3 +94,55 @@ def test_kit_unit_sigma_scales_with_area():
     large = characterise.kit_unit_sigma(2.28e-6, 2.28e-6)
     assert small == pytest.approx(2 * large)
     assert 0.001 < small < 0.05
+
+
+def _stepping(magnitudes, steps):
+    """Codes of an ideal TDC whose code c holds up to the residue steps[c - 1]."""
+    return [sum(1 for level in steps if magnitude <= level) for magnitude in magnitudes]
+
+
+def _check(core_steps, model_steps):
+    checks = threshold_check.CHECK_MAGNITUDES
+    core = {(sign, m): c for sign in (1, -1) for m, c in zip(checks, _stepping(checks, core_steps))}
+    fine = [checks[0] * 2 ** (n / 60) for n in range(121)]
+    model = {sign: list(zip(fine, _stepping(fine, model_steps))) for sign in (1, -1)}
+    return max(error for *_, error in threshold_check.step_errors(core, model))
+
+
+def test_a_model_step_inside_the_cores_interval_is_no_error():
+    assert _check([50.0, 30.0, 15.0], [52.0, 31.0, 15.0]) == 0.0
+
+
+def test_a_model_step_past_the_cores_interval_counts_its_distance():
+    # the core steps to code 2 between the check residues 29.3 and 34.9 LSB; a model T2 at 43.7
+    # lies log2(43.7 / 34.9) code beyond
+    checks = threshold_check.CHECK_MAGNITUDES
+    above = min(m for m in checks if m > 31.0)
+    assert _check([50.0, 31.0, 15.0], [50.0, 43.7, 15.0]) == pytest.approx(math.log2(43.7 / above), abs=0.02)
+
+
+def test_a_core_code_that_rises_with_the_residue_is_refused():
+    checks = threshold_check.CHECK_MAGNITUDES
+    core = {(sign, m): (1 if m > 40 else 0) for sign in (1, -1) for m in checks}
+    model = {sign: [(m, 0) for m in checks] for sign in (1, -1)}
+    with pytest.raises(ValueError):
+        threshold_check.step_errors(core, model)
+
+
+def test_the_die_plan_holds_the_codes_and_fills_16_to_64_lsb():
+    plan = core_sweep.decision_plan(1, 10, plan="die")
+    assert {(trim_cmp, trim_tdc) for _, trim_cmp, trim_tdc in plan} == {(1, 10)}
+    assert len([value for value, _, _ in plan if 16 < abs(value) < 64]) >= 6
+
+
+def test_given_trims_stand_in_for_second_codes():
+    readings = [item for item in synthetic() if (item["trim_cmp"], item["trim_tdc"]) == (1, 10)]
+    result = fit.core_parameters(readings, 1.0, 1.0, 1, 10, trims=(0.2, 0.05))
+    assert result["trim_step_lsb"] == 0.2
+    assert result["tdc_trim_ns"] == 0.05
+    assert result["tdc_step_ns"] == pytest.approx(0.85, rel=0.05)
+
+
+def test_the_step_to_code_1_is_not_judged():
+    # the skip table skips nothing on code 1, so a model T1 far from the core's counts nothing
+    assert _check([50.0, 30.0, 15.0], [40.0, 30.0, 15.0]) == 0.0

@@ -35,9 +35,10 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 | input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0551 / 1.0678 / 1.0409 V | tt / ss_cold / ff_hot | extracted core | the same runs |
 | model against transistor codes at the five inputs (model_agreement) | at most 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
 | residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 1.578 mV worst of 60 samples (ff_hot) | tt, ss_cold, ff_hot | extracted comparator, schematic arrays and divider | CI on a clean clone of this build |
-| SNDR, 10 kHz at -1 dBFS (sndr) | at least 56 dB over 10 samples | 57.16 / 58.27 / 56.12 dB worst | tt / ss_cold / ff_hot | model | CI on a clean clone of this build |
-| DNL, code density (dnl) | at most 0.9 LSB over 20 samples | 3.44 LSB worst, in one die (sample 1); at most 0.49 LSB in the other 19 (listed) | tt | model | CI on a clean clone of this build |
-| missing codes (missing_codes) | 0 | 2 in sample 1, none in the other 19 (listed) | tt | model | the same run |
+| SNDR, 10 kHz at -1 dBFS (sndr) | at least 56 dB over 10 samples | 57.29 / 58.26 / 56.10 dB worst | tt / ss_cold / ff_hot | model | `signoff sim signoff/adc.toml model_sndr --corner tt,ss_cold,ff_hot --samples 10`, this build |
+| DNL, code density (dnl) | at most 0.9 LSB over 20 samples | 0.461 LSB worst (sample 18) | tt | model | `signoff sim signoff/adc.toml model_linearity --corner tt --samples 20`, this build |
+| missing codes (missing_codes) | 0 | 0 in every sample | tt | model | the same run |
+| model's TDC code steps from code 2 up against the core's on the same devices and codes, 16 residues from 17.4 to 58.7 LSB of VREF/512 (model_tdc_steps) | at most 0.25 code over 20 samples | 0.212 code worst (sample 4) | tt | model and extracted core | the same run |
 | mean decisions over 4,096 uniform inputs, trim held (decisions) | below 9.5 (stretch 8.5) | 7.82 / 7.84 / 7.51 | tt / ss_cold / ff_hot | model | CI on a clean clone of this build |
 | power at tt (power) | at most 20 uW | 16.43 uW (analog supply 4.73, reference 0.46, controller 11.24) | tt | extracted core, schematic leaves, OpenSTA on the routed controller | CI on a clean clone of this build |
 | controller bench failures (logic_bench) | 0 | 0 of 50 checks | none | RTL around the real-number model with ideal blocks (`tests/cases/model_ideal.txt`) | `python3 tests/logic/run_logic.py` |
@@ -126,7 +127,7 @@ The same codes are in `trim/codes.toml`, from which `power`, `review_r1`, `assis
 
 `model/sar_adc_model.sv` is the converter in real numbers around the controller's own `rtl/sar_ctrl.sv`, so the model runs the RTL's decode and skip table, its rule that code 8 takes +1 included. At the sampling edge the top plates hold the tracking gain times the input plus the pedestal at that input, in DAC LSB, plus the kT/C of the top plates and of the 90 tracking units' bottom plates, whose noise is frozen into the top-plate charge. The residue is that less each applied weight, each weight drawn unit by unit from the kit's cap_cmim matching. At each evaluation the comparator sees the residue less its offset at the trim code, plus its noise, and decides after the time its delay table gives for that overdrive and sign. The TDC sets T1 to T8 from the main comparator's time less the replica's, less the trim's delay, against thresholds one Vernier step apart.
 
-Every parameter comes from simulations at the run's corner (`model/characterise.py`): the array's unit step, weights, tracking gain and pedestal from `dac_gain`, the noise from `comparator_noise`, the unit capacitance from the kit's device, and the comparator and TDC from one swept transient of the extracted core with both input signs and a second code of each trim (`model/core_sweep.py`, fitted by `model/fit.py`). In a mismatch sample the array and noise blocks run on the kit's nominal devices and the model draws the capacitors with the sample's seed (design notes). Those block runs are the same for every run at a corner, so the first run simulates them and stores its logs and figures in `build/model/blocks`, under a hash of the expanded deck, and the others read them there. `make model` compiles it with Verilator; the controller's benches run the same source in Icarus.
+Every parameter comes from simulations at the run's corner (`model/characterise.py`): the array's unit step, weights, tracking gain and pedestal from `dac_gain`, the noise from `comparator_noise`, the unit capacitance from the kit's device, and the comparator and TDC from a swept transient of the extracted core with both input signs and a second code of each trim (`model/core_sweep.py`, fitted by `model/fit.py`). model_sndr and model_linearity trim each die on a model from a 12-decision sweep at the shipped codes, then convert on a model fitted again from a 14-decision sweep at the die's own codes, which adds residues of 22.6, 32 and 45.3 LSB of VREF/512, where T2 lies; model_linearity then checks the model's TDC codes against the core's at those codes (design notes, Model dies). In a mismatch sample the array and noise blocks run on the kit's nominal devices and the model draws the capacitors with the sample's seed (design notes). Those block runs are the same for every run at a corner, and a die's sweeps are the same in model_sndr and model_linearity at tt, so the first run simulates each and stores its log and figures or readings in `build/model/blocks`, under a hash of the expanded deck, and the others read them there. `make model` compiles it with Verilator; the controller's benches run the same source in Icarus.
 
 ## Benches
 
@@ -137,8 +138,8 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 | adc_dc | trim search at 1.2 V and 27 C (15 probes, one at a time), then the five DC inputs (eleven with tt at 1.2 V and 27 C) on the whole transistor converter, at each corner and with each process at 1.32 V and -40 C, all but one in chains of two, each chain one ngspice process whose second conversion follows its first as in continuous operation, with the TDC reading of every decision held against the residue on the top plates, then the model at the same inputs and trim, noise off | converts_tt, code_error, code_error_cold_high_supply, input_range, model_agreement, code_error_continuous, tdc_guard, model_agreement_continuous | 353 to 1077 s of CPU a conversion in the CI of this build, six chains at tt and three elsewhere, side by side |
 | core_offset | trim search at 1.2 V and 27 C and residual offset at the corner on the two comparators and the arrays, one ngspice process per sample, skipping probes whose sign an earlier one implies | offset_trimmed | 8 to 13 simulated probes a sample, 20 samples at each corner; 14 to 31 s of CPU a sample (`signoff sim signoff/adc.toml core_offset --samples 3` at tt and the nominal dies at ss_cold and ff_hot, this build) |
 | power | two whole conversions with the shipped trim for supply and reference power, and OpenSTA on the routed controller with its parasitics at their activity | power | two conversions of 6 to 7 CPU-min each, run side by side, then OpenSTA in seconds |
-| model_sndr | the blocks the model takes its parameters from (dac_gain, comparator_noise and the unit capacitor, shared by the runs at a corner, and a 12-decision core sweep on the sample's devices), the trim procedure on the model die with noise on, then a coherent 10 kHz tone at -1 dBFS of 4,096 samples | sndr | 49 s of CPU a run at tt that reads the shared blocks, 101 s for the run that simulates them (this build), 30 runs in all |
-| model_linearity | the same blocks and trim, then a code-density ramp of 131,072 conversions to 1.12 V | dnl, missing_codes | about 58 s of CPU a run at tt with the blocks shared (`signoff sim ... --samples 2`, this build), 20 runs |
+| model_sndr | the blocks the model takes its parameters from (dac_gain, comparator_noise and the unit capacitor, shared by the runs at a corner), a 12-decision core sweep on the sample's devices at the shipped codes, the trim procedure on the model die with noise on, a 14-decision core sweep at the die's codes for the model that converts, then a coherent 10 kHz tone at -1 dBFS of 4,096 samples | sndr | about 4.3 CPU-minutes a run at ss_cold and ff_hot with the blocks shared (`signoff sim ... --corner ss_cold,ff_hot --samples 10`, 20 runs three at a time, this build); at tt a die's two sweeps serve model_sndr and model_linearity, simulated by whichever run reaches them first (10 runs that read them took 25 s of CPU), 30 runs in all |
+| model_linearity | the same blocks, sweeps and trim, a code-density ramp of 131,072 conversions to 1.12 V, then a 16-decision core sweep at the die's codes from 17.4 to 58.7 LSB of VREF/512 against the model's first decision on a fine grid | dnl, missing_codes, model_tdc_steps | about 6.5 CPU-minutes a run at tt with the blocks shared and its three sweeps simulated (`signoff sim ... --samples 20`, five at a time, this build), 20 runs |
 | model_decisions | the blocks, a 42-decision core sweep at 1.2 V and 27 C, the trim procedure on 20 model dies and the nominal die, the core sweep at the corner with those codes held, then 4,096 uniform inputs with full-scale and over-range inputs | decisions | 305 s of CPU at tt with the blocks shared, of which 292 s are the two core sweeps (this build) |
 | flow | reads the routed controller from `make flow` and times it at the slow and fast libraries with the 5 % derate, counting violations and unconstrained endpoints | flow_violations, flow_setup_slack, flow_hold_slack | seconds (the flow itself takes about 2 minutes in `make all`) |
 | logic | the controller's bench around the model with ideal blocks and its reset test, on Icarus | logic_bench, logic_reset | seconds |

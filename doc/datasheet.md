@@ -61,10 +61,10 @@ Min, Typ and Max are over the three corners. Typ is the tt figure, or the median
 | largest TDC reading above the code due to the residue, every decision of those conversions | +0.19 | +0.51 | +0.85 | code | extracted core | adc_dc (guard 0.75 code) |
 | model against transistor codes at the same inputs | | 1 | 1 | LSB | model and extracted core | adc_dc |
 | model against transistor codes at every input of those conversions | | 1 | 1 | LSB | model and extracted core | adc_dc |
-| SNDR, 10 kHz at -1 dBFS, 10 samples a corner | 56.12 | 58.07 | 59.42 | dB | model | model_sndr |
-| DNL, 20 samples | | | 3.44 | LSB | model | model_linearity, tt (one die; 0.49 LSB in the other 19, open) |
-| INL, 20 samples | | | 3.52 | LSB | model | model_linearity, tt (one die; 0.67 LSB in the other 19) |
-| missing codes | | 0 | 2 | | model | model_linearity, tt (2 in one die of 20, open) |
+| SNDR, 10 kHz at -1 dBFS, 10 samples a corner | 56.10 | 58.06 | 59.46 | dB | model | model_sndr |
+| DNL, 20 samples | | 0.261 | 0.461 | LSB | model | model_linearity, tt |
+| INL, 20 samples | | 0.395 | 0.633 | LSB | model | model_linearity, tt |
+| missing codes, 20 samples | | 0 | 0 | | model | model_linearity, tt |
 | mean comparator decisions, trim held | 7.51 | 7.82 | 7.84 | | model | model_decisions |
 | comparator residual offset after trim, 20 samples a corner | | | 1.578 | mV | extracted comparator | core_offset (ff_hot) |
 | comparator input noise (.noise estimate) | 0.206 | 0.397 | 0.622 | mV rms | extracted comparator | comparator_noise (over 0.6 mV at ff_hot, open) |
@@ -108,11 +108,11 @@ The curves are drawn by `benches/plot_datasheet.py` from the runs of `make plots
 
 The items that are not met stand in `signoff/pending` with their reasons. The ones that bear on a user are these:
 
-- The SNDR's worst sample at ff_hot is 56.12 dB, where the comparator's noise estimate is 0.622 mV against its 0.6 mV design value.
+- The SNDR's worst sample at ff_hot is 56.10 dB, where the comparator's noise estimate is 0.622 mV against its 0.6 mV design value.
 - The input common mode must be 0.6 V. The common-mode units cancel the tracking units' pull on the top plates only there, and the TDC reads about 0.3 code high for every 10 mV below it, against a guard of 0.75 code, of which a whole conversion already uses 0.85 code.
 - The TDC reads small residues up to 3.4 code lower than due with the trim found at 1.2 V and 27 C, which costs decisions but no codes.
 - VCM moves 11 to 13 mV at the first evaluation against 1 mV, and the sample switch's largest gate stress is 1.382 V at ff_hot against 1.32 V.
-- One of the 20 model dies at tt (mismatch sample 1) has a DNL of 3.44 LSB with two missing codes, and at ff_hot one TDC reading ran 0.85 code above its due code against the skip table's 0.75-code guard; both are open, with their rows listed in `signoff/pending`.
+- At ff_hot one TDC reading ran 0.85 code above its due code against the skip table's 0.75-code guard; the row is open and listed in `signoff/pending`.
 - The comparator trim's range is less than six sigma of the untrimmed offset, so a die whose offset lies beyond about 7 mV at tt keeps some offset after trim (listed as trim_range).
 - The whole converter has been simulated at five of the twelve combinations of a process with the supply's and temperature's extremes: ss at 1.08 V and -40 C and ff at 1.32 V and 85 C (the corners ss_cold and ff_hot), and 1.32 V and -40 C with each process; the seven others have no run yet (README, Crossings).
 - The rest of the analog part (arrays, switches, divider, clock gate) is simulated from its schematics with estimated wiring; only the comparator and the TDC are drawn.
