@@ -16,7 +16,7 @@ def main():
     settings = core.corner()
     bench.log(f"model_sndr: corner {settings['name']}")
     try:
-        parameters, _, seed, trimmed = bench.trimmed_die(settings, "model_sndr")
+        parameters, _, seed, trimmed = bench.trimmed_die(settings, "model_sndr", refit=False)
 
         amplitude = settings["vref"] * 10 ** (LEVEL_DBFS / 20)
         inputs = [amplitude * math.sin(2 * math.pi * PERIODS * n / SAMPLES + 0.3) for n in range(SAMPLES)]

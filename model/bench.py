@@ -57,12 +57,16 @@ def trim_die(settings, parameters, tracking_gain, seed, quiet=False):
     return result
 
 
-def trimmed_die(settings, name):
+def trimmed_die(settings, name, refit=True):
     """The blocks and a short core sweep at the shipped codes, then this die trimmed on the model
-    at its own corner with the sample's seed, since these rows do not hold the trim. The model
-    that converts is then fitted again from a sweep at the die's own codes, so that its TDC
-    thresholds are read there and not carried over from the shipped codes by a trim delay and a
-    Vernier step that a few integer codes bound only loosely."""
+    at its own corner with the sample's seed, since these rows do not hold the trim.
+
+    With refit, the model that converts is fitted again from a sweep at the die's own codes, so
+    that its TDC thresholds are read there and not carried over from the shipped codes by a trim
+    delay and a Vernier step that a few integer codes bound only loosely (model_linearity and
+    model_tdc_check). Without it the die converts on the short sweep's fit (model_sndr, whose
+    runs at three corners would otherwise add 30 sweeps to the CI; design notes, Model dies).
+    """
     shipped = core.shipped_codes(settings["process"])
     trim_parameters, blocks, trim_fit = characterised(settings, *shipped, plan="short",
                                                       name="model_parameters_shipped.txt")
@@ -70,6 +74,8 @@ def trimmed_die(settings, name):
     seed = characterise.die_seed(settings)
     trimmed = trim_die(settings, trim_parameters, blocks[0]["tracking_gain"], seed=seed, quiet=True)
     log(f"{name}: die trimmed to {trimmed.trim_cmp}/{trimmed.trim_tdc}")
+    if not refit:
+        return trim_parameters, blocks, seed, trimmed
     parameters, _, _ = characterised(settings, trimmed.trim_cmp, trimmed.trim_tdc, plan="die", blocks=blocks,
                                      label="die", trims=(trim_fit["trim_step_lsb"], trim_fit["tdc_trim_ns"]))
     return parameters, blocks, seed, trimmed

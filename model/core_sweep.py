@@ -1,5 +1,6 @@
 """Comparator and TDC core: one swept transient, and the model's parameters from it"""
 
+import concurrent.futures
 import json
 import pathlib
 import subprocess
@@ -157,14 +158,37 @@ def deck_text(header, netlist, plan, vdd, temp, vref, top_cm):
     return "\n".join(lines) + "\n"
 
 
+# A plan longer than this is swept in parts of PART decisions, each its own transient, side by side.
+# Each decision is set up, cleared and read in its own 100 ns cycle, so a part reads the codes that
+# the long sweep reads; the delays of later decisions move by up to 50 ps (main) and 23 ps
+# (replica), as the replica's taps charge over a long sweep (the 42-decision plan at ff_hot
+# against its three parts: the same 42 codes and decisions).
+LONGEST = 18
+PART = 14
+
+
 def run(folder, header, netlist, plan, vdd, temp, vref, top_cm, log=print):
     """Simulate the sweep and read each decision: delays from CK_CMP, DEC and TDC code.
 
     model_sndr and model_linearity sweep the same die with the same plan at tt; the first run to
     reach a deck simulates it and stores its readings in build/model/blocks, keyed by the
     expanded deck with the sample's seed (model/block_cache.py), and the other reads them.
+    A plan of more than LONGEST decisions runs in parts, each in a folder of its own.
     """
     folder = pathlib.Path(folder)
+    if len(plan) <= LONGEST:
+        return _run_part(folder, header, netlist, plan, vdd, temp, vref, top_cm, log)
+    parts = [plan[start:start + PART] for start in range(0, len(plan), PART)]
+    with concurrent.futures.ThreadPoolExecutor(len(parts)) as pool:
+        futures = [pool.submit(_run_part, folder / f"part_{number}", header, netlist, part, vdd, temp,
+                               vref, top_cm, log) for number, part in enumerate(parts)]
+        readings = [reading for future in futures for reading in future.result()]
+    with open(folder / "readings.json", "w") as handle:
+        json.dump({"vdd": vdd, "temp": temp, "readings": readings}, handle, indent=1)
+    return readings
+
+
+def _run_part(folder, header, netlist, plan, vdd, temp, vref, top_cm, log=print):
     folder.mkdir(parents=True, exist_ok=True)
     deck = deck_text(header, netlist, plan, vdd, temp, vref, top_cm)
     (folder / "sweep.sp").write_text(deck)

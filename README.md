@@ -66,7 +66,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 |---|---|
 | `make all` | netlists the xschem leaves, draws the comparator and the TDC and extracts them (`make layout pex`), compiles the controller for co-simulation, synthesises it, compiles the real-number model with Verilator (`make model`) and places and routes the controller (`make flow`) |
 | `make sim` | one typical conversion set outside the sign-off run: trim search, then five DC inputs, printing each probe, each conversion as it starts and ends, and a table of codes, decisions and TDC codes. `SIM_JOBS=N` runs at most N ngspice processes at a time. It simulates the drawn comparator and TDC from their extractions, as the sign-off benches do. Each input is converted from reset in a process of its own, where `adc_dc` chains them. On this 8-core machine it took 641 s beside a CI run (this build; the five conversions side by side, the slowest 430 s of CPU), against the 5 minutes aimed at, which is listed in `signoff/pending` |
-| `make test` | the test command: pytest, then `signoff run` on `signoff/comparator.toml`, `signoff/tdc.toml` and `signoff/adc.toml` |
+| `make test` | the test command: pytest, then `signoff run` on `signoff/comparator.toml`, `signoff/tdc.toml` and `signoff/adc.toml` side by side; the converter's run prints as it goes and the drawn blocks' logs (kept in `build/test/`) follow when all three have ended; it fails if any run does |
 | `make layout` | draws the comparator and the TDC from the kit's device generators in one Magic run (`build/layout/comparator.gds`, `build/layout/tdc.gds`); `make layout-plot` redraws `doc/comparator_layout.png` and `doc/tdc_layout.png` |
 | `make review-r1` | one conversion with the TDC clear traced (`doc/r1_tdc_clear.png`) |
 | `make assist` | the same inputs with ASSIST_EN high and low |
@@ -127,7 +127,7 @@ The same codes are in `trim/codes.toml`, from which `power`, `review_r1`, `assis
 
 `model/sar_adc_model.sv` is the converter in real numbers around the controller's own `rtl/sar_ctrl.sv`, so the model runs the RTL's decode and skip table, its rule that code 8 takes +1 included. At the sampling edge the top plates hold the tracking gain times the input plus the pedestal at that input, in DAC LSB, plus the kT/C of the top plates and of the 90 tracking units' bottom plates, whose noise is frozen into the top-plate charge. The residue is that less each applied weight, each weight drawn unit by unit from the kit's cap_cmim matching. At each evaluation the comparator sees the residue less its offset at the trim code, plus its noise, and decides after the time its delay table gives for that overdrive and sign. The TDC sets T1 to T8 from the main comparator's time less the replica's, less the trim's delay, against thresholds one Vernier step apart.
 
-Every parameter comes from simulations at the run's corner (`model/characterise.py`): the array's unit step, weights, tracking gain and pedestal from `dac_gain`, the noise from `comparator_noise`, the unit capacitance from the kit's device, and the comparator and TDC from a swept transient of the extracted core with both input signs and a second code of each trim (`model/core_sweep.py`, fitted by `model/fit.py`). model_sndr and model_linearity trim each die on a model from a 12-decision sweep at the shipped codes, then convert on a model fitted again from a 14-decision sweep at the die's own codes, which adds residues of 22.6, 32 and 45.3 LSB of VREF/512, where T2 lies; model_linearity then checks the model's TDC codes against the core's at those codes (design notes, Model dies). In a mismatch sample the array and noise blocks run on the kit's nominal devices and the model draws the capacitors with the sample's seed (design notes). Those block runs are the same for every run at a corner, and a die's sweeps are the same in model_sndr and model_linearity at tt, so the first run simulates each and stores its log and figures or readings in `build/model/blocks`, under a hash of the expanded deck, and the others read them there. `make model` compiles it with Verilator; the controller's benches run the same source in Icarus.
+Every parameter comes from simulations at the run's corner (`model/characterise.py`): the array's unit step, weights, tracking gain and pedestal from `dac_gain`, the noise from `comparator_noise`, the unit capacitance from the kit's device, and the comparator and TDC from a swept transient of the extracted core with both input signs and a second code of each trim (`model/core_sweep.py`, fitted by `model/fit.py`). model_sndr and model_linearity trim each die on a model from a 12-decision sweep at the shipped codes, then convert on a model fitted again from a 14-decision sweep at the die's own codes, which adds residues of 22.6, 32 and 45.3 LSB of VREF/512, where T2 lies; model_tdc_check then holds the model's TDC codes against the core's at those codes on model_linearity's dies (design notes, Model dies). In a mismatch sample the array and noise blocks run on the kit's nominal devices and the model draws the capacitors with the sample's seed (design notes). Those block runs are the same for every run at a corner, and a die's sweeps are the same in model_sndr and model_linearity at tt, so the first run simulates each and stores its log and figures or readings in `build/model/blocks`, under a hash of the expanded deck, and the others read them there. `make model` compiles it with Verilator; the controller's benches run the same source in Icarus.
 
 ## Benches
 
@@ -135,11 +135,11 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 
 | bench | purpose | rows | measured time |
 |---|---|---|---|
-| adc_dc | trim search at 1.2 V and 27 C (15 probes, one at a time), then the five DC inputs (eleven with tt at 1.2 V and 27 C) on the whole transistor converter, at each corner and with each process at 1.32 V and -40 C, all but one in chains of two, each chain one ngspice process whose second conversion follows its first as in continuous operation, with the TDC reading of every decision held against the residue on the top plates, then the model at the same inputs and trim, noise off | converts_tt, code_error, code_error_cold_high_supply, input_range, model_agreement, code_error_continuous, tdc_guard, model_agreement_continuous | 353 to 1077 s of CPU a conversion in the CI of this build, six chains at tt and three elsewhere, side by side |
+| adc_dc | trim search at 1.2 V and 27 C (15 probes, one at a time; a run at 1.32 V and -40 C takes the codes that its process's corner run found, stored in `build/model/blocks`), then the five DC inputs (eleven with tt at 1.2 V and 27 C) on the whole transistor converter, at each corner and with each process at 1.32 V and -40 C, all but one in chains of two, each chain one ngspice process whose second conversion follows its first as in continuous operation, with the TDC reading of every decision held against the residue on the top plates, then, at the corners, the model at the same inputs and trim, noise off. A corner's run starts the conversions at 1.32 V and -40 C for its process beside its own and stores them in `build/model/blocks`, where the run at those conditions, which signoff queues last, reads them back | converts_tt, code_error, code_error_cold_high_supply, input_range, model_agreement, code_error_continuous, tdc_guard, model_agreement_continuous | 353 to 1077 s of CPU a conversion in the CI of this build, six chains at tt and three elsewhere, side by side |
 | core_offset | trim search at 1.2 V and 27 C and residual offset at the corner on the two comparators and the arrays, one ngspice process per sample, skipping probes whose sign an earlier one implies | offset_trimmed | 8 to 13 simulated probes a sample, 20 samples at each corner; 14 to 31 s of CPU a sample (`signoff sim signoff/adc.toml core_offset --samples 3` at tt and the nominal dies at ss_cold and ff_hot, this build) |
 | power | two whole conversions with the shipped trim for supply and reference power, and OpenSTA on the routed controller with its parasitics at their activity | power | two conversions of 6 to 7 CPU-min each, run side by side, then OpenSTA in seconds |
 | model_sndr | the blocks the model takes its parameters from (dac_gain, comparator_noise and the unit capacitor, shared by the runs at a corner), a 12-decision core sweep on the sample's devices at the shipped codes, the trim procedure on the model die with noise on, a 14-decision core sweep at the die's codes for the model that converts, then a coherent 10 kHz tone at -1 dBFS of 4,096 samples | sndr | about 4.3 CPU-minutes a run at ss_cold and ff_hot with the blocks shared (`signoff sim ... --corner ss_cold,ff_hot --samples 10`, 20 runs three at a time, this build); at tt a die's two sweeps serve model_sndr and model_linearity, simulated by whichever run reaches them first (10 runs that read them took 25 s of CPU), 30 runs in all |
-| model_linearity | the same blocks, sweeps and trim, a code-density ramp of 131,072 conversions to 1.12 V, then a 16-decision core sweep at the die's codes from 17.4 to 58.7 LSB of VREF/512 against the model's first decision on a fine grid | dnl, missing_codes, model_tdc_steps | about 6.5 CPU-minutes a run at tt with the blocks shared and its three sweeps simulated (`signoff sim ... --samples 20`, five at a time, this build), 20 runs |
+| model_linearity | the same blocks, sweeps and trim, then a code-density ramp of 131,072 conversions to 1.12 V | dnl, missing_codes | about 6.5 CPU-minutes a run at tt with the blocks shared and its three sweeps simulated (`signoff sim ... --samples 20`, five at a time, this build), 20 runs |
 | model_decisions | the blocks, a 42-decision core sweep at 1.2 V and 27 C, the trim procedure on 20 model dies and the nominal die, the core sweep at the corner with those codes held, then 4,096 uniform inputs with full-scale and over-range inputs | decisions | 305 s of CPU at tt with the blocks shared, of which 292 s are the two core sweeps (this build) |
 | flow | reads the routed controller from `make flow` and times it at the slow and fast libraries with the 5 % derate, counting violations and unconstrained endpoints | flow_violations, flow_setup_slack, flow_hold_slack | seconds (the flow itself takes about 2 minutes in `make all`) |
 | logic | the controller's bench around the model with ideal blocks and its reset test, on Icarus | logic_bench, logic_reset | seconds |
