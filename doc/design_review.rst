@@ -6,9 +6,10 @@ for its timing and trim (S1 to S4), the first whole-converter build from its net
 waveforms (B1 to B11), the plan revised after that build (V1 to V5), and the build with the comparator
 and TDC drawn and extracted (D1 to D9, with the notes M1 to M5 for the model and the flow), and the
 converter in continuous conversion (C1), the CI's run time (C2), the converter at the top of the
-supply and cold (C3) and two stale figures in the documents (C4). Each finding is listed with its
-failing case, its severity, the fix, the test or run that covers it and its result now. Runs are on the schematic or the extracted core, as each result
-says, and each result names the run that made it.
+supply and cold (C3), two stale figures in the documents (C4) and the model's TDC thresholds between
+its sweep's points (C5). Each finding is listed with its failing case, its severity, the fix, the test
+or run that covers it and its result now. Runs are on the schematic or the extracted core, as each
+result says, and each result names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +100,7 @@ says, and each result names the run that made it.
        and uses one
      - ``tests/test_trim.py`` with a noisy fake comparator (0.6 mV noise, offsets of +3.1 and
        -5.3 mV)
-     - fixed: on 20 model dies with the model's noise on and 101 decisions a probe, the residual offset after trim is at most 0.21, 0.18 and 0.18 mV at tt, ss_cold and ff_hot (model_decisions, CI on a clean clone, this build)
+     - fixed: on 20 model dies with the model's noise on and 101 decisions a probe, the residual offset after trim is at most 0.10, 0.14 and 0.18 mV at tt, ss_cold and ff_hot (model_decisions, CI on a clean clone of commit 42c0b13)
    * - S3
      - the replica comparator ran at 0.5 V common mode and the main one at 0.6 V
      - high
@@ -279,7 +280,7 @@ says, and each result names the run that made it.
      - high
      - ``adc_continuous`` folded into ``adc_dc`` (21 conversions in place of 57, one trim search and one model characterisation a corner), the model's block runs shared between the runs at a corner, ``comparator_probe`` without the failing first Newton attempt and the 40 ns wait, ``core_offset`` without probes implied by earlier ones
      - a clean-clone CI with ``/usr/bin/time -v``; the figures of the changed benches against the previous benches' on the same samples
-     - partly: the clean-clone CI of commit da8d076 exited 0 in 52.5 minutes with 300 core-minutes (``/usr/bin/time -v``); the model and core_offset figures compared were identical to the previous benches' (design notes, CI stopped at its time limit); the CI of this build took 89.7 minutes and 513 core-minutes with other runs beside it, the row at 1.32 V and -40 C adding 15 conversions (listed as ci_cpu)
+     - partly: the clean-clone CI of commit da8d076 exited 0 in 52.5 minutes with 300 core-minutes (``/usr/bin/time -v``); the model and core_offset figures compared were identical to the previous benches' (design notes, CI stopped at its time limit); the CI of 2ed1379 ran past the stop again, and with the trim shared, the conversions at 1.32 V and -40 C started by the corner runs, long sweeps in parts and the configurations side by side, the clean-clone CI of commit 42c0b13 exited 0 in 95.3 minutes with 702 core-minutes (design notes, CI ran past its stop on the code that had passed it; listed as ci_cpu)
    * - C3
      - 1.32 V, -40 C: 6 to 15 LSB; first-stage charge ran out, holding the latch
      - high
@@ -292,6 +293,12 @@ says, and each result names the run that made it.
      - figures of this build
      - core_offset; comparator_drift
      - fixed: 1.578 mV (ff_hot); 0.22, 0.17, 0.28 mV a code
+   * - C5
+     - model die's T2 0.4 code above its core's; DNL 3.44 LSB
+     - high
+     - model_linearity refits at the die's codes, three more residues
+     - model_tdc_steps (model_tdc_check)
+     - fixed: 0.2115 code (10 dies), DNL 0.461 LSB worst (20 dies, tt; CI)
    * - M1
      - no bench gave the model the array's gain, so the agreement would have been circular
      - high
@@ -303,7 +310,7 @@ says, and each result names the run that made it.
      - medium
      - the model runs the controller's own RTL
      - ``model_linearity``; the logic bench around the model
-     - fixed: the model instantiates ``rtl/sar_ctrl.sv``; at tt one model die of 20 (sample 1) reads a DNL of 3.44 LSB with 2 missing codes and the other 19 at most 0.49 LSB with none (model_linearity, CI on a clean clone of this build; listed); a code 8 acts as a threshold at -Vtop/128
+     - fixed: the model instantiates ``rtl/sar_ctrl.sv``; at tt the 20 model dies read a DNL of at most 0.461 LSB with no missing code (model_linearity, CI on a clean clone of commit 42c0b13); a code 8 acts as a threshold at -Vtop/128
    * - M3
      - result latches untimed, reset flops unchecked, wrong minimum input delay, power at the typical library only
      - high

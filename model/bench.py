@@ -65,7 +65,8 @@ def trimmed_die(settings, name, refit=True):
     that its TDC thresholds are read there and not carried over from the shipped codes by a trim
     delay and a Vernier step that a few integer codes bound only loosely (model_linearity and
     model_tdc_check). Without it the die converts on the short sweep's fit (model_sndr, whose
-    runs at three corners would otherwise add 30 sweeps to the CI; design notes, Model dies).
+    runs at ss_cold and ff_hot would otherwise add 20 sweeps to the CI that no other run shares;
+    design notes, Model dies).
     """
     shipped = core.shipped_codes(settings["process"])
     trim_parameters, blocks, trim_fit = characterised(settings, *shipped, plan="short",

@@ -24,8 +24,8 @@ FIRST = 10e-9
 # decisions fall at different phases of the TDC's steps
 FULL_MAGNITUDES = [0.25 * 2 ** (k * 0.75) for k in range(16)]
 SHORT_MAGNITUDES = [0.35, 2.0, 11.3, 64.0]
-# The trimmed dies of model_sndr and model_linearity are swept again at their own codes, with
-# three more residues between 11.3 and 64 LSB, where T2 lies near the skip table's bound for
+# model_linearity's trimmed dies (read by model_tdc_check too) are swept again at their own codes,
+# with three more residues between 11.3 and 64 LSB, where T2 lies near the skip table's bound for
 # code 2 and the comparator's delay is no straight line in log2 of the overdrive. That sweep
 # holds the codes, so it has no decisions at second codes.
 DIE_MAGNITUDES = [0.35, 2.0, 11.3, 22.6, 32.0, 45.3, 64.0]

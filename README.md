@@ -35,11 +35,11 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 | input range, the project's row for review case S4 (input_range) | at least 1.0 V | 1.0551 / 1.0678 / 1.0409 V | tt / ss_cold / ff_hot | extracted core | the same runs |
 | model against transistor codes at the five inputs (model_agreement) | at most 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | model and extracted core | the same runs |
 | residual comparator offset after trim (offset_trimmed) | at most 1.953 mV over 20 samples | 1.578 mV worst of 60 samples (ff_hot) | tt, ss_cold, ff_hot | extracted comparator, schematic arrays and divider | CI on a clean clone of this build |
-| SNDR, 10 kHz at -1 dBFS (sndr) | at least 56 dB over 10 samples | 57.29 / 58.26 / 56.10 dB worst | tt / ss_cold / ff_hot | model | `signoff sim signoff/adc.toml model_sndr --corner tt,ss_cold,ff_hot --samples 10`, this build |
-| DNL, code density (dnl) | at most 0.9 LSB over 20 samples | 0.461 LSB worst (sample 18) | tt | model | `signoff sim signoff/adc.toml model_linearity --corner tt --samples 20`, this build |
-| missing codes (missing_codes) | 0 | 0 in every sample | tt | model | the same run |
-| model's TDC code steps from code 2 up against the core's on the same devices and codes, 16 residues from 17.4 to 58.7 LSB of VREF/512 (model_tdc_steps) | at most 0.25 code over 20 samples | 0.212 code worst (sample 4) | tt | model and extracted core | the same run |
-| mean decisions over 4,096 uniform inputs, trim held (decisions) | below 9.5 (stretch 8.5) | 7.82 / 7.84 / 7.51 | tt / ss_cold / ff_hot | model | CI on a clean clone of this build |
+| SNDR, 10 kHz at -1 dBFS (sndr) | at least 56 dB over 10 samples | 57.16 / 58.27 / 56.12 dB worst | tt / ss_cold / ff_hot | model | CI on a clean clone of commit 42c0b13, which holds this build's circuits, benches and model |
+| DNL, code density (dnl) | at most 0.9 LSB over 20 samples | 0.461 LSB worst (sample 18); INL 0.633 LSB worst | tt | model | the same CI |
+| missing codes (missing_codes) | 0 | 0 in every sample | tt | model | the same CI |
+| model's TDC code steps from code 2 up against the core's on the same devices and codes, 16 residues from 17.4 to 58.7 LSB of VREF/512, on model_linearity's dies (model_tdc_steps, the project's row) | at most 0.25 code over samples 1 to 10 | 0.2115 code worst (sample 4) | tt | model and extracted core | the same CI |
+| mean decisions over 4,096 uniform inputs, trim held (decisions) | below 9.5 (stretch 8.5) | 7.60 / 7.81 / 7.56 | tt / ss_cold / ff_hot | model | the same CI |
 | power at tt (power) | at most 20 uW | 16.43 uW (analog supply 4.73, reference 0.46, controller 11.24) | tt | extracted core, schematic leaves, OpenSTA on the routed controller | CI on a clean clone of this build |
 | controller bench failures (logic_bench) | 0 | 0 of 50 checks | none | RTL around the real-number model with ideal blocks (`tests/cases/model_ideal.txt`) | `python3 tests/logic/run_logic.py` |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | none | RTL, Icarus | `python3 tests/logic/run_logic.py` |
@@ -47,10 +47,10 @@ Every converter bench simulates the drawn comparator and TDC from their extracti
 | comparator input noise (comparator_noise, input_noise row) | at most 0.6 mV rms | 0.397 / 0.206 / 0.622 mV | tt / ss_cold / ff_hot | .noise estimate of both stages, timed by the extracted comparator | CI on a clean clone of this build (`signoff run signoff/comparator.toml`; listed at ff_hot) |
 | TDC threshold spacing (tdc_spacing, threshold_spacing row) | at most 0.25 code | 0.060 / 0.056 / 0.049 code | tt / ss_cold / ff_hot | extracted TDC | CI on a clean clone of this build (`signoff run signoff/tdc.toml`) |
 | array scale (dac_gain): unit step, top-plate parasitic, tracking gain | | 1.7366 / 1.7526 / 1.7175 mV, 12.47 / 11.44 / 13.72 % (the common-mode units included), 0.8428 / 0.8413 / 0.8446 | tt / ss_cold / ff_hot | schematic arrays and switches, extracted comparator | dac_gain in the model runs of the same CI |
-| TDC reading error with the model's own trim held, T2 to T8 both signs, in DAC LSB, in the model's core sweep, top plates driven through 2 kohm at their common mode after sampling | the plan's ±0.5 code | -0.65 / -2.48 / -1.61 code worst | tt / ss_cold / ff_hot | model's core sweep on the extracted core | `signoff sim signoff/adc.toml model_decisions` (`make plots`), this build (listed) |
+| TDC reading error with the model's own trim held, T2 to T8 both signs, in DAC LSB, in the model's core sweep, top plates driven through 2 kohm at their common mode after sampling | the plan's ±0.5 code | -0.44 / -2.48 / -1.63 code worst | tt / ss_cold / ff_hot | model's core sweep on the extracted core | model_decisions in the same CI (listed) |
 | untrimmed comparator offset sigma | the plan's 2 mV | 1.69 mV over 20 samples at tt; the runs at ss_cold and ff_hot were stopped unfinished | tt / ss_cold / ff_hot | extracted comparator | `signoff sim signoff/adc.toml comparator_offset --samples 20`, this build |
 | comparator kick on the top plates, rising / falling edge | the plan's 2 mV | -1.82/+0.08, -1.06/-0.98, -1.80/+0.59 mV; on the schematic -3.46/+1.21, -2.94/-0.09, -2.97/+1.52 mV | tt / ss_cold / ff_hot | extracted comparator; schematic | `signoff sim signoff/adc.toml comparator_kick` with and without `--schematic`, this build |
-| CPU time of one transistor conversion | the plan's 90 s | 353 to 1077 s in the adc_dc runs of the CI of this build | tt, ss_cold, ff_hot, and 1.32 V -40 C | extracted core | the same CI |
+| CPU time of one transistor conversion | the plan's 90 s | 384 to 683 s in the adc_dc runs of the CI of commit 42c0b13, 18 conversion processes side by side with the model runs on 8 cores | tt, ss_cold, ff_hot, and 1.32 V -40 C | extracted core | that CI |
 
 The comparator and TDC blocks have figures of their own, listed with their benches in `doc/design_review.rst` and `doc/design_notes.md`. The first converter runs, before the fixes in `doc/design_notes.md`, gave 5.9 LSB at tt.
 
@@ -119,7 +119,7 @@ The codes found for the nominal die of each process, at 1.2 V and 27 C, held at 
 
 These codes are found on `core_probe`, which holds the top plates at 0.6 V through 1 Mohm and clocks the core from a bench buffer; there the 16 TDC codes span about 1.5 TDC steps, and the three processes' codes lie four codes or more from either end of the range. A tester has only the macro's pins. On the build before this one, a run on the whole macro outside the project's benches found the ff process's negative sign clearing T4 two codes later than on `core_probe`; that run was not repeated on this build.
 
-The model benches run the same procedure on the real-number model as a tester would, with the model's noise on and a majority of 101 decisions a probe (`model/run.py`). model_decisions does it for 20 model dies and the nominal die at 1.2 V and 27 C; model_sndr and model_linearity trim each mismatch sample at its corner, since their rows do not hold the trim. For the nominal die the model finds TRIM_CMP -2 and TRIM_TDC 10, 6 and 11 with the tt, ss and ff processes (model_decisions, `make plots` on this build), within a code or two of the table above.
+The model benches run the same procedure on the real-number model as a tester would, with the model's noise on and a majority of 101 decisions a probe (`model/run.py`). model_decisions does it for 20 model dies and the nominal die at 1.2 V and 27 C; model_sndr and model_linearity trim each mismatch sample at its corner, since their rows do not hold the trim. For the nominal die the model finds TRIM_CMP -2 and TRIM_TDC 9, 6 and 11 with the tt, ss and ff processes (model_decisions in the CI of commit 42c0b13), within a code or two of the table above.
 
 The same codes are in `trim/codes.toml`, from which `power`, `review_r1`, `assist_compare`, `converter_trace` and `tolerance_check` take the trim pins as fixed test conditions rather than repeating the search.
 
@@ -127,7 +127,7 @@ The same codes are in `trim/codes.toml`, from which `power`, `review_r1`, `assis
 
 `model/sar_adc_model.sv` is the converter in real numbers around the controller's own `rtl/sar_ctrl.sv`, so the model runs the RTL's decode and skip table, its rule that code 8 takes +1 included. At the sampling edge the top plates hold the tracking gain times the input plus the pedestal at that input, in DAC LSB, plus the kT/C of the top plates and of the 90 tracking units' bottom plates, whose noise is frozen into the top-plate charge. The residue is that less each applied weight, each weight drawn unit by unit from the kit's cap_cmim matching. At each evaluation the comparator sees the residue less its offset at the trim code, plus its noise, and decides after the time its delay table gives for that overdrive and sign. The TDC sets T1 to T8 from the main comparator's time less the replica's, less the trim's delay, against thresholds one Vernier step apart.
 
-Every parameter comes from simulations at the run's corner (`model/characterise.py`): the array's unit step, weights, tracking gain and pedestal from `dac_gain`, the noise from `comparator_noise`, the unit capacitance from the kit's device, and the comparator and TDC from a swept transient of the extracted core with both input signs and a second code of each trim (`model/core_sweep.py`, fitted by `model/fit.py`). model_sndr and model_linearity trim each die on a model from a 12-decision sweep at the shipped codes, then convert on a model fitted again from a 14-decision sweep at the die's own codes, which adds residues of 22.6, 32 and 45.3 LSB of VREF/512, where T2 lies; model_tdc_check then holds the model's TDC codes against the core's at those codes on model_linearity's dies (design notes, Model dies). In a mismatch sample the array and noise blocks run on the kit's nominal devices and the model draws the capacitors with the sample's seed (design notes). Those block runs are the same for every run at a corner, and a die's sweeps are the same in model_sndr and model_linearity at tt, so the first run simulates each and stores its log and figures or readings in `build/model/blocks`, under a hash of the expanded deck, and the others read them there. `make model` compiles it with Verilator; the controller's benches run the same source in Icarus.
+Every parameter comes from simulations at the run's corner (`model/characterise.py`): the array's unit step, weights, tracking gain and pedestal from `dac_gain`, the noise from `comparator_noise`, the unit capacitance from the kit's device, and the comparator and TDC from a swept transient of the extracted core with both input signs and a second code of each trim (`model/core_sweep.py`, fitted by `model/fit.py`). model_sndr and model_linearity trim each die on a model from a 12-decision sweep at the shipped codes. model_linearity then converts on a model fitted again from a 14-decision sweep at the die's own codes, which adds residues of 22.6, 32 and 45.3 LSB of VREF/512, where T2 lies, and model_tdc_check holds that model's TDC codes against the core's at those codes; model_sndr converts on the first fit (design notes, Model dies). A core sweep of more than 18 decisions (model_decisions' 42) runs in parts of 14 side by side. In a mismatch sample the array and noise blocks run on the kit's nominal devices and the model draws the capacitors with the sample's seed (design notes). Those block runs are the same for every run at a corner, and a die's sweeps are the same in model_sndr and model_linearity at tt, so the first run simulates each and stores its log and figures or readings in `build/model/blocks`, under a hash of the expanded deck, and the others read them there. `make model` compiles it with Verilator; the controller's benches run the same source in Icarus.
 
 ## Benches
 
@@ -135,18 +135,19 @@ Times are from this build's runs on this 8-core machine, with other runs beside 
 
 | bench | purpose | rows | measured time |
 |---|---|---|---|
-| adc_dc | trim search at 1.2 V and 27 C (15 probes, one at a time; a run at 1.32 V and -40 C takes the codes that its process's corner run found, stored in `build/model/blocks`), then the five DC inputs (eleven with tt at 1.2 V and 27 C) on the whole transistor converter, at each corner and with each process at 1.32 V and -40 C, all but one in chains of two, each chain one ngspice process whose second conversion follows its first as in continuous operation, with the TDC reading of every decision held against the residue on the top plates, then, at the corners, the model at the same inputs and trim, noise off. A corner's run starts the conversions at 1.32 V and -40 C for its process beside its own and stores them in `build/model/blocks`, where the run at those conditions, which signoff queues last, reads them back | converts_tt, code_error, code_error_cold_high_supply, input_range, model_agreement, code_error_continuous, tdc_guard, model_agreement_continuous | 353 to 1077 s of CPU a conversion in the CI of this build, six chains at tt and three elsewhere, side by side |
+| adc_dc | trim search at 1.2 V and 27 C (15 probes, one at a time; a run at 1.32 V and -40 C takes the codes that its process's corner run found, stored in `build/model/blocks`), then the five DC inputs (eleven with tt at 1.2 V and 27 C) on the whole transistor converter, at each corner and with each process at 1.32 V and -40 C, all but one in chains of two, each chain one ngspice process whose second conversion follows its first as in continuous operation, with the TDC reading of every decision held against the residue on the top plates, then, at the corners, the model at the same inputs and trim, noise off. A corner's run starts the conversions at 1.32 V and -40 C for its process beside its own and stores them in `build/model/blocks`, where the run at those conditions, which signoff queues last, reads them back | converts_tt, code_error, code_error_cold_high_supply, input_range, model_agreement, code_error_continuous, tdc_guard, model_agreement_continuous | 384 to 683 s of CPU a conversion in the CI of commit 42c0b13, nine chains in the run at tt and six in each other corner's run (their own and the early ones at 1.32 V and -40 C), side by side; the runs at 1.32 V and -40 C took 3 s each |
 | core_offset | trim search at 1.2 V and 27 C and residual offset at the corner on the two comparators and the arrays, one ngspice process per sample, skipping probes whose sign an earlier one implies | offset_trimmed | 8 to 13 simulated probes a sample, 20 samples at each corner; 14 to 31 s of CPU a sample (`signoff sim signoff/adc.toml core_offset --samples 3` at tt and the nominal dies at ss_cold and ff_hot, this build) |
 | power | two whole conversions with the shipped trim for supply and reference power, and OpenSTA on the routed controller with its parasitics at their activity | power | two conversions of 6 to 7 CPU-min each, run side by side, then OpenSTA in seconds |
-| model_sndr | the blocks the model takes its parameters from (dac_gain, comparator_noise and the unit capacitor, shared by the runs at a corner), a 12-decision core sweep on the sample's devices at the shipped codes, the trim procedure on the model die with noise on, a 14-decision core sweep at the die's codes for the model that converts, then a coherent 10 kHz tone at -1 dBFS of 4,096 samples | sndr | about 4.3 CPU-minutes a run at ss_cold and ff_hot with the blocks shared (`signoff sim ... --corner ss_cold,ff_hot --samples 10`, 20 runs three at a time, this build); at tt a die's two sweeps serve model_sndr and model_linearity, simulated by whichever run reaches them first (10 runs that read them took 25 s of CPU), 30 runs in all |
-| model_linearity | the same blocks, sweeps and trim, then a code-density ramp of 131,072 conversions to 1.12 V | dnl, missing_codes | about 6.5 CPU-minutes a run at tt with the blocks shared and its three sweeps simulated (`signoff sim ... --samples 20`, five at a time, this build), 20 runs |
-| model_decisions | the blocks, a 42-decision core sweep at 1.2 V and 27 C, the trim procedure on 20 model dies and the nominal die, the core sweep at the corner with those codes held, then 4,096 uniform inputs with full-scale and over-range inputs | decisions | 305 s of CPU at tt with the blocks shared, of which 292 s are the two core sweeps (this build) |
+| model_sndr | the blocks the model takes its parameters from (dac_gain, comparator_noise and the unit capacitor, shared by the runs at a corner), a 12-decision core sweep on the sample's devices at the shipped codes (at tt the same deck as model_linearity's, simulated by whichever run reaches it first), the trim procedure on the model die with noise on, then a coherent 10 kHz tone at -1 dBFS of 4,096 samples on that model | sndr | 2.2 to 11.2 minutes a run in the CI of commit 42c0b13, eight runs of any bench side by side with adc_dc's conversions, 30 runs |
+| model_linearity | the same blocks, short sweep and trim, a 14-decision core sweep at the die's codes for the model that converts, then a code-density ramp of 131,072 conversions to 1.12 V | dnl, missing_codes | 2.0 to 7.4 minutes a run in the same CI, 20 runs |
+| model_tdc_check | model_linearity's die, its fits read back from `build/model/blocks`, then a 16-decision core sweep at the die's codes from 17.4 to 58.7 LSB of VREF/512 against the model's first decision on a fine grid; its row comes last, so its runs queue after the others | model_tdc_steps | 2.9 to 4.4 minutes a run in the same CI, 10 runs |
+| model_decisions | the blocks, a 42-decision core sweep at 1.2 V and 27 C in three parts side by side, the trim procedure on 20 model dies and the nominal die, the core sweep at the corner with those codes held, then 4,096 uniform inputs with full-scale and over-range inputs | decisions | 8.4 to 8.6 minutes a run in the same CI |
 | flow | reads the routed controller from `make flow` and times it at the slow and fast libraries with the 5 % derate, counting violations and unconstrained endpoints | flow_violations, flow_setup_slack, flow_hold_slack | seconds (the flow itself takes about 2 minutes in `make all`) |
 | logic | the controller's bench around the model with ideal blocks and its reset test, on Icarus | logic_bench, logic_reset | seconds |
 | dac_gain (block, run by the model benches and adc_dc) | the array's unit step, weights and parasitic from one .ac in hold, and the tracking gain and pedestal from one transient of the sampling path | | 24 to 29 s of CPU, once a corner in a sign-off run |
 | comparator_noise (in `signoff/comparator.toml`) | .noise estimate of both stages, the latch referred through the first stage's gain, timed by the extracted comparator | input_noise | about 9 s of CPU at each corner |
 
-A whole CI run on a clean clone of commit 66155bd, which holds this build's circuits and benches (`HOME` empty, `CI=true`, 2026-12-26, with other runs beside it; SIGNOFF OPEN for the comparator with its listed noise row, SIGNOFF PASS for the TDC, and SIGNOFF FAIL for the converter on the rows tdc_guard, dnl and missing_codes and on the planted replica fault, all four now listed, so `.ci/run` exited 2), took 89.7 minutes on this 8-core machine and 513 core-minutes of CPU (user and system time of `.ci/run` and all its children, from `/usr/bin/time -v`), against the 180 core-minutes that a 2-core machine needs to finish within its 120 minutes; the overrun is listed in `signoff/pending` (ci_cpu). adc_dc's 36 transistor conversions are most of it; the row at 1.32 V and -40 C added 15 of them. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
+A whole CI run on a clean clone of commit 42c0b13, which holds this build's circuits, benches and model (`HOME` empty, `CI=true`, 2026-12-27, nothing else running; SIGNOFF OPEN for the converter with its listed tdc_guard row and planted replica fault, SIGNOFF OPEN for the comparator with its listed noise row, SIGNOFF PASS for the TDC; `.ci/run` exited 0), took 95.3 minutes on this 8-core machine and 702 core-minutes of CPU (user and system time of `.ci/run` and all its children, from `/usr/bin/time -v`), against the 180 core-minutes that a 2-core machine needs to finish within its 120 minutes; the overrun is listed in `signoff/pending` (ci_cpu). adc_dc's 36 transistor conversions took 306 of them; the row at 1.32 V and -40 C adds 15. Review benches outside the rows (`comparator_delay`, `comparator_noise`, `comparator_trim`, `comparator_trim_sweep`, `comparator_offset`, `comparator_stages`, `comparator_kick`, `comparator_drift`, `tdc_codes`, `tdc_op`, `clock_gate_timing`, `vcm_divider_dc`, `vcm_settle`, `dac_weights`, `dac_settle`, `sample_switch_stress`, `sample_hold_droop`, `review_r1`, `assist_compare`, `converter_trace`, `tolerance_check`) are not run by `signoff run`; run them with `signoff sim signoff/adc.toml NAME --corner CORNER`.
 
 ## Crossings
 

@@ -43,7 +43,7 @@ The codes shipped for the nominal die of each process are in `trim/codes.toml`. 
 | ss | -3 | 5 | `adc_dc` at ss_cold on the extracted core, the same CI |
 | ff | -5 | 11 | `adc_dc` at ff_hot on the extracted core, the same CI |
 
-The same procedure run on 20 dies of the real-number model, with the model's noise on and a 101-decision majority a probe, leaves a residual offset of at most 0.10, 0.18 and 0.18 mV (sigma 0.05, 0.12 and 0.06 mV) at tt, ss_cold and ff_hot and finds TRIM_CMP -2 and TRIM_TDC 10, 6 and 11 for the nominal die with the tt, ss and ff processes (model_decisions, `make plots` on this build), within a code or two of the core probe's codes. The model's core sweep reads small residues lower than due, by up to 2.5 codes at ss_cold, which is open with the TDC's reading error.
+The same procedure run on 20 dies of the real-number model, with the model's noise on and a 101-decision majority a probe, leaves a residual offset of at most 0.10, 0.14 and 0.18 mV (sigma 0.05, 0.11 and 0.07 mV) at tt, ss_cold and ff_hot and finds TRIM_CMP -2 and TRIM_TDC 9, 6 and 11 for the nominal die with the tt, ss and ff processes (model_decisions, CI on a clean clone of commit 42c0b13), within a code or two of the core probe's codes. The model's core sweep reads small residues lower than due, by up to 2.5 codes at ss_cold, which is open with the TDC's reading error.
 
 ## Figures
 
@@ -61,16 +61,16 @@ Min, Typ and Max are over the three corners. Typ is the tt figure, or the median
 | largest TDC reading above the code due to the residue, every decision of those conversions | +0.19 | +0.51 | +0.85 | code | extracted core | adc_dc (guard 0.75 code) |
 | model against transistor codes at the same inputs | | 1 | 1 | LSB | model and extracted core | adc_dc |
 | model against transistor codes at every input of those conversions | | 1 | 1 | LSB | model and extracted core | adc_dc |
-| SNDR, 10 kHz at -1 dBFS, 10 samples a corner | 56.10 | 58.06 | 59.46 | dB | model | model_sndr |
+| SNDR, 10 kHz at -1 dBFS, 10 samples a corner | 56.12 | 58.07 | 59.42 | dB | model | model_sndr |
 | DNL, 20 samples | | 0.261 | 0.461 | LSB | model | model_linearity, tt |
 | INL, 20 samples | | 0.395 | 0.633 | LSB | model | model_linearity, tt |
 | missing codes, 20 samples | | 0 | 0 | | model | model_linearity, tt |
-| mean comparator decisions, trim held | 7.51 | 7.82 | 7.84 | | model | model_decisions |
+| mean comparator decisions, trim held | 7.56 | 7.60 | 7.81 | | model | model_decisions |
 | comparator residual offset after trim, 20 samples a corner | | | 1.578 | mV | extracted comparator | core_offset (ff_hot) |
 | comparator input noise (.noise estimate) | 0.206 | 0.397 | 0.622 | mV rms | extracted comparator | comparator_noise (over 0.6 mV at ff_hot, open) |
-| comparator regeneration time constant, octave over ln 2 | 1.06 | 1.10 | 1.37 | ns | extracted core | model_decisions' core sweep |
-| TDC step | 0.761 | 0.857 | 1.148 | ns | extracted core | model_decisions' core sweep |
-| TDC reading error with the model's own trim held, T2 to T8, both signs, in the model's core sweep, top plates at their common mode after sampling | -1.61 | -0.65 | -2.48 | code | extracted core | model_decisions' core sweep (beyond ±0.5 code, open) |
+| comparator regeneration time constant, octave over ln 2 | 1.07 | 1.11 | 1.37 | ns | extracted core | model_decisions' core sweep |
+| TDC step | 0.762 | 0.832 | 1.154 | ns | extracted core | model_decisions' core sweep |
+| TDC reading error with the model's own trim held, T2 to T8, both signs, in the model's core sweep, top plates at their common mode after sampling | -1.63 | -0.44 | -2.48 | code | extracted core | model_decisions' core sweep (beyond ±0.5 code, open) |
 | DAC unit step at the top plates | 1.7305 | 1.7481 | 1.7630 | mV | schematic array, extracted comparator | dac_gain |
 | top-plate parasitic against the array, common-mode units included | 10.79 | 11.73 | 12.87 | % | the same | dac_gain |
 | tracking gain, top plates over input | 0.8405 | 0.8418 | 0.8436 | | the same | dac_gain |
@@ -108,7 +108,7 @@ The curves are drawn by `benches/plot_datasheet.py` from the runs of `make plots
 
 The items that are not met stand in `signoff/pending` with their reasons. The ones that bear on a user are these:
 
-- The SNDR's worst sample at ff_hot is 56.10 dB, where the comparator's noise estimate is 0.622 mV against its 0.6 mV design value.
+- The SNDR's worst sample at ff_hot is 56.12 dB, where the comparator's noise estimate is 0.622 mV against its 0.6 mV design value.
 - The input common mode must be 0.6 V. The common-mode units cancel the tracking units' pull on the top plates only there, and the TDC reads about 0.3 code high for every 10 mV below it, against a guard of 0.75 code, of which a whole conversion already uses 0.85 code.
 - The TDC reads small residues up to 3.4 code lower than due with the trim found at 1.2 V and 27 C, which costs decisions but no codes.
 - VCM moves 11 to 13 mV at the first evaluation against 1 mV, and the sample switch's largest gate stress is 1.382 V at ff_hot against 1.32 V.

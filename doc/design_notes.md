@@ -271,9 +271,11 @@ The synthesised controller was estimated at 6.13 uW at tt. Routed, with its cloc
 
 ## Model dies: the trim and the conversions from one short sweep
 
-model_sndr and model_linearity trim each mismatch die on the model, as a tester would, and then convert on it, both from one 12-decision core sweep at the shipped codes: 0.35, 2.0, 11.3 and 64 LSB of VREF/512 a sign, and one decision a sign at a second code of each trim. At tt, mismatch sample 1 reads a DNL of 3.44 LSB with two missing codes (CI on a clean clone of commit 66155bd). The model's decision time between 11.3 and 64 LSB is a straight line in log2 of the overdrive, and its TDC trim delay and thresholds are bounded by a few integer codes. At the die's codes, 1/13, the model puts T2 at 32.7 and 38.8 LSB for the two signs, where the core on the same devices and codes steps between 20.7 and 24.7 and between 24.7 and 29.3 LSB: at least 0.40 code beyond the core, and for both signs past the skip table's bound for code 2 (35.2 DAC LSB, 31.3 LSB of VREF/512), which the core's steps lie below (a check that runs the core at the die's codes at 16 residues from 17.4 to 58.7 LSB against the model's first decision on a fine grid, `signoff sim signoff/adc.toml model_linearity --corner tt --samples 2` on commit 7f7206c with the check added).
+model_sndr and model_linearity trimmed each mismatch die on the model, as a tester would, and then converted on it, both from one 12-decision core sweep at the shipped codes: 0.35, 2.0, 11.3 and 64 LSB of VREF/512 a sign, and one decision a sign at a second code of each trim. At tt, mismatch sample 1 read a DNL of 3.44 LSB with two missing codes (CI on a clean clone of commit 66155bd). The model's decision time between 11.3 and 64 LSB is a straight line in log2 of the overdrive, and its TDC trim delay and thresholds are bounded by a few integer codes. At the die's codes, 1/13, the model puts T2 at 32.7 and 38.8 LSB for the two signs, where the core on the same devices and codes steps between 20.7 and 24.7 and between 24.7 and 29.3 LSB: at least 0.40 code beyond the core, and for both signs past the skip table's bound for code 2 (35.2 DAC LSB, 31.3 LSB of VREF/512), which the core's steps lie below (a check that runs the core at the die's codes at 16 residues from 17.4 to 58.7 LSB against the model's first decision on a fine grid, `signoff sim signoff/adc.toml model_linearity --corner tt --samples 2` on commit 7f7206c with the check added).
 
-Three remedies were run on the first six dies at tt (the same bench with each): the three residues 22.6, 32 and 45.3 LSB added to the one sweep (18 decisions) met the DNL in sample 1 (0.262 LSB) but left the model's code-2 step 0.12 to 0.30 code beyond the core's in four dies; the 42-decision sweep of model_decisions left up to 0.20 code (sample 1 0.237 LSB); and a second fit of the model that converts, from a 14-decision sweep at the die's own codes with those residues added, left up to 0.21 code. With the last, all 20 dies at tt read a DNL of 0.178 to 0.461 LSB with no missing code, the code steps lay within 0.212 code of the core's, and the SNDR was 57.29, 58.26 and 56.10 dB worst at tt, ss_cold and ff_hot (`signoff sim`, commit 522fbb4). Its clean-clone CI exited 0 but took 146.7 minutes and 851 core-minutes on 8 cores (89.7 minutes and 513 core-minutes before), past the 120-minute stop. signoff runs eight jobs at a time in the order of the rows, the specification's first (read from its scheduler), so the adc_dc runs at 1.32 V and -40 C queue behind the longer model runs; they started 88 minutes in (their run folders' times). The change was reverted, and the rows stay listed. Work that would make room for it: the runs at 1.32 V and -40 C characterise the model and search the trim again (about 7 minutes each, and nothing reads the model there), and the core sweep's 0.2 ns largest step sets most of each sweep's cost.
+Three remedies were run on the first six dies at tt (the same bench with each): the three residues 22.6, 32 and 45.3 LSB added to the one sweep (18 decisions) met the DNL in sample 1 (0.262 LSB) but left the model's code-2 step 0.12 to 0.30 code beyond the core's in four dies; the 42-decision sweep of model_decisions left up to 0.20 code (sample 1 0.237 LSB); and a second fit of the model that converts, from a 14-decision sweep at the die's own codes with those residues added, left up to 0.21 code. The last is kept for model_linearity, and model_tdc_check holds its code steps against the core's on model_linearity's dies 1 to 10. It first went into model_sndr too, and was reverted once for the CI's time (CI ran past its stop on the code that had passed it, below). model_sndr converts on the short sweep's fit, with which its rows are met, since the refit at three corners adds 20 sweeps of 14 decisions that are not shared with model_linearity.
+
+A 0.5 ns largest step in the core sweep would have cut a 12-decision sweep at ff_hot from 22,204 to 15,464 Newton iterations (126 to 88 s of CPU). Run again with it, six of seven stored sweeps (12 to 16 decisions each, at the three corners) read one or two TDC codes differently and the seven moved delays by up to 0.21 ns, so the sweep keeps its 0.2 ns step.
 
 ## TDC read small residues past its guard in whole conversions
 
@@ -315,6 +317,25 @@ The fixes keep every row. The continuous rows now judge a conversion that follow
 A chain of three conversions stopped at ff_hot in its third conversion, with a timestep too small (6e-20 s) at the first capture edge at 22.5 us. The input was +0.4 LSB after -460.3 and -230.4 LSB. The same deck run again outside signoff stopped at the same point, while a chain of -230.4 and +0.4 LSB converted both. The cause was not traced, so the chains hold two conversions, which avoids the stop without explaining it.
 
 The clean-clone CI of commit da8d076, with these changes, exited 0 in 52.5 minutes and 300 core-minutes on this 8-core machine (`/usr/bin/time -v`), with every figure of the rows equal to the earlier runs' apart from the rows that now read `adc_dc`'s chained conversions. adc_dc's 21 conversions took 133 core-minutes, so the 180 core-minutes that a 2-core machine needs are still missed (listed as ci_cpu). A cheaper conversion (conversion_cpu) is what is left to gain.
+
+## CI ran past its stop on the code that had passed it
+
+The CI that judged commit 2ed1379, whose circuits, benches and model are commit 7f7206c's, was stopped at its 7,200 s limit in the converter's planted-fault runs, after 5,622 s of rows; commit 7f7206c itself had passed in 5,130 s. A clean-clone CI of the same code on this machine had ended adc_dc's corner runs and the model runs 71 minutes in (its run folders' times), when the runs at 1.32 V and -40 C had not started. Read from signoff's scheduler and those folders:
+- signoff starts eight jobs at a time in the order of the rows, the specification's first, so the runs at a row's other supply and temperature (code_error_cold_high_supply) queue behind the 119 runs of the specification's rows. Each of them then searched the trim again (15 probes, about 7 minutes under that load), converted its five inputs (about 27 minutes) and characterised the model, which no row reads there (about 7 minutes).
+- The drawn comparator's and TDC's configurations ran before the converter's (about 19 minutes with `make all` and pytest).
+- The planted replica fault runs model_decisions at three corners after the rows, each with two 42-decision core sweeps in one process (about 20 minutes).
+The refit of the model dies (Model dies, above) added about 340 core-minutes more: 146.7 minutes and 851 core-minutes (clean-clone CI of commit 5170abb).
+
+The fixes change no row, limit, circuit or trim:
+- The trim search's result is stored in `build/model/blocks`, keyed by its probe decks, models and netlist without the run's own supply and temperature, which the search does not use: it moves the die to 1.2 V and 27 C, and in the clean-clone CI of commit 5170abb each process's run at 1.32 V and -40 C read the same 15 probes, sign and code, as its corner run. The runs at 1.32 V and -40 C take the codes from there.
+- Away from the corner's own supply and temperature adc_dc characterises no model.
+- A corner's run of adc_dc starts the conversions at 1.32 V and -40 C for its models beside its own (`start_early`) and waits for them. The conversions are stored in `build/model/blocks` under the expanded deck and the controller image, and the runs at those conditions read them back, or wait for them under the entry's lock.
+- A core sweep of more than 18 decisions runs in parts of 14 side by side (`model/core_sweep.py`). On model_decisions' 42-decision plan at ff_hot the parts read the same 42 codes and decisions as the one sweep; the later decisions' delays moved by up to 50 ps (main) and 23 ps (replica), as the replica's taps charge over a long sweep.
+- model_sndr converts on the short sweep's fit (Model dies), and the check of the model's code steps is a bench of its own (model_tdc_check) on 10 dies, whose row comes last.
+- `make test` runs the three configurations side by side.
+A clean-clone CI of commit 1641ea8, with the refit in model_sndr too and the long sweeps whole, was stopped after 58 minutes, when its 18 conversion processes (with the early ones) were about half done beside five model runs on 8 cores, on course for about two hours.
+
+The clean-clone CI of commit 42c0b13, with these changes, exited 0 in 95.3 minutes and 702 core-minutes on this 8-core machine with nothing else running (`/usr/bin/time -v`): SIGNOFF OPEN for the converter (tdc_guard and the replica fault, both listed) and for the comparator (its listed noise row), SIGNOFF PASS for the TDC. The converter's rows took 5,050 s and its planted faults 377 s. The runs at 1.32 V and -40 C read their trims and all 15 conversions back and took 3 s each, and every adc_dc figure at the corners and at 1.32 V and -40 C is the one that the CI of commit 5170abb printed. A model_decisions run took 8.4 to 8.6 minutes (15.6 to 17.3 before). Its parts moved the model's trim of the nominal die at tt from TRIM_TDC 10 to 9, and its mean decisions from 7.82 to 7.60 (7.84 to 7.81 at ss_cold, 7.51 to 7.56 at ff_hot). adc_dc's 36 conversions took 306 of the 702 core-minutes, so the 180 core-minutes of a 2-core machine are still missed (ci_cpu), and on this machine the run ends within 25 minutes of the 120-minute stop.
 
 ## Comparator octave at the top of the supply and cold
 
